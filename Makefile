@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup rtl gates test convert cubic check signoff clean
+
+setup:
+	@bash scripts/setup.sh
+
+build:
+	mkdir -p build
+
+rtl: setup build/tsen_ctrl.vvp
+
+build/tsen_ctrl.vvp: rtl/tsen_ctrl.sv | build
+	iverilog -g2012 -o $@ $<
+
+test: setup rtl
+	tclsh tests/all.tcl
+
+# one conversion at the typical corner and 27 C
+convert: setup rtl
+	signoff sim signoff/tsen.toml convert --corner tt --at temp=27 | tee build/convert.log
+	@grep -h -E '^(count|reading_c|error_c|cycles) = ' build/signoff/tsen.sim.convert/spec/convert/*/post.log 2>/dev/null || true
+
+# the fixed cubic, fitted again from the typical front-end sweep
+cubic: setup
+	signoff sim signoff/tsen.toml tempsweep --corner tt
+	tclsh scripts/fit_cubic.tcl build/signoff/tsen.sim.tempsweep/spec/tempsweep/tt/counts.txt > data/cubic.txt.new
+	mv data/cubic.txt.new data/cubic.txt
+
+signoff: setup rtl
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "open items in signoff/pending:"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+tsen conversion from power-up, controller through d_cosim
+.include ../circuit/tsen_top.spice
+.include ctrl_cosim.inc
+
+* supply ramps up over 10 us
+vsup vdd 0 pwl(0 0 10u {vdd})
+
+xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
+xctrl vdd 0 clk rst_n start comp chg dis rst
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err tsen_ctrl_cosim
+
+* code 16 on the trim pins
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 vdd 1k
+
+* 10 MHz clock with 1 ns edges
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clk_source clk 50
+
+* reset released once the core has settled, then one conversion
+vrst_n rst_n_source 0 pwl(0 0 30u 0 30.002u {vdd})
+rrst_n rst_n_source rst_n 1k
+vstart start_source 0 pwl(0 0 31.025u 0 31.027u {vdd} 32.025u {vdd} 32.027u 0)
+rstart start_source start 1k
+
+.control
+save v(vdd) v(start) v(done) v(err) v(vc) v(comp) v(chg) v(dis) v(rst)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
+tran 10n 136u 0 20n
+
+meas tran tstart when v(start)=0.8 rise=1
+meas tran tdone when v(done)=0.8 rise=1
+let tsample = tdone + 50n
+meas tran supply find v(vdd) at=$&tsample
+meas tran flag find v(err) at=$&tsample
+meas tran bit0 find v(count0) at=$&tsample
+meas tran bit1 find v(count1) at=$&tsample
+meas tran bit2 find v(count2) at=$&tsample
+meas tran bit3 find v(count3) at=$&tsample
+meas tran bit4 find v(count4) at=$&tsample
+meas tran bit5 find v(count5) at=$&tsample
+meas tran bit6 find v(count6) at=$&tsample
+meas tran bit7 find v(count7) at=$&tsample
+meas tran bit8 find v(count8) at=$&tsample
+
+echo "tstart $&tstart" > conversion.txt
+echo "tdone $&tdone" >> conversion.txt
+echo "vdd $&supply" >> conversion.txt
+echo "tclk 100e-9" >> conversion.txt
+echo "err $&flag" >> conversion.txt
+echo "count0 $&bit0" >> conversion.txt
+echo "count1 $&bit1" >> conversion.txt
+echo "count2 $&bit2" >> conversion.txt
+echo "count3 $&bit3" >> conversion.txt
+echo "count4 $&bit4" >> conversion.txt
+echo "count5 $&bit5" >> conversion.txt
+echo "count6 $&bit6" >> conversion.txt
+echo "count7 $&bit7" >> conversion.txt
+echo "count8 $&bit8" >> conversion.txt
+.endc
+.end

@@ -1,0 +1,88 @@
+.subckt tsen_steer vdd vss pbias pcas ncas pvbe chg dis rst vc
+* pcas and ncas are left unconnected. Both cascodes are biased here from the mirror
+* currents so that the source keeps its headroom at the top of the ramp and the sink at
+* the bottom, whatever levels the core picks for its own cascodes.
+
+* cascode biases
+xpa ncas_local pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* long diode sits about 0.2 V above the cascode's own vgs
+xna ncas_local ncas_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica of the core diode and the cascode, so the ptat copy works at the core diode's
+* vsd. A copy at 0.2 V read 2.9% low at -20 C and 0.7% low at 110 C.
+xpbr pcas_replica pcas_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpb pcas_local pcas_local pcas_replica vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xnb pcas_local ncas_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ptat source, unit copy of the core mirror
+xp1 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
+xp2 pout pcas_local psource vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* ptat steering
+* lvt so that pout stays below the cascode's source at the bottom of the ramp
+xpsv pout chg_gate_vc vc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsd pout chg_gate_dump pdump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dump level near the bottom of the ramp
+xnpd pdump pdump vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* vbe/r copy into the sink mirror
+xpv sink_gate pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
+xnci sink_gate ncas_local sink_diode vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnd sink_diode sink_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* cascoded sink
+xn1 nsource sink_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xn2 nout ncas_local nsource vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* sink steering
+xnsv nout dis_gate_vc vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnsd nout dis_gate_dump ndump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dump level near the top of the ramp
+xpnd ndump ndump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset switch
+* long channel keeps the off leakage at 110 C small
+xnrst vc rst_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* control buffers
+xpc1 chg_n chg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc1 chg_n chg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc2 chg_p chg_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc2 chg_p chg_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc3 chg_gate_vc chg_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc3 chg_gate_vc chg_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc4 chg_gate_dump chg_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc4 chg_gate_dump chg_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xpd1 dis_n dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnd1 dis_n dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd2 dis_p dis_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnd2 dis_p dis_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd3 dis_gate_vc dis_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnd3 dis_gate_vc dis_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd4 dis_gate_dump dis_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnd4 dis_gate_dump dis_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xpr1 rst_n rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnr1 rst_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpr2 rst_gate rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnr2 rst_gate rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wire estimates
+cw1 psource vss 5f
+cw2 pout vss 3f
+cw3 pdump vss 3f
+cw4 nsource vss 5f
+cw5 nout vss 3f
+cw6 ndump vss 3f
+cw7 sink_gate vss 10f
+cw8 sink_diode vss 3f
+cw9 ncas_local vss 5f
+cw10 pcas_local vss 5f
+cw17 pcas_replica vss 3f
+cw11 chg_gate_vc vss 2f
+cw12 chg_gate_dump vss 2f
+cw13 dis_gate_vc vss 2f
+cw14 dis_gate_dump vss 2f
+cw15 rst_gate vss 2f
+cw16 vc vss 20f
+.ends tsen_steer

@@ -1,0 +1,23 @@
+* tsen analog top level
+.include tsen_core.spice
+.include tsen_vbe.spice
+.include tsen_steer.spice
+.include tsen_cap.spice
+.include tsen_comp.spice
+
+.subckt tsen_top vdd vss trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp
+xcore vdd vss ve1 pbias pcas ncas tsen_core
+xvbe vdd vss ve1 pbias pcas ncas trim0 trim1 trim2 trim3 trim4 pvbe tsen_vbe
+xsteer vdd vss pbias pcas ncas pvbe chg dis rst vc tsen_steer
+xcap vc vss tsen_cap
+xcomp vdd vss pbias vc comp tsen_comp
+
+* wire estimates
+cwire_ve1 ve1 vss 20f
+cwire_pbias pbias vss 60f
+cwire_pcas pcas vss 40f
+cwire_ncas ncas vss 40f
+cwire_pvbe pvbe vss 30f
+cwire_vc vc vss 30f
+cwire_comp comp vss 10f
+.ends

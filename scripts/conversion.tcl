@@ -1,0 +1,19 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+measure::main {
+    set folder [measure::run_folder]
+    set record [measure::read_info [file join $folder conversion.txt] \
+        {tstart tdone vdd tclk err count0 count1 count2 count3 count4 count5 count6 count7 count8}]
+    set result [measure::read_conversion $record [dict get $record vdd] [dict get $record tclk]]
+    set count [dict get $result count]
+    puts "count = $count"
+    puts "cycles = [dict get $result cycles]"
+    if {[dict get $result err]} {
+        error "the conversion ended with err, count $count"
+    }
+    set cubic [measure::read_cubic [file join [measure::root] data cubic.txt]]
+    set reading [measure::cubic_eval $cubic $count]
+    set temp [measure::number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
+    puts [format "reading_c = %.4f" $reading]
+    puts [format "error_c = %.4f" [expr {abs($reading - $temp)}]]
+}

@@ -1,0 +1,300 @@
+namespace eval measure {
+    variable center 256.0
+    variable scale 128.0
+}
+
+proc measure::number {word what} {
+    if {![string is double -strict $word]} {
+        error "$what: '$word' is not a number"
+    }
+    return [expr {double($word)}]
+}
+
+proc measure::read_table {path {columns 2}} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != $columns} {
+            error "$path:$line_number: $columns columns expected, found '[string trim $line]'"
+        }
+        set row {}
+        foreach word $line {
+            lappend row [number $word "$path:$line_number"]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $rows
+}
+
+# lines of "key value"; every key in wanted must be there and numeric
+proc measure::read_info {path wanted} {
+    if {![file readable $path]} {
+        error "no record at $path"
+    }
+    set handle [open $path r]
+    set info [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[string index [string trim $line] 0] eq "#"} {
+            continue
+        } elseif {[llength $line] == 2} {
+            dict set info [lindex $line 0] [lindex $line 1]
+        } elseif {[string trim $line] ne ""} {
+            close $handle
+            error "$path: unreadable line '$line'"
+        }
+    }
+    close $handle
+    foreach key $wanted {
+        if {![dict exists $info $key]} {
+            error "$path has no $key"
+        }
+        dict set info $key [number [dict get $info $key] "$path: $key"]
+    }
+    return $info
+}
+
+proc measure::interpolate {table x} {
+    set previous [lindex $table 0]
+    foreach row [lrange $table 1 end] {
+        if {$x <= [lindex $row 0]} {
+            lassign $previous x0 y0
+            lassign $row x1 y1
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+        set previous $row
+    }
+    error "[format %.4f $x] V lies above the sweep"
+}
+
+proc measure::sorted_sweep {table what} {
+    set table [lsort -real -index 0 $table]
+    set previous ""
+    foreach row $table {
+        if {$previous ne "" && [lindex $row 0] <= $previous} {
+            error "$what sweep repeats the point [lindex $row 0] V"
+        }
+        set previous [lindex $row 0]
+    }
+    return $table
+}
+
+# The count a conversion sees: vc rises from vref while the charge current
+# integrates for cycles clock periods on cap, then the discharge current must
+# take the same voltage range back. Charge current flows into vc (positive),
+# discharge current out of it (negative), as the sweeping source reports them.
+proc measure::ramp_ratio {charge discharge vref cap tclk cycles {step 1e-4}} {
+    set charge [sorted_sweep $charge charge]
+    set discharge [sorted_sweep $discharge discharge]
+    foreach table [list $charge $discharge] name {charge discharge} {
+        if {$vref < [lindex $table 0 0]} {
+            error "vref [format %.4f $vref] V lies below the $name sweep"
+        }
+    }
+    if {$cap <= 0 || $tclk <= 0 || $cycles <= 0} {
+        error "capacitance, clock period and cycles must be positive"
+    }
+    set target [expr {$cycles * $tclk}]
+    set time_charge 0.0
+    set time_discharge 0.0
+    set v $vref
+    set charge_current [interpolate $charge $v]
+    set discharge_current [interpolate $discharge $v]
+    while 1 {
+        if {$charge_current <= 0} {
+            error "charge current [format %.4g $charge_current] A at [format %.4f $v] V is not into vc"
+        }
+        if {$discharge_current >= 0} {
+            error "discharge current [format %.4g $discharge_current] A at [format %.4f $v] V is not out of vc"
+        }
+        set v_next [expr {$v + $step}]
+        set charge_next [interpolate $charge $v_next]
+        set discharge_next [interpolate $discharge $v_next]
+        set dt_charge [expr {$cap * $step * 0.5 * (1.0 / $charge_current + 1.0 / $charge_next)}]
+        set dt_discharge [expr {$cap * $step * 0.5 * (-1.0 / $discharge_current - 1.0 / $discharge_next)}]
+        if {$time_charge + $dt_charge >= $target} {
+            set share [expr {($target - $time_charge) / $dt_charge}]
+            set time_discharge [expr {$time_discharge + $share * $dt_discharge}]
+            set top [expr {$v + $share * $step}]
+            break
+        }
+        set time_charge [expr {$time_charge + $dt_charge}]
+        set time_discharge [expr {$time_discharge + $dt_discharge}]
+        set v $v_next
+        set charge_current $charge_next
+        set discharge_current $discharge_next
+    }
+    return [dict create count [expr {$cycles * $time_discharge / $target}] top $top]
+}
+
+# cubic in u = (count - center) / scale, which keeps the normal equations well conditioned
+proc measure::cubic_fit {points} {
+    variable center
+    variable scale
+    if {[llength $points] < 4} {
+        error "a cubic needs four points or more, got [llength $points]"
+    }
+    set matrix {}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend matrix [lrepeat 5 0.0]
+    }
+    foreach point $points {
+        lassign $point count temp
+        set u [expr {($count - $center) / $scale}]
+        set powers [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}]]
+        for {set i 0} {$i < 4} {incr i} {
+            for {set j 0} {$j < 4} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $powers $i] * [lindex $powers $j]}]
+            }
+            lset matrix $i 4 [expr {[lindex $matrix $i 4] + [lindex $powers $i] * $temp}]
+        }
+    }
+    return [solve $matrix]
+}
+
+proc measure::solve {matrix} {
+    set size [llength $matrix]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-12} {
+            error "the fit is singular: the points do not fix a cubic"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k <= $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+proc measure::cubic_eval {coefficients count} {
+    variable center
+    variable scale
+    if {[llength $coefficients] != 4} {
+        error "a cubic has four coefficients, got [llength $coefficients]"
+    }
+    set u [expr {($count - $center) / $scale}]
+    lassign $coefficients c0 c1 c2 c3
+    return [expr {$c0 + $u * ($c1 + $u * ($c2 + $u * $c3))}]
+}
+
+proc measure::read_cubic {path} {
+    set info [read_info $path {c0 c1 c2 c3 center scale}]
+    variable center
+    variable scale
+    if {[dict get $info center] != $center || [dict get $info scale] != $scale} {
+        error "$path is scaled about [dict get $info center]/[dict get $info scale], not $center/$scale"
+    }
+    return [list [dict get $info c0] [dict get $info c1] [dict get $info c2] [dict get $info c3]]
+}
+
+# least codes per degree between neighbouring temperatures
+proc measure::least_slope {points} {
+    if {[llength $points] < 2} {
+        error "a slope needs two temperatures or more"
+    }
+    set points [lsort -real -index 0 $points]
+    set least ""
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low t0 n0
+        lassign $high t1 n1
+        if {$t1 == $t0} {
+            error "the temperature $t0 C appears twice"
+        }
+        set slope [expr {($n1 - $n0) / ($t1 - $t0)}]
+        if {$least eq "" || $slope < $least} {
+            set least $slope
+        }
+    }
+    return $least
+}
+
+proc measure::logic_level {volts vdd name} {
+    if {$volts < 0.1 * $vdd} {
+        return 0
+    } elseif {$volts > 0.9 * $vdd} {
+        return 1
+    }
+    error "$name at [format %.3f $volts] V is no logic level"
+}
+
+# a conversion's record: start and done times, the bits and err sampled while done is high
+proc measure::read_conversion {info vdd tclk} {
+    foreach key {tstart tdone err} {
+        if {![dict exists $info $key]} {
+            error "the conversion record has no $key"
+        }
+    }
+    set count 0
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        if {![dict exists $info count$bit]} {
+            error "the conversion record has no count$bit"
+        }
+        set count [expr {2 * $count + [logic_level [dict get $info count$bit] $vdd count$bit]}]
+    }
+    set err [logic_level [dict get $info err] $vdd err]
+    set span [expr {[dict get $info tdone] - [dict get $info tstart]}]
+    if {$span <= 0} {
+        error "done rose before start"
+    }
+    return [dict create count $count err $err cycles [expr {int(ceil($span / $tclk - 1e-6))}]]
+}
+
+# a front-end run of the ratio decks: frontend, charge and discharge files with one suffix
+proc measure::front_count {folder {suffix ""}} {
+    set info [read_info [file join $folder frontend$suffix.txt] {vref cap tclk}]
+    set charge [read_table [file join $folder charge$suffix.txt]]
+    set discharge [read_table [file join $folder discharge$suffix.txt]]
+    return [ramp_ratio $charge $discharge [dict get $info vref] [dict get $info cap] [dict get $info tclk] 256]
+}
+
+proc measure::root {} {
+    return [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc measure::run_folder {} {
+    global env argv
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "give the run folder, or run under signoff"
+    }
+    return $env(SIGNOFF_DIR)
+}
+
+proc measure::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "[file tail [info script]]: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,161 @@
+package require tcltest 2.5
+namespace import -force tcltest::test
+
+source [file join $root scripts measure.tcl]
+
+proc sweep {low high step body} {
+    set table {}
+    for {set i 0} {$low + $i * $step <= $high + 1e-12} {incr i} {
+        set v [expr {$low + $i * $step}]
+        lappend table [list $v [apply [list v $body] $v]]
+    }
+    return $table
+}
+
+proc scratch {name text} {
+    set path [file join [tcltest::temporaryDirectory] $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# ramp integrals
+
+test ramp-constant {constant currents give 256 Ip/Iv} -body {
+    set charge [sweep 0.2 1.5 0.01 {expr {0.9e-6}}]
+    set discharge [sweep 0.2 1.5 0.01 {expr {-1.0e-6}}]
+    set result [measure::ramp_ratio $charge $discharge 0.4 45e-12 100e-9 256]
+    list [format %.4f [dict get $result count]] [format %.4f [dict get $result top]]
+} -result {230.4000 0.9120}
+
+test ramp-sloped {the range is vref up to where the charge reaches 256 cycles} -body {
+    set charge [sweep 0.2 1.5 0.01 {expr {1.0e-6}}]
+    set discharge [sweep 0.2 1.5 0.01 {expr {-1.0e-6 * (1 + 2 * ($v - 0.4))}}]
+    set result [measure::ramp_ratio $charge $discharge 0.4 45e-12 100e-9 256]
+    # 450 * 0.5 * ln(1 + 2 * 25.6e-12 / 45e-12)
+    format %.3f [dict get $result count]
+} -result [format %.3f [expr {225.0 * log(1 + 2 * 25.6e-12 / 45e-12)}]]
+
+test ramp-sloped-charge {a sloped charge current moves the top} -body {
+    set charge [sweep 0.2 1.5 0.01 {expr {1.0e-6 * (1 - 0.5 * ($v - 0.4))}}]
+    set discharge [sweep 0.2 1.5 0.01 {expr {-1.0e-6}}]
+    set result [measure::ramp_ratio $charge $discharge 0.4 45e-12 100e-9 256]
+    # top solves 2 ln(1 / (1 - 0.5 (top - 0.4))) = 25.6e-12 / 45e-12
+    set top [expr {0.4 + 2 * (1 - exp(-25.6e-12 / 45e-12 / 2))}]
+    list [format %.3f [dict get $result top]] [format %.2f [dict get $result count]]
+} -result [list [format %.3f [expr {0.4 + 2 * (1 - exp(-25.6 / 45.0 / 2))}]] [format %.2f [expr {450 * 2 * (1 - exp(-25.6 / 45.0 / 2))}]]]
+
+test ramp-swapped {currents of the wrong sign fail} -body {
+    set charge [sweep 0.2 1.5 0.01 {expr {-0.9e-6}}]
+    set discharge [sweep 0.2 1.5 0.01 {expr {1.0e-6}}]
+    measure::ramp_ratio $charge $discharge 0.4 45e-12 100e-9 256
+} -returnCodes error -match glob -result {charge current*not into vc}
+
+test ramp-short {a sweep that ends below the top fails} -body {
+    set charge [sweep 0.2 0.8 0.01 {expr {0.9e-6}}]
+    set discharge [sweep 0.2 0.8 0.01 {expr {-1.0e-6}}]
+    measure::ramp_ratio $charge $discharge 0.4 45e-12 100e-9 256
+} -returnCodes error -match glob -result {*lies above the sweep}
+
+test ramp-vref-low {vref below the sweep fails} -body {
+    set charge [sweep 0.3 1.5 0.01 {expr {0.9e-6}}]
+    set discharge [sweep 0.3 1.5 0.01 {expr {-1.0e-6}}]
+    measure::ramp_ratio $charge $discharge 0.2 45e-12 100e-9 256
+} -returnCodes error -match glob -result {vref*below the charge sweep}
+
+# tables and records
+
+test table-read {a two-column table reads back sorted} -body {
+    measure::sorted_sweep [measure::read_table [scratch t1.txt " 5.0e-01 1.0e-06 \n 4.0e-01 2.0e-06 \n"]] charge
+} -result {{0.4 2e-6} {0.5 1e-6}}
+
+test table-missing {a missing table fails} -body {
+    measure::read_table [file join [tcltest::temporaryDirectory] absent.txt]
+} -returnCodes error -match glob -result {no table at*}
+
+test table-garbled {a garbled table fails} -body {
+    measure::read_table [scratch t2.txt "0.4 1e-6\n0.5 nan?\n"]
+} -returnCodes error -match glob -result {*is not a number}
+
+test table-columns {a row with a missing column fails} -body {
+    measure::read_table [scratch t3.txt "0.4 1e-6\n0.5\n"]
+} -returnCodes error -match glob -result {*2 columns expected*}
+
+test info-missing-key {a record without a wanted key fails} -body {
+    measure::read_info [scratch i1.txt "vref 0.4\n"] {vref cap}
+} -returnCodes error -result "[file join [tcltest::temporaryDirectory] i1.txt] has no cap"
+
+# cubic
+
+test cubic-exact {an exact cubic is recovered} -body {
+    set points {}
+    foreach count {160 200 240 280 320 360 400} {
+        set u [expr {($count - 256.0) / 128.0}]
+        lappend points [list $count [expr {45 + 80 * $u - 3 * $u * $u + 1.5 * $u * $u * $u}]]
+    }
+    lmap c [measure::cubic_fit $points] {format %.6f $c}
+} -result {45.000000 80.000000 -3.000000 1.500000}
+
+test cubic-eval {evaluation at a known count} -body {
+    format %.4f [measure::cubic_eval {45 80 -3 1.5} 320]
+} -result [format %.4f [expr {45 + 80 * 0.5 - 3 * 0.25 + 1.5 * 0.125}]]
+
+test cubic-few {three points do not fix a cubic} -body {
+    measure::cubic_fit {{170 -20} {230 27} {380 110}}
+} -returnCodes error -match glob -result {a cubic needs four points*}
+
+# least slope
+
+test slope-first {the least slope at the cold end} -body {
+    measure::least_slope {{-20 170.0} {0 192.0} {20 216.0}}
+} -result 1.1
+
+test slope-last {the least slope at the hot end, in either order} -body {
+    measure::least_slope {{20 216.0} {0 190.0} {-20 166.0}}
+} -result 1.2
+
+test slope-single {one temperature gives no slope} -body {
+    measure::least_slope {{27 229.0}}
+} -returnCodes error -result {a slope needs two temperatures or more}
+
+# conversion record
+
+proc record {count err} {
+    set info [dict create tstart 10e-6 tdone 90.05e-6 err $err]
+    for {set bit 0} {$bit < 9} {incr bit} {
+        dict set info count$bit [expr {($count >> $bit) & 1 ? 1.79 : 0.01}]
+    }
+    return $info
+}
+
+test conversion-count {bits decode with count0 as the least significant} -body {
+    set result [measure::read_conversion [record 229 0.0] 1.8 100e-9]
+    list [dict get $result count] [dict get $result err] [dict get $result cycles]
+} -result {229 0 801}
+
+test conversion-msb {count8 is the most significant bit} -body {
+    dict get [measure::read_conversion [record 256 0.0] 1.8 100e-9] count
+} -result 256
+
+test conversion-err {err is read} -body {
+    dict get [measure::read_conversion [record 12 1.8] 1.8 100e-9] err
+} -result 1
+
+test conversion-mid-level {a bit between the rails fails} -body {
+    set info [record 229 0.0]
+    dict set info count3 0.9
+    measure::read_conversion $info 1.8 100e-9
+} -returnCodes error -match glob -result {count3 at 0.900 V is no logic level}
+
+test conversion-missing {a record without done fails} -body {
+    set info [record 229 0.0]
+    dict unset info tdone
+    measure::read_conversion $info 1.8 100e-9
+} -returnCodes error -result {the conversion record has no tdone}
+
+test conversion-order {done before start fails} -body {
+    set info [record 229 0.0]
+    dict set info tdone 5e-6
+    measure::read_conversion $info 1.8 100e-9
+} -returnCodes error -result {done rose before start}
