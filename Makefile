@@ -1,21 +1,17 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl gates test convert cubic check signoff clean
+.PHONY: setup rtl test convert cubic check signoff clean
 
 setup:
 	@bash scripts/setup.sh
 
-build:
-	mkdir -p build
+include rtl.mk
 
-rtl: setup build/tsen_ctrl.vvp
+rtl: setup ctrl ctrl-gates
 
-build/tsen_ctrl.vvp: rtl/tsen_ctrl.sv | build
-	iverilog -g2012 -o $@ $<
-
-test: setup rtl
-	tclsh tests/all.tcl
+test: setup rtl build/tsen_ctrl_tb.vvp build/tsen_ctrl_gates_tb.vvp
+	bash tests/run.sh
 
 # one conversion at the typical corner and 27 C
 convert: setup rtl

@@ -20,4 +20,12 @@ rrst rst_drive rst 1k
 * synchroniser input
 ccomp comp 0 3f
 
-vvc vc 0 dc 0.5 ac 1
+* vc steps across the ramp and holds each level for 30 us, so the
+* current at the end of each hold is free of displacement current
+vvc vc 0 ac 1 pwl(0 0.3 30u 0.3 31u 0.35 60u 0.35 61u 0.4 90u 0.4 91u 0.45 120u 0.45 
++ 121u 0.5 150u 0.5 151u 0.55 180u 0.55 181u 0.6 210u 0.6 211u 0.65 240u 0.65 241u 0.7 
++ 270u 0.7 271u 0.75 300u 0.75 301u 0.8 330u 0.8 331u 0.85 360u 0.85 361u 0.9 390u 0.9 
++ 391u 0.95 420u 0.95 421u 1 450u 1 451u 1.05 480u 1.05 481u 1.1 510u 1.1 511u 1.15 
++ 540u 1.15 541u 1.2 570u 1.2 571u 1.25 600u 1.25 601u 1.3 630u 1.3 631u 1.35 660u 1.35 
++ 661u 1.4 690u 1.4 691u 1.45 720u 1.45 721u 1.5 750u 1.5 751u 1.55 780u 1.55 781u 1.6 
++ 810u 1.6)

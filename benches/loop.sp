@@ -1,9 +1,12 @@
 vbe/r amplifier loop gain
 .option num_threads=1
 
+.include ../circuit/tsen_top.spice
+
 vdd vdd 0 {vdd}
-xcore vdd 0 ve1 pbias pcas ncas tsen_core
-xvbe vdd 0 ve1 pbias pcas ncas trim0 trim1 trim2 trim3 trim4 pvbe tsen_vbe
+
+* whole analog top, so pbias, pcas and pvbe carry their real loads
+xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
 
 * trim pins
 vtrim0 tsrc0 0 0
@@ -17,20 +20,16 @@ rtrim2 tsrc2 trim2 1k
 rtrim3 tsrc3 trim3 1k
 rtrim4 tsrc4 trim4 1k
 
-* steer and comparator copies
-xmptat ptat_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xmptatc ptat pcas ptat_s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-vptat ptat 0 0.6
-xmcomp comp_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xmcompc comp pcas comp_s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-vcomp comp 0 0.4
-xmvcopy vcopy pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-vvcopy vcopy 0 0.7
+* switches open, vc held by the reset switch
+rchg chg 0 1k
+rdis dis 0 1k
+rrst rst vdd 1k
+ccomp comp 0 3f
 
 * current injection at the break, through the cell's inner net
-iloop 0 xvbe.fb dc 0 ac 0
+iloop 0 xtop.xvbe.fb dc 0 ac 0
 
-.nodeset v(pbias)={vdd-0.55} v(xcore.ng)=1.2 v(ncas)=1.3 v(pcas)={vdd-0.7} v(ve1)=0.7 v(xcore.st)={vdd} v(pvbe)={vdd-0.55}
+.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.pvbe)={vdd-0.5}
 
 .control
 let worst = 1000
@@ -48,16 +47,16 @@ foreach code 0 16 31
   alter vtrim2 dc = $&b2 * $&vsup
   alter vtrim3 dc = $&b3 * $&vsup
   alter vtrim4 dc = $&b4 * $&vsup
-  alter @v.xvbe.vloop[acmag] = 1
+  alter @v.xtop.xvbe.vloop[acmag] = 1
   alter @iloop[acmag] = 0
   ac dec 40 0.1 100meg
-  let tv = -v(xvbe.fb) / v(xvbe.fbi)
+  let tv = -v(xtop.xvbe.fb) / v(xtop.xvbe.fbi)
   set vplot = $curplot
 
-  alter @v.xvbe.vloop[acmag] = 0
+  alter @v.xtop.xvbe.vloop[acmag] = 0
   alter @iloop[acmag] = 1
   ac dec 40 0.1 100meg
-  let forward = -i(v.xvbe.vloop)
+  let forward = -i(v.xtop.xvbe.vloop)
   let ti = (1 - forward) / forward
   let tv = {$vplot}.tv
   let loopgain = (tv * ti - 1) / (tv + ti + 2)

@@ -1,36 +1,38 @@
 core start-up from a supply ramp
+.include ../circuit/tsen_top.spice
 .option num_threads=1
 
 * supply ramp from 0 v
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 rsupply supply vdd 10
 
-xcore vdd 0 ve1 pbias pcas ncas tsen_core
-xvbe vdd 0 ve1 pbias pcas ncas trim0 trim1 trim2 trim3 trim4 pvbe tsen_vbe
+* whole analog top, so pbias, pcas, ncas and pvbe carry their real loads
+xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
 
-* trim code 16 from the pins
+* trim code 16, switches open, vc held by the reset switch
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 trim4 vdd 1k
+rchg chg 0 1k
+rdis dis 0 1k
+rrst rst vdd 1k
+ccomp comp 0 3f
 
-* steer and comparator copies into diodes
-xmptat ptat_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xmptatc ptat pcas ptat_s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-vcore ptat ptat_d 0
-xmptatd ptat_d ptat_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcomp comp_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xmcompc comp pcas comp_s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmcompd comp comp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmvcopy vcopy pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xmvcopyd vcopy vcopy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* current probe, a short copy of the mirror whose gate adds under 1% to pbias
+xmprobe probe_s xtop.pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmprobec probe xtop.pcas probe_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vcore probe probe_d 0
+xmprobed probe_d probe_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ramp time for the control block
 vramp ramp 0 {ramp_us}
 rramp ramp 0 1meg
 
-.nodeset v(pbias)={vdd-0.55} v(xcore.ng)=1.2 v(ncas)=1.3 v(pcas)={vdd-0.7} v(ve1)=0.7 v(xcore.st)={vdd} v(pvbe)={vdd-0.55}
+.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.pvbe)={vdd-0.5}
+
+.save i(vcore) v(ramp)
 
 .control
 op
@@ -41,7 +43,11 @@ set tend = $&tend
 set core_op = $&core_op
 tran $&tstep $&tend
 meas tran core_final find i(vcore) at = $tend
-let error = 100 * abs(core_final - $core_op) / $core_op
+if core_final > 0
+  let error = 100 * abs(core_final - $core_op) / $core_op
+else
+  let error = 100
+end
 let core_op_ua = $core_op * 1e6
 let core_final_ua = core_final * 1e6
 echo core_op_ua = $&core_op_ua

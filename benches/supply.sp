@@ -3,12 +3,14 @@ tsen front-end ratio at both ends of the supply range
 .include frontend.inc
 
 .control
+set wr_singlescale
 foreach level 1.62 1.98
   alter vsup dc = $level
   alter vchg dc = 0
   alter vdis dc = 0
   op
   let supply = v(vdd)
+  set high = "$&supply"
   let trip = v(xtop.xcomp.vref)
   echo "vref $&trip" > frontend_{$level}.txt
   echo "tclk 100e-9" >> frontend_{$level}.txt
@@ -17,14 +19,14 @@ foreach level 1.62 1.98
   let cap_vc = abs(imag(i(vvc))) / (2 * pi * 100k)
   echo "cap $&cap_vc" >> frontend_{$level}.txt
 
-  alter vchg dc = $&supply
-  dc vvc 0.2 1.6 0.005
-  wrdata charge_{$level}.txt i(vvc)
+  alter vchg dc = $high
+  tran 1u 810u 0 5u
+  wrdata charge_{$level}.txt v(vc) i(vvc)
 
   alter vchg dc = 0
-  alter vdis dc = $&supply
-  dc vvc 0.2 1.6 0.005
-  wrdata discharge_{$level}.txt i(vvc)
+  alter vdis dc = $high
+  tran 1u 810u 0 5u
+  wrdata discharge_{$level}.txt v(vc) i(vvc)
 end
 .endc
 .end

@@ -3,13 +3,14 @@ tsen front-end ratio from -20 to 110 C
 .include frontend.inc
 
 .control
-let supply = 0
+set wr_singlescale
 foreach tc -20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110
   option temp = $tc
   alter vchg dc = 0
   alter vdis dc = 0
   op
   let supply = v(vdd)
+  set high = "$&supply"
   let trip = v(xtop.xcomp.vref)
   echo "vref $&trip" > frontend_{$tc}.txt
   echo "tclk 100e-9" >> frontend_{$tc}.txt
@@ -18,14 +19,14 @@ foreach tc -20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110
   let cap_vc = abs(imag(i(vvc))) / (2 * pi * 100k)
   echo "cap $&cap_vc" >> frontend_{$tc}.txt
 
-  alter vchg dc = $&supply
-  dc vvc 0.2 1.6 0.005
-  wrdata charge_{$tc}.txt i(vvc)
+  alter vchg dc = $high
+  tran 1u 810u 0 5u
+  wrdata charge_{$tc}.txt v(vc) i(vvc)
 
   alter vchg dc = 0
-  alter vdis dc = $&supply
-  dc vvc 0.2 1.6 0.005
-  wrdata discharge_{$tc}.txt i(vvc)
+  alter vdis dc = $high
+  tran 1u 810u 0 5u
+  wrdata discharge_{$tc}.txt v(vc) i(vvc)
 end
 .endc
 .end

@@ -1,7 +1,11 @@
 .subckt tsen_core vdd vss ve1 pbias pcas ncas
 
-* pmos mirror, diode side uncascoded
-xmpa pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* pmos mirror
+* both sides are cascoded from pcas and sit at the same vsd at every corner. The diode is
+* taken below its cascode, which keeps pbias at vdd - vsg and costs no headroom. A vsd equal
+* to the diode's vsg does not fit the b side at ss, 1.62 v, -20 c, where ng is at 1.35 v.
+xmpa pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xmpac pbias pcas pa vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmpb pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
 xmpbc ng pcas pb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
@@ -44,28 +48,94 @@ xq8_6 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8_7 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ncas: vbe + vds of a narrow device + vgs of a cascode
-xmnu ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* short unit-density copy, so that pbias carries no third large gate
+xmnu ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmng ncas ncas nx vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnt nx ncas ne vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xqn vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* pcas: vdd - vsd of a narrow device - vsg of a cascode, sink cascoded
-xmpt pp pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpg pcas pcas pp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* pcas: vdd - i*rx - vsg of a cascode replica
+* rx is twice r1 (38 unit segments), which sets the mirror's vsd to 2 dvbe, about 4 vt, at
+* every corner. mpac keeps 0.11 v at ff and 110 c, where the diode's vsg is only 0.25 v.
+xrx_1 vdd x1 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_2 x1 x2 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_3 x2 x3 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_4 x3 x4 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_5 x4 x5 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_6 x5 x6 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_7 x6 x7 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_8 x7 x8 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_9 x8 x9 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_10 x9 x10 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_11 x10 x11 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_12 x11 x12 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_13 x12 x13 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_14 x13 x14 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_15 x14 x15 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_16 x15 x16 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_17 x16 x17 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_18 x17 x18 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_19 x18 x19 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_20 x19 x20 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_21 x20 x21 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_22 x21 x22 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_23 x22 x23 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_24 x23 x24 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_25 x24 x25 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_26 x25 x26 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_27 x26 x27 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_28 x27 x28 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_29 x28 x29 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_30 x29 x30 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_31 x30 x31 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_32 x31 x32 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_33 x32 x33 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_34 x33 x34 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_35 x34 x35 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_36 x35 x36 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_37 x36 x37 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xrx_38 x37 pr vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xmpg pcas pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmns ms ng pe vss sky130_fd_pr__nfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmnsc pcas ncas ms vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xqp vss vss pe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * start-up
-* st stays at vss until the core conducts, so xms3, xms4 and xms5 lift ncas and ng
-* and pull pbias down. The small pbias copy xms2 then charges st to vdd against the
-* leaker xmsl, which keeps a core that only leaks from charging it, and all three
-* kick devices end with their gates at vdd.
-xms3 ncas st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms4 ng st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms5 vss st pbias vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2 st pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsl st vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcst st vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* a unit copy of the mirror current is compared with a fixed sink of 0.2 to 0.5 uA. While
+* the sink wins, pbias is pulled down and ng up. The copy reads through a cascode on pcas,
+* which only falls once ng has turned on the replica branch, to avoid releasing the kick
+* before the nmos side has caught up. In operation det sits within 30 mv of vdd and both
+* kick gates are at a rail.
+xmss sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmssc det pcas sense vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsr0 det vdd sr1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr1 sr1 vdd sr2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr2 sr2 vdd sr3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr3 sr3 vdd sr4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr4 sr4 vdd sr5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr5 sr5 vdd sr6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr6 sr6 vdd sr7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr7 sr7 vdd sr8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr8 sr8 vdd sr9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsr9 sr9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmki1p kick det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmki1n kick det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmki2p kick_n kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmki2n kick_n kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkp pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkn ng kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cw1 pa vss 5f
+cw2 pb vss 5f
+cw3 ng vss 20f
+cw4 na vss 5f
+cw5 nb vss 5f
+cw6 rt vss 5f
+cw7 e8 vss 10f
+cw8 pr vss 5f
+cw9 det vss 3f
+cw10 kick vss 3f
+cw11 kick_n vss 3f
 
 .ends tsen_core

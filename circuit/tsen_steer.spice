@@ -1,21 +1,17 @@
 .subckt tsen_steer vdd vss pbias pcas ncas pvbe chg dis rst vc
-* pcas and ncas are left unconnected. Both cascodes are biased here from the mirror
-* currents so that the source keeps its headroom at the top of the ramp and the sink at
-* the bottom, whatever levels the core picks for its own cascodes.
+* ncas is left unconnected. The core's ncas sits near VBE1 plus two gate drops, too high
+* for a sink whose output must reach the bottom of the ramp, so the sink cascode is biased
+* here from the mirror current.
 
-* cascode biases
+* sink cascode bias
 xpa ncas_local pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * long diode sits about 0.2 V above the cascode's own vgs
 xna ncas_local ncas_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica of the core diode and the cascode, so the ptat copy works at the core diode's
-* vsd. A copy at 0.2 V read 2.9% low at -20 C and 0.7% low at 110 C.
-xpbr pcas_replica pcas_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpb pcas_local pcas_local pcas_replica vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xnb pcas_local ncas_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ptat source, unit copy of the core mirror
+* the cascode matches the core's, so the copy works at the mirror's vsd
 xp1 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xp2 pout pcas_local psource vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xp2 pout pcas psource vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * ptat steering
 * lvt so that pout stays below the cascode's source at the bottom of the ramp
@@ -25,7 +21,10 @@ xpsd pout chg_gate_dump pdump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29
 xnpd pdump pdump vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * vbe/r copy into the sink mirror
-xpv sink_gate pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* cascode on pcas, identical to the one under p_vbe, so the copy works at p_vbe's vsd
+xpv vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
+xpvc sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
+cw18 vcopy_drain vss 5f
 xnci sink_gate ncas_local sink_diode vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xnd sink_diode sink_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
@@ -77,8 +76,6 @@ cw6 ndump vss 3f
 cw7 sink_gate vss 10f
 cw8 sink_diode vss 3f
 cw9 ncas_local vss 5f
-cw10 pcas_local vss 5f
-cw17 pcas_replica vss 3f
 cw11 chg_gate_vc vss 2f
 cw12 chg_gate_dump vss 2f
 cw13 dis_gate_vc vss 2f

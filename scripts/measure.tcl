@@ -269,11 +269,34 @@ proc measure::read_conversion {info vdd tclk} {
     return [dict create count $count err $err cycles [expr {int(ceil($span / $tclk - 1e-6))}]]
 }
 
+# rows of time, vc and current while vc steps between held levels; the last
+# sample of each hold, held for at least settle seconds, gives the DC current
+proc measure::plateaus {rows {settle 10e-6}} {
+    set found {}
+    set start [lindex $rows 0]
+    set previous $start
+    foreach row [concat [lrange $rows 1 end] [list {}]] {
+        if {$row ne "" && abs([lindex $row 1] - [lindex $previous 1]) < 1e-6} {
+            set previous $row
+            continue
+        }
+        if {[lindex $previous 0] - [lindex $start 0] >= $settle} {
+            lappend found [list [lindex $previous 1] [lindex $previous 2]]
+        }
+        set start $row
+        set previous $row
+    }
+    if {[llength $found] < 5} {
+        error "[llength $found] held levels found, 5 or more expected"
+    }
+    return $found
+}
+
 # a front-end run of the ratio decks: frontend, charge and discharge files with one suffix
 proc measure::front_count {folder {suffix ""}} {
     set info [read_info [file join $folder frontend$suffix.txt] {vref cap tclk}]
-    set charge [read_table [file join $folder charge$suffix.txt]]
-    set discharge [read_table [file join $folder discharge$suffix.txt]]
+    set charge [plateaus [read_table [file join $folder charge$suffix.txt] 3]]
+    set discharge [plateaus [read_table [file join $folder discharge$suffix.txt] 3]]
     return [ramp_ratio $charge $discharge [dict get $info vref] [dict get $info cap] [dict get $info tclk] 256]
 }
 

@@ -159,3 +159,58 @@ test conversion-order {done before start fails} -body {
     dict set info tdone 5e-6
     measure::read_conversion $info 1.8 100e-9
 } -returnCodes error -result {done rose before start}
+
+# held levels
+
+proc staircase {levels hold current} {
+    set rows {}
+    set t 0.0
+    foreach level $levels {
+        foreach share {0.0 0.25 0.5 1.0} {
+            lappend rows [list [expr {$t + $share * $hold}] $level [apply [list v $current] $level]]
+        }
+        set t [expr {$t + $hold + 1e-6}]
+    }
+    return $rows
+}
+
+test plateaus-levels {the last sample of each hold is kept} -body {
+    lmap row [measure::plateaus [staircase {0.3 0.35 0.4 0.45 0.5} 30e-6 {expr {1e-6 * (1 + $v)}}]] {
+        format "%.2f %.3e" {*}$row
+    }
+} -result {{0.30 1.300e-06} {0.35 1.350e-06} {0.40 1.400e-06} {0.45 1.450e-06} {0.50 1.500e-06}}
+
+test plateaus-short-holds {holds shorter than the settling time are not taken} -body {
+    measure::plateaus [staircase {0.3 0.35 0.4 0.45 0.5} 5e-6 {expr {1e-6}}]
+} -returnCodes error -result {0 held levels found, 5 or more expected}
+
+test plateaus-ramp {a ramp without holds fails} -body {
+    set rows {}
+    for {set k 0} {$k < 50} {incr k} {
+        lappend rows [list [expr {$k * 1e-6}] [expr {0.3 + 0.01 * $k}] 1e-6]
+    }
+    measure::plateaus $rows
+} -returnCodes error -match glob -result {*held levels found*}
+
+test front-count {a run folder gives the count} -body {
+    set folder [file join [tcltest::temporaryDirectory] front]
+    file mkdir $folder
+    set levels {}
+    for {set k 0} {$k < 27} {incr k} {
+        lappend levels [expr {0.3 + 0.05 * $k}]
+    }
+    set handle [open [file join $folder charge.txt] w]
+    foreach row [staircase $levels 30e-6 {expr {0.9e-6}}] {
+        puts $handle $row
+    }
+    close $handle
+    set handle [open [file join $folder discharge.txt] w]
+    foreach row [staircase $levels 30e-6 {expr {-1.0e-6}}] {
+        puts $handle $row
+    }
+    close $handle
+    set handle [open [file join $folder frontend.txt] w]
+    puts $handle "vref 0.41\ntclk 100e-9\ncap 45e-12"
+    close $handle
+    format %.3f [dict get [measure::front_count $folder] count]
+} -result 230.400

@@ -1,0 +1,97 @@
+tsen supply current while converting, controller as the kit's standard cells
+.include ../circuit/tsen_top.spice
+.include $ROOT/build/tsen_ctrl_cells.spice
+.include $ROOT/build/tsen_ctrl_gates.spice
+
+vsup vdd 0 {vdd}
+
+xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp_analog tsen_top
+xctrl vdd 0 clk rst_n start comp chg dis rst
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err tsen_ctrl_gates
+
+* code 16 on the trim pins
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 vdd 1k
+
+* 10 MHz clock with 1 ns edges
+vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_source clk 50
+
+vrst_n rst_n_source 0 pwl(0 0 300n 0 301n {vdd})
+rrst_n rst_n_source rst_n 1k
+vstart start_source 0 pwl(0 0 1020n 0 1021n {vdd} 1220n {vdd} 1221n 0)
+rstart start_source start 1k
+
+* The controller's comp pin is driven by a stand-in so that every converting state
+* up to CHARGE is reached within a few microseconds. The comparator keeps its load.
+vcomp comp_source 0 pwl(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd})
+rcomp comp_source comp 1k
+ccomp_analog comp_analog 0 3f
+
+* switch and status wires
+ccount0 count0 0 5f
+ccount1 count1 0 5f
+ccount2 count2 0 5f
+ccount3 count3 0 5f
+ccount4 count4 0 5f
+ccount5 count5 0 5f
+ccount6 count6 0 5f
+ccount7 count7 0 5f
+ccount8 count8 0 5f
+cdone done 0 5f
+cbusy busy 0 5f
+cerr err 0 5f
+
+.nodeset v(xtop.pbias)={vdd-0.55} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.pvbe)={vdd-0.55}
+
+* the flops need small steps at the clock edges
+.option klu method=trap trtol=1
+
+.control
+save v(chg) v(dis) v(rst) i(vsup)
+tran 10n 8.5u 0 10n
+
+meas tran rst_rise when v(rst)=0.9 rise=1
+meas tran rst_fall when v(rst)=0.9 fall=1
+meas tran chg_rise when v(chg)=0.9 rise=1
+meas tran chg_fall when v(chg)=0.9 fall=1
+meas tran dis_rise when v(dis)=0.9 rise=1
+meas tran dis_fall when v(dis)=0.9 fall=1
+meas tran charge_rise when v(chg)=0.9 rise=2
+
+meas tran reset_a avg i(vsup) from=1.1505u to=2.5505u
+meas tran precharge_a avg i(vsup) from=2.7505u to=3.9505u
+meas tran predischarge_a avg i(vsup) from=4.6505u to=5.9505u
+meas tran charge_a avg i(vsup) from=7.0505u to=8.4505u
+
+let idd_reset = -reset_a * 1e6
+let idd_precharge = -precharge_a * 1e6
+let idd_predischarge = -predischarge_a * 1e6
+let idd_charge = -charge_a * 1e6
+let idd = idd_reset
+if idd_precharge > idd
+  let idd = idd_precharge
+end
+if idd_predischarge > idd
+  let idd = idd_predischarge
+end
+if idd_charge > idd
+  let idd = idd_charge
+end
+
+* each window must lie inside its state
+let inside = (rst_rise < 1.15u) & (rst_fall > 2.56u) & (chg_rise < 2.75u) & (chg_fall > 3.96u)
+let inside = inside & (dis_rise < 4.65u) & (dis_fall > 5.96u) & (charge_rise < 7.05u)
+if inside = 0
+  echo "Error: a current window lies outside its state"
+end
+echo "idd_reset_ua = $&idd_reset"
+echo "idd_precharge_ua = $&idd_precharge"
+echo "idd_predischarge_ua = $&idd_predischarge"
+echo "idd_charge_ua = $&idd_charge"
+echo "idd_ua = $&idd"
+.endc
+.end

@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each entry gives what failed, the figure measured, the cause and the fix. Figures are from schematic simulations at the corner named.
+
+Core without cascodes
+---------------------
+
+The core was first simulated with the NMOS pair, the non-diode PMOS and the PTAT copy uncascoded (``tests/cases/tsen_core_nocascode.spice`` with ``tests/cases/supply_ratio.sp``, tt, 27 C). The count moved from 230.02 to 240.21 between 1.62 and 1.98 V, 10.2 codes against the limit of 1 code. The kit's output resistance at long channels comes from PDIBLC2 alone, so the pair and the mirror see the whole supply step. With the cascodes the same run gives 227.565 and 227.829, a shift of 0.26 code.
+
+False operating point of the core at 1.62 V
+-------------------------------------------
+
+At tt and 1.62 V the first core settled at 0.14 and 0.065 uA in its two branches. Its cascode biases were I·R drops, which collapse at low current and starved the non-diode PMOS. The biases were replaced by a stack of narrow devices whose drop does not depend on current in weak inversion.
+
+Supply shift from the cascode bias sink
+---------------------------------------
+
+The PTAT current rose 0.175 % from 1.62 to 1.98 V (0.41 code) because the sink that sets pcas moved with its drain voltage. Cascoding that sink brought the shift to 0.26 code.
+
+Phase margin of the VBE/R loop
+------------------------------
+
+The first amplifier had 49.5 degrees at tt. A mirror pole near 48 kHz came from a W 80 L 20 load run at about 0.1 uA. Smaller loads and halved amplifier currents gave 69 degrees. A voltage-only injection also showed a false second crossing near 30 MHz, because the input gate capacitance is comparable to the string impedance there, so the loop bench uses double injection (Middlebrook).
+
+Loop gain of the VBE/R amplifier at 110 C
+-----------------------------------------
+
+At ff and 110 C the loop gain fell to 32 dB and VBE1 was forced 14.4 mV low. The input pair ran in triode with 6 mV across it. The pair became W 10 L 16 and the folding cascodes W 2 L 4. A residual 1.6 mV offset came from the cascoded load, which could not reach pvbe at vdd - 0.21 V. The load cascodes were removed, which leaves 0.31 mV and 55.5 dB.
+
+Comparator kick on pbias
+------------------------
+
+The comparator's tail and second-stage load first hung on pbias. At tt with a slope of 2 mV per 100 ns, vref jumped 1.1 mV at a crossing and was still 0.42 to 0.51 mV off 1.4 us later, against a budget of 0.25 mV. The second stage swings rail to rail and its load's gate-drain capacitance kicked pbias, which settles in microseconds and moved the vref copy. The tail and second stage now run from a local diode, so pbias only sees devices whose drains stay still. The residue is 0.03 mV.
+
+Comparator first stage at fast_hot
+----------------------------------
+
+At ff and 110 C the trip moved 5.5 mV early. The input pair's body was tied to its tail, which left a gate-source voltage of 0.30 V, and with vref at 0.35 V the tail sat too low for the nfet_01v8 mirror load, so the pair went into triode. The pair's body now sits at vdd and its loads are lvt devices.
+
+Comparator reference out of its window when cold
+------------------------------------------------
+
+The first reference (an lvt diode W 200 L 2 with 100 kOhm and a W 40 L 2.5 copy) gave 0.413 to 0.485 V over the corners, above the 0.35 to 0.45 V window. A half-unit copy into a W 400 L 2 diode with 200 kOhm in its source gives 0.351 to 0.446 V.
+
+PTAT copy error that varied with temperature
+--------------------------------------------
+
+With its drain at 0.15 to 0.23 V below the supply, the PTAT copy in tsen_steer read 2.9 % low at -20 C and 0.7 % low at 110 C (tt), and 3.6 % low at slow_cold, which a one-point trim can't remove. Drain-induced barrier lowering gives the weak-inversion lvt PMOS an effective Early voltage near 13 V. A replica of the core diode and cascode now puts the copy's drain at the pbias level, and the error is -0.02 to +0.24 %.
+
+Steering switches collapsing the source cascode
+-----------------------------------------------
+
+After that fix, the regular PMOS steering switches (W 0.42 L 0.5) needed their common node at 1.19 V at slow_cold to pass the current to vc at 0.4 V, which pushed the cascode into triode (-1.0 %). lvt switches of W 1 L 0.35 bring that node to 0.71 V.
+
+Sink dump level far below the ramp
+----------------------------------
+
+The first dump diode of the sink (a regular PMOS, W 1 L 4) left the dump node at 0.49 V at tt and 0.24 V at slow_cold, far from the ramp. An lvt diode of W 2 L 2 puts it at 0.83 to 1.57 V.
+
+Gate-level controller in ngspice
+--------------------------------
+
+With ngspice's default integration (trapezoidal, trtol 7) the gate-level controller lost flop states at clock edges: RESET lasted 17 cycles, and a timer bit missed a toggle. Gear integration kept the logic but read a calibration load (clkbuf_4 into 1 pF at 10 MHz) 5 % low. ``.option method=trap trtol=1`` gives both the right sequence and the calibration current (18.22 uA against 18.2 expected).
+
+Front-end sweeps under HSPICE compatibility
+-------------------------------------------
+
+The first ratio benches swept vc with ``.dc``. Under the compatibility mode that the sign-off command sets (``ngbehavior=hsa``), ngspice solves a full operating point with gmin stepping at every point of a DC sweep, and one temperature took 3.5 minutes against 4 s without that mode. The benches now step vc as a held staircase in a transient and read the current at the end of each 30 us hold, which takes 4 s a temperature.
