@@ -72,20 +72,20 @@ let idd_precharge = -precharge_a * 1e6
 let idd_predischarge = -predischarge_a * 1e6
 let idd_charge = -charge_a * 1e6
 let idd = idd_reset
-if idd_precharge > idd
+if idd_precharge gt idd
   let idd = idd_precharge
 end
-if idd_predischarge > idd
+if idd_predischarge gt idd
   let idd = idd_predischarge
 end
-if idd_charge > idd
+if idd_charge gt idd
   let idd = idd_charge
 end
 
 * each window must lie inside its state
-let inside = (rst_rise < 1.15u) & (rst_fall > 2.56u) & (chg_rise < 2.75u) & (chg_fall > 3.96u)
-let inside = inside & (dis_rise < 4.65u) & (dis_fall > 5.96u) & (charge_rise < 7.05u)
-if inside = 0
+let inside = (rst_rise lt 1.15u) & (rst_fall gt 2.56u) & (chg_rise lt 2.75u) & (chg_fall gt 3.96u)
+let inside = inside & (dis_rise lt 4.65u) & (dis_fall gt 5.96u) & (charge_rise lt 7.05u)
+if inside eq 0
   echo "Error: a current window lies outside its state"
 end
 echo "idd_reset_ua = $&idd_reset"

@@ -66,7 +66,7 @@ foreach code 0 16 31
   meas ac pm find phase_deg at = ugf
   meas ac dc_gain_db find gain_db at = 1
   echo code $code dc_gain_db $&dc_gain_db ugf $&ugf pm $&pm
-  if pm < worst
+  if pm lt worst
     let worst = pm
     let worst_ugf = ugf / 1000
   end

@@ -43,7 +43,7 @@ set tend = $&tend
 set core_op = $&core_op
 tran $&tstep $&tend
 meas tran core_final find i(vcore) at = $tend
-if core_final > 0
+if core_final gt 0
   let error = 100 * abs(core_final - $core_op) / $core_op
 else
   let error = 100

@@ -321,3 +321,16 @@ proc measure::main {body} {
         exit 1
     }
 }
+
+# a count sampled as nine bit voltages under keys prefix0..prefix8 with a suffix
+proc measure::read_count {info vdd prefix suffix} {
+    set count 0
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        set key $prefix$bit$suffix
+        if {![dict exists $info $key]} {
+            error "the record has no $key"
+        }
+        set count [expr {2 * $count + [logic_level [dict get $info $key] $vdd $key]}]
+    }
+    return $count
+}

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic; the run that made each is named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - An uncascoded core moves the count 9 to 12 codes between 1.62 and 1.98 V at 27 C, because the kit's long-channel output resistance comes from PDIBLC2 alone.
+     - blocking
+     - NMOS pair cascoded on both sides, both sides of the PMOS mirror cascoded on pcas with the diode taken below its cascode, PTAT and VBE/R copies cascoded.
+     - ``supply`` at every corner (row supply_shift). The core without cascodes (``tests/cases/tsen_core_nocascode.spice``) gave 10.2 codes, recorded in the failures list.
+   * - 2
+     - A reset level biased near 1 uA moves 40 pF by only 80 mV in 16 cycles, so PRECHARGE times out after power-up and the first conversion ends in err.
+     - blocking
+     - vc is pulled to vss by a strong switch in RESET, PRECHARGE may last 400 cycles, err at conversion cycle 1023.
+     - ``convert`` from power-up at every corner (rows function_typical, function_corners, conversion_cycles). Conversions from vc at 0 V and at VDD, and rst_n asserted in CHARGE: the controller testbench (``tests/ctrl``) and the ``cases`` bench once on transistors at tt.
+   * - 3
+     - The datasheet trim formula moved the code the wrong way: a part reading +3 C got code 12 and read about +6 C.
+     - major
+     - code = 16 + round((reading - 27) / step), with step the measured 0.75 C.
+     - Not yet built: the model test that trims parts reading +3 C and -3 C comes with the model.
+   * - 4
+     - The mismatch budget counted the core mirror's error as VT·e, but the NMOS pair then runs at unequal currents too, so dVBE moves by e·(VT + 1/(gm/I)). The first sizes reached 2.1 to 2.6 C against 2.5 C.
+     - major
+     - Weak-inversion PMOS family at W 320 L 20, corrected budget with a target of 1.8 C.
+     - ``ratio`` with 30 mismatch samples (row mismatch_untrimmed). The run that gives each source's share is listed as open.
+   * - 5
+     - Quantisation took most of the trimmed-error row: one code at 27 C from a single-conversion trim, plus 0.92 C at -20 C, and a trim step of 0.80 C.
+     - major
+     - Continuous mode carries the residue, the trim reads the mean of 16 conversions, the tap step is 0.46 % of N.
+     - The controller testbench checks that the mean of 16 continuous counts lies within 0.1 code of the ratio. The model rows are not yet built.
+   * - 6
+     - With uncascoded source and sink the ramp's mid-point moves 0.15 V between passive corners, which moves N by 2.6 codes, and a bench that holds vc at one voltage would miss it.
+     - major
+     - Cascoded source and sink, C of 45 pF, vref 0.35 to 0.45 V, and ratio benches that integrate across the corner's own ramp.
+     - ``rescorner`` at the kit's paired high and low passive corners (row res_corner_shift), ``convert`` at both extreme corners.
+   * - 7
+     - A core mirror at W/L near 2 broke the headroom at ss, -20 C, 1.62 V and added a cold-only offset.
+     - major
+     - Weak inversion at W/L of 16 with L = 20 um.
+     - ``startup`` and ``convert`` at slow_cold. The crossed run with low R at slow process is listed as open.
+   * - 8
+     - The CPU estimate was low: six conversions, fault reruns, and a gate-level controller over a whole conversion.
+     - minor
+     - The gate-level controller runs only in short windows of each state.
+     - CI wall time in the README.
+   * - 9
+     - Scale factors were optimistic (1 % of N is 1.64 C at 27 C, the least slope 1.085 codes/C).
+     - minor
+     - Corrected in the plan.
+     - ``tempsweep`` at every corner (row resolution).
+   * - 10
+     - After an err, continuous mode went straight from DONE to CHARGE with vc nowhere near the trip point, so every later conversion gave a false cold count with done and no err. A core that never starts ends DISCHARGE at once with count 0 or 1.
+     - major
+     - DONE goes to CHARGE only after a conversion without err, else through RESET. err is set when the synchronised comp is already low as DISCHARGE begins.
+     - Controller testbench: err followed by RESET in continuous mode, and comp low at DISCHARGE start.
+   * - 11
+     - A conversion from IDLE starts up to one code below the trip level, so one temperature can give two counts. A deterministic model prints one of them, and an average of continuous conversions hides both, while the specification applies to each reading.
+     - major
+     - The trimmed-error bench steps the start residue across one code at each temperature and reports the largest error of single conversions.
+     - Not yet built: the rule is part of the model's pending entry.
