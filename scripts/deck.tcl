@@ -54,3 +54,16 @@ proc simulate {folder deck} {
         error "ngspice failed in $folder: $message"
     }
 }
+
+# type, width and length of one device of an own subcircuit in a netlist
+proc device_size {cells block name} {
+    set start [string first ".subckt tsen_$block " $cells]
+    if {$start < 0} {
+        error "no subcircuit tsen_$block in the netlist"
+    }
+    set body [string range $cells $start [string first ".ends" $cells $start]]
+    if {![regexp -nocase -line "^$name\\s.*sky130_fd_pr__(\\w+)\\s.*\\mw=(\[0-9.e+-\]+)\\s+l=(\[0-9.e+-\]+)" $body -> type w l]} {
+        error "no device $name in tsen_$block"
+    }
+    return [list $type $w $l]
+}

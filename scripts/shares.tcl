@@ -24,18 +24,6 @@ set groups {
     {vbe "amplifier offset" xml1} {vbe "amplifier offset" xml2}
 }
 
-proc device_size {cells block name} {
-    set start [string first ".subckt tsen_$block " $cells]
-    if {$start < 0} {
-        error "no subcircuit tsen_$block in the netlist"
-    }
-    set body [string range $cells $start [string first ".ends" $cells $start]]
-    if {![regexp -nocase -line "^$name\\s.*sky130_fd_pr__(\\w+)\\s.*\\mw=(\[0-9.e+-\]+)\\s+l=(\[0-9.e+-\]+)" $body -> type w l]} {
-        error "no device $name in tsen_$block"
-    }
-    return [list $type $w $l]
-}
-
 measure::main {
     set root [measure::root]
     set folder $env(SIGNOFF_DIR)
@@ -57,9 +45,10 @@ measure::main {
         dict set sizes $name [list $block $group $type $w $l $sigma]
         append control "alter vchg dc = 0\nalter vdis dc = 0\n"
         append control "let nominal = @$device\[delvto\]\nlet shifted = nominal + $sigma\n"
-        append control "alter $device delvto = \$&shifted\n"
+        append control "set nominal = \"\$&nominal\"\nset shifted = \"\$&shifted\"\n"
+        append control "alter $device delvto = \$shifted\n"
         append control [string map [list frontend.txt frontend_$name.txt charge.txt charge_$name.txt discharge.txt discharge_$name.txt] $steps]
-        append control "alter $device delvto = \$&nominal\n"
+        append control "alter $device delvto = \$nominal\n"
         lappend runs $name
     }
     append control ".endc\n"
@@ -81,7 +70,8 @@ measure::main {
         set shift [expr {($count - $base) * $degrees}]
         puts [format "device %-8s %-20s %-14s W %-5s L %-4s sigma %.3f mV: %+.4f codes, %+.4f C" \
             $name $group $type $w $l [expr {$sigma * 1e3}] [expr {$count - $base}] $shift]
-        dict set shares $group [expr {[dict exists $shares $group] ? [dict get $shares $group] : 0.0} + $shift * $shift]
+        set before [expr {[dict exists $shares $group] ? [dict get $shares $group] : 0.0}]
+        dict set shares $group [expr {$before + $shift * $shift}]
     }
 
     # resistors: R1 and R2 of one unit segment, the count follows R2 / R1

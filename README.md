@@ -1,0 +1,109 @@
+# tsen
+
+tsen is an on-die thermal sensor IP for the power and throttling controller of an application processor, built in SKY130 for 1.62 to 1.98 V and -20 to 110 C. It converts the die temperature to a 9-bit count within 1024 cycles of a 10 MHz clock, at finer than 1 C per code over the whole range. A fixed cubic maps the count to degrees.
+
+The conversion is ratiometric dual slope. A PTAT current, VT·ln(8)/R1, charges a 45 pF MIM capacitor for exactly 256 clock cycles, and a VBE/R2 current then discharges it until the comparator trips. Every conversion starts from that same trip point, reached by a short pre-discharge with the VBE/R2 current, so
+
+    N = 256 · Iptat / Ivbe = 256 · (R2 / R1) · VT · ln(8) / VBE1
+
+depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are strings of one res_high_po unit segment, so only their ratio enters.
+
+## Block diagram
+
+```
+  tsen_core  -- pbias, pcas, ncas ------------------------------+
+  Q1 + 8 x Q8, R1, NMOS pair,  |                                |
+  PMOS mirror, start-up        | ve1                            |
+                               v                                v
+                    tsen_vbe: amplifier, P_vbe, R2 taps   trim[4:0]
+                               | pvbe
+                               v
+                    tsen_steer: PTAT source, VBE/R sink, reset switch
+                               | vc               ^ chg dis rst
+                               v                  |
+                    tsen_cap (45 pF)       tsen_ctrl --> count[8:0] done busy err
+                    tsen_comp: vc against vref --comp--^   ^ clk rst_n start
+```
+
+| block | file | contents |
+| --- | --- | --- |
+| tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 (1:8), R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up |
+| tsen_vbe | `circuit/tsen_vbe.spice` (typed out by `scripts/tsen_vbe.tcl`) | folded-cascode amplifier with a pfet_01v8_lvt input pair, cascoded P_vbe, R2 string with 32 taps and a 5-bit tap mux, pvbe start-up |
+| tsen_steer | `circuit/tsen_steer.spice` | cascoded PTAT source and VBE/R sink, steering switches with dump nodes, reset switch, control buffers |
+| tsen_cap | `circuit/tsen_cap.spice` (typed out by `scripts/cap_array.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um |
+| tsen_comp | `circuit/tsen_comp.spice` | two-stage open-loop comparator with PMOS input and its own vref of 0.35 to 0.45 V |
+| tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, result register (41 flops, 180 sky130_fd_sc_hd cells) |
+
+`circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches.
+
+## Pins
+
+| pin | direction | function |
+| --- | --- | --- |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | in | 10 MHz conversion clock |
+| rst_n | in | asynchronous reset, low opens every switch and returns to IDLE |
+| start | in | starts a conversion; held high, conversions follow one another |
+| trim[4:0] | in | static trim code, 16 nominal, one code is 0.46 % of N (0.75 C at 27 C) |
+| count[8:0] | out | result, held until the next conversion ends |
+| done | out | high for one cycle when count is valid |
+| busy | out | high from leaving IDLE until DONE |
+| err | out | the last conversion timed out, saturated, or found vc below the trip point at DISCHARGE |
+
+## Conversion sequence
+
+| state | switches | ends |
+| --- | --- | --- |
+| IDLE | none | start high |
+| RESET | rst (vc to vss) | after 16 cycles |
+| PRECHARGE | chg | synchronised comp high for 4 cycles, err after 400 |
+| PREDISCHARGE | dis | synchronised comp low, err after 64 |
+| CHARGE | chg | after exactly 256 cycles |
+| DISCHARGE | dis, counting | synchronised comp low; err at count 511 or conversion cycle 1023 |
+| DONE | none | count and done for one cycle; CHARGE while start stays high after a conversion without err, RESET after an err, else IDLE |
+
+PREDISCHARGE and DISCHARGE end through the same synchroniser and decision path, so the comparator delay and the synchroniser latency leave the same overshoot at both ends and cancel.
+
+## Reading
+
+The count maps to degrees through the cubic in `data/cubic.txt`, which `scripts/fit_cubic.tcl` writes from the typical-corner `tempsweep` bench at trim code 16 (`make cubic`):
+
+    reading = c0 + c1·u + c2·u² + c3·u³,   u = (count - 256) / 128
+
+## Results
+
+All figures come from `signoff run signoff/tsen.toml` on the schematic (no block is drawn yet) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Running
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+
+    make convert    # one conversion at typical and 27 C: prints the count and the reading
+    make check      # what CI runs: own tests, then signoff run on every configuration
+
+Both install the Debian packages they call (`scripts/setup.sh`) and build the controller for d_cosim and as gates from source. `make cubic` fits the cubic again, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
+
+CI_TIME
+
+## Testbenches
+
+| bench | what it runs |
+| --- | --- |
+| convert | power-up, then one conversion of the whole sensor on transistors, tsen_ctrl in Icarus through d_cosim |
+| tempsweep | front-end count from -20 to 110 C in steps of 10 C |
+| ratio | front-end count at 27 C, 30 mismatch samples |
+| rescorner | front-end count at the kit's high and low passive corners, built from the corner's header |
+| supply | front-end count at 1.62 and 1.98 V |
+| startup | core current 50 us after 10 us and 1 ms supply ramps, against an operating point solved with the core's nodes preset |
+| current | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE |
+| loop | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31 |
+| cases | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
+| shares | each matched device shifted by one sigma of threshold mismatch in turn (no row; run by hand) |
+
+The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 30 us, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis.
+
+The own tests (`tests/run.sh`) cover the measurement scripts (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`).
