@@ -60,5 +60,9 @@ echo "count5 $&bit5" >> conversion.txt
 echo "count6 $&bit6" >> conversion.txt
 echo "count7 $&bit7" >> conversion.txt
 echo "count8 $&bit8" >> conversion.txt
+
+set wr_singlescale
+linearize v(vc) v(comp)
+wrdata waveform.txt v(vc) v(comp)
 .endc
 .end

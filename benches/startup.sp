@@ -2,6 +2,10 @@ core start-up from a supply ramp
 .include ../circuit/tsen_top.spice
 .option num_threads=1
 
+* gear integration, because the trapezoidal rule leaves a step-to-step ringing of about
+* 1 % on the probe current, which a measure at one instant picks up as settling error
+.option method=gear
+
 * supply ramp from 0 v
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 rsupply supply vdd 10

@@ -102,9 +102,9 @@ xqp vss vss pe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * start-up
 * a unit copy of the mirror current is compared with a fixed sink of 0.2 to 0.5 uA. While
-* the sink wins, pbias is pulled down and ng up. The copy reads through a cascode on pcas,
+* the sink wins, pbias is pulled down and ng and ncas up. The copy reads through a cascode on pcas,
 * which only falls once ng has turned on the replica branch, to avoid releasing the kick
-* before the nmos side has caught up. In operation det sits within 30 mv of vdd and both
+* before the nmos side has caught up. In operation det sits within 30 mv of vdd and all
 * kick gates are at a rail.
 xmss sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmssc det pcas sense vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -124,6 +124,10 @@ xmki2p kick_n kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xmki2n kick_n kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkp pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn ng kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ncas is lifted with ng. Otherwise the nmos cascodes wait for the pbias copy to charge their
+* gates, pcas stays near vdd, the sensed copy reads nothing and the kick pulls the mirror to ten
+* times its current before it lets go. w 1 l 0.5 only has to outrun the ncas diode stack.
+xmkc ncas kick_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 cw1 pa vss 5f

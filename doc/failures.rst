@@ -67,3 +67,43 @@ Front-end sweeps under HSPICE compatibility
 -------------------------------------------
 
 The first ratio benches swept vc with ``.dc``. Under the compatibility mode that the sign-off command sets (``ngbehavior=hsa``), ngspice solves a full operating point with gmin stepping at every point of a DC sweep, and one temperature took 3.5 minutes against 4 s without that mode. The benches now step vc as a held staircase in a transient and read the current at the end of each 30 us hold, which takes 4 s a temperature.
+
+Core mirror sides at different VSD
+----------------------------------
+
+In the first core the diode side of the PMOS mirror sat at its VSG (0.31 to 0.61 V) and the cascoded side at 0.16 to 0.30 V, so the branch currents differed by 1.2 % at tt, 27 C and 3.3 % at ss, -20 C, and 0 % at 110 C. The error changes with temperature and corner, so a one-point trim can't remove it. Driving the cascoded side's drain up to the diode's level does not fit at ss, 1.62 V, -20 C (0.27 V left for the device and its cascode against a VSG of 0.617 V). Both sides now get identical cascodes on pcas with the diode taken below its own cascode, and pcas is set by a replica so both devices sit at 0.09 to 0.14 V. The branch mismatch is now 0.02 % at tt, -0.13 % at ss, -20 C and +0.51 % at ff, 110 C.
+
+PTAT copy left on its old cascode bias
+--------------------------------------
+
+After the core mirror moved to a low VSD, the PTAT copy in tsen_steer still had its cascode biased by a replica of the old diode level, so it worked at 0.28 to 0.61 V against the mirror's 0.1 V and read 5.1 % high at tt (7.1 % at ss, -20 C). The count at 27 C rose from 229 to 248. Its cascode now matches the core's (W 80 L 4 on pcas). With the copy right the count was 236.7, because R2 had been set to make up for the old error, and R2 was then set from 218 to 211 unit segments at code 16, which gives 229.07.
+
+VBE/R copy at another VSD than P_vbe
+------------------------------------
+
+The VBE/R copy in tsen_steer had its drain near vdd - 0.5 V while P_vbe's drain sat at the top of the R2 string (0.56 to 0.82 V), and the sink read 2.8 to 4.0 % high at tt against a stand-in, moving 1.1 % between 1.62 and 1.98 V. P_vbe and the copy now have identical W 160 L 4 cascodes on pcas, and the copy reads within 0.09 % of P_vbe.
+
+Slow VBE loop after power-up
+----------------------------
+
+pvbe starts at vdd and the amplifier slewed it at about 4 mV/us, so Ivbe was valid only 150 to 200 us after the supply ramp, and the first conversion at tt ended in err because PREDISCHARGE found no discharge current. A comparator in tsen_vbe now pulls pvbe down at a few uA while the output current is below a third of the core current, and the loop settles 11 to 31 us after a 10 us ramp.
+
+Start-up of the core
+--------------------
+
+The first start-up tied its kick to pbias. At ss, -20 C ng sits above pbias, so the kick pulled pbias up and held the core near off, and at tt, 110 C with a 1 ms ramp a copy charged the start-up node by subthreshold current before the core ran, so the core stayed off (11.8 %). With 10 us ramps the core settled slowly (3.7 to 45 % after 50 us), because pbias carries about 150 pF of W 320 L 20 gates and the loop relaxes with a time constant of 10 to 15 us. The start-up now compares a cascoded copy of the mirror current with a fixed sink and kicks pbias down and ng up while the sink wins. A sense copy without its cascode read the current that pbias set even with the core's cascodes off, and released at once (96 to 100 % error), so the copy reads through a cascode on pcas. A kick on pcas released while ng was still low and hovered half on for 15 us (1.1 % at slow_cold, 110 C), so only ng and pbias are kicked. During the kick ncas stayed near 0.1 V, the NMOS cascodes were off and the sense copy read nothing, so pbias was held down until the current stood about ten times above nominal, and the core then relaxed with a time constant near 8.6 us (0.47 % at slow_cold, -20 C, 10 us ramp). A small PMOS now pulls ncas up with the kick, the landing is about 1.8 times nominal, and the worst point reads 0.25 %.
+
+Start-up bench reading numerical ringing
+----------------------------------------
+
+The start-up bench read 1.23 % at fast_hot, -20 C with a 10 us ramp, while every node was within 0.14 mV of its operating point. Under the trapezoidal rule the probe current alternated between -1.23 % and +1.36 % from one time step to the next, and a measure at one instant took one side of it. The bench now integrates with gear, which gives a smooth waveform and 0.05 % at that point.
+
+Comparisons in ngspice control blocks
+-------------------------------------
+
+``if pm < worst`` in the loop bench and ``if core_final > 0`` in the start-up bench were read by ngspice as file redirections, so the loop bench reported the phase margin of the last trim code rather than the worst, and the start-up bench wrote a file named 0. The benches use ``lt`` and ``gt``.
+
+Vectors of an earlier plot in ngspice control blocks
+----------------------------------------------------
+
+A vector made with ``let`` after ``op`` is not found by ``$&`` once an ``ac`` or ``tran`` analysis has made a new current plot, so ``alter vchg dc = $&supply`` failed and the first supply bench never switched chg on. Values that later analyses need are copied into control variables with ``set`` right after the analysis that makes them.

@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# usage: bash scripts/plots.sh RUN_FOLDER
+# draws doc/count_vs_temperature.png and doc/conversion.png from the spec folder
+# of a signoff run (build/signoff/tsen/spec); needs gnuplot
+set -euo pipefail
+runs=${1:-build/signoff/tsen/spec}
+cd "$(dirname "$0")/.."
+
+for corner in tt slow_cold fast_hot; do
+    [ -f "$runs/tempsweep/$corner/counts.txt" ] || { echo "plots: no $runs/tempsweep/$corner/counts.txt" >&2; exit 1; }
+done
+wave="$runs/convert/tt_temp_27/waveform.txt"
+[ -f "$wave" ] || { echo "plots: no $wave" >&2; exit 1; }
+
+gnuplot <<PLOT
+set terminal pngcairo size 720,440 font "sans,10"
+set grid
+set key top left
+
+set output "doc/count_vs_temperature.png"
+set xlabel "temperature (C)"
+set ylabel "count"
+set y2label "reading - temperature, tt (C)"
+set y2tics
+set ytics nomirror
+u(n) = (n - 256.0) / 128.0
+c0 = $(awk '$1 == "c0" {print $2}' data/cubic.txt)
+c1 = $(awk '$1 == "c1" {print $2}' data/cubic.txt)
+c2 = $(awk '$1 == "c2" {print $2}' data/cubic.txt)
+c3 = $(awk '$1 == "c3" {print $2}' data/cubic.txt)
+reading(n) = c0 + u(n) * (c1 + u(n) * (c2 + u(n) * c3))
+plot "$runs/tempsweep/tt/counts.txt" using 1:2 with linespoints title "tt", \
+     "$runs/tempsweep/slow_cold/counts.txt" using 1:2 with linespoints title "slow_cold", \
+     "$runs/tempsweep/fast_hot/counts.txt" using 1:2 with linespoints title "fast_hot", \
+     "$runs/tempsweep/tt/counts.txt" using 1:(reading(\$2) - \$1) axes x1y2 with lines dashtype 2 title "cubic residue, tt"
+
+set output "doc/conversion.png"
+unset y2label
+unset y2tics
+set ytics mirror
+set xlabel "time (us)"
+set ylabel "v (V)"
+set key top right
+plot "$wave" using (\$1 * 1e6):2 with lines title "vc", \
+     "$wave" using (\$1 * 1e6):(\$3 * 0.5) with lines title "comp / 2"
+PLOT
+echo "wrote doc/count_vs_temperature.png and doc/conversion.png"
