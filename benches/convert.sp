@@ -20,16 +20,16 @@ rtrim4 trim4 vdd 1k
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_source clk 50
 
-* reset released once the core has settled, then one conversion
-vrst_n rst_n_source 0 pwl(0 0 30u 0 30.002u {vdd})
+* reset released 55 us after the supply ramp, once the core has settled, then one conversion
+vrst_n rst_n_source 0 pwl(0 0 65u 0 65.002u {vdd})
 rrst_n rst_n_source rst_n 1k
-vstart start_source 0 pwl(0 0 31.025u 0 31.027u {vdd} 32.025u {vdd} 32.027u 0)
+vstart start_source 0 pwl(0 0 66.025u 0 66.027u {vdd} 67.025u {vdd} 67.027u 0)
 rstart start_source start 1k
 
 .control
 save v(vdd) v(start) v(done) v(err) v(vc) v(comp) v(chg) v(dis) v(rst)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
-tran 10n 136u 0 20n
+tran 10n 171u 0 20n
 
 meas tran tstart when v(start)=0.8 rise=1
 meas tran tdone when v(done)=0.8 rise=1

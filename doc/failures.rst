@@ -107,3 +107,8 @@ Vectors of an earlier plot in ngspice control blocks
 ----------------------------------------------------
 
 A vector made with ``let`` after ``op`` is not found by ``$&`` once an ``ac`` or ``tran`` analysis has made a new current plot, so ``alter vchg dc = $&supply`` failed and the first supply bench never switched chg on. Values that later analyses need are copied into control variables with ``set`` right after the analysis that makes them.
+
+First conversion before the core had settled
+--------------------------------------------
+
+With rst_n released 20 us after the end of the 10 us supply ramp, the conversion at tt, 110 C read 381 in one run and 384 in another against a front-end count of 382.8, because the core is still within a few tenths of a percent of its final current at that time (the start-up row allows 1 % at 50 us). The convert bench now releases rst_n 55 us after the ramp, and the reading at tt, 110 C is 109.7 C from a count of 382.

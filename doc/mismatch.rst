@@ -1,7 +1,7 @@
 Mismatch shares
 ===============
 
-The untrimmed error at 27 C from mismatch is 1.46 C at one sigma over 30 samples of the kit's mismatch models (``ratio`` bench, ``signoff run``, schematic, tt). To see where it comes from, ``signoff sim signoff/tsen.toml shares --corner tt`` shifts the threshold of each matched device in turn by one sigma of the kit's coefficient (A_VT / sqrt(W·L)) and measures the front-end count again. Resistor and pnp shares are computed from the kit's coefficients, not simulated. One code is 0.719 C at the count of 229.07.
+The untrimmed error at 27 C from mismatch is 1.53 C at one sigma over 30 samples of the kit's mismatch models (``ratio`` bench, ``signoff run``, schematic, tt). To see where it comes from, ``signoff sim signoff/tsen.toml shares --corner tt`` shifts the threshold of each matched device in turn by one sigma of the kit's coefficient (A_VT / sqrt(W·L)) and measures the front-end count again. Resistor and pnp shares are computed from the kit's coefficients, not simulated. One code is 0.719 C at the count of 229.07.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ The untrimmed error at 27 C from mismatch is 1.46 C at one sigma over 30 samples
    * - pnp is (kit coefficient)
      - 0.181
 
-The root sum of squares is 1.29 C, against 1.46 C from the 30 samples. The samples also hold devices that are not listed (the bias generators and the start-up), the pnp current gain, and the sampling spread of a sigma from 30 draws (about 13 %).
+The root sum of squares is 1.29 C, against 1.53 C from the 30 samples. The samples also hold devices that are not listed (the bias generators and the start-up), the pnp current gain, and the sampling spread of a sigma from 30 draws (about 13 %).
 
 The diode side of the core mirror weighs about twice the other side (-0.94 against +0.49 code for the same shift), because a ratio error on the diode side also unbalances the NMOS pair, as finding 4 of the design review says.
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: bash scripts/plots.sh RUN_FOLDER
+# usage: bash scripts/plots.sh [SPEC_FOLDER [WAVEFORM]]
 # draws doc/count_vs_temperature.png and doc/conversion.png from the spec folder
 # of a signoff run (build/signoff/tsen/spec); needs gnuplot
 set -euo pipefail
@@ -9,11 +9,11 @@ cd "$(dirname "$0")/.."
 for corner in tt slow_cold fast_hot; do
     [ -f "$runs/tempsweep/$corner/counts.txt" ] || { echo "plots: no $runs/tempsweep/$corner/counts.txt" >&2; exit 1; }
 done
-wave="$runs/convert/tt_temp_27/waveform.txt"
+wave=${2:-$runs/convert/tt_temp_27/waveform.txt}
 [ -f "$wave" ] || { echo "plots: no $wave" >&2; exit 1; }
 
 gnuplot <<PLOT
-set terminal pngcairo size 720,440 font "sans,10"
+set terminal pngcairo size 720,440 font "sans,10" noenhanced
 set grid
 set key top left
 

@@ -36,6 +36,59 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 
 `circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches.
 
+## Results
+
+All figures come from `signoff run signoff/tsen.toml` on the schematic (no block is drawn yet) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+
+| row | limit | worst figure | where | status |
+| --- | --- | --- | --- | --- |
+| untrimmed reading at tt, -20, 27 and 110 C (function_typical) | at most 1.5 C | 0.73 C | tt, -20 C | met |
+| untrimmed reading at every corner (function_corners) | at most 10 C | 1.35 C | fast_hot | met |
+| cycles from start to a held count (conversion_cycles) | at most 1024 | 802 | slow_cold | met |
+| least slope of the count, -20 to 110 C (resolution) | at least 1.0 codes/C | 1.113 codes/C | tt | met |
+| untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | at most 2.5 C | 1.53 C | tt | met |
+| count shift between resistor corners at 27 C (res_corner_shift) | at most 2 codes | 0.05 code | slow_cold | met |
+| count shift from 1.62 to 1.98 V at 27 C (supply_shift) | at most 1 code | 0.73 code | fast_hot | met |
+| core start-up, 10 us and 1 ms ramps at -20 and 110 C (startup) | at most 1 % | 0.25 % | slow_cold, 10 us, -20 C | met |
+| supply current while converting, logic included (supply_current) | at most 80 uA | 21.6 uA | tt | met |
+| VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | at least 60 deg | 66.0 deg | slow_cold, -20 C | met |
+| error after one-point trim (trimmed_error, stretch 2.0 C) | at most 3.0 C | | | model not built |
+| model against transistors (model_agreement) | at most 1 code | | | model not built |
+| controller bench and reset test (logic_bench, logic_reset) | 0 | | | not built |
+| controller through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0, 0 ns, 0 ns | | | not built |
+
+The conversions of the convert bench read:
+
+| corner, temperature | count | reading (C) | cycles |
+| --- | --- | --- | --- |
+| tt, -20 C | 172 | -19.27 | 725 |
+| tt, 27 C | 229 | 26.94 | 731 |
+| tt, 110 C | 382 | 109.71 | 831 |
+| slow_cold (-20 C) | 170 | -21.09 | 802 |
+| fast_hot (110 C) | 386 | 111.35 | 795 |
+
+The count tables above come from two runs of the same tree: the rows from `signoff run signoff/tsen.toml`, the conversion table from `signoff sim signoff/tsen.toml convert` after the reset release was moved to 55 us after the supply ramp (the rows of that run are the same to the figure). A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE.
+
+Beyond the rows, these runs were made once, outside CI, on the schematic:
+
+| run | figure |
+| --- | --- |
+| current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`) | 17.0 uA and 30.9 uA |
+| supply bench with the first-cut core without cascodes (`tests/cases/tsen_core_nocascode.spice`, `tests/cases/supply_ratio.sp`, tt) | 10.2 codes, against 0.26 with cascodes |
+| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim ... cases --corner tt --at vc_start=0,1.8`) | 229, 229 and 229 after the cut, every switch open under rst_n |
+| mismatch shares (`signoff sim ... shares --corner tt`, `doc/mismatch.rst`) | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
+| crossed corners (`tests/cases/crossings.toml`: ff 1.62 V 110 C low passives; ss 1.62 V -20 C low passives; ff 1.98 V 110 C high passives) | conversions within 1.09 C at -20, 27 and 110 C, start-up within 0.31 %, phase margin at least 67.4 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
+
+The crossed conversions were run with the reset released 20 us after the supply ramp. Two planted faults are listed in `signoff/tsen.toml`: the VBE/R copy without its cascode (the supply shift grows to 1.65 to 2.20 codes) and a controller that continues after err (two cases of the controller testbench fail). Both are caught in the last run.
+
+![count against temperature](doc/count_vs_temperature.png)
+
+![one conversion at tt, 27 C](doc/conversion.png)
+
+The plots are drawn by `scripts/plots.sh` from the runs named above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, and vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE).
+
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
 ## Pins
 
 | pin | direction | function |
@@ -70,14 +123,6 @@ The count maps to degrees through the cubic in `data/cubic.txt`, which `scripts/
 
     reading = c0 + c1·u + c2·u² + c3·u³,   u = (count - 256) / 128
 
-## Results
-
-All figures come from `signoff run signoff/tsen.toml` on the schematic (no block is drawn yet) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
-
-RESULTS_TABLE
-
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
-
 ## Running
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
@@ -87,7 +132,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 Both install the Debian packages they call (`scripts/setup.sh`) and build the controller for d_cosim and as gates from source. `make cubic` fits the cubic again, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI_TIME
+CI (`.ci/run`) took 717 s on 8 cores in a clean clone with an empty HOME.
 
 ## Testbenches
 
