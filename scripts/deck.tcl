@@ -67,3 +67,12 @@ proc device_size {cells block name} {
     }
     return [list $type $w $l]
 }
+
+# the corner's header and cells from signoff, and the front end of the ratio bench
+proc front_end_parts {root} {
+    global env
+    return [list [slurp $env(SIGNOFF_HEADER)] [slurp $env(SIGNOFF_NETLIST)] \
+        [deck_body [file join $root circuit tsen_top.spice]] \
+        [deck_body [file join $root benches frontend.inc]] \
+        [deck_body [file join $root benches ratio.sp]]]
+}

@@ -5,11 +5,7 @@ source [file join $here deck.tcl]
 measure::main {
     set root [measure::root]
     set folder $env(SIGNOFF_DIR)
-    set header [slurp $env(SIGNOFF_HEADER)]
-    set cells [slurp $env(SIGNOFF_NETLIST)]
-    set top [deck_body [file join $root circuit tsen_top.spice]]
-    set front [deck_body [file join $root benches frontend.inc]]
-    set measure [deck_body [file join $root benches ratio.sp]]
+    lassign [front_end_parts $root] header cells top front measure
     set counts {}
     foreach end {high low} {
         set deck "* tsen front-end ratio, resistors and capacitors $end\n"

@@ -27,11 +27,7 @@ set groups {
 measure::main {
     set root [measure::root]
     set folder $env(SIGNOFF_DIR)
-    set header [slurp $env(SIGNOFF_HEADER)]
-    set cells [slurp $env(SIGNOFF_NETLIST)]
-    set top [deck_body [file join $root circuit tsen_top.spice]]
-    set front [deck_body [file join $root benches frontend.inc]]
-    set measure [deck_body [file join $root benches ratio.sp]]
+    lassign [front_end_parts $root] header cells top front measure
     regexp {\.control\n(.*)\.endc} $measure -> steps
 
     set control ".control\nset wr_singlescale\n"

@@ -3,6 +3,9 @@ package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 tcltest::configure -verbose {e}
+# scratch files of the tests go under build/, never into the work tree
+file mkdir [file join $root build test_scratch]
+tcltest::configure -tmpdir [file join $root build test_scratch]
 foreach path [lsort [glob -directory $here *.test]] {
     source $path
 }
