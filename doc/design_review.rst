@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A core mirror at W/L near 2 broke the headroom at ss, -20 C, 1.62 V and added a cold-only offset.
      - major
      - Weak inversion at W/L of 16 with L = 20 um.
-     - ``startup`` and ``convert`` at slow_cold. The crossed run with low R at slow process is listed as open.
+     - ``startup`` and ``convert`` at slow_cold. The crossed corner with slow transistors, 1.62 V, -20 C and low passives (``tests/cases/crossings.toml``) was run once outside CI; its figures are in the README, and its place in CI is listed as pending (crossings).
    * - 8
      - The CPU estimate was low: six conversions, fault reruns, and a gate-level controller over a whole conversion.
      - minor

@@ -38,7 +38,7 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 
 ## Results
 
-All figures come from `signoff run signoff/tsen.toml` on the schematic (no block is drawn yet) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+All figures come from the `signoff run signoff/tsen.toml` of one CI run (`.ci/run` in a clean clone, 2026-12-25) on the schematic (no block is drawn yet) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 
 | row | limit | worst figure | where | status |
 | --- | --- | --- | --- | --- |
@@ -67,7 +67,7 @@ The conversions of the convert bench read:
 | slow_cold (-20 C) | 170 | -21.09 | 802 |
 | fast_hot (110 C) | 386 | 111.35 | 795 |
 
-The count tables above come from two runs of the same tree: the rows from `signoff run signoff/tsen.toml`, the conversion table from `signoff sim signoff/tsen.toml convert` after the reset release was moved to 55 us after the supply ramp (the rows of that run are the same to the figure). A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE.
+Both tables above come from that same CI run: the rows from its `table.md`, the counts and cycles from the `conversion.txt` that the convert bench writes at each corner. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE.
 
 Beyond the rows, these runs were made once, outside CI, on the schematic:
 
@@ -132,7 +132,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 Both install the Debian packages they call (`scripts/setup.sh`) and build the controller for d_cosim and as gates from source. `make cubic` fits the cubic again, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 717 s on 8 cores in a clean clone with an empty HOME.
+CI (`.ci/run`) took 543 s on 8 cores in a clean clone with an empty HOME.
 
 ## Testbenches
 
