@@ -27,6 +27,7 @@ vstart start_source 0 pwl(0 0 66.025u 0 66.027u {vdd} 67.025u {vdd} 67.027u 0)
 rstart start_source start 1k
 
 .control
+set num_threads=1
 save v(vdd) v(start) v(done) v(err) v(vc) v(comp) v(chg) v(dis) v(rst)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 tran 10n 171u 0 20n

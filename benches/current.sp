@@ -31,19 +31,22 @@ vcomp comp_source 0 pwl(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd
 rcomp comp_source comp 1k
 ccomp_analog comp_analog 0 3f
 
-* switch and status wires
-ccount0 count0 0 5f
-ccount1 count1 0 5f
-ccount2 count2 0 5f
-ccount3 count3 0 5f
-ccount4 count4 0 5f
-ccount5 count5 0 5f
-ccount6 count6 0 5f
-ccount7 count7 0 5f
-ccount8 count8 0 5f
-cdone done 0 5f
-cbusy busy 0 5f
-cerr err 0 5f
+* switch and status wires, as in the RTL co-simulation
+cchg chg 0 20f
+cdis dis 0 20f
+crst rst 0 20f
+ccount0 count0 0 10f
+ccount1 count1 0 10f
+ccount2 count2 0 10f
+ccount3 count3 0 10f
+ccount4 count4 0 10f
+ccount5 count5 0 10f
+ccount6 count6 0 10f
+ccount7 count7 0 10f
+ccount8 count8 0 10f
+cdone done 0 10f
+cbusy busy 0 10f
+cerr err 0 10f
 
 .nodeset v(xtop.pbias)={vdd-0.55} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.pvbe)={vdd-0.55}
 
@@ -51,6 +54,7 @@ cerr err 0 5f
 .option klu method=trap trtol=1
 
 .control
+set num_threads=1
 save v(chg) v(dis) v(rst) i(vsup)
 tran 10n 8.5u 0 10n
 

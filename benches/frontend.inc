@@ -20,7 +20,7 @@ rrst rst_drive rst 1k
 * synchroniser input
 ccomp comp 0 3f
 
-* vc steps across the ramp and holds each level for 30 us, so the
+* vc steps across the ramp in 1 us and holds each level for 29 us (the first for 30 us), so the
 * current at the end of each hold is free of displacement current
 vvc vc 0 ac 1 pwl(0 0.3 30u 0.3 31u 0.35 60u 0.35 61u 0.4 90u 0.4 91u 0.45 120u 0.45 
 + 121u 0.5 150u 0.5 151u 0.55 180u 0.55 181u 0.6 210u 0.6 211u 0.65 240u 0.65 241u 0.7 

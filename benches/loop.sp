@@ -1,5 +1,4 @@
 vbe/r amplifier loop gain
-.option num_threads=1
 
 .include ../circuit/tsen_top.spice
 
@@ -32,6 +31,7 @@ iloop 0 xtop.xvbe.fb dc 0 ac 0
 .nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.pvbe)={vdd-0.5}
 
 .control
+set num_threads=1
 let worst = 1000
 let worst_ugf = 0
 foreach code 0 16 31
@@ -72,6 +72,7 @@ foreach code 0 16 31
   end
 end
 echo phase_margin_deg = $&worst
+* unity-gain frequency of the code with the least phase margin
 echo unity_gain_khz = $&worst_ugf
 .endc
 .end

@@ -3,6 +3,7 @@ tsen front-end ratio at one temperature
 .include frontend.inc
 
 .control
+set num_threads=1
 set wr_singlescale
 op
 let supply = v(vdd)

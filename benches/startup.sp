@@ -1,6 +1,5 @@
 core start-up from a supply ramp
 .include ../circuit/tsen_top.spice
-.option num_threads=1
 
 * gear integration, because the trapezoidal rule leaves a step-to-step ringing of about
 * 1 % on the probe current, which a measure at one instant picks up as settling error
@@ -39,6 +38,7 @@ rramp ramp 0 1meg
 .save i(vcore) v(ramp)
 
 .control
+set num_threads=1
 op
 let core_op = i(vcore)
 let tend = v(ramp) * 1u + 50u
@@ -50,6 +50,13 @@ meas tran core_final find i(vcore) at = $tend
 if core_final gt 0
   let error = 100 * abs(core_final - $core_op) / $core_op
 else
+  let error = 100
+end
+* a core found off by the operating point too would compare two leakages; the probe
+* carries at least 0.35 ua in a started core at every corner, so below 0.1 ua it is off
+let core_op_now = $core_op
+if core_op_now lt 0.1e-6
+  echo "the operating point found the core off"
   let error = 100
 end
 let core_op_ua = $core_op * 1e6

@@ -3,6 +3,7 @@ tsen front-end ratio at both ends of the supply range
 .include frontend.inc
 
 .control
+set num_threads=1
 set wr_singlescale
 foreach level 1.62 1.98
   alter vsup dc = $level

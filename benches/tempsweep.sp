@@ -3,6 +3,7 @@ tsen front-end ratio from -20 to 110 C
 .include frontend.inc
 
 .control
+set num_threads=1
 set wr_singlescale
 foreach tc -20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110
   option temp = $tc

@@ -48,7 +48,7 @@ xq8_6 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8_7 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ncas: vbe + vds of a narrow device + vgs of a cascode
-* short unit-density copy, so that pbias carries no third large gate
+* short unit-density copy, so that it adds no further large gate to pbias
 xmnu ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmng ncas ncas nx vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnt nx ncas ne vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -101,11 +101,13 @@ xmnsc pcas ncas ms vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=8
 xqp vss vss pe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * start-up
-* a unit copy of the mirror current is compared with a fixed sink of 0.2 to 0.5 uA. While
-* the sink wins, pbias is pulled down and ng and ncas up. The copy reads through a cascode on pcas,
-* which only falls once ng has turned on the replica branch, to avoid releasing the kick
-* before the nmos side has caught up. In operation det sits within 30 mv of vdd and all
-* kick gates are at a rail.
+* a unit copy of the mirror current (0.7 to 1.5 ua over the corners) is compared with a fixed
+* sink of ten long devices in series (about 0.34 ua at tt, 27 c; 0.17 to 0.61 ua over the
+* corners). While the sink wins, pbias is pulled down and ng and ncas up. The copy reads
+* through a cascode on pcas, which only falls once ng has turned on the replica branch, to
+* avoid releasing the kick before the nmos side has caught up. In operation det sits within
+* 60 mv of vdd (55 mv at ff, 1.98 v, -20 c, where the sink is strongest) and all kick gates
+* are at a rail.
 xmss sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmssc det pcas sense vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsr0 det vdd sr1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

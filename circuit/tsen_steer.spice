@@ -1,7 +1,7 @@
 .subckt tsen_steer vdd vss pbias pcas ncas pvbe chg dis rst vc
-* ncas is left unconnected. The core's ncas sits near VBE1 plus two gate drops, too high
-* for a sink whose output must reach the bottom of the ramp, so the sink cascode is biased
-* here from the mirror current.
+* ncas is left unconnected. The core's ncas sits at a VBE plus the vds of a narrow device
+* plus a cascode's vgs, too high for a sink whose output must reach the bottom of the ramp,
+* so the sink cascode is biased here from the mirror current.
 
 * sink cascode bias
 xpa ncas_local pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.6 ps=160.6
@@ -14,7 +14,8 @@ xp1 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8
 xp2 pout pcas psource vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * ptat steering
-* lvt so that pout stays below the cascode's source at the bottom of the ramp
+* lvt, so that the switch conducts at the bottom of the ramp with pout low enough to keep xp2
+* saturated
 xpsv pout chg_gate_vc vc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsd pout chg_gate_dump pdump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dump level near the bottom of the ramp

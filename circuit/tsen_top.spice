@@ -20,4 +20,4 @@ cwire_ncas ncas vss 40f
 cwire_pvbe pvbe vss 30f
 cwire_vc vc vss 30f
 cwire_comp comp vss 10f
-.ends
+.ends tsen_top

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - An uncascoded core moves the count 9 to 12 codes between 1.62 and 1.98 V at 27 C, because the kit's long-channel output resistance comes from PDIBLC2 alone.
      - blocking
      - NMOS pair cascoded on both sides, both sides of the PMOS mirror cascoded on pcas with the diode taken below its cascode, PTAT and VBE/R copies cascoded.
-     - ``supply`` at every corner (row supply_shift). The core without cascodes (``tests/cases/tsen_core_nocascode.spice``) gave 10.2 codes, recorded in the failures list.
+     - ``supply`` at every corner (row supply_shift). The core without cascodes (``tests/cases/tsen_core_nocascode.spice``) gave 10.2 codes with the first-cut blocks, recorded in the failures list, and 9.90 codes against 0.70 with the cascoded core when ``tests/cases/supply_ratio.sp`` was run again with the present blocks at tt (DC, 27 C).
    * - 2
      - A reset level biased near 1 uA moves 40 pF by only 80 mV in 16 cycles, so PRECHARGE times out after power-up and the first conversion ends in err.
      - blocking
@@ -25,17 +25,17 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 3
      - The datasheet trim formula moved the code the wrong way: a part reading +3 C got code 12 and read about +6 C.
      - major
-     - code = 16 + round((reading - 27) / step), with step the measured 0.75 C.
+     - code = 16 + round((reading - 27) / step), with step the trim step measured on the part (0.79 C at 27 C by arithmetic on the schematic: one R2 segment in 211 against the slope of the typical ``tempsweep``).
      - Not yet built: the model test that trims parts reading +3 C and -3 C comes with the model.
    * - 4
      - The mismatch budget counted the core mirror's error as VT·e, but the NMOS pair then runs at unequal currents too, so dVBE moves by e·(VT + 1/(gm/I)). The first sizes reached 2.1 to 2.6 C against 2.5 C.
      - major
      - Weak-inversion PMOS family at W 320 L 20, corrected budget with a target of 1.8 C.
-     - ``ratio`` with 30 mismatch samples (row mismatch_untrimmed). The run that gives each source's share is listed as open.
+     - ``ratio`` with 30 mismatch samples (row mismatch_untrimmed). Each source's share was run once at tt by the ``shares`` bench (the mismatch shares document); that bench is not in CI, which is listed as pending.
    * - 5
      - Quantisation took most of the trimmed-error row: one code at 27 C from a single-conversion trim, plus 0.92 C at -20 C, and a trim step of 0.80 C.
      - major
-     - Continuous mode carries the residue, the trim reads the mean of 16 conversions, the tap step is 0.46 % of N.
+     - Continuous mode carries the residue, the trim reads the mean of 16 conversions, the tap step is one R2 segment in 211, 0.47 % of N.
      - The controller testbench checks that the mean of 16 continuous counts lies within 0.1 code of the ratio. The model rows are not yet built.
    * - 6
      - With uncascoded source and sink the ramp's mid-point moves 0.15 V between passive corners, which moves N by 2.6 codes, and a bench that holds vc at one voltage would miss it.

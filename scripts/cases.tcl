@@ -4,10 +4,16 @@ measure::main {
     set folder [measure::run_folder]
     set vdd [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
     set start [measure::number $env(SIGNOFF_VC_START) SIGNOFF_VC_START]
-    set record [measure::read_info [file join $folder cases.txt] \
-        {vc_first charge_cut chg_before_cut chg_after_cut dis_after_cut rst_after_cut err_first err_last}]
+    set wanted {vc_first charge_cut chg_before_cut chg_after_cut dis_after_cut rst_after_cut err_first err_last}
+    for {set bit 0} {$bit <= 8} {incr bit} {
+        lappend wanted count${bit}_first count${bit}_last
+    }
+    set record [measure::read_info [file join $folder cases.txt] $wanted]
     set first [measure::read_count $record $vdd count _first]
     set last [measure::read_count $record $vdd count _last]
+    # charge_cut is the fourth rise of chg: PRECHARGE and CHARGE of the first conversion,
+    # then PRECHARGE and CHARGE of the second. Before the cut at 130 us and with chg still
+    # high just before it, the cut falls in that CHARGE.
     set failures 0
     set checks [list \
         "vc starts at the preset level" [expr {abs([dict get $record vc_first] - $start) < 0.01}] \

@@ -47,7 +47,7 @@ proc simulate {folder deck} {
     set failed [catch {exec ngspice -b run.sp > $log 2>@1} message]
     cd $previous
     set text [slurp $log]
-    if {[regexp -line {^.*(Error|error:|simulation\(s\) aborted|Timestep too small).*$} $text line]} {
+    if {[regexp -line {^.*(Error|error:|simulation\(s\) aborted|Timestep too small|no such command|is not available).*$} $text line]} {
         error "ngspice failed in $folder: [string trim $line]"
     }
     if {$failed} {

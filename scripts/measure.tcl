@@ -239,6 +239,7 @@ proc measure::least_slope {points} {
 }
 
 proc measure::logic_level {volts vdd name} {
+    set volts [number $volts $name]
     if {$volts < 0.1 * $vdd} {
         return 0
     } elseif {$volts > 0.9 * $vdd} {

@@ -2,15 +2,15 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::main {
     set folder [measure::run_folder]
-    set points {}
-    foreach path [glob -nocomplain -directory $folder frontend_*.txt] {
-        set temp [string range [file rootname [file tail $path]] 9 end]
-        lappend points [list [measure::number $temp "temperature of $path"] \
-            [dict get [measure::front_count $folder _$temp] count]]
+    # every temperature of benches/tempsweep.sp must have its run; a missing one fails
+    set temps {-20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110}
+    set found [llength [glob -nocomplain -directory $folder frontend_*.txt]]
+    if {$found != [llength $temps]} {
+        error "$found front-end records in $folder, [llength $temps] expected"
     }
-    set points [lsort -real -index 0 $points]
-    if {[llength $points] < 10 || [lindex $points 0 0] > -20 || [lindex $points end 0] < 110} {
-        error "the sweep in $folder does not reach from -20 to 110 C in ten steps or more"
+    set points {}
+    foreach temp $temps {
+        lappend points [list $temp [dict get [measure::front_count $folder _$temp] count]]
     }
     set handle [open [file join $folder counts.txt] w]
     puts $handle "# temperature count, front-end ratio at code 16"

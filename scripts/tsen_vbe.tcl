@@ -44,7 +44,8 @@ lappend out [mos xmvbec pfet_01v8_lvt t[expr {$taps - 1}] pcas vbe_drain vdd 160
 lappend out ""
 lappend out "* pvbe start-up"
 lappend out "* while the output current is below a third of the core current, pvbe is pulled down at"
-lappend out "* about 3 ua. The amplifier alone slews pvbe from vdd at about 4 mv/us."
+lappend out "* about 7 ua (tt, 27 c, pvbe near vdd). The amplifier alone slews pvbe from vdd at about"
+lappend out "* 4 mv/us."
 lappend out [mos xmvs pfet_01v8_lvt vbe_sense pvbe vdd vdd 15 2.5]
 lappend out [mos xmvsc pfet_01v8_lvt vbe_detect pcas vbe_sense vdd 10 1]
 lappend out [mos xmvr nfet_01v8 vbe_detect nbias vss vss 10 20]

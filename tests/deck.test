@@ -48,3 +48,34 @@ test size-missing {a device that is not there fails} -body {
 test size-no-block {a block that is not there fails} -body {
     device_size $netlist vbe xmpa
 } -returnCodes error -result {no subcircuit tsen_vbe in the netlist}
+
+# deck text
+
+test body-kept {title, includes, comments and a lone .end go; .ends and .endc stay} -body {
+    set path [file join [tcltest::temporaryDirectory] body.sp]
+    spill $path "tsen front end\n.include /kit/models.spice\n* the core\n.subckt tsen_core vdd vss\nr1 vdd vss 1k\n.ends tsen_core\n  .INCLUDE /kit/other.spice\n.control\nop\n.endc\n.end  \n"
+    deck_body $path
+} -result ".subckt tsen_core vdd vss\nr1 vdd vss 1k\n.ends tsen_core\n.control\nop\n.endc\n"
+
+# ngspice runs
+
+test simulate-divider {a good deck runs and leaves its log} -body {
+    set folder [file join [tcltest::temporaryDirectory] divider]
+    set before [pwd]
+    simulate $folder "* divider\nv1 in 0 dc 1.8\nr1 in mid 1k\nr2 mid 0 2k\n.control\nop\nprint v(mid)\n.endc\n.end\n"
+    regexp -line {^v\(mid\) = (\S+)} [slurp [file join $folder run.log]] -> mid
+    list [format %.4f $mid] [expr {[pwd] eq $before}]
+} -result {1.2000 1}
+
+test simulate-device {an unknown subcircuit fails, back in the bench folder} -body {
+    set before [pwd]
+    set failed [catch {simulate [file join [tcltest::temporaryDirectory] device] \
+        "* unknown device\nv1 in 0 dc 1.8\nx1 in 0 tsen_none\n.control\nop\n.endc\n.end\n"} message]
+    list $failed [string match {ngspice failed in *unknown subckt*} $message] [expr {[pwd] eq $before}]
+} -result {1 1 1}
+
+# a misspelt command would silently skip a step of the measurement
+test simulate-command {an unknown control command fails} -body {
+    simulate [file join [tcltest::temporaryDirectory] command] \
+        "* unknown command\nv1 in 0 dc 1.8\nr1 in 0 1k\n.control\nop\nwrdat out.txt v(in)\n.endc\n.end\n"
+} -returnCodes error -match glob -result {ngspice failed in *wrdat*}

@@ -52,6 +52,12 @@ test ramp-swapped {currents of the wrong sign fail} -body {
     measure::ramp_ratio $charge $discharge 0.4 45e-12 100e-9 256
 } -returnCodes error -match glob -result {charge current*not into vc}
 
+test ramp-discharge-sign {a discharge current into vc fails on its own} -body {
+    set charge [sweep 0.2 1.5 0.01 {expr {0.9e-6}}]
+    set discharge [sweep 0.2 1.5 0.01 {expr {1.0e-6}}]
+    measure::ramp_ratio $charge $discharge 0.4 45e-12 100e-9 256
+} -returnCodes error -result {discharge current 1e-06 A at 0.4000 V is not out of vc}
+
 test ramp-short {a sweep that ends below the top fails} -body {
     set charge [sweep 0.2 0.8 0.01 {expr {0.9e-6}}]
     set discharge [sweep 0.2 0.8 0.01 {expr {-1.0e-6}}]
@@ -105,15 +111,38 @@ test cubic-few {three points do not fix a cubic} -body {
     measure::cubic_fit {{170 -20} {230 27} {380 110}}
 } -returnCodes error -match glob -result {a cubic needs four points*}
 
+# the keys are out of order on purpose: coefficients are read by name
+test cubic-read {a cubic file reads back and evaluates below the center} -body {
+    set cubic [measure::read_cubic [scratch c1.txt "# fit\ncenter 256.0\nscale 128.0\nc3 1.5\nc1 80\nc0 45\nc2 -3\n"]]
+    list $cubic [format %.4f [measure::cubic_eval $cubic 192]]
+} -result [list {45.0 80.0 -3.0 1.5} [format %.4f [expr {45 - 80 * 0.5 - 3 * 0.25 - 1.5 * 0.125}]]]
+
+test cubic-read-center {a cubic fitted about another center fails} -body {
+    measure::read_cubic [scratch c2.txt "center 250.0\nscale 128.0\nc0 45\nc1 80\nc2 -3\nc3 1.5\n"]
+} -returnCodes error -match glob -result {*c2.txt is scaled about 250.0/128.0, not 256.0/128.0}
+
+test cubic-read-scale {a cubic fitted on another scale fails} -body {
+    measure::read_cubic [scratch c3.txt "center 256.0\nscale 64.0\nc0 45\nc1 80\nc2 -3\nc3 1.5\n"]
+} -returnCodes error -match glob -result {*c3.txt is scaled about 256.0/64.0, not 256.0/128.0}
+
+test cubic-read-missing {a cubic file without c3 fails} -body {
+    measure::read_cubic [scratch c4.txt "center 256.0\nscale 128.0\nc0 45\nc1 80\nc2 -3\n"]
+} -returnCodes error -match glob -result {*c4.txt has no c3}
+
 # least slope
 
 test slope-first {the least slope at the cold end} -body {
     measure::least_slope {{-20 170.0} {0 192.0} {20 216.0}}
 } -result 1.1
 
-test slope-last {the least slope at the hot end, in either order} -body {
-    measure::least_slope {{20 216.0} {0 190.0} {-20 166.0}}
-} -result 1.2
+test slope-last {the least slope at the hot end, given hot first} -body {
+    measure::least_slope {{20 212.0} {0 190.0} {-20 164.0}}
+} -result 1.1
+
+# slopes 1.3, 1.05 and 1.25 once sorted; unsorted neighbours would give 1.15 at least
+test slope-middle {the least slope between the ends, given out of order} -body {
+    format %.4f [measure::least_slope {{0 187.0} {-40 140.0} {20 212.0} {-20 166.0}}]
+} -result 1.0500
 
 test slope-single {one temperature gives no slope} -body {
     measure::least_slope {{27 229.0}}
@@ -160,14 +189,51 @@ test conversion-order {done before start fails} -body {
     measure::read_conversion $info 1.8 100e-9
 } -returnCodes error -result {done rose before start}
 
+# bits of two samples of the count in one record, as the cases bench writes them
+proc sampled_counts {first last} {
+    set info [dict create]
+    for {set bit 0} {$bit < 9} {incr bit} {
+        dict set info count${bit}_first [expr {($first >> $bit) & 1 ? 1.79 : 0.01}]
+        dict set info count${bit}_last [expr {($last >> $bit) & 1 ? 1.79 : 0.01}]
+    }
+    return $info
+}
+
+# 229 = 0b011100101 reads 334 with the bits reversed; 26 tells the suffixes apart
+test count-bits {count0 is the least significant bit, each suffix its own count} -body {
+    set info [sampled_counts 229 26]
+    list [measure::read_count $info 1.8 count _first] [measure::read_count $info 1.8 count _last]
+} -result {229 26}
+
+test count-missing {a record without one bit fails} -body {
+    set info [sampled_counts 229 26]
+    dict unset info count4_last
+    measure::read_count $info 1.8 count _last
+} -returnCodes error -result {the record has no count4_last}
+
+test count-garbled {a bit that is no number fails} -body {
+    set info [sampled_counts 229 26]
+    dict set info count2_first failed
+    measure::read_count $info 1.8 count _first
+} -returnCodes error -result {count2_first: 'failed' is not a number}
+
+test count-mid-level {a bit between the rails fails} -body {
+    set info [sampled_counts 229 26]
+    dict set info count5_first 0.9
+    measure::read_count $info 1.8 count _first
+} -returnCodes error -result {count5_first at 0.900 V is no logic level}
+
 # held levels
 
+# after each step the current settles from 1.5 times its DC value, so only
+# the last sample of a hold gives the DC current
 proc staircase {levels hold current} {
     set rows {}
     set t 0.0
     foreach level $levels {
+        set dc [apply [list v $current] $level]
         foreach share {0.0 0.25 0.5 1.0} {
-            lappend rows [list [expr {$t + $share * $hold}] $level [apply [list v $current] $level]]
+            lappend rows [list [expr {$t + $share * $hold}] $level [expr {$dc * (1.5 - 0.5 * $share)}]]
         }
         set t [expr {$t + $hold + 1e-6}]
     }
@@ -192,25 +258,42 @@ test plateaus-ramp {a ramp without holds fails} -body {
     measure::plateaus $rows
 } -returnCodes error -match glob -result {*held levels found*}
 
-test front-count {a run folder gives the count} -body {
-    set folder [file join [tcltest::temporaryDirectory] front]
+# the three files of a front-end run, with currents held at 27 levels from 0.3 V to 1.6 V
+proc front_run {folder suffix frontend charge discharge} {
     file mkdir $folder
     set levels {}
     for {set k 0} {$k < 27} {incr k} {
         lappend levels [expr {0.3 + 0.05 * $k}]
     }
-    set handle [open [file join $folder charge.txt] w]
-    foreach row [staircase $levels 30e-6 {expr {0.9e-6}}] {
-        puts $handle $row
+    foreach name {charge discharge} {
+        set handle [open [file join $folder $name$suffix.txt] w]
+        foreach row [staircase $levels 30e-6 [set $name]] {
+            puts $handle $row
+        }
+        close $handle
     }
+    set handle [open [file join $folder frontend$suffix.txt] w]
+    puts $handle $frontend
     close $handle
-    set handle [open [file join $folder discharge.txt] w]
-    foreach row [staircase $levels 30e-6 {expr {-1.0e-6}}] {
-        puts $handle $row
-    }
-    close $handle
-    set handle [open [file join $folder frontend.txt] w]
-    puts $handle "vref 0.41\ntclk 100e-9\ncap 45e-12"
-    close $handle
+}
+
+test front-count {a run folder gives the count} -body {
+    set folder [file join [tcltest::temporaryDirectory] front]
+    front_run $folder "" "vref 0.41\ntclk 100e-9\ncap 45e-12" {expr {0.9e-6}} {expr {-1.0e-6}}
     format %.3f [dict get [measure::front_count $folder] count]
 } -result 230.400
+
+# Charge 0.9 uA (1 - 0.4 (v - 0.3)) and discharge 1 uA (1 + 0.5 (v - 0.3)), so vref,
+# cap and tclk each move the count. Closed form: C ln(Ic(vref) / Ic(top)) / (0.4 * 0.9 uA)
+# = 256 tclk gives the top, and the count is C ln(Id(top) / Id(vref)) / (0.5 * 1 uA * tclk).
+test front-count-sloped {a suffixed run with sloped currents gives the count} -body {
+    set folder [file join [tcltest::temporaryDirectory] front_sloped]
+    front_run $folder _27 "vref 0.55\ntclk 100e-9\ncap 45e-12" \
+        {expr {0.9e-6 * (1 - 0.4 * ($v - 0.3))}} {expr {-1.0e-6 * (1 + 0.5 * ($v - 0.3))}}
+    set result [measure::front_count $folder _27]
+    list [format %.3f [dict get $result count]] [format %.4f [dict get $result top]]
+} -result [apply {{vref cap tclk} {
+    set top [expr {0.3 + (1 - (1 - 0.4 * ($vref - 0.3)) * exp(-0.4 * 0.9e-6 * 256 * $tclk / $cap)) / 0.4}]
+    set count [expr {$cap / (0.5 * 1.0e-6 * $tclk) * log((1 + 0.5 * ($top - 0.3)) / (1 + 0.5 * ($vref - 0.3)))}]
+    list [format %.3f $count] [format %.4f $top]
+}} 0.55 45e-12 100e-9]

@@ -31,6 +31,7 @@ rstart start_source start 1k
 .nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.pvbe)={vdd-0.5}
 
 .control
+set num_threads=1
 save v(vdd) v(vc) v(chg) v(dis) v(rst) v(done) v(err)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 tran 10n 228u 0 20n

@@ -27,7 +27,7 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 
 | block | file | contents |
 | --- | --- | --- |
-| tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 (1:8), R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up |
+| tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 for the 1:8 pair and two more under the cascode biases, R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up |
 | tsen_vbe | `circuit/tsen_vbe.spice` (typed out by `scripts/tsen_vbe.tcl`) | folded-cascode amplifier with a pfet_01v8_lvt input pair, cascoded P_vbe, R2 string with 32 taps and a 5-bit tap mux, pvbe start-up |
 | tsen_steer | `circuit/tsen_steer.spice` | cascoded PTAT source and VBE/R sink, steering switches with dump nodes, reset switch, control buffers |
 | tsen_cap | `circuit/tsen_cap.spice` (typed out by `scripts/cap_array.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um |
@@ -73,10 +73,10 @@ Beyond the rows, these runs were made once, outside CI, on the schematic:
 
 | run | figure |
 | --- | --- |
-| current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`) | 17.0 uA and 30.9 uA |
-| supply bench with the first-cut core without cascodes (`tests/cases/tsen_core_nocascode.spice`, `tests/cases/supply_ratio.sp`, tt) | 10.2 codes, against 0.26 with cascodes |
-| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim ... cases --corner tt --at vc_start=0,1.8`) | 229, 229 and 229 after the cut, every switch open under rst_n |
-| mismatch shares (`signoff sim ... shares --corner tt`, `doc/mismatch.rst`) | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
+| current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`, run 2026-12-25) | 17.0 uA and 30.9 uA |
+| count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C, the present tsen_vbe and cascoded copies; run 2026-12-25) | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with `circuit/tsen_core.spice` in the same deck |
+| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim ... cases --corner tt --at vc_start=0,1.8`, run 2026-12-25) | 229, 229 and 229 after the cut, every switch open under rst_n |
+| mismatch shares (`signoff sim ... shares --corner tt`, `doc/mismatch.rst`; run again 2026-12-25 with the same root sum) | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
 | crossed corners (`tests/cases/crossings.toml`: ff 1.62 V 110 C low passives; ss 1.62 V -20 C low passives; ff 1.98 V 110 C high passives) | conversions within 1.09 C at -20, 27 and 110 C, start-up within 0.31 %, phase margin at least 67.4 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
 
 The crossed conversions were run with the reset released 20 us after the supply ramp. Two planted faults are listed in `signoff/tsen.toml`: the VBE/R copy without its cascode (the supply shift grows to 1.65 to 2.20 codes) and a controller that continues after err (two cases of the controller testbench fail). Both are caught in the last run.
@@ -97,7 +97,7 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 | clk | in | 10 MHz conversion clock |
 | rst_n | in | asynchronous reset, low opens every switch and returns to IDLE |
 | start | in | starts a conversion; held high, conversions follow one another |
-| trim[4:0] | in | static trim code, 16 nominal, one code is 0.46 % of N (0.75 C at 27 C) |
+| trim[4:0] | in | static trim code, 16 nominal; a larger code selects a lower R2 tap and lowers N. One code is one R2 segment in the 211 below tap 15 (code 16), 0.47 % of N, about 0.79 C at 27 C by the 1.38 codes/C slope of the typical tempsweep in that CI run (arithmetic on the schematic, no trimmed run yet) |
 | count[8:0] | out | result, held until the next conversion ends |
 | done | out | high for one cycle when count is valid |
 | busy | out | high from leaving IDLE until DONE |
@@ -149,6 +149,6 @@ CI (`.ci/run`) took 543 s on 8 cores in a clean clone with an empty HOME.
 | cases | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
 | shares | each matched device shifted by one sigma of threshold mismatch in turn (no row; run by hand) |
 
-The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 30 us, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis.
+The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 29 us after a 1 us step, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis.
 
 The own tests (`tests/run.sh`) cover the measurement scripts (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`).
