@@ -5,7 +5,13 @@ xpr vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=8
 * half a unit copy into a wide lvt diode in weak inversion, plus a ptat drop of about 0.1 V
 * across the source resistor to halve the diode's temperature slope. The diode's gate
 * area also decouples vref.
-xnr vref vref vref_source vss sky130_fd_pr__nfet_01v8_lvt w=400 l=2 ad=116 as=116 pd=800.6 ps=800.6
+* five fingers of w 80, like the other wide devices. Four of w 100 would sit on the upper
+* edge of the kit's largest bin.
+xnr_0 vref vref vref_source vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xnr_1 vref vref vref_source vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xnr_2 vref vref vref_source vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xnr_3 vref vref vref_source vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xnr_4 vref vref vref_source vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xrr1 vref_source vref_mid vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrr2 vref_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 

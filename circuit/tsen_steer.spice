@@ -10,7 +10,11 @@ xna ncas_local ncas_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.2
 
 * ptat source, unit copy of the core mirror
 * the cascode matches the core's, so the copy works at the mirror's vsd
-xp1 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* fingers of w 80 as in the core mirror, under the kit's largest bin
+xp1_0 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xp1_1 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xp1_2 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xp1_3 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xp2 pout pcas psource vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * ptat steering
@@ -23,8 +27,12 @@ xnpd pdump pdump vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=2
 
 * vbe/r copy into the sink mirror
 * cascode on pcas, identical to the one under p_vbe, so the copy works at p_vbe's vsd
-xpv vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xpvc sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xpv_0 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpv_1 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpv_2 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpv_3 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpvc_0 sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpvc_1 sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 cw18 vcopy_drain vss 5f
 xnci sink_gate ncas_local sink_diode vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xnd sink_diode sink_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6

@@ -3,12 +3,21 @@
 
 set base 196
 set taps 32
-set unit "sky130_fd_pr__res_high_po w=1.41 l=12.5"
+set unit "sky130_fd_pr__res_high_po_1p41 l=12.5"
 
 proc mos {name type d g s b w l} {
     set a [format %.4g [expr {0.29 * $w}]]
     set p [format %.4g [expr {2.0 * ($w + 0.29)}]]
     return "$name $d $g $s $b sky130_fd_pr__$type w=$w l=$l ad=$a as=$a pd=$p ps=$p"
+}
+
+# equal fingers NAME_0, NAME_1, ... of width w each
+proc fingers {name count type d g s b w l} {
+    set lines {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lines [mos ${name}_$i $type $d $g $s $b $w $l]
+    }
+    return [join $lines \n]
 }
 
 set out {}
@@ -39,8 +48,9 @@ lappend out "vloop fbi fb dc 0"
 lappend out ""
 lappend out "* output device, whose gate load with the copy in tsen_steer is the dominant pole"
 lappend out "* its cascode on pcas is identical to the one on the copy in tsen_steer"
-lappend out [mos xmvbe pfet_01v8_lvt vbe_drain pvbe vdd vdd 320 20]
-lappend out [mos xmvbec pfet_01v8_lvt t[expr {$taps - 1}] pcas vbe_drain vdd 160 4]
+lappend out "* fingers of w 80 as in the core mirror, under the kit's largest bin"
+lappend out [fingers xmvbe 4 pfet_01v8_lvt vbe_drain pvbe vdd vdd 80 20]
+lappend out [fingers xmvbec 2 pfet_01v8_lvt t[expr {$taps - 1}] pcas vbe_drain vdd 80 4]
 lappend out ""
 lappend out "* pvbe start-up"
 lappend out "* while the output current is below a third of the core current, pvbe is pulled down at"
