@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl test convert cubic check signoff clean
+.PHONY: setup rtl test netlists convert cubic check signoff clean
 
 setup:
 	@bash scripts/setup.sh
@@ -12,6 +12,11 @@ rtl: setup ctrl ctrl-gates
 
 test: setup rtl build/tsen_ctrl_tb.vvp build/tsen_ctrl_gates_tb.vvp
 	bash tests/run.sh
+
+# the generated netlists typed out again from their scripts
+netlists:
+	tclsh circuit/tsen_vbe.tcl
+	tclsh circuit/tsen_cap.tcl
 
 # one conversion at the typical corner and 27 C
 convert: setup rtl

@@ -1,11 +1,13 @@
 vbe/r amplifier loop gain
 
-.include ../circuit/tsen_top.spice
+.include tsen_top_loop.spice
 
 vdd vdd 0 {vdd}
 
 * whole analog top, so pbias, pcas and pvbe carry their real loads
-xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
+* tsen_top_loop is tsen_top with tsen_vbe_loop, whose vloop breaks the loop at the amplifier
+* input. The product's tsen_vbe holds kit devices only.
+xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top_loop
 
 * trim pins
 vtrim0 tsrc0 0 0

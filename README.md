@@ -28,13 +28,13 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 | block | file | contents |
 | --- | --- | --- |
 | tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 for the 1:8 pair and two more under the cascode biases, R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up |
-| tsen_vbe | `circuit/tsen_vbe.spice` (typed out by `scripts/tsen_vbe.tcl`) | folded-cascode amplifier with a pfet_01v8_lvt input pair, cascoded P_vbe, R2 string with 32 taps and a 5-bit tap mux, pvbe start-up |
+| tsen_vbe | `circuit/tsen_vbe.spice` (typed out by `circuit/tsen_vbe.tcl`) | folded-cascode amplifier with a pfet_01v8_lvt input pair, cascoded P_vbe, R2 string with 32 taps and a 5-bit tap mux, pvbe start-up |
 | tsen_steer | `circuit/tsen_steer.spice` | cascoded PTAT source and VBE/R sink, steering switches with dump nodes, reset switch, control buffers |
-| tsen_cap | `circuit/tsen_cap.spice` (typed out by `scripts/cap_array.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um |
+| tsen_cap | `circuit/tsen_cap.spice` (typed out by `circuit/tsen_cap.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um |
 | tsen_comp | `circuit/tsen_comp.spice` | two-stage open-loop comparator with PMOS input and its own vref of 0.35 to 0.45 V |
 | tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, result register (41 flops, 180 sky130_fd_sc_hd cells) |
 
-`circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches.
+`circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches. The loop bench includes `benches/tsen_top_loop.spice` instead, the same wiring with tsen_vbe_loop in place of tsen_vbe. tsen_vbe_loop (`benches/tsen_vbe_loop.spice`) is tsen_vbe with a 0 V source between the tap mux output and the amplifier input, where the bench injects. The break sits in this bench copy so that the product's tsen_vbe holds kit devices only. Both files are typed out by `circuit/tsen_vbe.tcl`, tsen_top_loop from `circuit/tsen_top.spice` as it stands, so `make netlists` is run again after that file changes. Wide devices are written as repeated fingers of W 80 (five for the comparator's reference diode), since the kit's standard binned library refuses a finger wider than 100 um.
 
 ## Results
 
@@ -130,7 +130,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
     make convert    # one conversion at typical and 27 C: prints the count and the reading
     make check      # what CI runs: own tests, then signoff run on every configuration
 
-Both install the Debian packages they call (`scripts/setup.sh`) and build the controller for d_cosim and as gates from source. `make cubic` fits the cubic again, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
+Both install the Debian packages they call (`scripts/setup.sh`) and build the controller for d_cosim and as gates from source. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
 CI (`.ci/run`) took 543 s on 8 cores in a clean clone with an empty HOME.
 
@@ -145,10 +145,10 @@ CI (`.ci/run`) took 543 s on 8 cores in a clean clone with an empty HOME.
 | supply | front-end count at 1.62 and 1.98 V |
 | startup | core current 50 us after 10 us and 1 ms supply ramps, against an operating point solved with the core's nodes preset |
 | current | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE |
-| loop | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31 |
+| loop | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, in tsen_top_loop |
 | cases | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
 | shares | each matched device shifted by one sigma of threshold mismatch in turn (no row; run by hand) |
 
 The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 29 us after a 1 us step, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis.
 
-The own tests (`tests/run.sh`) cover the measurement scripts (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`).
+The own tests (`tests/run.sh`) cover the measurement scripts (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`), the generated netlists against what their scripts type out, and the operating point of the analog top on the kit's standard library at tt (`tests/cases/stdlib_op.sp`, trim code 16, switches open, ve1 between 0.5 and 0.8 V with no model refused). The last one takes about half a minute, most of it the kit's `.lib` call.
