@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl test convert cubic check signoff clean
+.PHONY: setup rtl test convert cubic check signoff clean layout layout-plot
 
 setup:
 	@bash scripts/setup.sh
@@ -31,6 +31,16 @@ signoff: setup rtl
 	echo "open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# drawn core, from the kit's device generators
+layout:
+	rm -f build/layout/tsen_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tsen_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f build/layout/tsen_core.gds || (tail -20 build/layout/magic.log; exit 1)
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tsen_core.gds doc/tsen_core_layout.png
 
 clean:
 	rm -rf build
