@@ -142,8 +142,9 @@ proc tie {d} {
     }
 }
 
-# a row of fingers: each entry is name gen w l left-net right-net gate-net
-proc row {devs x yb gap sdch gch} {
+# a row of fingers: each entry is name gen w l left-net right-net gate-net; the
+# diffusion strips reach the channel below, or with sd rise the channel above in met3
+proc row {devs x yb gap sdch gch {sd stub}} {
     global placed gaps
     set gaps {}
     foreach dev $devs {
@@ -152,8 +153,13 @@ proc row {devs x yb gap sdch gch} {
         set x [expr {$x + $half}]
         set d [mos $name $gen $w $l $x $yb]
         dict set placed $name $d
-        stub $sdch $sn [dict get $d sx] [expr {$yb + 0.1}]
-        stub $sdch $dn [dict get $d dx] [expr {$yb + 0.1}]
+        if {$sd eq "stub"} {
+            stub $sdch $sn [dict get $d sx] [expr {$yb + 0.1}]
+            stub $sdch $dn [dict get $d dx] [expr {$yb + 0.1}]
+        } else {
+            rise $sdch $sn [dict get $d sx] [expr {$yb + $w / 2.0}]
+            rise $sdch $dn [dict get $d dx] [expr {$yb + $w / 2.0}]
+        }
         if {$gn eq "tie"} {
             tie $d
         } else {
@@ -211,23 +217,23 @@ set Nk sky130_fd_pr__nfet_01v8
 # vertical plan
 set yrail 2.0
 set b3y0 4.2
-set b3y1 39.7
-set chB [expr {$b3y1 + 0.6 + 1.6}]
-set chBtop [expr {$chB + 19 * 0.8 + 0.6}]
-channel B $chBtop {vss na nb rt ve1 ms pe nx ne pbias ng pcas ncas kick kick_n det vdd pr}
+set b3yb [expr {$b3y0 + 1.4}]
+set b3y1 [expr {$b3yb + 40 + 0.5 + 1.2}]
+set chBtop [expr {$b3y1 + 0.6 + 1.6 + 21 * 0.8 + 0.6}]
+channel B $chBtop {vss na nb rt ve1 pa pb sense ms pe nx ne pbias pcas kick_n vdd pr ng ncas det kick}
 set b2y0 [expr {$chBtop + 1.6}]
 set b2yb [expr {$b2y0 + 1.4}]
 set b2y1 [expr {$b2yb + 40 + 0.5 + 1.2}]
-set chMtop [expr {$b2y1 + 0.6 + 1.6 + 12 * 0.8 + 0.6}]
-channel M $chMtop {vdd pa pb pr sense kick_n pbias pcas ng ncas det kick}
+set chMtop [expr {$b2y1 + 0.6 + 1.6 + 11 * 0.8 + 0.6}]
+channel M $chMtop {vdd pa pb pr pbias pcas kick_n ng ncas det kick}
 set b1y0 [expr {$chMtop + 1.6}]
 set b1yb [expr {$b1y0 + 1.4}]
 set b1y1 [expr {$b1yb + 80 + 0.5 + 1.2}]
-set chTtop [expr {$b1y1 + 0.6 + 1.6 + 5 * 0.8 + 0.6}]
-channel T $chTtop {pbias pcas det kick kick_n}
+set chTtop [expr {$b1y1 + 0.6 + 1.6 + 2 * 0.8 + 0.6}]
+channel T $chTtop {pbias pcas}
 set yvdd [expr {$chTtop + 1.4}]
 
-# pmos row: mirror abbaabba, cascodes abba, replica and start-up copies
+# pmos row: mirror abbaabba and the pcas replica
 set x1 2.0
 set xe [row [list \
     [list pd0 $P 80 20 vdd vdd tie] \
@@ -236,47 +242,39 @@ set xe [row [list \
     [list xmpa_2 $P 80 20 vdd pa pbias] [list xmpb_2 $P 80 20 vdd pb pbias] \
     [list xmpb_3 $P 80 20 pb vdd pbias] [list xmpa_3 $P 80 20 pa vdd pbias] \
     [list pd1 $P 80 20 vdd vdd tie] \
-    [list pd2 $P 40 4 vdd vdd tie] \
-    [list xmpac_0 $P 40 4 pa pbias pcas] [list xmpbc_0 $P 40 4 pb ng pcas] \
-    [list xmpbc_1 $P 40 4 ng pb pcas] [list xmpac_1 $P 40 4 pbias pa pcas] \
-    [list pd3 $P 40 4 vdd vdd tie] \
     [list xmpg $P 80 4 pr pcas pcas] \
-    [list xmnu $P 40 2.5 vdd ncas pbias] [list xmss $P 40 2.5 vdd sense pbias] \
-    [list xmssc $P 10 1 sense det pcas] \
-    [list xmki1p $Pk 0.42 1 vdd kick det] [list xmki2p $Pk 0.42 0.5 vdd kick_n kick] \
-    [list xmkn $Pk 2 0.5 vdd ng kick_n] [list xmkc $Pk 1 0.5 vdd ncas kick_n] \
     ] [expr {$x1 + 1.6}] $b1yb 1.3 M T]
 set x1e [expr {$xe + 0.9}]
 set gaps1 $gaps
 
-# nmos row: pair abba, start-up sink copy, cascodes abba, ncas and pcas legs, kick
+# middle row: nmos pair abba and its cascodes abba, then a well with the pmos
+# cascodes abba, the ncas and sense copies and the kick
 set x2 $x1
 set xe [row [list \
     [list nd0 $N 40 20 vss vss tie] \
     [list xmna_0 $N 40 20 rt na ng] [list xmnb_0 $N 40 20 ve1 nb ng] \
     [list xmnb_1 $N 40 20 nb ve1 ng] [list xmna_1 $N 40 20 na rt ng] \
     [list nd1 $N 40 20 vss vss tie] \
-    [list xmns_0 $N 40 20 pe ms ng] [list xmns_1 $N 40 20 ms pe ng] \
     [list nd2 $N 20 4 vss vss tie] \
     [list xmnac_0 $N 20 4 na pbias ncas] [list xmnbc_0 $N 20 4 nb ng ncas] \
     [list xmnbc_1 $N 20 4 ng nb ncas] [list xmnac_1 $N 20 4 pbias na ncas] \
     [list nd3 $N 20 4 vss vss tie] \
-    [list xmnsc $N 40 4 ms pcas ncas] [list xmng $N 40 4 nx ncas ncas] [list xmnt $N 3 4 ne nx ncas] \
-    [list xmki1n $Nk 0.42 1 vss kick det] [list xmki2n $Nk 0.42 0.5 vss kick_n kick] \
-    [list xmkp $Nk 0.42 2 vss pbias kick] \
     ] [expr {$x2 + 1.6}] $b2yb 1.3 B M]
 set x2e [expr {$xe + 0.9}]
 set gaps2 $gaps
-
-gates [dict keys $placed]
-
-# wells and rings of the mos rows
-set xr [expr {max($x1e, $x2e)}]
-r nwell [expr {$x1 - 0.9}] [expr {$b1y0 - 0.9}] [expr {$xr + 0.9}] [expr {$b1y1 + 0.9}]
-ring n $x1 $b1y0 $xr $b1y1 {w e}
-ring p $x2 $b2y0 $xr $b2y1 {w e}
-foreach x $gaps1 { strip n $x $b1y0 $b1y1 }
-foreach x $gaps2 { strip p $x $b2y0 $b2y1 }
+set x3 [expr {$x2e + 0.6 + 2.0 + 0.6}]
+set xe [row [list \
+    [list pd2 $P 40 4 vdd vdd tie] \
+    [list xmpac_0 $P 40 4 pa pbias pcas] [list xmpbc_0 $P 40 4 pb ng pcas] \
+    [list xmpbc_1 $P 40 4 ng pb pcas] [list xmpac_1 $P 40 4 pbias pa pcas] \
+    [list pd3 $P 40 4 vdd vdd tie] \
+    [list xmnu $P 40 2.5 vdd ncas pbias] [list xmss $P 40 2.5 vdd sense pbias] \
+    [list xmssc $P 10 1 sense det pcas] \
+    [list xmki1p $Pk 0.42 1 vdd kick det] [list xmki2p $Pk 0.42 0.5 vdd kick_n kick] \
+    [list xmkn $Pk 2 0.5 vdd ng kick_n] [list xmkc $Pk 1 0.5 vdd ncas kick_n] \
+    ] [expr {$x3 + 1.6}] $b2yb 1.3 B M]
+set x3e [expr {$xe + 0.9}]
+set gaps3 $gaps
 
 # pnp array: q8 around q1, bias and dummy devices around them
 set pnp [devdef sky130_fd_pr__pnp_05v5_W3p40L3p40]
@@ -314,7 +312,8 @@ for {set j 0} {$j < 5} {incr j} {
     }
 }
 set px1 [expr {$ax + 4 * 6.44 + 6.7 + 1.2}]
-ring p $px0 $b3y0 $px1 $b3y1 {n s w e}
+set py1 [expr {$ay + 4 * 6.44 + 6.7 + 1.2}]
+ring p $px0 $b3y0 $px1 $py1 {n s w e}
 
 # q8 emitters joined in met1 around q1
 foreach {a b} {1,1 3,1 1,3 3,3 1,1 1,3 3,1 3,3} {
@@ -359,12 +358,12 @@ vline metal1 [expr {$sl - 1.0}] [expr {$syb + 0.5}] [expr {$sya + 0.9}] 0.3
 r metal1 [expr {$sr - 0.115}] [expr {$syb}] [expr {$sr + 0.8}] [expr {$syb + 0.5}]
 r metal1 [expr {$sr - 0.115}] [expr {$sya}] [expr {$sr + 0.8}] [expr {$sya + 0.5}]
 vline metal1 [expr {$sr + 0.65}] $syb [expr {$sya + 0.5}] 0.3
-set rtop [expr {$sya + 0.5 + 1.6}]
 r metal1 [expr {$sl - 0.115}] [expr {$syb - 1.2}] [expr {$sl + 0.115}] [expr {$syb + 0.3}]
 r metal1 [expr {$rx0 - 0.3}] [expr {$syb - 1.2}] [expr {$sl + 0.115}] [expr {$syb - 0.9}]
 rise B det $sl [expr {$sya + 0.25}]
 rise B vdd [expr {$sl - 1.0}] [expr {$sya + 0.6}]
-ring p $rx0 $b3y0 $rx1 $b3y1 {n s w e}
+set ry1 [expr {$sya + 2.5}]
+ring p $rx0 $b3y0 $rx1 $ry1 {n s w e}
 
 # resistor ends
 rise B rt [seg 1] $ptop
@@ -372,18 +371,44 @@ rise B vdd [seg 20] $ptop
 rise B pr [seg 57] $ptop
 foreach k {0 58} {
     vline metal1 [seg $k] [expr {$b3y0 - 0.3}] $pbot 0.8
-    vline metal1 [seg $k] $ptop [expr {$b3y1 + 0.3}] 0.8
+    vline metal1 [seg $k] $ptop [expr {$ry1 + 0.3}] 0.8
 }
 via1 [seg 19] $pbot
 via1 $xe8 $ye8
 hline metal2 $pbot $xe8 [seg 19] 0.4
 vline metal2 $xe8 $ye8 $pbot 0.4
 
+# bottom nmos: start-up sink copy, pcas and ncas legs, kick; diffusions rise in met3
+set x4 [expr {$rx1 + 0.6 + 1.2 + 0.6}]
+set xe [row [list \
+    [list xmns_0 $N 40 20 pe ms ng] [list xmns_1 $N 40 20 ms pe ng] \
+    [list xmnsc $N 40 4 ms pcas ncas] [list xmng $N 40 4 nx ncas ncas] [list xmnt $N 3 4 ne nx ncas] \
+    [list xmki1n $Nk 0.42 1 vss kick det] [list xmki2n $Nk 0.42 0.5 vss kick_n kick] \
+    [list xmkp $Nk 0.42 2 vss pbias kick] \
+    ] [expr {$x4 + 1.6}] $b3yb 1.3 B B rise]
+set x4e [expr {$xe + 0.9}]
+set gaps4 $gaps
+
+gates [dict keys $placed]
+
+# wells and rings of the mos rows
+set xr [expr {max($x1e, $x3e, $x4e)}]
+r nwell [expr {$x1 - 0.9}] [expr {$b1y0 - 0.9}] [expr {$xr + 0.9}] [expr {$b1y1 + 0.9}]
+ring n $x1 $b1y0 $xr $b1y1 {w e}
+ring p $x2 $b2y0 $x2e $b2y1 {w e}
+r nwell [expr {$x3 - 0.9}] [expr {$b2y0 - 0.9}] [expr {$xr + 0.9}] [expr {$b2y1 + 0.9}]
+ring n $x3 $b2y0 $xr $b2y1 {w e}
+ring p $x4 $b3y0 $xr $b3y1 {w e}
+foreach x $gaps1 { strip n $x $b1y0 $b1y1 }
+foreach x $gaps2 { strip p $x $b2y0 $b2y1 }
+foreach x $gaps3 { strip n $x $b2y0 $b2y1 }
+foreach x $gaps4 { strip p $x $b3y0 $b3y1 }
+
 # supplies: vss rail and spine on the left, vdd rail on top
 set xw [expr {$x1 - 0.3}]
 set xmax [expr {$xr + 0.9}]
-hline metal2 [expr {$yrail / 2.0 + 0.2}] 0 $rx1 $yrail
-foreach x [list [expr {$px0 + 3}] [expr {$px1 - 3}] [expr {$rx0 + 3}] [expr {$rx1 - 3}]] {
+hline metal2 [expr {$yrail / 2.0 + 0.2}] 0 $xmax $yrail
+foreach x [list [expr {$px0 + 3}] [expr {$px1 - 3}] [expr {$rx0 + 3}] [expr {$rx1 - 3}] [expr {$x4 - 0.3}] [expr {$xr + 0.3}]] {
     vline metal1 $x 0.5 $b3y0 0.6
     via1 $x 1.2
 }
@@ -398,15 +423,18 @@ foreach x [list $xw [expr {$xr + 0.3}]] {
     via1 $x [expr {$yvdd + 1.0}]
     tap M vdd $x
 }
+foreach x [list [expr {$x3 - 0.3}] [expr {$xr + 0.3}]] {
+    stub B vdd $x $b2y0 0.37
+}
 
-# joins between channels, in met3 over the mos rows
-set xj [expr {$rx1 + 2.0}]
-foreach net {vdd pbias pcas ng ncas det pr kick kick_n} {
+# joins between channels, in met3 over the rows
+set xj [expr {[seg 24] + 0.5}]
+foreach net {vdd pa pb pr pbias pcas ng ncas det kick kick_n} {
     join3 $net $xj B M
     set xj [expr {$xj + 1.0}]
 }
 set xj [expr {$x1 + 60.0}]
-foreach net {pbias pcas det kick kick_n} {
+foreach net {pbias pcas} {
     join3 $net $xj M T
     set xj [expr {$xj + 1.0}]
 }
