@@ -112,3 +112,8 @@ First conversion before the core had settled
 --------------------------------------------
 
 With rst_n released 20 us after the end of the 10 us supply ramp, the conversion at tt, 110 C read 381 in one run and 384 in another against a front-end count of 382.8, because the core is still within a few tenths of a percent of its final current at that time (the start-up row allows 1 % at 50 us). The convert bench now releases rst_n 55 us after the ramp, and the reading at tt, 110 C is 109.7 C from a count of 382.
+
+Tap distance and pnp pitch in the drawn core
+--------------------------------------------
+
+The first drawn core failed DRC (``signoff run signoff/tsen_core.toml --only drc``, 2026-12-25, on the layout's GDS). Magic's full rules found 56 LU.3 and 31 LU.2 errors: the W 80 and W 40 fingers had taps only in the ring around their row, and the middle of a mirror finger was 40 um from the nearest one, against the limit of 15 um. A tap strip between every two fingers brings every diffusion within 10.7 um of a tap. The same run found the pnp devices placed at their cell width of 6.7 um, which leaves 0.26 um between the collector taps of neighbours (40 difftap.3 errors in KLayout's deck, 660 diff/tap.3 in Magic's). At the kit's own step of 6.44 um the collector taps abut, and both decks are clean.

@@ -1,26 +1,24 @@
 file mkdir build/layout
 cd build/layout
 load tsen_core
-snap internal
 
 # painting
-proc g {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
 
-proc r {layer x0 y0 x1 y1} {
+proc rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
-    box [g $x0] [g $y0] [g $x1] [g $y1]
+    box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
 }
 
-proc sq {layer x y h} { r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+proc square {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 
-proc via1 {x y} { sq metal1 $x $y 0.16; sq metal2 $x $y 0.16; sq via1 $x $y 0.13 }
-proc via2 {x y} { sq metal2 $x $y 0.2; sq metal3 $x $y 0.2; sq via2 $x $y 0.14 }
-proc mcon {x y} { sq locali $x $y 0.15; sq metal1 $x $y 0.15; sq mcon $x $y 0.085 }
+proc via1 {x y} { square metal1 $x $y 0.16; square metal2 $x $y 0.16; square via1 $x $y 0.13 }
+proc via2 {x y} { square metal2 $x $y 0.2; square metal3 $x $y 0.2; square via2 $x $y 0.14 }
 
-proc vline {layer x y0 y1 w} { r $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1 }
-proc hline {layer y x0 x1 w} { r $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}] }
+proc vline {layer x y0 y1 w} { rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1 }
+proc hline {layer y x0 x1 w} { rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}] }
 
 # tap ring around an inner box; met1 on the sides listed
 proc ring {kind x0 y0 x1 y1 sides} {
@@ -33,7 +31,7 @@ proc ring {kind x0 y0 x1 y1 sides} {
         w [list $xa $y0 $x0 $y1] e [list $x1 $y0 $xb $y1]]
     foreach {side seg} $segs {
         lassign $seg a b c d
-        r $diff $a $b $c $d
+        rect $diff $a $b $c $d
         if {$side in {s n}} {
             set yc [expr {($b + $d) / 2.0}]
             hline $cont $yc [expr {$a + 0.215}] [expr {$c - 0.215}] 0.17
@@ -71,7 +69,7 @@ proc devdef {gen args} {
 
 proc place {name def x y} {
     box 0 0 0 0
-    set inst [getcell $def child 0 0 parent [g $x] [g $y]]
+    set inst [getcell $def child 0 0 parent [um $x] [um $y]]
     select cell $inst
     identify $name
     select clear
@@ -85,19 +83,18 @@ set risers {}
 proc channel {name ytop nets} {
     global tracks
     set y [expr {$ytop - 0.6}]
-    foreach net $nets {
-        dict set tracks $name $net $y
+    foreach group $nets {
+        foreach net $group { dict set tracks $name $net $y }
         set y [expr {$y - 0.8}]
     }
-    return [expr {$y + 0.2}]
 }
-proc ty {ch net} { global tracks; return [dict get $tracks $ch $net] }
+proc track {ch net} { global tracks; return [dict get $tracks $ch $net] }
 proc tap {ch net x} { global taps; dict lappend taps "$ch $net" $x }
 
 # met1 stub from a terminal to a track
 proc stub {ch net x y0 {w 0.23}} {
     global stubs
-    set y1 [ty $ch $net]
+    set y1 [track $ch $net]
     vline metal1 $x $y0 $y1 $w
     via1 $x $y1
     tap $ch $net $x
@@ -107,7 +104,7 @@ proc stub {ch net x y0 {w 0.23}} {
 # met3 riser from a met1 terminal, or a met2 track, to a track
 proc rise {ch net x y0 {from m1}} {
     global risers
-    set y1 [ty $ch $net]
+    set y1 [track $ch $net]
     if {$from eq "m1"} { via1 $x $y0 }
     via2 $x $y0
     vline metal3 $x $y0 $y1 0.4
@@ -118,7 +115,7 @@ proc rise {ch net x y0 {from m1}} {
 
 proc join3 {net x ch0 ch1} {
     tap $ch0 $net $x
-    rise $ch1 $net $x [ty $ch0 $net] m2
+    rise $ch1 $net $x [track $ch0 $net] m2
 }
 
 # one mos finger: diffusion bottom at yb, centre at x; returns terminal places
@@ -138,7 +135,7 @@ proc tie {d} {
     set gy [dict get $d gy]
     foreach side {sx dx} dir {1 -1} {
         set xs [dict get $d $side]
-        r metal1 [expr {$xs - $dir * 0.115}] [expr {$top - 0.3}] [expr {$xs + $dir * 0.5}] [expr {$gy + 0.115}]
+        rect metal1 [expr {$xs - $dir * 0.115}] [expr {$top - 0.3}] [expr {$xs + $dir * 0.5}] [expr {$gy + 0.115}]
     }
 }
 
@@ -180,31 +177,61 @@ proc strip {kind x y0 y1} {
     vline locali $x [expr {$y0 - 0.3}] [expr {$y1 + 0.3}] 0.33
 }
 
-# gate stubs after both rows are placed, clear of the stubs coming the other way
+# a stub place is free when no other stub or via lies within 0.7 um on its way
+proc free {net x y0 y1} {
+    global stubs risers
+    foreach s $stubs {
+        lassign $s sx sy0 sy1 snet
+        set dx [expr {abs($sx - $x)}]
+        if {$dx >= 0.7 || ($snet eq $net && $dx < 0.01)} continue
+        if {max($sy0, $sy1) > $y0 - 0.3 && min($sy0, $sy1) < $y1 + 0.3} { return 0 }
+    }
+    foreach s $risers {
+        lassign $s sx sy0 sy1 snet
+        if {abs($sy1 - $y1) < 0.01 && abs($sx - $x) < 0.7 && abs($sx - $x) >= 0.01} { return 0 }
+    }
+    return 1
+}
+
+# gate stubs after all rows are placed; where the gate is too short to find a free
+# place, the stub jogs sideways below the channel's lowest track
 proc gates {names} {
-    global placed stubs
+    global placed tracks stubs
     foreach name $names {
         set d [dict get $placed $name]
         if {![dict exists $d gate]} continue
         lassign [dict get $d gate] ch net
+        set x [dict get $d x]
         set y0 [expr {[dict get $d gy] - 0.1}]
-        set y1 [ty $ch $net]
+        set y1 [track $ch $net]
         set span [expr {max(0.0, [dict get $d l] / 2.0 - 0.25)}]
-        set best ""
-        foreach off {0 0.6 -0.6 1.2 -1.2 1.8 -1.8 2.4 -2.4 3.6 -3.6 5 -5} {
+        set done 0
+        foreach off {0 0.7 -0.7 1.4 -1.4 2.1 -2.1 2.8 -2.8 3.5 -3.5 5 -5} {
             if {abs($off) > $span} continue
-            set x [expr {[dict get $d x] + $off}]
-            set ok 1
-            foreach s $stubs {
-                lassign $s sx sy0 sy1 snet
-                if {$snet eq $net} continue
-                set lo [expr {min($sy0, $sy1)}]; set hi [expr {max($sy0, $sy1)}]
-                if {abs($sx - $x) < 0.6 && $hi > $y0 - 0.3 && $lo < $y1 + 0.3} { set ok 0; break }
+            if {[free $net [expr {$x + $off}] $y0 $y1]} {
+                stub $ch $net [expr {$x + $off}] $y0
+                set done 1
+                break
             }
-            if {$ok} { set best $x; break }
         }
-        if {$best eq ""} { puts "no gate stub for $name"; set best [dict get $d x] }
-        stub $ch $net $best $y0
+        if {$done} continue
+        set yj [expr {[tcl::mathfunc::min {*}[dict values [dict get $tracks $ch]]] - 1.0}]
+        foreach off {0.7 -0.7 1.4 -1.4 2.1 -2.1} {
+            set xj [expr {$x + $off}]
+            set clear [expr {[free $net $x $y0 $yj] && [free $net $xj $yj $y1]}]
+            for {set xs [expr {min($x, $xj)}]} {$clear && $xs <= max($x, $xj)} {set xs [expr {$xs + 0.35}]} {
+                set clear [free $net $xs $yj $yj]
+            }
+            if {$clear} break
+        }
+        if {!$clear} { error "no free place for the gate stub of $name" }
+        vline metal1 $x $y0 $yj 0.23
+        hline metal1 $yj [expr {min($x, $xj) - 0.115}] [expr {max($x, $xj) + 0.115}] 0.23
+        for {set xs [expr {min($x, $xj)}]} {$xs <= max($x, $xj)} {set xs [expr {$xs + 0.35}]} {
+            lappend stubs [list $xs $yj $yj $net]
+        }
+        lappend stubs [list $x $y0 $yj $net]
+        stub $ch $net $xj $yj
     }
 }
 
@@ -217,19 +244,19 @@ set Nk sky130_fd_pr__nfet_01v8
 # vertical plan
 set yrail 2.0
 set b3y0 4.2
-set b3yb [expr {$b3y0 + 1.4}]
-set b3y1 [expr {$b3yb + 40 + 0.5 + 1.2}]
-set chBtop [expr {$b3y1 + 0.6 + 1.6 + 21 * 0.8 + 0.6}]
-channel B $chBtop {vss na nb rt ve1 pa pb sense ms pe nx ne pbias pcas kick_n vdd pr ng ncas det kick}
-set b2y0 [expr {$chBtop + 1.6}]
-set b2yb [expr {$b2y0 + 1.4}]
-set b2y1 [expr {$b2yb + 40 + 0.5 + 1.2}]
-set chMtop [expr {$b2y1 + 0.6 + 1.6 + 11 * 0.8 + 0.6}]
+set b3yb [expr {$b3y0 + 0.8}]
+set b3y1 [expr {$b3yb + 40 + 0.5 + 0.8}]
+set chBtop [expr {$b3y1 + 0.6 + 1.2 + 18 * 0.8 + 0.6}]
+channel B $chBtop {vss na {nb sense} {rt nx} {ve1 ms} pa pb pe ne pbias pcas kick_n vdd pr ng ncas det kick}
+set b2y0 [expr {$chBtop + 1.2}]
+set b2yb [expr {$b2y0 + 0.8}]
+set b2y1 [expr {$b2yb + 40 + 0.5 + 0.8}]
+set chMtop [expr {$b2y1 + 0.6 + 1.2 + 11 * 0.8 + 0.6}]
 channel M $chMtop {vdd pa pb pr pbias pcas kick_n ng ncas det kick}
-set b1y0 [expr {$chMtop + 1.6}]
-set b1yb [expr {$b1y0 + 1.4}]
-set b1y1 [expr {$b1yb + 80 + 0.5 + 1.2}]
-set chTtop [expr {$b1y1 + 0.6 + 1.6 + 2 * 0.8 + 0.6}]
+set b1y0 [expr {$chMtop + 1.2}]
+set b1yb [expr {$b1y0 + 0.8}]
+set b1y1 [expr {$b1yb + 80 + 0.5 + 0.8}]
+set chTtop [expr {$b1y1 + 0.6 + 1.2 + 2 * 0.8 + 0.6}]
 channel T $chTtop {pbias pcas}
 set yvdd [expr {$chTtop + 1.4}]
 
@@ -243,8 +270,8 @@ set xe [row [list \
     [list xmpb_3 $P 80 20 pb vdd pbias] [list xmpa_3 $P 80 20 pa vdd pbias] \
     [list pd1 $P 80 20 vdd vdd tie] \
     [list xmpg $P 80 4 pr pcas pcas] \
-    ] [expr {$x1 + 1.6}] $b1yb 1.3 M T]
-set x1e [expr {$xe + 0.9}]
+    ] [expr {$x1 + 1.0}] $b1yb 1.3 M T]
+set x1e [expr {$xe - 0.3}]
 set gaps1 $gaps
 
 # middle row: nmos pair abba and its cascodes abba, then a well with the pmos
@@ -259,8 +286,8 @@ set xe [row [list \
     [list xmnac_0 $N 20 4 na pbias ncas] [list xmnbc_0 $N 20 4 nb ng ncas] \
     [list xmnbc_1 $N 20 4 ng nb ncas] [list xmnac_1 $N 20 4 pbias na ncas] \
     [list nd3 $N 20 4 vss vss tie] \
-    ] [expr {$x2 + 1.6}] $b2yb 1.3 B M]
-set x2e [expr {$xe + 0.9}]
+    ] [expr {$x2 + 1.0}] $b2yb 1.3 B M]
+set x2e [expr {$xe - 0.3}]
 set gaps2 $gaps
 set x3 [expr {$x2e + 0.6 + 2.0 + 0.6}]
 set xe [row [list \
@@ -272,8 +299,8 @@ set xe [row [list \
     [list xmssc $P 10 1 sense det pcas] \
     [list xmki1p $Pk 0.42 1 vdd kick det] [list xmki2p $Pk 0.42 0.5 vdd kick_n kick] \
     [list xmkn $Pk 2 0.5 vdd ng kick_n] [list xmkc $Pk 1 0.5 vdd ncas kick_n] \
-    ] [expr {$x3 + 1.6}] $b2yb 1.3 B M]
-set x3e [expr {$xe + 0.9}]
+    ] [expr {$x3 + 1.0}] $b2yb 1.3 B M]
+set x3e [expr {$xe - 0.3}]
 set gaps3 $gaps
 
 # pnp array: q8 around q1, bias and dummy devices around them
@@ -305,9 +332,9 @@ for {set j 0} {$j < 5} {incr j} {
         place $name $pnp $cx $cy
         dict set emit $i,$j [list [expr {$cx + 3.35}] [expr {$cy + 3.35}]]
         # base to collector
-        r locali [expr {$cx + 3.0}] [expr {$cy + 5.6}] [expr {$cx + 3.7}] [expr {$cy + 6.2}]
+        rect locali [expr {$cx + 3.0}] [expr {$cy + 5.6}] [expr {$cx + 3.7}] [expr {$cy + 6.2}]
         if {$kind eq "d"} {
-            r locali [expr {$cx + 3.0}] [expr {$cy + 4.9}] [expr {$cx + 3.7}] [expr {$cy + 5.6}]
+            rect locali [expr {$cx + 3.0}] [expr {$cy + 4.9}] [expr {$cx + 3.7}] [expr {$cy + 5.6}]
         }
     }
 }
@@ -319,7 +346,7 @@ ring p $px0 $b3y0 $px1 $py1 {n s w e}
 foreach {a b} {1,1 3,1 1,3 3,3 1,1 1,3 3,1 3,3} {
     lassign [dict get $emit $a] xa ya
     lassign [dict get $emit $b] xb yb
-    r metal1 [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
+    rect metal1 [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
 }
 lassign [dict get $emit 2,2] x y; rise B ve1 $x $y
 lassign [dict get $emit 0,2] x y; rise B ne $x $y
@@ -335,7 +362,7 @@ place xres $rdef $rcx $rcy
 proc seg {k} { global rcx; return [expr {$rcx + ($k - 29) * 1.89}] }
 set ptop [expr {$rcy + 7.2475}]
 set pbot [expr {$rcy - 7.2475}]
-proc bridge {k y} { r metal1 [expr {[seg $k] + 0.3}] [expr {$y - 0.9}] [expr {[seg [expr {$k + 1}]] - 0.3}] [expr {$y + 0.9}] }
+proc bridge {k y} { rect metal1 [expr {[seg $k] + 0.3}] [expr {$y - 0.9}] [expr {[seg [expr {$k + 1}]] - 0.3}] [expr {$y + 0.9}] }
 for {set k 1} {$k < 19} {incr k} { bridge $k [expr {($k - 1) % 2 == 0 ? $pbot : $ptop}] }
 for {set k 20} {$k < 57} {incr k} { bridge $k [expr {($k - 20) % 2 == 0 ? $pbot : $ptop}] }
 set rx1 [expr {$rcx + 55.715 + 1.4}]
@@ -352,14 +379,14 @@ set sl [expr {$scx - $sw}]
 set sr [expr {$scx + $sw}]
 foreach yb [list $sya $syb] {
     set gy [expr {$yb + 0.5 + 0.275}]
-    r metal1 [expr {$sl - 1.2}] [expr {$gy - 0.115}] [expr {$sr - 0.5}] [expr {$gy + 0.115}]
+    rect metal1 [expr {$sl - 1.2}] [expr {$gy - 0.115}] [expr {$sr - 0.5}] [expr {$gy + 0.115}]
 }
 vline metal1 [expr {$sl - 1.0}] [expr {$syb + 0.5}] [expr {$sya + 0.9}] 0.3
-r metal1 [expr {$sr - 0.115}] [expr {$syb}] [expr {$sr + 0.8}] [expr {$syb + 0.5}]
-r metal1 [expr {$sr - 0.115}] [expr {$sya}] [expr {$sr + 0.8}] [expr {$sya + 0.5}]
+rect metal1 [expr {$sr - 0.115}] [expr {$syb}] [expr {$sr + 0.8}] [expr {$syb + 0.5}]
+rect metal1 [expr {$sr - 0.115}] [expr {$sya}] [expr {$sr + 0.8}] [expr {$sya + 0.5}]
 vline metal1 [expr {$sr + 0.65}] $syb [expr {$sya + 0.5}] 0.3
-r metal1 [expr {$sl - 0.115}] [expr {$syb - 1.2}] [expr {$sl + 0.115}] [expr {$syb + 0.3}]
-r metal1 [expr {$rx0 - 0.3}] [expr {$syb - 1.2}] [expr {$sl + 0.115}] [expr {$syb - 0.9}]
+rect metal1 [expr {$sl - 0.115}] [expr {$syb - 1.2}] [expr {$sl + 0.115}] [expr {$syb + 0.3}]
+rect metal1 [expr {$rx0 - 0.3}] [expr {$syb - 1.2}] [expr {$sl + 0.115}] [expr {$syb - 0.9}]
 rise B det $sl [expr {$sya + 0.25}]
 rise B vdd [expr {$sl - 1.0}] [expr {$sya + 0.6}]
 set ry1 [expr {$sya + 2.5}]
@@ -385,18 +412,18 @@ set xe [row [list \
     [list xmnsc $N 40 4 ms pcas ncas] [list xmng $N 40 4 nx ncas ncas] [list xmnt $N 3 4 ne nx ncas] \
     [list xmki1n $Nk 0.42 1 vss kick det] [list xmki2n $Nk 0.42 0.5 vss kick_n kick] \
     [list xmkp $Nk 0.42 2 vss pbias kick] \
-    ] [expr {$x4 + 1.6}] $b3yb 1.3 B B rise]
-set x4e [expr {$xe + 0.9}]
+    ] [expr {$x4 + 1.0}] $b3yb 1.3 B B rise]
+set x4e [expr {$xe - 0.3}]
 set gaps4 $gaps
 
 gates [dict keys $placed]
 
 # wells and rings of the mos rows
 set xr [expr {max($x1e, $x3e, $x4e)}]
-r nwell [expr {$x1 - 0.9}] [expr {$b1y0 - 0.9}] [expr {$xr + 0.9}] [expr {$b1y1 + 0.9}]
+rect nwell [expr {$x1 - 0.9}] [expr {$b1y0 - 0.9}] [expr {$xr + 0.9}] [expr {$b1y1 + 0.9}]
 ring n $x1 $b1y0 $xr $b1y1 {w e}
 ring p $x2 $b2y0 $x2e $b2y1 {w e}
-r nwell [expr {$x3 - 0.9}] [expr {$b2y0 - 0.9}] [expr {$xr + 0.9}] [expr {$b2y1 + 0.9}]
+rect nwell [expr {$x3 - 0.9}] [expr {$b2y0 - 0.9}] [expr {$xr + 0.9}] [expr {$b2y1 + 0.9}]
 ring n $x3 $b2y0 $xr $b2y1 {w e}
 ring p $x4 $b3y0 $xr $b3y1 {w e}
 foreach x $gaps1 { strip n $x $b1y0 $b1y1 }
@@ -414,12 +441,12 @@ foreach x [list [expr {$px0 + 3}] [expr {$px1 - 3}] [expr {$rx0 + 3}] [expr {$rx
 }
 vline metal1 $xw 0.5 $b2y1 0.37
 via1 $xw 1.2
-via1 $xw [ty B vss]
+via1 $xw [track B vss]
 tap B vss $xw
 hline metal2 [expr {$yvdd + 1.0}] 0 $xmax 2.0
 foreach x [list $xw [expr {$xr + 0.3}]] {
-    vline metal1 $x [ty M vdd] [expr {$yvdd + 1.0}] 0.37
-    via1 $x [ty M vdd]
+    vline metal1 $x [track M vdd] [expr {$yvdd + 1.0}] 0.37
+    via1 $x [track M vdd]
     via1 $x [expr {$yvdd + 1.0}]
     tap M vdd $x
 }
@@ -439,11 +466,26 @@ foreach net {pbias pcas} {
     set xj [expr {$xj + 1.0}]
 }
 
-# met2 tracks
+# met2 tracks; nets that share a track must not meet on it
+set spans [dict create]
 dict for {key xs} $taps {
     lassign $key ch net
-    set y [ty $ch $net]
-    hline metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.3
+    set y [track $ch $net]
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {![dict exists $spans "$ch $y"]} { dict set spans "$ch $y" {} }
+    foreach other [dict get $spans "$ch $y"] {
+        lassign $other a b n
+        if {$x0 < $b + 0.6 && $x1 > $a - 0.6} { error "$net meets $n on a shared track" }
+    }
+    dict lappend spans "$ch $y" [list $x0 $x1 $net]
+    hline metal2 $y $x0 $x1 0.3
+
+    # vias close together on a track leave a narrow notch between their pads: fill it
+    set xs [lsort -real $xs]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        if {$xb - $xa < 1.0} { rect metal2 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}] }
+    }
 }
 
 # crossings between stubs and risers of different nets
@@ -455,7 +497,7 @@ foreach list [list $stubs $risers] {
             lassign [lindex $list $j] xb b0 b1 nb
             if {$na eq $nb || abs($xa - $xb) >= 0.7} continue
             if {max($a0, $a1) > min($b0, $b1) - 0.3 && min($a0, $a1) < max($b0, $b1) + 0.3} {
-                puts "crossing: $na at $xa and $nb at $xb"
+                error "$na at $xa crosses $nb at $xb"
             }
         }
     }
@@ -463,18 +505,16 @@ foreach list [list $stubs $risers] {
 
 # ports
 proc pin {name layer x y n} {
-    box [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
     port make $n
 }
 pin vdd metal2 [expr {$xmax / 2.0}] [expr {$yvdd + 1.0}] 1
 pin vss metal2 [expr {$rx1 / 2.0}] [expr {$yrail / 2.0 + 0.2}] 2
-pin ve1 metal2 [expr {[lindex [dict get $taps "B ve1"] 0]}] [ty B ve1] 3
-pin pbias metal2 [expr {[lindex [dict get $taps "B pbias"] 0]}] [ty B pbias] 4
-pin pcas metal2 [expr {[lindex [dict get $taps "B pcas"] 0]}] [ty B pcas] 5
-pin ncas metal2 [expr {[lindex [dict get $taps "B ncas"] 0]}] [ty B ncas] 6
+pin ve1 metal2 [expr {[lindex [dict get $taps "B ve1"] 0]}] [track B ve1] 3
+pin pbias metal2 [expr {[lindex [dict get $taps "B pbias"] 0]}] [track B pbias] 4
+pin pcas metal2 [expr {[lindex [dict get $taps "B pcas"] 0]}] [track B pcas] 5
+pin ncas metal2 [expr {[lindex [dict get $taps "B ncas"] 0]}] [track B ncas] 6
 
-select top cell
-puts "size: [box width] x [box height]"
 gds write tsen_core.gds
 quit -noprompt
