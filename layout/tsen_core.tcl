@@ -20,7 +20,7 @@ proc via2 {x y} { square metal2 $x $y 0.2; square metal3 $x $y 0.2; square via2 
 proc vline {layer x y0 y1 w} { rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1 }
 proc hline {layer y x0 x1 w} { rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}] }
 
-# tap ring around an inner box; met1 on the sides listed
+# tap ring around an inner box, with met1 on the sides listed
 proc ring {kind x0 y0 x1 y1 sides} {
     if {$kind eq "p"} { set diff psubdiff; set cont psc } else { set diff nsubdiff; set cont nsc }
     set w 0.6
@@ -118,7 +118,7 @@ proc join3 {net x ch0 ch1} {
     rise $ch1 $net $x [track $ch0 $net] m2
 }
 
-# one mos finger: diffusion bottom at yb, centre at x; returns terminal places
+# one mos finger with its diffusion bottom at yb and its centre at x
 proc mos {name gen w l x yb} {
     if {[string match *pfet* $gen]} { set s 0.18; set g0 0.205 } else { set s 0.155; set g0 0.16 }
     set def [devdef $gen w $w l $l nf 1 guard 0 topc 1 botc 0]
@@ -129,7 +129,7 @@ proc mos {name gen w l x yb} {
         yb $yb top $top gy [expr {$top + $g0 + 0.115}] half [expr {$l / 2.0 + 0.29}]]
 }
 
-# dummy: gate tied to both diffusion strips
+# dummy with its gate on both diffusion strips
 proc tie {d} {
     set top [dict get $d top]
     set gy [dict get $d gy]
@@ -139,8 +139,9 @@ proc tie {d} {
     }
 }
 
-# a row of fingers: each entry is name gen w l left-net right-net gate-net; the
-# diffusion strips reach the channel below, or with sd rise the channel above in met3
+# row of fingers, each given by name, generator, w, l and the nets of its left strip,
+# right strip and gate. The strips drop to the channel below, or rise in met3 to the
+# channel above.
 proc row {devs x yb gap sdch gch {sd stub}} {
     global placed gaps
     set gaps {}
@@ -193,8 +194,8 @@ proc free {net x y0 y1} {
     return 1
 }
 
-# gate stubs after all rows are placed; where the gate is too short to find a free
-# place, the stub jogs sideways below the channel's lowest track
+# gate stubs, placed after all rows. A short gate that finds no free place gets a stub
+# that jogs sideways below the channel's lowest track.
 proc gates {names} {
     global placed tracks stubs
     foreach name $names {
@@ -405,7 +406,7 @@ via1 $xe8 $ye8
 hline metal2 $pbot $xe8 [seg 19] 0.4
 vline metal2 $xe8 $ye8 $pbot 0.4
 
-# bottom nmos: start-up sink copy, pcas and ncas legs, kick; diffusions rise in met3
+# bottom nmos row with the start-up sink copy, the pcas and ncas legs and the kick
 set x4 [expr {$rx1 + 0.6 + 1.2 + 0.6}]
 set xe [row [list \
     [list xmns_0 $N 40 20 pe ms ng] [list xmns_1 $N 40 20 ms pe ng] \
@@ -466,7 +467,7 @@ foreach net {pbias pcas} {
     set xj [expr {$xj + 1.0}]
 }
 
-# met2 tracks; nets that share a track must not meet on it
+# met2 tracks, where nets that share a track must not meet
 set spans [dict create]
 dict for {key xs} $taps {
     lassign $key ch net
@@ -481,14 +482,14 @@ dict for {key xs} $taps {
     dict lappend spans "$ch $y" [list $x0 $x1 $net]
     hline metal2 $y $x0 $x1 0.3
 
-    # vias close together on a track leave a narrow notch between their pads: fill it
+    # vias close together on a track leave a narrow notch between their pads, which is filled
     set xs [lsort -real $xs]
     foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
         if {$xb - $xa < 1.0} { rect metal2 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}] }
     }
 }
 
-# crossings between stubs and risers of different nets
+# no stub or riser may cross one of another net
 foreach list [list $stubs $risers] {
     set n [llength $list]
     for {set i 0} {$i < $n} {incr i} {
