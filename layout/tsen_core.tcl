@@ -244,16 +244,16 @@ set Nk sky130_fd_pr__nfet_01v8
 
 # vertical plan
 set yrail 2.0
-set b3y0 4.2
+set b3y0 2.6
 set b3yb [expr {$b3y0 + 0.8}]
 set b3y1 [expr {$b3yb + 40 + 0.5 + 0.8}]
-set chBtop [expr {$b3y1 + 0.6 + 1.2 + 18 * 0.8 + 0.6}]
-channel B $chBtop {vss na {nb sense} {rt nx} {ve1 ms} pa pb pe ne pbias pcas kick_n vdd pr ng ncas det kick}
+set chBtop [expr {$b3y1 + 0.6 + 1.2 + 16 * 0.8 + 0.6}]
+channel B $chBtop {vss {na nx} {nb ms} {rt pb} {ve1 pa} {pr sense} pe ne pbias pcas kick_n vdd ng ncas det kick}
 set b2y0 [expr {$chBtop + 1.2}]
 set b2yb [expr {$b2y0 + 0.8}]
 set b2y1 [expr {$b2yb + 40 + 0.5 + 0.8}]
-set chMtop [expr {$b2y1 + 0.6 + 1.2 + 11 * 0.8 + 0.6}]
-channel M $chMtop {vdd pa pb pr pbias pcas kick_n ng ncas det kick}
+set chMtop [expr {$b2y1 + 0.6 + 1.2 + 8 * 0.8 + 0.6}]
+channel M $chMtop {vdd pa {pb kick} pr pcas pbias {ncas kick_n} {ng det}}
 set b1y0 [expr {$chMtop + 1.2}]
 set b1yb [expr {$b1y0 + 0.8}]
 set b1y1 [expr {$b1yb + 80 + 0.5 + 0.8}]
@@ -290,7 +290,7 @@ set xe [row [list \
     ] [expr {$x2 + 1.0}] $b2yb 1.3 B M]
 set x2e [expr {$xe - 0.3}]
 set gaps2 $gaps
-set x3 [expr {$x2e + 0.6 + 2.0 + 0.6}]
+set x3 [expr {$x2e + 0.6 + 1.0 + 0.6}]
 set xe [row [list \
     [list pd2 $P 40 4 vdd vdd tie] \
     [list xmpac_0 $P 40 4 pa pbias pcas] [list xmpbc_0 $P 40 4 pb ng pcas] \
@@ -456,8 +456,8 @@ foreach x [list [expr {$x3 - 0.3}] [expr {$xr + 0.3}]] {
 }
 
 # joins between channels, in met3 over the rows
-set xj [expr {[seg 24] + 0.5}]
-foreach net {vdd pa pb pr pbias pcas ng ncas det kick kick_n} {
+set xj [expr {$x4 + 3.3}]
+foreach net {ng pb ncas pa vdd pr pbias pcas det kick kick_n} {
     join3 $net $xj B M
     set xj [expr {$xj + 1.0}]
 }
