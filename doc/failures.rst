@@ -112,3 +112,8 @@ First conversion before the core had settled
 --------------------------------------------
 
 With rst_n released 20 us after the end of the 10 us supply ramp, the conversion at tt, 110 C read 381 in one run and 384 in another against a front-end count of 382.8, because the core is still within a few tenths of a percent of its final current at that time (the start-up row allows 1 % at 50 us). The convert bench now releases rst_n 55 us after the ramp, and the reading at tt, 110 C is 109.7 C from a count of 382.
+
+Start-up of the VBE/R branch after a slow ramp
+----------------------------------------------
+
+Once the start-up bench also probed P_vbe (a short copy on pvbe and pcas, compared with its own operating point 50 us after the ramp), the 1 ms ramp at -20 C read 312 % at tt and 393 % at slow_cold (``signoff sim signoff/tsen.toml startup``, schematic, 2026-12-25). Every other condition at the three corners read at most 0.26 %. While the supply creeps through 1.0 to 1.2 V, the core is not running yet, nbias is absent and the pvbe start-up comparator reads no current on either side and rests low, so its kick turns on and pulls pvbe to about 30 mV. When the core starts, P_vbe runs at about four times its current, and the amplifier can raise pvbe only with its tail current (0.10 uA at tt, -20 C) into the gates of P_vbe and its copy (31 pF in weak inversion, more in strong inversion). pvbe recovers at 1 to 3 mV/us and is still 0.24 V below its operating point 50 us after the ramp. With the kick device removed from a scratch copy, the same 1 ms ramp reads 0.0001 % and the 10 us ramp 100 %, which places the fault on the kick firing before the core runs. The circuit is unchanged so far and the start-up row misses at tt and slow_cold. The kick has to wait for the core's current, or stop short of driving pvbe to vss.
