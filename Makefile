@@ -24,6 +24,18 @@ cubic: setup
 	tclsh scripts/fit_cubic.tcl build/signoff/tsen.sim.tempsweep/spec/tempsweep/tt/counts.txt > data/cubic.txt.new
 	mv data/cubic.txt.new data/cubic.txt
 
+# mismatch shares at tt, typed into doc/mismatch.rst
+.PHONY: shares crossings
+shares: setup
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --out build/shares | tee build/shares.log
+	tclsh doc/mismatch.tcl build/shares/spec/shares/tt/shares.txt build/shares.log > build/mismatch.rst
+	mv build/mismatch.rst doc/mismatch.rst
+
+# each block's shortest bench at the crossed corners, typed into doc/crossings.rst
+crossings: setup ctrl
+	bash scripts/crossings.sh
+
 signoff: setup rtl
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -55,17 +55,77 @@ proc simulate {folder deck} {
     }
 }
 
-# type, width and length of one device of an own subcircuit in a netlist
-proc device_size {cells block name} {
+# MOS devices of an own subcircuit: name, drain, gate, source, bulk, type, w and l
+proc block_devices {cells block} {
     set start [string first ".subckt tsen_$block " $cells]
     if {$start < 0} {
         error "no subcircuit tsen_$block in the netlist"
     }
     set body [string range $cells $start [string first ".ends" $cells $start]]
-    if {![regexp -nocase -line "^$name\\s.*sky130_fd_pr__(\\w+)\\s.*\\mw=(\[0-9.e+-\]+)\\s+l=(\[0-9.e+-\]+)" $body -> type w l]} {
+    regsub -all {\n\+} $body " " body
+    set devices {}
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np]fet\w*)\s+(.*)$} $line \
+                -> name drain gate source bulk type rest]} {
+            continue
+        }
+        set size [dict create]
+        foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $rest] {
+            dict set size [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
+                error "$name in tsen_$block has no plain $key"
+            }
+        }
+        lappend devices [list [string tolower $name] [string tolower $drain] [string tolower $gate] \
+            [string tolower $source] [string tolower $bulk] $type [dict get $size w] [dict get $size l]]
+    }
+    return $devices
+}
+
+# The fingers of a device, as name, type, w and l: NAME itself or NAME_0, NAME_1 and so on.
+# A netlist that names its devices otherwise (an extraction) is searched for devices on the
+# schematic fingers' nets, of their type and length.
+proc device_fingers {cells block name {schematic ""}} {
+    set name [string tolower $name]
+    set fingers {}
+    foreach device [block_devices $cells $block] {
+        set found [lindex $device 0]
+        if {$found eq $name || ([string first $name $found] == 0
+                && [regexp {^_[0-9]+$} [string range $found [string length $name] end]])} {
+            lappend fingers [list $found {*}[lrange $device 5 7]]
+        }
+    }
+    if {[llength $fingers] > 0} {
+        return $fingers
+    }
+    if {$schematic eq ""} {
         error "no device $name in tsen_$block"
     }
-    return [list $type $w $l]
+    set drawn [device_fingers $schematic $block $name]
+    set wanted {}
+    foreach device [block_devices $schematic $block] {
+        if {[lsearch -exact -index 0 $drawn [lindex $device 0]] >= 0} {
+            lassign $device - drain gate source - type - l
+            lappend wanted [list $type $gate [lsort [list $drain $source]] $l]
+        }
+    }
+    foreach device [block_devices $cells $block] {
+        lassign $device found drain gate source - type w l
+        foreach signature $wanted {
+            lassign $signature want_type want_gate want_ends want_l
+            if {$type eq $want_type && $gate eq $want_gate && [lsort [list $drain $source]] eq $want_ends
+                    && abs($l - $want_l) <= 0.01 * $want_l} {
+                lappend fingers [list $found $type $w $l]
+                break
+            }
+        }
+    }
+    if {[llength $fingers] == 0} {
+        error "no device $name in tsen_$block, by name or on its nets"
+    }
+    return $fingers
 }
 
 # the corner's header and cells from signoff, and the front end of the ratio bench

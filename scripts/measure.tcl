@@ -335,3 +335,58 @@ proc measure::read_count {info vdd prefix suffix} {
     }
     return $count
 }
+
+# Shifts of single fingers, as group, device and shift, added up in squares: a device's share
+# carries the sign of its fingers' sum, and a group's is the root sum of its devices.
+proc measure::shares {shifts} {
+    if {[llength $shifts] == 0} {
+        error "no shifts to add up"
+    }
+    set devices [dict create]
+    set groups [dict create]
+    foreach entry $shifts {
+        if {[llength $entry] != 3} {
+            error "a shift needs group, device and value, found '$entry'"
+        }
+        lassign $entry group device shift
+        set shift [number $shift "shift of $device"]
+        if {[dict exists $devices $device]} {
+            if {[dict get $devices $device group] ne $group} {
+                error "$device stands in two groups"
+            }
+        } else {
+            dict set devices $device [dict create group $group squares 0.0 sum 0.0 fingers 0]
+        }
+        dict with devices $device {
+            set squares [expr {$squares + $shift * $shift}]
+            set sum [expr {$sum + $shift}]
+            incr fingers
+        }
+    }
+    dict for {device record} $devices {
+        set share [expr {sqrt([dict get $record squares])}]
+        if {[dict get $record sum] < 0} {
+            set share [expr {-$share}]
+        }
+        dict set devices $device share $share
+        set group [dict get $record group]
+        set before [expr {[dict exists $groups $group] ? [dict get $groups $group] : 0.0}]
+        dict set groups $group [expr {sqrt($before * $before + $share * $share)}]
+    }
+    return [dict create devices $devices groups $groups]
+}
+
+# the entry of a name and value dict farthest from zero
+proc measure::largest {values} {
+    if {[dict size $values] == 0} {
+        error "no values to compare"
+    }
+    set worst ""
+    dict for {name value} $values {
+        set value [number $value $name]
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
+}

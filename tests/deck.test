@@ -30,24 +30,55 @@ test passive-missing {a header without the passive files fails} -body {
 } -returnCodes error -result {the header names the passive corner in 0 places, 4 expected}
 
 set netlist {.subckt tsen_core vdd vss ve1 pbias pcas ncas
-xmpa pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xmpa_0 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpa_1 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpac_0 pbias pcas pa vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpb pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=20 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xr1_0 rt r1 vss sky130_fd_pr__res_high_po_1p41 l=12.5
 .ends
 .subckt tsen_steer vdd vss pbias pcas ncas pvbe chg dis rst vc
 xmpa x pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 .ends
 }
 
-test size-block {a device is read from its own block} -body {
-    list [device_size $netlist core xmpa] [device_size $netlist steer xmpa]
-} -result {{pfet_01v8_lvt 320 20} {pfet_01v8_lvt 40 5}}
+test fingers-split {a split device is the set of its fingers, and a longer name is another device} -body {
+    device_fingers $netlist core xmpa
+} -result {{xmpa_0 pfet_01v8_lvt 80 20} {xmpa_1 pfet_01v8_lvt 80 20}}
 
-test size-missing {a device that is not there fails} -body {
-    device_size $netlist core xmpb
-} -returnCodes error -result {no device xmpb in tsen_core}
+test fingers-whole {an unsplit device is its own finger, read from its own block} -body {
+    list [device_fingers $netlist core xmpb] [device_fingers $netlist steer xmpa]
+} -result {{{xmpb pfet_01v8_lvt 160 20}} {{xmpa pfet_01v8_lvt 40 5}}}
 
-test size-no-block {a block that is not there fails} -body {
-    device_size $netlist vbe xmpa
+test fingers-missing {a device that is not there fails} -body {
+    device_fingers $netlist core xmp
+} -returnCodes error -result {no device xmp in tsen_core}
+
+test fingers-no-block {a block that is not there fails} -body {
+    device_fingers $netlist vbe xmpa
 } -returnCodes error -result {no subcircuit tsen_vbe in the netlist}
+
+test fingers-garbled {a device without a plain width fails} -body {
+    device_fingers [string map {w=160 w=1.6e2u} $netlist] core xmpb
+} -returnCodes error -result {xmpb in tsen_core has no plain w}
+
+# an extraction names devices by number, on a continued line, with drain and source swapped
+set extracted {.subckt tsen_core vdd vss ve1 pbias pcas ncas
+X0 vdd pbias pa vdd sky130_fd_pr__pfet_01v8_lvt ad=23.2 pd=160.58 as=23.2 ps=160.58
++ w=80 l=20
+X1 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=40
+X2 pbias pcas pa vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=40
+X3 pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=160
+X4 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=80
+.ends
+}
+
+test fingers-extracted {an extraction's fingers are found on the schematic's nets} -body {
+    device_fingers $extracted core xmpa $netlist
+} -result {{x0 pfet_01v8_lvt 80 20} {x1 pfet_01v8_lvt 40 20}}
+
+test fingers-extracted-missing {a device on no net of the extraction fails} -body {
+    device_fingers [string map {" pa " " pz "} $extracted] core xmpa $netlist
+} -returnCodes error -result {no device xmpa in tsen_core, by name or on its nets}
 
 # deck text
 

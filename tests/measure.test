@@ -297,3 +297,51 @@ test front-count-sloped {a suffixed run with sloped currents gives the count} -b
     set count [expr {$cap / (0.5 * 1.0e-6 * $tclk) * log((1 + 0.5 * ($top - 0.3)) / (1 + 0.5 * ($vref - 0.3)))}]
     list [format %.3f $count] [format %.4f $top]
 }} 0.55 45e-12 100e-9]
+
+# mismatch shares
+
+# a device of four fingers, each shifted by twice the whole device's sigma, moves a quarter
+# of the current by twice as much: 0.4 code a finger for a whole-device 0.8
+test shares-fingers {equal fingers add up to the whole device} -body {
+    set result [measure::shares {{mirror xmpa 0.4} {mirror xmpa 0.4} {mirror xmpa 0.4} {mirror xmpa 0.4}}]
+    list [format %.4f [dict get $result devices xmpa share]] [dict get $result devices xmpa fingers]
+} -result {0.8000 4}
+
+test shares-devices {fingers add up by device name, devices by group, in squares} -body {
+    set result [measure::shares {{mirror xmpa 0.6} {mirror xmpb -0.3} {mirror xmpb -0.4} {pair xmna 0.25} {mirror xmpa 0.8}}]
+    list [format %.4f [dict get $result devices xmpa share]] [format %.4f [dict get $result devices xmpb share]] \
+        [dict get $result devices xmpb fingers] [format %.4f [dict get $result groups mirror]] \
+        [format %.4f [dict get $result groups pair]]
+} -result [list 1.0000 -0.5000 2 [format %.4f [expr {sqrt(1.25)}]] 0.2500]
+
+test shares-two-groups {a device in two groups fails} -body {
+    measure::shares {{mirror xmpa 0.4} {pair xmpa 0.4}}
+} -returnCodes error -result {xmpa stands in two groups}
+
+test shares-garbled {a shift that is no number fails} -body {
+    measure::shares {{mirror xmpa 0.4} {mirror xmpb nan?}}
+} -returnCodes error -result {shift of xmpb: 'nan?' is not a number}
+
+test shares-short {an entry without its value fails} -body {
+    measure::shares {{mirror xmpa}}
+} -returnCodes error -result {a shift needs group, device and value, found 'mirror xmpa'}
+
+test shares-empty {no shifts fail} -body {
+    measure::shares {}
+} -returnCodes error -result {no shifts to add up}
+
+test largest-first {the largest magnitude wins given first, negative or not} -body {
+    measure::largest {mirror -0.77 pair 0.47 copy 0.34}
+} -result {mirror -0.77}
+
+test largest-last {the largest magnitude wins given last} -body {
+    measure::largest {copy 0.34 pair -0.47 mirror 0.77}
+} -result {mirror 0.77}
+
+test largest-empty {nothing to compare fails} -body {
+    measure::largest {}
+} -returnCodes error -result {no values to compare}
+
+test largest-garbled {a value that is no number fails} -body {
+    measure::largest {mirror 0.77 pair none}
+} -returnCodes error -result {pair: 'none' is not a number}

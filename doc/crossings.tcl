@@ -1,0 +1,161 @@
+# writes doc/crossings.rst from the runs of scripts/crossings.sh (make crossings):
+# tclsh doc/crossings.tcl FOLDER BENCHES CORNERS > doc/crossings.rst
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "no file at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc row {cells} {
+    set text "   * - [lindex $cells 0]\n"
+    foreach cell [lrange $cells 1 end] {
+        append text "     - $cell\n"
+    }
+    return $text
+}
+
+# the corners that the crossings file adds, as name and its keys
+proc crossed_corners {path} {
+    set corners {}
+    set current ""
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {$line eq {[[corner]]}} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current [dict create]
+        } elseif {[string index $line 0] eq "\["} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current ""
+        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            dict set current $key $value
+        }
+    }
+    if {$current ne ""} {
+        lappend corners $current
+    }
+    return $corners
+}
+
+set blocks {
+    startup "core and VBE/R start-up"
+    loop "VBE/R amplifier loop"
+    supply "front end (core, tsen_vbe, tsen_steer, tsen_cap)"
+    rescorner "front end (core, tsen_vbe, tsen_steer, tsen_cap)"
+    tempsweep "front end (core, tsen_vbe, tsen_steer, tsen_cap)"
+    convert "whole sensor, comparator and controller"
+}
+
+set preface {.. typed out by doc/crossings.tcl from the runs of make crossings; run that, and edit the script rather than this page
+
+Crossed corners
+===============
+
+The locked corners move process, supply, temperature and passives together (slow_cold is ss, 1.62 V, -20 C with high resistors and capacitors, fast_hot is ff, 1.98 V, 110 C with low ones). The specification's ranges also allow them apart. Each block's shortest bench is run once at the crossed corners below, outside CI, and judged by the rows of the specification as at any corner. A row that sets its own temperatures (``at``) runs at those in place of the corner's.
+
+}
+
+proc page {folder benches corners} {
+    set config tests/cases/crossings.toml
+    set text $::preface
+
+    append text ".. list-table:: Corners\n   :header-rows: 1\n\n"
+    append text [row {corner process supply (V) temperature (C) "resistors and capacitors"}]
+    set described {}
+    foreach corner [crossed_corners $config] {
+        foreach key {name process vdd temp res cap} {
+            if {![dict exists $corner $key]} {
+                error "$config: a corner has no $key"
+            }
+        }
+        if {[dict get $corner res] ne [dict get $corner cap]} {
+            error "$config: [dict get $corner name] has resistors and capacitors apart"
+        }
+        lappend described [dict get $corner name]
+        append text [row [list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] \
+            [dict get $corner temp] [dict get $corner res]]]
+    }
+    if {[lsort $described] ne [lsort $corners]} {
+        error "$config adds the corners $described, the runs are at $corners"
+    }
+
+    append text "\n.. list-table:: Benches\n   :header-rows: 1\n\n"
+    append text [row {bench "blocks it covers"}]
+    foreach bench $benches {
+        if {![dict exists $::blocks $bench]} {
+            error "no blocks are named for the bench $bench"
+        }
+        append text [row [list $bench [dict get $::blocks $bench]]]
+    }
+
+    set results ""
+    set netlists {}
+    set dates {}
+    set failed {}
+    foreach bench $benches {
+        foreach corner $corners {
+            set run [file join $folder $bench.$corner]
+            set log [slurp $run.log]
+            lappend dates [clock format [file mtime $run.log] -format %Y-%m-%d -gmt 1]
+            if {[regexp -line {^Not a sign-off\. (.*); runs in } $log -> words]} {
+                lappend netlists $words
+            }
+            set table [file join $run spec table.md]
+            if {![file readable $table]} {
+                lappend failed "$bench at $corner"
+                append results [row [list $bench $corner "" "" "" "" "" "no result, the run failed"]]
+                continue
+            }
+            set found 0
+            foreach line [lrange [split [string trim [slurp $table]] \n] 2 end] {
+                set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+                if {[llength $cells] != 8} {
+                    error "$table: unreadable line '$line'"
+                }
+                lassign $cells about limit worst unit where least greatest status
+                append results [row [list $bench $corner $about "$limit $unit" "$worst $unit" $where $status]]
+                incr found
+            }
+            if {$found == 0} {
+                lappend failed "$bench at $corner"
+                append results [row [list $bench $corner "" "" "" "" "no row judged"]]
+            }
+        }
+    }
+
+    set dates [lsort -unique $dates]
+    set netlists [lsort -unique $netlists]
+    append text "\nThe figures come from ``make crossings``, which runs ``signoff sim tests/cases/crossings.toml BENCH --corner CORNER`` for each bench and crossed corner, on [join $dates { and }]. "
+    if {[llength $netlists] == 1} {
+        append text "The netlists simulated were, in the words of signoff: [lindex $netlists 0]. "
+    } else {
+        append text "The netlists simulated differed between runs, in the words of signoff: [join $netlists {, then }]. "
+    }
+    append text "Each line gives the worst figure of a row over the conditions of one bench at one corner.\n\n"
+    if {[llength $failed] > 0} {
+        append text "These runs gave no result: [join $failed {, }].\n\n"
+    }
+
+    append text ".. list-table:: Results\n   :header-rows: 1\n\n"
+    append text [row {bench corner row limit worst where status}]
+    append text $results
+    return $text
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "crossings.tcl: give the run folder, the benches and the corners"
+    exit 1
+}
+if {[catch {page {*}$argv} text]} {
+    puts stderr "crossings.tcl: $text"
+    exit 1
+}
+puts -nonewline $text
