@@ -22,36 +22,32 @@ proc row {cells} {
 # the corners that the crossings file adds, as name and its keys
 proc crossed_corners {path} {
     set corners {}
-    set current ""
+    set inside 0
     foreach line [split [slurp $path] \n] {
         set line [string trim $line]
-        if {$line eq {[[corner]]}} {
-            if {$current ne ""} {
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
                 lappend corners $current
             }
+            set inside [expr {$line eq {[[corner]]}}]
             set current [dict create]
-        } elseif {[string index $line 0] eq "\["} {
-            if {$current ne ""} {
-                lappend corners $current
-            }
-            set current ""
-        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
             dict set current $key $value
         }
     }
-    if {$current ne ""} {
+    if {$inside} {
         lappend corners $current
     }
     return $corners
 }
 
 set blocks {
-    startup "core and VBE/R start-up"
-    loop "VBE/R amplifier loop"
-    supply "front end (core, tsen_vbe, tsen_steer, tsen_cap)"
-    rescorner "front end (core, tsen_vbe, tsen_steer, tsen_cap)"
-    tempsweep "front end (core, tsen_vbe, tsen_steer, tsen_cap)"
-    convert "whole sensor, comparator and controller"
+    startup "tsen_core and VBE/R start-up"
+    loop "VBE/R amplifier loop (tsen_vbe)"
+    supply "front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)"
+    rescorner "front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)"
+    tempsweep "front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)"
+    convert "whole sensor, with tsen_comp and tsen_ctrl"
 }
 
 set preface {.. typed out by doc/crossings.tcl from the runs of make crossings; run that, and edit the script rather than this page
@@ -59,7 +55,7 @@ set preface {.. typed out by doc/crossings.tcl from the runs of make crossings; 
 Crossed corners
 ===============
 
-The locked corners move process, supply, temperature and passives together (slow_cold is ss, 1.62 V, -20 C with high resistors and capacitors, fast_hot is ff, 1.98 V, 110 C with low ones). The specification's ranges also allow them apart. Each block's shortest bench is run once at the crossed corners below, outside CI, and judged by the rows of the specification as at any corner. A row that sets its own temperatures (``at``) runs at those in place of the corner's.
+The locked corners move process, supply, temperature and passives together (slow_cold is ss, 1.62 V, -20 C with high resistors and capacitors, fast_hot is ff, 1.98 V, 110 C with low ones). The specification's ranges also allow them apart. Each block's shortest bench is run once at the crossed corners below, outside CI, and judged by the rows of the specification as at any corner. A row that sets its own temperatures (``at``) runs at those in place of the corner's. The corner given to ``signoff sim`` replaces each row's own list of corners, so function_typical, which the locked file holds at tt alone, is judged at the crossed corners too.
 
 }
 
@@ -68,7 +64,7 @@ proc page {folder benches corners} {
     set text $::preface
 
     append text ".. list-table:: Corners\n   :header-rows: 1\n\n"
-    append text [row {corner process supply (V) temperature (C) "resistors and capacitors"}]
+    append text [row {corner process "supply (V)" "temperature (C)" "resistors and capacitors"}]
     set described {}
     foreach corner [crossed_corners $config] {
         foreach key {name process vdd temp res cap} {
@@ -100,6 +96,7 @@ proc page {folder benches corners} {
     set netlists {}
     set dates {}
     set failed {}
+    set missed {}
     foreach bench $benches {
         foreach corner $corners {
             set run [file join $folder $bench.$corner]
@@ -114,14 +111,29 @@ proc page {folder benches corners} {
                 append results [row [list $bench $corner "" "" "" "" "" "no result, the run failed"]]
                 continue
             }
+            # rows by name from the values, in the order of the table's lines
+            set names {}
+            foreach line [lrange [split [string trim [slurp [file join $run spec values.csv]]] \n] 1 end] {
+                set name [lindex [split $line ,] 0]
+                if {[lsearch -exact $names $name] < 0} {
+                    lappend names $name
+                }
+            }
+            set lines [lrange [split [string trim [slurp $table]] \n] 2 end]
+            if {[llength $lines] != [llength $names]} {
+                error "$table holds [llength $lines] rows, its values [llength $names]"
+            }
             set found 0
-            foreach line [lrange [split [string trim [slurp $table]] \n] 2 end] {
+            foreach line $lines name $names {
                 set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
                 if {[llength $cells] != 8} {
                     error "$table: unreadable line '$line'"
                 }
                 lassign $cells about limit worst unit where least greatest status
-                append results [row [list $bench $corner $about "$limit $unit" "$worst $unit" $where $status]]
+                append results [row [list $bench $corner $name "$limit $unit" "$worst $unit" $where $status]]
+                if {[string match missed* $status]} {
+                    lappend missed "$name at $corner ($worst $unit, $where)"
+                }
                 incr found
             }
             if {$found == 0} {
@@ -142,6 +154,11 @@ proc page {folder benches corners} {
     append text "Each line gives the worst figure of a row over the conditions of one bench at one corner.\n\n"
     if {[llength $failed] > 0} {
         append text "These runs gave no result: [join $failed {, }].\n\n"
+    }
+    if {[llength $missed] > 0} {
+        append text "Rows missed: [join $missed {, }]. Their causes, where known, are kept in Design failures.\n\n"
+    } elseif {[llength $failed] == 0} {
+        append text "Every row is met at every crossed corner.\n\n"
     }
 
     append text ".. list-table:: Results\n   :header-rows: 1\n\n"

@@ -113,7 +113,11 @@ First conversion before the core had settled
 
 With rst_n released 20 us after the end of the 10 us supply ramp, the conversion at tt, 110 C read 381 in one run and 384 in another against a front-end count of 382.8, because the core is still within a few tenths of a percent of its final current at that time (the start-up row allows 1 % at 50 us). The convert bench now releases rst_n 55 us after the ramp, and the reading at tt, 110 C is 109.7 C from a count of 382.
 
-Start-up of the VBE/R branch after a slow ramp
-----------------------------------------------
+Start-up of the VBE/R branch
+----------------------------
 
-Once the start-up bench also probed P_vbe (a short copy on pvbe and pcas, compared with its own operating point 50 us after the ramp), the 1 ms ramp at -20 C read 312 % at tt and 393 % at slow_cold (``signoff sim signoff/tsen.toml startup``, schematic, 2026-12-25). Every other condition at the three corners read at most 0.26 %. While the supply creeps through 1.0 to 1.2 V, the core is not running yet, nbias is absent and the pvbe start-up comparator reads no current on either side and rests low, so its kick turns on and pulls pvbe to about 30 mV. When the core starts, P_vbe runs at about four times its current, and the amplifier can raise pvbe only with its tail current (0.10 uA at tt, -20 C) into the gates of P_vbe and its copy (31 pF in weak inversion, more in strong inversion). pvbe recovers at 1 to 3 mV/us and is still 0.24 V below its operating point 50 us after the ramp. With the kick device removed from a scratch copy, the same 1 ms ramp reads 0.0001 % and the 10 us ramp 100 %, which places the fault on the kick firing before the core runs. The circuit is unchanged so far and the start-up row misses at tt and slow_cold. The kick has to wait for the core's current, or stop short of driving pvbe to vss.
+Once the start-up bench also probed P_vbe (a short copy on pvbe and pcas, compared with its own operating point 50 us after the ramp), the 1 ms ramp at -20 C read 312 % at tt, 393 % at slow_cold and 328 % at the crossed corner of ss, 1.62 V, -20 C with low passives (``signoff sim signoff/tsen.toml startup`` and ``make crossings``, schematic, 2026-12-25). While the supply creeps through 1.0 to 1.2 V, the core is not running yet, nbias is absent and the pvbe start-up comparator reads no current on either side and rests low, so its kick turns on and pulls pvbe to about 30 mV. When the core starts, P_vbe runs at about four times its current, and the amplifier can raise pvbe only with its tail current (0.10 uA at tt, -20 C) into the gates of P_vbe and its copy (31 pF in weak inversion, more in strong inversion). pvbe recovers at 1 to 3 mV/us and is still 0.24 V below its operating point 50 us after the ramp. With the kick device removed from a scratch copy, the same 1 ms ramp reads 0.0001 % and the 10 us ramp 100 %, which places the fault on the kick firing before the core runs.
+
+The crossed corner of ff, 1.98 V, 110 C with high passives read 2.70 % after the 10 us ramp. There the kick waits for nbias, which follows the slow settling of the core, fires about 10 us after the ramp, and lets go after about 1 us with the output at 39 % of its current. The amplifier then slews pvbe the last 60 mV down at about 2 mV/us (tail current 0.13 uA into 33 pF), and the output is still 2.7 % short 50 us after the ramp.
+
+In both cases the amplifier's slew on pvbe sets the time, and the kick leaves it too large a step. The circuit is unchanged so far, and the start-up row misses at tt, slow_cold and those two crossed corners. Every other condition at the three locked corners read at most 0.26 %. The kick has to wait for the core's current and stop short of driving pvbe to vss, or the amplifier needs more current to slew pvbe.

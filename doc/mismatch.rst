@@ -1,19 +1,23 @@
+.. typed out by doc/mismatch.tcl from the output of make shares; run that, and edit the script rather than this page
+
 Mismatch shares
 ===============
 
-The untrimmed error at 27 C from mismatch is 1.53 C at one sigma over 30 samples of the kit's mismatch models (``ratio`` bench, ``signoff run``, schematic, tt). To see where it comes from, ``signoff sim signoff/tsen.toml shares --corner tt`` shifts the threshold of each matched device in turn by one sigma of the kit's coefficient (A_VT / sqrt(W·L)) and measures the front-end count again. Resistor and pnp shares are computed from the kit's coefficients, not simulated. One code is 0.719 C at the count of 229.07.
+The untrimmed error at 27 C from mismatch is judged by the ratio bench over 30 samples of the kit's mismatch models (row mismatch_untrimmed). This page splits it into the share of each matched device. The shares command shifts the threshold of one finger at a time by one sigma of the kit's coefficient for that finger's own area (A_VT / sqrt(W·L), as delvto) and measures the front-end count again. The shifts of a device's fingers add up in squares, so a device drawn as four fingers of W 80 has the share of one device of W 320. Groups add up their devices in squares, and a device's share carries the sign of its fingers' shifts. Resistor and pnp shares are computed from the kit's coefficients, not simulated.
 
-.. list-table::
+The figures come from ``make shares`` (``signoff sim signoff/tsen.toml shares --corner tt``), run 2026-12-25 at tt, 27 C. The netlists simulated were, in the words of signoff: Schematic of tsen_core, tsen_vbe, tsen_steer, tsen_cap, tsen_comp. One code is 0.717 C at the count of 229.49.
+
+.. list-table:: Groups
    :header-rows: 1
 
    * - share
      - C at one sigma
    * - core pmos mirror
-     - 0.765
+     - 0.766
    * - core mirror cascodes
-     - 0.152
+     - 0.153
    * - nmos pair
-     - 0.474
+     - 0.473
    * - nmos pair cascodes
      - 0.020
    * - ptat copy
@@ -25,189 +29,189 @@ The untrimmed error at 27 C from mismatch is 1.53 C at one sigma over 30 samples
    * - amplifier offset
      - 0.484
    * - r1 to r2 (kit coefficient)
-     - 0.193
+     - 0.194
    * - pnp is (kit coefficient)
      - 0.181
 
-The root sum of squares is 1.29 C, against 1.53 C from the 30 samples. The samples also hold devices that are not listed (the bias generators and the start-up), the pnp current gain, and the sampling spread of a sigma from 30 draws (about 13 %).
+The root sum of squares is 1.29 C. The largest share is the core pmos mirror at 0.77 C.
 
-The diode side of the core mirror weighs about twice the other side (-0.94 against +0.49 code for the same shift), because a ratio error on the diode side also unbalances the NMOS pair, as finding 4 of the design review says.
+The diode side of the core mirror (xmpa, -0.95 code) weighs 1.9 times the other side (xmpb, +0.49 code), because a ratio error on the diode side also unbalances the NMOS pair, as finding 4 of the design review of the plan says.
 
-.. list-table:: Single devices
+.. list-table:: Devices
    :header-rows: 1
 
    * - device
      - group
      - type
-     - W x L (um)
-     - sigma (mV)
+     - fingers x W x L (um)
+     - sigma a finger (mV)
      - codes
      - C
    * - xmpa
      - core pmos mirror
      - pfet_01v8_lvt
-     - 320 x 20
-     - 0.136
-     - -0.9448
-     - -0.6790
+     - 4 x 80 x 20
+     - 0.272
+     - -0.9484
+     - -0.6804
    * - xmpb
      - core pmos mirror
      - pfet_01v8_lvt
-     - 320 x 20
-     - 0.136
-     - +0.4893
-     - +0.3517
+     - 4 x 80 x 20
+     - 0.272
+     - +0.4906
+     - +0.3520
    * - xmpac
      - core mirror cascodes
      - pfet_01v8_lvt
-     - 80 x 4
-     - 0.609
-     - -0.1889
-     - -0.1357
+     - 2 x 40 x 4
+     - 0.861
+     - -0.1900
+     - -0.1363
    * - xmpbc
      - core mirror cascodes
      - pfet_01v8_lvt
-     - 80 x 4
-     - 0.609
-     - +0.0954
-     - +0.0685
+     - 2 x 40 x 4
+     - 0.861
+     - +0.0962
+     - +0.0690
    * - xmna
      - nmos pair
      - nfet_01v8_lvt
-     - 80 x 20
-     - 0.136
-     - -0.4683
-     - -0.3366
+     - 2 x 40 x 20
+     - 0.193
+     - -0.4686
+     - -0.3362
    * - xmnb
      - nmos pair
      - nfet_01v8_lvt
-     - 80 x 20
-     - 0.136
-     - +0.4636
-     - +0.3332
+     - 2 x 40 x 20
+     - 0.193
+     - +0.4639
+     - +0.3328
    * - xmnac
      - nmos pair cascodes
      - nfet_01v8_lvt
-     - 40 x 4
-     - 0.431
+     - 2 x 20 x 4
+     - 0.610
      - -0.0195
      - -0.0140
    * - xmnbc
      - nmos pair cascodes
      - nfet_01v8_lvt
-     - 40 x 4
-     - 0.431
-     - +0.0196
-     - +0.0141
+     - 2 x 20 x 4
+     - 0.610
+     - +0.0195
+     - +0.0140
    * - xp1
      - ptat copy
      - pfet_01v8_lvt
-     - 320 x 20
+     - 1 x 320 x 20
      - 0.136
-     - +0.4586
-     - +0.3296
+     - +0.4593
+     - +0.3295
    * - xp2
      - ptat copy
      - pfet_01v8_lvt
-     - 80 x 4
+     - 1 x 80 x 4
      - 0.609
-     - +0.0848
-     - +0.0609
+     - +0.0850
+     - +0.0610
    * - xmvbe
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 320 x 20
+     - 1 x 320 x 20
      - 0.136
-     - +0.4658
+     - +0.4667
      - +0.3348
    * - xmvbec
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 160 x 4
+     - 1 x 160 x 4
      - 0.430
      - +0.0310
      - +0.0223
    * - xpv
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 320 x 20
+     - 1 x 320 x 20
      - 0.136
-     - -0.4648
+     - -0.4657
      - -0.3341
    * - xpvc
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 160 x 4
+     - 1 x 160 x 4
      - 0.430
      - -0.0305
      - -0.0219
    * - xnd
      - nmos sink mirror
      - nfet_01v8
-     - 80 x 20
+     - 1 x 80 x 20
      - 0.084
-     - -0.4136
-     - -0.2972
+     - -0.4144
+     - -0.2973
    * - xn1
      - nmos sink mirror
      - nfet_01v8
-     - 80 x 20
+     - 1 x 80 x 20
      - 0.084
-     - +0.4145
+     - +0.4153
      - +0.2979
    * - xnci
      - nmos sink mirror
      - nfet_01v8
-     - 10 x 1
+     - 1 x 10 x 1
      - 1.061
      - -0.0472
      - -0.0339
    * - xn2
      - nmos sink mirror
      - nfet_01v8
-     - 10 x 1
+     - 1 x 10 x 1
      - 1.061
      - +0.0466
-     - +0.0335
+     - +0.0334
    * - xmin1
      - amplifier offset
      - pfet_01v8_lvt
-     - 10 x 16
+     - 1 x 10 x 16
      - 0.861
-     - -0.2619
+     - -0.2623
      - -0.1882
    * - xmin2
      - amplifier offset
      - pfet_01v8_lvt
-     - 10 x 16
+     - 1 x 10 x 16
      - 0.861
-     - +0.2625
+     - +0.2629
      - +0.1886
    * - xmsink1
      - amplifier offset
      - nfet_01v8
-     - 10 x 20
+     - 1 x 10 x 20
      - 0.237
-     - -0.2105
+     - -0.2109
      - -0.1513
    * - xmsink2
      - amplifier offset
      - nfet_01v8
-     - 10 x 20
+     - 1 x 10 x 20
      - 0.237
-     - +0.2114
-     - +0.1519
+     - +0.2118
+     - +0.1520
    * - xml1
      - amplifier offset
      - pfet_01v8_lvt
-     - 10 x 10
+     - 1 x 10 x 10
      - 1.089
-     - -0.3363
+     - -0.3369
      - -0.2417
    * - xml2
      - amplifier offset
      - pfet_01v8_lvt
-     - 10 x 10
+     - 1 x 10 x 10
      - 1.089
-     - +0.3382
-     - +0.2430
+     - +0.3388
+     - +0.2431

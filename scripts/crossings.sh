@@ -42,8 +42,8 @@ for bench in "${benches[@]}"; do
     done
 done
 
-tclsh doc/crossings.tcl "$folder" "${benches[*]}" "${corners[*]}" > doc/crossings.rst.new \
-    && mv doc/crossings.rst.new doc/crossings.rst || failed+=("doc/crossings.rst")
+tclsh doc/crossings.tcl "$folder" "${benches[*]}" "${corners[*]}" > "$folder/crossings.rst" \
+    && mv "$folder/crossings.rst" doc/crossings.rst || failed+=("doc/crossings.rst")
 
 if [ ${#failed[@]} -gt 0 ]; then
     echo "crossings: failed or missed: ${failed[*]}"
