@@ -41,7 +41,7 @@ shares: setup
 crossings: setup ctrl
 	bash scripts/crossings.sh
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
