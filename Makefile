@@ -31,14 +31,14 @@ cubic: setup
 
 # mismatch shares at tt, typed into doc/mismatch.rst
 .PHONY: shares crossings
-shares: setup
+shares: setup layout
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --out build/shares | tee build/shares.log
 	tclsh doc/mismatch.tcl build/shares/spec/shares/tt/shares.txt build/shares.log > build/mismatch.rst
 	mv build/mismatch.rst doc/mismatch.rst
 
 # each block's shortest bench at the crossed corners, typed into doc/crossings.rst
-crossings: setup ctrl
+crossings: setup ctrl layout
 	bash scripts/crossings.sh
 
 signoff: setup rtl layout

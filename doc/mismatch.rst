@@ -5,7 +5,7 @@ Mismatch shares
 
 The untrimmed error at 27 C from mismatch is judged by the ratio bench over 30 samples of the kit's mismatch models (row mismatch_untrimmed). This page splits it into the share of each matched device. The shares command shifts the threshold of one finger at a time by one sigma of the kit's coefficient for that finger's own area (A_VT / sqrt(W·L), as delvto) and measures the front-end count again. The shifts of a device's fingers add up in squares, so a device drawn as four fingers of W 80 has the share of one device of W 320. Groups add up their devices in squares, and a device's share carries the sign of its fingers' shifts. Resistor and pnp shares are computed from the kit's coefficients, not simulated.
 
-The figures come from ``make shares`` (``signoff sim signoff/tsen.toml shares --corner tt``), run 2026-12-25 at tt, 27 C. The netlists simulated were, in the words of signoff: Schematic of tsen_core, tsen_vbe, tsen_steer, tsen_cap, tsen_comp. One code is 0.717 C at the count of 229.49.
+The figures come from ``make shares`` (``signoff sim signoff/tsen.toml shares --corner tt``), run 2026-12-25 at tt, 27 C. The netlists simulated were, in the words of signoff: Schematic of tsen_vbe, tsen_steer, tsen_cap, tsen_comp. One code is 0.719 C at the count of 229.10.
 
 .. list-table:: Groups
    :header-rows: 1
@@ -21,9 +21,9 @@ The figures come from ``make shares`` (``signoff sim signoff/tsen.toml shares --
    * - nmos pair cascodes
      - 0.020
    * - ptat copy
-     - 0.335
+     - 0.336
    * - vbe/r pmos pair
-     - 0.474
+     - 0.475
    * - nmos sink mirror
      - 0.424
    * - amplifier offset
@@ -52,49 +52,49 @@ The diode side of the core mirror (xmpa, -0.95 code) weighs 1.9 times the other 
      - pfet_01v8_lvt
      - 4 x 80 x 20
      - 0.272
-     - -0.9484
-     - -0.6804
+     - -0.9465
+     - -0.6802
    * - xmpb
      - core pmos mirror
      - pfet_01v8_lvt
      - 4 x 80 x 20
      - 0.272
-     - +0.4906
-     - +0.3520
+     - +0.4894
+     - +0.3517
    * - xmpac
      - core mirror cascodes
      - pfet_01v8_lvt
      - 2 x 40 x 4
      - 0.861
-     - -0.1900
-     - -0.1363
+     - -0.1902
+     - -0.1367
    * - xmpbc
      - core mirror cascodes
      - pfet_01v8_lvt
      - 2 x 40 x 4
      - 0.861
      - +0.0962
-     - +0.0690
+     - +0.0691
    * - xmna
      - nmos pair
      - nfet_01v8_lvt
      - 2 x 40 x 20
      - 0.193
-     - -0.4686
-     - -0.3362
+     - -0.4677
+     - -0.3361
    * - xmnb
      - nmos pair
      - nfet_01v8_lvt
      - 2 x 40 x 20
      - 0.193
-     - +0.4639
-     - +0.3328
+     - +0.4629
+     - +0.3326
    * - xmnac
      - nmos pair cascodes
      - nfet_01v8_lvt
      - 2 x 20 x 4
      - 0.610
-     - -0.0195
+     - -0.0194
      - -0.0140
    * - xmnbc
      - nmos pair cascodes
@@ -106,112 +106,112 @@ The diode side of the core mirror (xmpa, -0.95 code) weighs 1.9 times the other 
    * - xp1
      - ptat copy
      - pfet_01v8_lvt
-     - 1 x 320 x 20
-     - 0.136
-     - +0.4593
-     - +0.3295
+     - 4 x 80 x 20
+     - 0.272
+     - +0.4591
+     - +0.3299
    * - xp2
      - ptat copy
      - pfet_01v8_lvt
      - 1 x 80 x 4
      - 0.609
-     - +0.0850
-     - +0.0610
+     - +0.0848
+     - +0.0609
    * - xmvbe
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 1 x 320 x 20
-     - 0.136
-     - +0.4667
-     - +0.3348
+     - 4 x 80 x 20
+     - 0.272
+     - +0.4662
+     - +0.3350
    * - xmvbec
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 1 x 160 x 4
-     - 0.430
-     - +0.0310
-     - +0.0223
+     - 2 x 80 x 4
+     - 0.609
+     - +0.0312
+     - +0.0224
    * - xpv
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 1 x 320 x 20
-     - 0.136
-     - -0.4657
-     - -0.3341
+     - 4 x 80 x 20
+     - 0.272
+     - -0.4658
+     - -0.3347
    * - xpvc
      - vbe/r pmos pair
      - pfet_01v8_lvt
-     - 1 x 160 x 4
-     - 0.430
-     - -0.0305
-     - -0.0219
+     - 2 x 80 x 4
+     - 0.609
+     - -0.0306
+     - -0.0220
    * - xnd
      - nmos sink mirror
      - nfet_01v8
      - 1 x 80 x 20
      - 0.084
-     - -0.4144
+     - -0.4137
      - -0.2973
    * - xn1
      - nmos sink mirror
      - nfet_01v8
      - 1 x 80 x 20
      - 0.084
-     - +0.4153
+     - +0.4145
      - +0.2979
    * - xnci
      - nmos sink mirror
      - nfet_01v8
      - 1 x 10 x 1
      - 1.061
-     - -0.0472
+     - -0.0471
      - -0.0339
    * - xn2
      - nmos sink mirror
      - nfet_01v8
      - 1 x 10 x 1
      - 1.061
-     - +0.0466
+     - +0.0465
      - +0.0334
    * - xmin1
      - amplifier offset
      - pfet_01v8_lvt
      - 1 x 10 x 16
      - 0.861
-     - -0.2623
+     - -0.2619
      - -0.1882
    * - xmin2
      - amplifier offset
      - pfet_01v8_lvt
      - 1 x 10 x 16
      - 0.861
-     - +0.2629
+     - +0.2625
      - +0.1886
    * - xmsink1
      - amplifier offset
      - nfet_01v8
      - 1 x 10 x 20
      - 0.237
-     - -0.2109
+     - -0.2106
      - -0.1513
    * - xmsink2
      - amplifier offset
      - nfet_01v8
      - 1 x 10 x 20
      - 0.237
-     - +0.2118
+     - +0.2114
      - +0.1520
    * - xml1
      - amplifier offset
      - pfet_01v8_lvt
      - 1 x 10 x 10
      - 1.089
-     - -0.3369
+     - -0.3363
      - -0.2417
    * - xml2
      - amplifier offset
      - pfet_01v8_lvt
      - 1 x 10 x 10
      - 1.089
-     - +0.3388
-     - +0.2431
+     - +0.3382
+     - +0.2430
