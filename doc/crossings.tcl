@@ -1,23 +1,7 @@
 # writes doc/crossings.rst from the runs of scripts/crossings.sh (make crossings):
 # tclsh doc/crossings.tcl FOLDER BENCHES CORNERS > doc/crossings.rst
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc row {cells} {
-    set text "   * - [lindex $cells 0]\n"
-    foreach cell [lrange $cells 1 end] {
-        append text "     - $cell\n"
-    }
-    return $text
-}
+source [file join [file dirname [info script]] rst.tcl]
 
 # the corners that the crossings file adds, as name and its keys
 proc crossed_corners {path} {

@@ -1,23 +1,7 @@
 # writes doc/mismatch.rst from the record of scripts/shares.tcl and the log of its signoff run
 # (make shares): tclsh doc/mismatch.tcl RECORD LOG > doc/mismatch.rst
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc row {cells} {
-    set text "   * - [lindex $cells 0]\n"
-    foreach cell [lrange $cells 1 end] {
-        append text "     - $cell\n"
-    }
-    return $text
-}
+source [file join [file dirname [info script]] rst.tcl]
 
 set preface {.. typed out by doc/mismatch.tcl from the output of make shares; run that, and edit the script rather than this page
 

@@ -38,56 +38,84 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 
 ## Results
 
-All figures come from the `signoff run signoff/tsen.toml` of one CI run (`.ci/run` in a clean clone, 2026-12-25) on the schematic (no block is drawn yet) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+The figures below come from the `signoff run` of one CI run (`.ci/run` in a clean clone of commit 91e6c32 with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench of the sensor the core is the netlist extracted from its layout, and tsen_vbe, tsen_steer, tsen_cap, tsen_comp and the controller are schematics, which signoff prints as "met on the schematic". core_startup simulates the extracted core alone, with the other blocks as its load.
 
-| row | limit | worst figure | where | status |
-| --- | --- | --- | --- | --- |
-| untrimmed reading at tt, -20, 27 and 110 C (function_typical) | at most 1.5 C | 0.73 C | tt, -20 C | met |
-| untrimmed reading at every corner (function_corners) | at most 10 C | 1.35 C | fast_hot | met |
-| cycles from start to a held count (conversion_cycles) | at most 1024 | 802 | slow_cold | met |
-| least slope of the count, -20 to 110 C (resolution) | at least 1.0 codes/C | 1.113 codes/C | tt | met |
-| untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | at most 2.5 C | 1.53 C | tt | met |
-| count shift between resistor corners at 27 C (res_corner_shift) | at most 2 codes | 0.05 code | slow_cold | met |
-| count shift from 1.62 to 1.98 V at 27 C (supply_shift) | at most 1 code | 0.73 code | fast_hot | met |
-| core start-up, 10 us and 1 ms ramps at -20 and 110 C (startup) | at most 1 % | 0.25 % | slow_cold, 10 us, -20 C | met |
-| supply current while converting, logic included (supply_current) | at most 80 uA | 21.6 uA | tt | met |
-| VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | at least 60 deg | 66.0 deg | slow_cold, -20 C | met |
-| error after one-point trim (trimmed_error, stretch 2.0 C) | at most 3.0 C | | | model not built |
-| model against transistors (model_agreement) | at most 1 code | | | model not built |
-| controller bench and reset test (logic_bench, logic_reset) | 0 | | | not built |
-| controller through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0, 0 ns, 0 ns | | | not built |
+| row | limit | worst figure | where | view | status |
+| --- | --- | --- | --- | --- | --- |
+| untrimmed reading at tt, -20, 27 and 110 C (function_typical) | at most 1.5 C | 0.71 C | tt, -20 C | extracted core | met |
+| untrimmed reading at every corner (function_corners) | at most 10 C | 0.93 C | fast_hot | extracted core | met |
+| cycles from start to a held count (conversion_cycles) | at most 1024 | 804 | slow_cold | extracted core | met |
+| least slope of the count, -20 to 110 C (resolution) | at least 1.0 codes/C | 1.113 codes/C | tt | extracted core | met |
+| untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | at most 2.5 C | 1.50 C | tt | extracted core | met |
+| count shift between resistor corners at 27 C (res_corner_shift) | at most 2 codes | 0.05 code | slow_cold | extracted core | met |
+| count shift from 1.62 to 1.98 V at 27 C (supply_shift) | at most 1 code | 0.73 code | fast_hot | extracted core | met |
+| start-up of the core and the VBE/R branch, 10 us and 1 ms ramps at -20 and 110 C (startup) | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
+| start-up of the drawn core alone (core_startup, own configuration) | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
+| supply current while converting, logic included (supply_current) | at most 80 uA | 21.6 uA | tt | extracted core | met |
+| VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | at least 60 deg | 65.9 deg | slow_cold, -20 C | extracted core | met |
+| error after one-point trim (trimmed_error, stretch 2.0 C) | at most 3.0 C | | | | model not built |
+| model against transistors (model_agreement) | at most 1 code | | | | model not built |
+| controller bench and reset test (logic_bench, logic_reset) | 0 | | | | not built |
+| controller through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0, 0 ns, 0 ns | | | | not built |
 
-The conversions of the convert bench read:
+The conversions of the convert bench in the same run read:
 
 | corner, temperature | count | reading (C) | cycles |
 | --- | --- | --- | --- |
-| tt, -20 C | 172 | -19.27 | 725 |
-| tt, 27 C | 229 | 26.94 | 731 |
-| tt, 110 C | 382 | 109.71 | 831 |
-| slow_cold (-20 C) | 170 | -21.09 | 802 |
-| fast_hot (110 C) | 386 | 111.35 | 795 |
+| tt, -20 C | 172 | -19.29 | 725 |
+| tt, 27 C | 229 | 26.92 | 733 |
+| tt, 110 C | 383 | 110.11 | 831 |
+| slow_cold (-20 C) | 171 | -20.20 | 804 |
+| fast_hot (110 C) | 385 | 110.93 | 794 |
 
-Both tables above come from that same CI run: the rows from its `table.md`, the counts and cycles from the `conversion.txt` that the convert bench writes at each corner. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE.
+The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE.
 
-Beyond the rows, these runs were made once, outside CI, on the schematic:
+### Schematic against extracted core
 
-| run | figure |
-| --- | --- |
-| current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`, run 2026-12-25) | 17.0 uA and 30.9 uA |
-| count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C, the present tsen_vbe and cascoded copies; run 2026-12-25) | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with `circuit/tsen_core.spice` in the same deck |
-| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim ... cases --corner tt --at vc_start=0,1.8`, run 2026-12-25) | 229, 229 and 229 after the cut, every switch open under rst_n |
-| mismatch shares (`signoff sim ... shares --corner tt`, `doc/mismatch.rst`; run again 2026-12-25 with the same root sum) | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
-| crossed corners (`tests/cases/crossings.toml`: ff 1.62 V 110 C low passives; ss 1.62 V -20 C low passives; ff 1.98 V 110 C high passives) | conversions within 1.09 C at -20, 27 and 110 C, start-up within 0.31 %, phase margin at least 67.4 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
+The same rows were run with the core as a schematic (`signoff run signoff/tsen.toml` on commit 856df3b, 2026-12-25, before the core's layout was simulated). Every conversion gave the same count and cycles on both. The readings moved by 0.01 to 0.02 C because the cubic was fitted again from the extracted core's typical sweep in between, not because a count moved.
 
-The crossed conversions were run with the reset released 20 us after the supply ramp. Two planted faults are listed in `signoff/tsen.toml`: the VBE/R copy without its cascode (the supply shift grows to 1.65 to 2.20 codes) and a controller that continues after err (two cases of the controller testbench fail). Both are caught in the last run.
+| row | schematic core | extracted core |
+| --- | --- | --- |
+| function_typical | 0.731 C | 0.711 C |
+| function_corners | 0.945 C | 0.935 C |
+| conversion_cycles | 804 | 804 |
+| resolution | 1.1125 codes/C | 1.1126 codes/C |
+| mismatch_untrimmed | 1.465 C | 1.496 C |
+| res_corner_shift | 0.048 code | 0.048 code |
+| supply_shift | 0.730 code | 0.730 code |
+| startup | 0.301 % (tt, 10 us, 110 C) | 0.314 % (slow_cold, 10 us, -20 C) |
+| supply_current | 21.63 uA | 21.63 uA |
+| vbe_loop_stability | 65.92 deg | 65.92 deg |
+
+The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
+
+### Runs outside CI
+
+| run | view | figure |
+| --- | --- | --- |
+| crossed corners, `make crossings` (the crossings document), 2026-12-25 | extracted core | every row met at the three crossings; see that document |
+| mismatch shares, `make shares` (the mismatch shares document), 2026-12-25 | extracted core | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
+| current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`), before the fingers and the drawn core | schematic | 17.0 uA and 30.9 uA |
+| count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), before the fingers and the drawn core | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
+| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim ... cases --corner tt --at vc_start=0,1.8`), before the fingers and the drawn core | schematic | 229, 229 and 229 after the cut, every switch open under rst_n |
+
+Three planted faults are listed: the VBE/R copy without its cascode (`signoff/tsen.toml`, caught by supply_shift), a controller that continues after err (`signoff/tsen.toml`, caught by the controller testbench) and a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS). All three were caught in the CI run above.
 
 ![count against temperature](doc/count_vs_temperature.png)
 
 ![one conversion at tt, 27 C](doc/conversion.png)
 
-The plots are drawn by `scripts/plots.sh` from the runs named above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, and vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE).
+The plots are drawn by `scripts/plots.sh` from the spec folder of that CI run: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, and vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE).
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Drawn core
+
+![tsen_core layout](doc/tsen_core_layout.png)
+
+tsen_core is drawn by `layout/tsen_core.tcl`, a Magic script that places the kit's own device generators and paints the wiring (`make layout` writes `build/layout/tsen_core.gds`). The cell is 230.00 x 202.50 um (46,575 um2). The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies and the kick inverters. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no metal over the bodies. Tap strips sit between the fingers. Wiring runs in met2 channels between the rows, with met1 drops and met3 links.
+
+In the CI run above, `signoff run signoff/tsen_core.toml` found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 113 devices and 6 ports in LVS, extracted 3721 fF of wiring capacitance, and met core_startup at every corner. The picture is drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`).
 
 ## Pins
 
@@ -97,7 +125,7 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 | clk | in | 10 MHz conversion clock |
 | rst_n | in | asynchronous reset, low opens every switch and returns to IDLE |
 | start | in | starts a conversion; held high, conversions follow one another |
-| trim[4:0] | in | static trim code, 16 nominal; a larger code selects a lower R2 tap and lowers N. One code is one R2 segment in the 211 below tap 15 (code 16), 0.47 % of N, about 0.79 C at 27 C by the 1.38 codes/C slope of the typical tempsweep in that CI run (arithmetic on the schematic, no trimmed run yet) |
+| trim[4:0] | in | static trim code, 16 nominal; a larger code selects a lower R2 tap and lowers N. One code is one R2 segment in the 211 below tap 15 (code 16), 0.47 % of N, about 0.79 C at 27 C by the 1.38 codes/C slope of the typical tempsweep in the CI run above (arithmetic, no trimmed run yet) |
 | count[8:0] | out | result, held until the next conversion ends |
 | done | out | high for one cycle when count is valid |
 | busy | out | high from leaving IDLE until DONE |
@@ -119,20 +147,23 @@ PREDISCHARGE and DISCHARGE end through the same synchroniser and decision path, 
 
 ## Reading
 
-The count maps to degrees through the cubic in `data/cubic.txt`, which `scripts/fit_cubic.tcl` writes from the typical-corner `tempsweep` bench at trim code 16 (`make cubic`):
+The count maps to degrees through the cubic in `data/cubic.txt`, which `scripts/fit_cubic.tcl` writes from the typical-corner `tempsweep` bench at trim code 16 (`make cubic`, last run 2026-12-25 with the extracted core):
 
     reading = c0 + c1·u + c2·u² + c3·u³,   u = (count - 256) / 128
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
     make convert    # one conversion at typical and 27 C: prints the count and the reading
-    make check      # what CI runs: own tests, then signoff run on every configuration
+    make layout     # the drawn core, build/layout/tsen_core.gds
+    make check      # what CI runs: own tests, the layout, then signoff run on every configuration
+    make crossings  # each block's shortest bench at the crossed corners, writes the crossings document
+    make shares     # the mismatch share of each matched device, writes the mismatch shares document
 
-Both install the Debian packages they call (`scripts/setup.sh`) and build the controller for d_cosim and as gates from source. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
+Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the core's layout. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 543 s on 8 cores in a clean clone with an empty HOME.
+CI (`.ci/run`) took 743 s on 8 cores in a clean clone with an empty HOME, for commit 91e6c32, while `make crossings` ran on the same machine. `make crossings` takes about 16 minutes and `make shares` about 4, which is why they stay outside CI.
 
 ## Testbenches
 
@@ -143,11 +174,12 @@ CI (`.ci/run`) took 543 s on 8 cores in a clean clone with an empty HOME.
 | ratio | front-end count at 27 C, 30 mismatch samples |
 | rescorner | front-end count at the kit's high and low passive corners, built from the corner's header |
 | supply | front-end count at 1.62 and 1.98 V |
-| startup | core current 50 us after 10 us and 1 ms supply ramps, against an operating point solved with the core's nodes preset |
+| startup | core and VBE/R branch currents 50 us after 10 us and 1 ms supply ramps, each against an operating point solved with the core's nodes preset; the larger error is the figure |
+| core_startup | the same for the drawn core alone, in its own configuration, with the other blocks as its load |
 | current | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE |
 | loop | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, in tsen_top_loop |
 | cases | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
-| shares | each matched device shifted by one sigma of threshold mismatch in turn (no row; run by hand) |
+| shares | each finger of every matched device shifted by one sigma of threshold mismatch in turn (no row; `make shares`) |
 
 The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 29 us after a 1 us step, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis.
 
