@@ -87,7 +87,7 @@ The same rows were run with the core as a schematic (`signoff run signoff/tsen.t
 | supply_current | 21.63 uA | 21.63 uA |
 | vbe_loop_stability | 65.92 deg | 65.92 deg |
 
-The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
+Before both, splitting the wide devices of tsen_steer and tsen_vbe into W 80 fingers lowered the front-end count at tt, 27 C by 0.39 code (229.49 to 229.10 in the typical tempsweep), because in the continuous model set four W 80 fingers carry 0.17 % less current than one W 320 device and the PTAT copy was one device while the core mirror it copies was already fingered. The copies now match the mirror. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
 
 ### Runs outside CI
 
@@ -97,7 +97,7 @@ The mismatch figure differs by 2 % because the extracted core's devices are othe
 | mismatch shares, `make shares` (the mismatch shares document), 2026-12-25 | extracted core | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
 | current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`), before the fingers and the drawn core | schematic | 17.0 uA and 30.9 uA |
 | count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), before the fingers and the drawn core | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
-| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim ... cases --corner tt --at vc_start=0,1.8`), before the fingers and the drawn core | schematic | 229, 229 and 229 after the cut, every switch open under rst_n |
+| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-25 | extracted core | 229, 229 and 229 after the cut, every switch open under rst_n |
 
 Three planted faults are listed: the VBE/R copy without its cascode (`signoff/tsen.toml`, caught by supply_shift), a controller that continues after err (`signoff/tsen.toml`, caught by the controller testbench) and a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS). All three were caught in the CI run above.
 
