@@ -87,7 +87,7 @@ The same rows were run with the core as a schematic (`signoff run signoff/tsen.t
 | supply_current | 21.63 uA | 21.63 uA |
 | vbe_loop_stability | 65.92 deg | 65.92 deg |
 
-Before both, splitting the wide devices of tsen_steer and tsen_vbe into W 80 fingers lowered the front-end count at tt, 27 C by 0.39 code (229.49 to 229.10 in the typical tempsweep), because in the continuous model set four W 80 fingers carry 0.17 % less current than one W 320 device and the PTAT copy was one device while the core mirror it copies was already fingered. The copies now match the mirror. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
+Before both, splitting the wide devices of tsen_steer and tsen_vbe into W 80 fingers lowered the front-end count at tt, 27 C by 0.39 code (229.49 to 229.10, the base count of `make shares` before and after), because in the continuous model set four W 80 fingers carry 0.17 % less current than one W 320 device and the PTAT copy was one device while the core mirror it copies was already fingered. The copies now match the mirror. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
 
 ### Runs outside CI
 
