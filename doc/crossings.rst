@@ -47,9 +47,9 @@ The locked corners move process, supply, temperature and passives together (slow
    * - convert
      - whole sensor, with tsen_comp and tsen_ctrl
 
-The figures come from ``make crossings``, which runs ``signoff sim tests/cases/crossings.toml BENCH --corner CORNER`` for each bench and crossed corner, on 2026-12-25. The netlists simulated were, in the words of signoff: Schematic of tsen_core, tsen_vbe, tsen_steer, tsen_cap, tsen_comp. Each line gives the worst figure of a row over the conditions of one bench at one corner.
+The figures come from ``make crossings``, which runs ``signoff sim tests/cases/crossings.toml BENCH --corner CORNER`` for each bench and crossed corner, on 2026-12-25. The netlists simulated differed between runs, in the words of signoff: Schematic of tsen_steer, tsen_cap, tsen_comp, then Schematic of tsen_vbe, tsen_steer, tsen_cap, tsen_comp. The core was the netlist extracted from its layout, and signoff words a row as met on the schematic while any other block is one. Each line gives the worst figure of a row over the conditions of one bench at one corner.
 
-Rows missed: startup at slow_cold_low_passives (328.28 %, slow_cold_low_passives ramp_us=1000 temp=-20), startup at fast_hot_high_passives (2.7002 %, fast_hot_high_passives ramp_us=10 temp=110). Their causes, where known, are kept in Design failures.
+Every row is met at every crossed corner.
 
 .. list-table:: Results
    :header-rows: 1
@@ -65,161 +65,161 @@ Rows missed: startup at slow_cold_low_passives (328.28 %, slow_cold_low_passives
      - fast_hot_low_supply
      - startup
      - at most 1 %
-     - 0.18938 %
+     - 0.097368 %
      - fast_hot_low_supply ramp_us=10 temp=110
      - met on the schematic
    * - startup
      - slow_cold_low_passives
      - startup
      - at most 1 %
-     - 328.28 %
-     - slow_cold_low_passives ramp_us=1000 temp=-20
-     - missed on the schematic
+     - 0.076223 %
+     - slow_cold_low_passives ramp_us=10 temp=-20
+     - met on the schematic
    * - startup
      - fast_hot_high_passives
      - startup
      - at most 1 %
-     - 2.7002 %
-     - fast_hot_high_passives ramp_us=10 temp=110
-     - missed on the schematic
+     - 0.23203 %
+     - fast_hot_high_passives ramp_us=10 temp=-20
+     - met on the schematic
    * - loop
      - fast_hot_low_supply
      - vbe_loop_stability
      - at least 60 deg
-     - 70.227 deg
+     - 70.223 deg
      - fast_hot_low_supply temp=-20
      - met on the schematic
    * - loop
      - slow_cold_low_passives
      - vbe_loop_stability
      - at least 60 deg
-     - 67.337 deg
+     - 67.338 deg
      - slow_cold_low_passives temp=-20
      - met on the schematic
    * - loop
      - fast_hot_high_passives
      - vbe_loop_stability
      - at least 60 deg
-     - 68.334 deg
+     - 68.33 deg
      - fast_hot_high_passives temp=-20
      - met on the schematic
    * - supply
      - fast_hot_low_supply
      - supply_shift
      - at most 1 codes
-     - 0.7306 codes
+     - 0.7295 codes
      - fast_hot_low_supply temp=27
      - met on the schematic
    * - supply
      - slow_cold_low_passives
      - supply_shift
      - at most 1 codes
-     - 0.7293 codes
+     - 0.725 codes
      - slow_cold_low_passives temp=27
      - met on the schematic
    * - supply
      - fast_hot_high_passives
      - supply_shift
      - at most 1 codes
-     - 0.6632 codes
+     - 0.6628 codes
      - fast_hot_high_passives temp=27
      - met on the schematic
    * - rescorner
      - fast_hot_low_supply
      - res_corner_shift
      - at most 2 codes
-     - 0.0484 codes
+     - 0.0369 codes
      - fast_hot_low_supply temp=27
      - met on the schematic
    * - rescorner
      - slow_cold_low_passives
      - res_corner_shift
      - at most 2 codes
-     - 0.0731 codes
+     - 0.0481 codes
      - slow_cold_low_passives temp=27
      - met on the schematic
    * - rescorner
      - fast_hot_high_passives
      - res_corner_shift
      - at most 2 codes
-     - 0.019 codes
+     - 0.0298 codes
      - fast_hot_high_passives temp=27
      - met on the schematic
    * - tempsweep
      - fast_hot_low_supply
      - resolution
      - at least 1 codes/C
-     - 1.12 codes/C
+     - 1.1197 codes/C
      - fast_hot_low_supply
      - met on the schematic
    * - tempsweep
      - slow_cold_low_passives
      - resolution
      - at least 1 codes/C
-     - 1.1242 codes/C
+     - 1.122 codes/C
      - slow_cold_low_passives
      - met on the schematic
    * - tempsweep
      - fast_hot_high_passives
      - resolution
      - at least 1 codes/C
-     - 1.1112 codes/C
+     - 1.1109 codes/C
      - fast_hot_high_passives
      - met on the schematic
    * - convert
      - fast_hot_low_supply
      - function_typical
      - at most 1.5 C
-     - 0.945 C
+     - 0.5241 C
      - fast_hot_low_supply temp=110
      - met on the schematic
    * - convert
      - fast_hot_low_supply
      - function_corners
      - at most 10 C
-     - 0.945 C
+     - 0.5241 C
      - fast_hot_low_supply
      - met on the schematic
    * - convert
      - fast_hot_low_supply
      - conversion_cycles
      - at most 1024 cycles
-     - 793 cycles
+     - 792 cycles
      - fast_hot_low_supply
      - met on the schematic
    * - convert
      - slow_cold_low_passives
      - function_typical
      - at most 1.5 C
-     - 1.0944 C
+     - 1.1152 C
      - slow_cold_low_passives temp=-20
      - met on the schematic
    * - convert
      - slow_cold_low_passives
      - function_corners
      - at most 10 C
-     - 1.0944 C
+     - 1.1152 C
      - slow_cold_low_passives
      - met on the schematic
    * - convert
      - slow_cold_low_passives
      - conversion_cycles
      - at most 1024 cycles
-     - 664 cycles
+     - 665 cycles
      - slow_cold_low_passives
      - met on the schematic
    * - convert
      - fast_hot_high_passives
      - function_typical
      - at most 1.5 C
-     - 1.3544 C
+     - 1.344 C
      - fast_hot_high_passives temp=110
      - met on the schematic
    * - convert
      - fast_hot_high_passives
      - function_corners
      - at most 10 C
-     - 1.3544 C
+     - 1.344 C
      - fast_hot_high_passives
      - met on the schematic
    * - convert

@@ -135,6 +135,7 @@ proc page {folder benches corners} {
     } else {
         append text "The netlists simulated differed between runs, in the words of signoff: [join $netlists {, then }]. "
     }
+    append text "[core_view $netlists] "
     append text "Each line gives the worst figure of a row over the conditions of one bench at one corner.\n\n"
     if {[llength $failed] > 0} {
         append text "These runs gave no result: [join $failed {, }].\n\n"

@@ -5,7 +5,7 @@ Mismatch shares
 
 The untrimmed error at 27 C from mismatch is judged by the ratio bench over 30 samples of the kit's mismatch models (row mismatch_untrimmed). This page splits it into the share of each matched device. The shares command shifts the threshold of one finger at a time by one sigma of the kit's coefficient for that finger's own area (A_VT / sqrt(W·L), as delvto) and measures the front-end count again. The shifts of a device's fingers add up in squares, so a device drawn as four fingers of W 80 has the share of one device of W 320. Groups add up their devices in squares, and a device's share carries the sign of its fingers' shifts. Resistor and pnp shares are computed from the kit's coefficients, not simulated.
 
-The figures come from ``make shares`` (``signoff sim signoff/tsen.toml shares --corner tt``), run 2026-12-25 at tt, 27 C. The netlists simulated were, in the words of signoff: Schematic of tsen_vbe, tsen_steer, tsen_cap, tsen_comp. One code is 0.719 C at the count of 229.10.
+The figures come from ``make shares`` (``signoff sim signoff/tsen.toml shares --corner tt``), run 2026-12-25 at tt, 27 C. The netlists simulated were, in the words of signoff: Schematic of tsen_vbe, tsen_steer, tsen_cap, tsen_comp. The core was the netlist extracted from its layout, and signoff words a row as met on the schematic while any other block is one. One code is 0.719 C at the count of 229.10.
 
 .. list-table:: Groups
    :header-rows: 1

@@ -53,8 +53,8 @@ proc page {record_path log_path} {
     set date [clock format [file mtime $record_path] -format %Y-%m-%d -gmt 1]
 
     set text $::preface
-    append text [format "The figures come from \`\`make shares\`\` (\`\`signoff sim signoff/tsen.toml shares --corner tt\`\`), run %s at tt, 27 C. The netlists simulated were, in the words of signoff: %s. One code is %.3f C at the count of %.2f.\n\n" \
-        $date $netlists $degrees $base]
+    append text [format "The figures come from \`\`make shares\`\` (\`\`signoff sim signoff/tsen.toml shares --corner tt\`\`), run %s at tt, 27 C. The netlists simulated were, in the words of signoff: %s. %s One code is %.3f C at the count of %.2f.\n\n" \
+        $date $netlists [core_view [list $netlists]] $degrees $base]
 
     append text ".. list-table:: Groups\n   :header-rows: 1\n\n"
     append text [row {share "C at one sigma"}]

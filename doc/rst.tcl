@@ -17,3 +17,19 @@ proc row {cells} {
     }
     return $text
 }
+
+# which view of the core the runs simulated, from signoff's list of schematic cells
+proc core_view {netlists} {
+    set schematic 0
+    foreach words $netlists {
+        if {[regexp {\mtsen_core\M} $words]} {
+            incr schematic
+        }
+    }
+    if {$schematic == 0} {
+        return "The core was the netlist extracted from its layout, and signoff words a row as met on the schematic while any other block is one."
+    } elseif {$schematic == [llength $netlists]} {
+        return "The core was its schematic."
+    }
+    return "The core was its schematic in some runs and extracted from its layout in others."
+}

@@ -93,7 +93,7 @@ Before both, splitting the wide devices of tsen_steer and tsen_vbe into W 80 fin
 
 | run | view | figure |
 | --- | --- | --- |
-| crossed corners, `make crossings` (the crossings document), 2026-12-25 | extracted core | every row met at the three crossings; see that document |
+| crossed corners, `make crossings` (the crossings document), 2026-12-25 | extracted core | every row met at the three crossings: conversions within 1.34 C in at most 869 cycles, start-up within 0.23 %, phase margin at least 67.3 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
 | mismatch shares, `make shares` (the mismatch shares document), 2026-12-25 | extracted core | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
 | current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`), before the fingers and the drawn core | schematic | 17.0 uA and 30.9 uA |
 | count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), before the fingers and the drawn core | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
