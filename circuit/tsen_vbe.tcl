@@ -72,8 +72,8 @@ proc block {loop} {
     lappend out ""
     lappend out "* pvbe start-up"
     lappend out "* while the output current is below a third of the core current, pvbe is pulled down at"
-    lappend out "* about 7 ua (tt, 27 c, pvbe near vdd). The amplifier alone slews pvbe from vdd at about"
-    lappend out "* 4 mv/us. The kick's source hangs on nbias, so it waits for the core: fired on a slow"
+    lappend out "* about 1.7 ua (tt, 27 c, pvbe held at 1.7 v). The amplifier alone slews pvbe from vdd at"
+    lappend out "* about 4 mv/us. The kick's source hangs on nbias, so it waits for the core: fired on a slow"
     lappend out "* ramp before the core runs, it drove pvbe to vss, and the amplifier's tail current then"
     lappend out "* took hundreds of microseconds to lift the gates of p_vbe and its copy."
     lappend out [mos xmvs pfet_01v8_lvt vbe_sense pvbe vdd vdd 15 2.5]
@@ -82,7 +82,7 @@ proc block {loop} {
     lappend out [mos xmvi1p pfet_01v8 vbe_kick vbe_detect vdd vdd 0.42 1]
     lappend out [mos xmvi1n nfet_01v8 vbe_kick vbe_detect vss vss 0.42 1]
     lappend out [mos xmvk nfet_01v8 pvbe vbe_kick vbe_kick_source vss 0.42 8]
-    lappend out "* w/l 80 times the nbias diode's, so that the kick keeps its strength once the core runs"
+    lappend out "* short, so that its current follows the core's and only this device limits the kick"
     lappend out [mos xmvkg nfet_01v8 vbe_kick_source nbias vss vss 20 0.5]
     lappend out ""
     lappend out "* r2: $base segments to tap 0, one segment a tap above it"
