@@ -406,7 +406,7 @@ via1 $xe8 $ye8
 hline metal2 $pbot $xe8 [seg 19] 0.4
 vline metal2 $xe8 $ye8 $pbot 0.4
 
-# bottom nmos row with the start-up sink copy, the pcas and ncas legs and the kick
+# bottom nmos row: the pcas and ncas legs and the kick
 set x4 [expr {$rx1 + 0.6 + 1.2 + 0.6}]
 set xe [row [list \
     [list xmns_0 $N 40 20 pe ms ng] [list xmns_1 $N 40 20 ms pe ng] \
