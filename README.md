@@ -113,9 +113,11 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 
 ![tsen_core layout](doc/tsen_core_layout.png)
 
-tsen_core is drawn by `layout/tsen_core.tcl`, a Magic script that places the kit's own device generators and paints the wiring (`make layout` writes `build/layout/tsen_core.gds`). The cell is 230.00 x 202.50 um (46,575 um2). The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies and the kick inverters. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no metal over the bodies. Tap strips sit between the fingers. Wiring runs in met2 channels between the rows, with met1 drops and met3 links.
+tsen_core is drawn by `layout/tsen_core.tcl`, a Magic script that places the kit's own device generators and paints the wiring (`make layout` writes `build/layout/tsen_core.gds`). The cell is 230.00 x 202.50 um (46,575 um2, the area recorded by the LVS of the CI run above). The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies and the start-up sink of ten series devices above them. At its right end sit the NMOS devices of the pcas and ncas legs and of the kick. Every dummy has its gate, source and drain on its rail. Tap strips sit between the fingers. Wiring runs in met2 channels between the rows, with met1 drops and met3 links.
 
 In the CI run above, `signoff run signoff/tsen_core.toml` found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 113 devices and 6 ports in LVS, extracted 3721 fF of wiring capacitance, and met core_startup at every corner. The picture is drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`).
+
+The two halves of a matched pair are wired alike but not to the same length. In the same extraction the mirror's drain nets carry 124.5 fF (pa) and 107.9 fF (pb) of wiring, of which 64.6 and 40.3 fF go to vdd, since the pa track runs beside the vdd track. The pair's drain nets carry 42.1 fF (na) and 34.4 fF (nb). A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
 
 ## Pins
 
