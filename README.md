@@ -80,14 +80,14 @@ The same rows were run with the core as a schematic (`signoff run signoff/tsen.t
 | function_corners | 0.945 C | 0.935 C |
 | conversion_cycles | 804 | 804 |
 | resolution | 1.1125 codes/C | 1.1126 codes/C |
-| mismatch_untrimmed | 1.465 C | 1.496 C |
+| mismatch_untrimmed | 1.464 C | 1.496 C |
 | res_corner_shift | 0.048 code | 0.048 code |
 | supply_shift | 0.730 code | 0.730 code |
 | startup | 0.301 % (tt, 10 us, 110 C) | 0.314 % (slow_cold, 10 us, -20 C) |
 | supply_current | 21.63 uA | 21.63 uA |
 | vbe_loop_stability | 65.92 deg | 65.92 deg |
 
-Before both, splitting the wide devices of tsen_steer and tsen_vbe into W 80 fingers lowered the front-end count at tt, 27 C by 0.39 code (229.49 to 229.10, the base count of `make shares` before and after), because in the continuous model set four W 80 fingers carry 0.17 % less current than one W 320 device and the PTAT copy was one device while the core mirror it copies was already fingered. The copies now match the mirror. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
+Before both, the wide devices of tsen_steer and tsen_vbe were split into W 80 fingers. The base count of `make shares` at tt, 27 C, as the mismatch shares document recorded it, was 229.49 at commit 6fdabe7, before that split and with the core as a schematic, and 229.10 at commit 91e6c32, after it and with the extracted core, both run on 2026-12-25. The 0.39 code (0.17 %) between them thus spans both changes, and no run separates them. The split is the expected cause, since the PTAT copy was one W 320 device while the core mirror it copies was already four W 80 fingers, and the copies now match the mirror. No run has compared one W 320 device with four W 80 fingers directly. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
 
 ### Runs outside CI
 
@@ -95,8 +95,8 @@ Before both, splitting the wide devices of tsen_steer and tsen_vbe into W 80 fin
 | --- | --- | --- |
 | crossed corners, `make crossings` (the crossings document), 2026-12-25 | extracted core | every row met at the three crossings: conversions within 1.34 C in at most 869 cycles, start-up within 0.23 %, phase margin at least 67.3 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
 | mismatch shares, `make shares` (the mismatch shares document), 2026-12-25 | extracted core | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
-| current bench at slow_cold and fast_hot (`signoff sim ... current --corner slow_cold,fast_hot`), before the fingers and the drawn core | schematic | 17.0 uA and 30.9 uA |
-| count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), before the fingers and the drawn core | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
+| current bench at slow_cold and fast_hot (`signoff sim signoff/tsen.toml current --corner slow_cold,fast_hot`), 2026-12-25, first written at commit 8bb8fca, before the bench's wire loads were changed and before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 17.0 uA and 30.9 uA |
+| count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), 2026-12-25, first written at commit 17542a2, before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
 | conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-25 | extracted core | 229, 229 and 229 after the cut, every switch open under rst_n |
 
 Three planted faults are listed: the VBE/R copy without its cascode (`signoff/tsen.toml`, caught by supply_shift), a controller that continues after err (`signoff/tsen.toml`, caught by the controller testbench) and a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS). All three were caught in the CI run above.
@@ -165,7 +165,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the core's layout. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 743 s on 8 cores in a clean clone with an empty HOME, for commit 91e6c32, while `make crossings` ran on the same machine. `make crossings` takes about 16 minutes and `make shares` about 4, which is why they stay outside CI.
+CI (`.ci/run`) took 743 s on 8 cores in a clean clone with an empty HOME, for commit 91e6c32, while `make crossings` ran on the same machine. `make crossings` took about 24 minutes beside that CI run (14:44 to 15:09 on 2026-12-25, by its output files) and `make shares` about 4 minutes just before it, which is why they stay outside CI.
 
 ## Testbenches
 
