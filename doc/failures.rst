@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, the figure measured, the cause and the fix. Figures are from schematic simulations at the corner named.
+Each entry gives what failed, the figure measured, the cause and the fix. Figures are from schematic simulations at the corner named, except in the entry on the drawn core's design rules.
 
 Core without cascodes
 ---------------------
@@ -111,14 +111,14 @@ A vector made with ``let`` after ``op`` is not found by ``$&`` once an ``ac`` or
 First conversion before the core had settled
 --------------------------------------------
 
-With rst_n released 20 us after the end of the 10 us supply ramp, the conversion at tt, 110 C read 381 in one run and 384 in another against a front-end count of 382.8, because the core is still within a few tenths of a percent of its final current at that time (the start-up row allows 1 % at 50 us). The convert bench now releases rst_n 55 us after the ramp, and the reading at tt, 110 C is 109.7 C from a count of 382.
+With rst_n released 20 us after the end of the 10 us supply ramp, the conversion at tt, 110 C read 381 in one run and 384 in another against a front-end count of 382.8, because the core is still within a few tenths of a percent of its final current at that time (the start-up row allows 1 % at 50 us). The convert bench now releases rst_n 55 us after the ramp. The conversion at tt, 110 C then read 382 (109.7 C) in the run that came with the change (commit 8bb8fca, whose output is not kept), and it reads 383 (110.11 C, with the cubic fitted since) in the CI run of commit 91e6c32 on the extracted core.
 
 Start-up of the VBE/R branch after a slow ramp
 ----------------------------------------------
 
-Once the start-up bench also probed P_vbe (a short copy on pvbe and pcas, compared with its own operating point 50 us after the ramp), the 1 ms ramp at -20 C read 312 % at tt and 393 % at slow_cold (``signoff sim signoff/tsen.toml startup``, schematic, 2026-12-25). Every other condition at the three corners read at most 0.26 %. While the supply creeps through 1.0 to 1.2 V, the core is not running yet, nbias is absent and the pvbe start-up comparator reads no current on either side and rests low, so its kick turns on and pulls pvbe to about 30 mV. When the core starts, P_vbe runs at about four times its current, and the amplifier can raise pvbe only with its tail current (0.10 uA at tt, -20 C) into the gates of P_vbe and its copy (31 pF in weak inversion, more in strong inversion). pvbe recovers at 1 to 3 mV/us and is still 0.24 V below its operating point 50 us after the ramp. With the kick device removed from a scratch copy, the same 1 ms ramp reads 0.0001 % and the 10 us ramp 100 %, which places the fault on the kick firing before the core runs. The kick's source now hangs on a W 20 L 0.5 device gated by nbias, so the kick waits for the core and is limited to a copy of its current once the core runs. The same bench then reads at most 0.30 % at tt (110 C, 10 us ramp), 0.29 % at slow_cold and 0.13 % at fast_hot, with the VBE/R branch at most 0.07 % (``signoff sim signoff/tsen.toml startup --corner tt``, then slow_cold and fast_hot, schematic, 2026-12-25).
+Once the start-up bench also probed P_vbe (a short copy on pvbe and pcas, compared with its own operating point 50 us after the ramp), the 1 ms ramp at -20 C read 312 % at tt and 393 % at slow_cold (``signoff sim signoff/tsen.toml startup``, schematic, 2026-12-25). Every other condition at the three corners read at most 0.26 %. While the supply creeps through 1.0 to 1.2 V, the core is not running yet, nbias is absent and the pvbe start-up comparator reads no current on either side and rests low, so its kick turns on and pulls pvbe to about 30 mV. When the core starts, P_vbe runs at about four times its current, and the amplifier can raise pvbe only with its tail current (0.10 uA at tt, -20 C) into the gates of P_vbe and its copy (31 pF in weak inversion, more in strong inversion). pvbe recovers at 1 to 3 mV/us and is still 0.24 V below its operating point 50 us after the ramp. With the kick device removed from a scratch copy, the same 1 ms ramp reads 0.0001 % and the 10 us ramp 100 %, which places the fault on the kick firing before the core runs. The kick's source now hangs on a W 20 L 0.5 device gated by nbias, so the kick waits for the core and is limited to a copy of its current once the core runs. The same bench then reads at most 0.30 % at tt (110 C, 10 us ramp), 0.29 % at slow_cold and 0.13 % at fast_hot, with the VBE/R branch at most 0.07 % (``signoff sim signoff/tsen.toml startup --corner tt``, then slow_cold and fast_hot, schematic, 2026-12-25). The outputs of the runs before the fix and of the scratch copy were not kept, so their figures can't be traced. The three worst figures after the fix are also those of the schematic sign-off run of commit 856df3b, which prints only the larger of the two errors, so the 0.07 % of the VBE/R branch can't be traced either.
 
 Tap distance and pnp pitch in the drawn core
 --------------------------------------------
 
-The first drawn core failed DRC (``signoff run signoff/tsen_core.toml --only drc``, 2026-12-25, on the layout's GDS). Magic's full rules found 56 LU.3 and 31 LU.2 errors: the W 80 and W 40 fingers had taps only in the ring around their row, and the middle of a mirror finger was 40 um from the nearest one, against the limit of 15 um. A tap strip between every two fingers brings every diffusion within 10.7 um of a tap. The same run found the pnp devices placed at their cell width of 6.7 um, which leaves 0.26 um between the collector taps of neighbours (40 difftap.3 errors in KLayout's deck, 660 diff/tap.3 in Magic's). At the kit's own step of 6.44 um the collector taps abut, and both decks are clean.
+The first drawn core failed DRC (``signoff run signoff/tsen_core.toml --only drc``, 2026-12-25, on the layout's GDS). Magic's full rules found 56 LU.3 and 31 LU.2 errors: the W 80 and W 40 fingers had taps only in the ring around their row, and the middle of a mirror finger was 40 um from the nearest one, against the limit of 15 um. A tap strip between every two fingers brings every diffusion within 10.7 um of a tap. The same run found the pnp devices placed at their cell width of 6.7 um, which leaves 0.26 um between the collector taps of neighbours (40 difftap.3 errors in KLayout's deck, 660 diff/tap.3 in Magic's). At the kit's own step of 6.44 um the collector taps abut, and both decks are clean (the CI run of commit 91e6c32). The failing layout was never committed and the output of its run was not kept, so the error counts can't be traced. The distances are measured on the GDS that ``make layout`` builds from the present script, where a mirror finger's diffusion is 20.58 um wide with a 0.5 um tap strip in each 1.3 um gap, 10.69 um from its middle, and the pnp cell's collector tap lies 0.13 um inside its 6.7 um outline.
