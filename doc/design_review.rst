@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, and a reading of the first circuit added cases 12 to 16. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic; the run that made each is named in the README's results table.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, and a reading of the first circuit added cases 12 to 16. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -71,14 +71,14 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Eight devices of 160 to 400 um were written as one finger. The kit's standard binned library, which an integrator loads, stops at the operating point with "could not find a valid modelname" above 100 um, while the continuous model set used for sign-off takes any width.
      - major
      - Every device over 100 um is written as repeated fingers of W 80 with junction areas per finger (the comparator's W 400 diode as five), and the core's matched devices are split as the layout draws them.
-     - ``tests/stdlib.test``: the analog top's operating point on the standard library at tt, with ve1 between 0.5 and 0.8 V (0.677 V).
+     - ``tests/stdlib.test``: the analog top's operating point on the standard library at tt, with ve1 between 0.5 and 0.8 V (0.677 V in the own tests of the CI run of commit 91e6c32).
    * - 13
      - The 0 V loop-break source of the stability bench sat inside the product netlist of tsen_vbe, which fails LVS once the block is drawn.
      - minor
      - The generator types out the product block with one feedback net and a bench variant (tsen_vbe_loop with tsen_top_loop) that holds the break.
-     - ``tests/netlists.test`` (no source in a product netlist, generated netlists equal their generator's output); ``loop`` reads 68.64 deg at tt before and after the move.
+     - ``tests/netlists.test`` (no source in a product netlist, generated netlists equal their generator's output); ``loop`` reads 68.64 deg at tt, -20 C after the move, in the schematic run of commit 856df3b and in the CI run of commit 91e6c32 on the extracted core. The output of the run before the move was not kept, so the figure before it can't be traced.
    * - 14
-     - The start-up bench probed the core alone. With P_vbe probed too, the pvbe kick fired during a 1 ms ramp before the core ran, drove pvbe to vss, and the branch was still 312 % off at tt and 393 % at slow_cold (-20 C) 50 us after the ramp.
+     - The start-up bench probed the core alone. With P_vbe probed too, the pvbe kick fired during a 1 ms ramp before the core ran, drove pvbe to vss, and the branch was still 312 % off at tt and 393 % at slow_cold (-20 C) 50 us after the ramp (``signoff sim signoff/tsen.toml startup``, 2026-12-25, whose output was not kept, so these figures can't be traced).
      - blocking
      - The kick's source hangs on a device gated by nbias, so it waits for the core's current.
      - ``startup`` at every corner reports the larger of the core's and the VBE/R branch's settling errors (row startup).
