@@ -87,7 +87,7 @@ The same rows were run with the core as a schematic (`signoff run signoff/tsen.t
 | supply_current | 21.63 uA | 21.63 uA |
 | vbe_loop_stability | 65.92 deg | 65.92 deg |
 
-Before both, the wide devices of tsen_steer and tsen_vbe were split into W 80 fingers. The base count of `make shares` at tt, 27 C, as the mismatch shares document recorded it, was 229.49 at commit 6fdabe7, before that split and with the core as a schematic, and 229.10 at commit 91e6c32, after it and with the extracted core, both run on 2026-12-25. The 0.39 code (0.17 %) between them thus spans both changes, and no run separates them. The split is the expected cause, since the PTAT copy was one W 320 device while the core mirror it copies was already four W 80 fingers, and the copies now match the mirror. No run has compared one W 320 device with four W 80 fingers directly. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
+Before both, the wide devices of tsen_steer and tsen_vbe were split into W 80 fingers, which lowered the front-end count at tt, 27 C by 0.39 code. The typical tempsweep with the schematic core (`signoff sim signoff/tsen.toml tempsweep --corner tt --schematic`, 2026-12-25) read 229.489 at commit 6fdabe7, before the split, and 229.096 at commit 0562a9e, after it. The CI run above reads 229.097 with the extracted core. The PTAT copy had been one W 320 device while the core mirror it copies was already four W 80 fingers, and the copies now match the mirror. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
 
 ### Runs outside CI
 
