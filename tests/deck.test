@@ -61,7 +61,8 @@ test fingers-garbled {a device without a plain width fails} -body {
     device_fingers [string map {w=160 w=1.6e2u} $netlist] core xmpb
 } -returnCodes error -result {xmpb in tsen_core has no plain w}
 
-# an extraction names devices by number, on a continued line, with drain and source swapped
+# an extraction names devices by number, on a continued line, with drain and source swapped;
+# X5 and X6 differ from xmpa only in gate and in type
 set extracted {.subckt tsen_core vdd vss ve1 pbias pcas ncas
 X0 vdd pbias pa vdd sky130_fd_pr__pfet_01v8_lvt ad=23.2 pd=160.58 as=23.2 ps=160.58
 + w=80 l=20
@@ -69,6 +70,8 @@ X1 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=40
 X2 pbias pcas pa vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=40
 X3 pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=160
 X4 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=80
+X5 pa pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=80
+X6 pa pbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=80
 .ends
 }
 
