@@ -20,7 +20,7 @@ netlists:
 
 # one conversion at the typical corner and 27 C
 convert: setup rtl
-	signoff sim signoff/tsen.toml convert --corner tt --at temp=27 | tee build/convert.log
+	set -o pipefail; signoff sim signoff/tsen.toml convert --corner tt --at temp=27 | tee build/convert.log
 	@grep -h -E '^(count|reading_c|error_c|cycles) = ' build/signoff/tsen.sim.convert/spec/convert/*/post.log 2>/dev/null || true
 
 # the fixed cubic, fitted again from the typical front-end sweep
