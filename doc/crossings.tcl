@@ -92,7 +92,7 @@ proc page {folder benches corners} {
             set table [file join $run spec table.md]
             if {![file readable $table]} {
                 lappend failed "$bench at $corner"
-                append results [row [list $bench $corner "" "" "" "" "" "no result, the run failed"]]
+                append results [row [list $bench $corner "" "" "" "" "no result, the run failed"]]
                 continue
             }
             # rows by name from the values, in the order of the table's lines
