@@ -81,6 +81,7 @@ proc page {folder benches corners} {
     set dates {}
     set failed {}
     set missed {}
+    set unjudged {}
     foreach bench $benches {
         foreach corner $corners {
             set run [file join $folder $bench.$corner]
@@ -117,6 +118,8 @@ proc page {folder benches corners} {
                 append results [row [list $bench $corner $name "$limit $unit" "$worst $unit" $where $status]]
                 if {[string match missed* $status]} {
                     lappend missed "$name at $corner ($worst $unit, $where)"
+                } elseif {![string match met* $status]} {
+                    lappend unjudged "$name at $corner ($status)"
                 }
                 incr found
             }
@@ -140,9 +143,12 @@ proc page {folder benches corners} {
     if {[llength $failed] > 0} {
         append text "These runs gave no result: [join $failed {, }].\n\n"
     }
+    if {[llength $unjudged] > 0} {
+        append text "Rows neither met nor missed: [join $unjudged {, }].\n\n"
+    }
     if {[llength $missed] > 0} {
         append text "Rows missed: [join $missed {, }]. Their causes, where known, are kept in Design failures.\n\n"
-    } elseif {[llength $failed] == 0} {
+    } elseif {[llength $failed] == 0 && [llength $unjudged] == 0} {
         append text "Every row is met at every crossed corner.\n\n"
     }
 
