@@ -25,6 +25,26 @@ proc crossed_corners {path} {
     return $corners
 }
 
+# each row's name and about, from the file and the files it includes
+proc row_abouts {path} {
+    set abouts [dict create]
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]*)"$} $line -> included]} {
+            set abouts [dict merge $abouts [row_abouts $included]]
+        } elseif {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[[spec]]}}]
+        } elseif {$inside && [regexp {^(name|about)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            set $key $value
+            if {$key eq "about"} {
+                dict set abouts $name $value
+            }
+        }
+    }
+    return $abouts
+}
+
 set blocks {
     startup "tsen_core and VBE/R start-up"
     loop "VBE/R amplifier loop (tsen_vbe)"
@@ -45,6 +65,7 @@ The locked corners move process, supply, temperature and passives together (slow
 
 proc page {folder benches corners} {
     set config tests/cases/crossings.toml
+    set abouts [row_abouts $config]
     set text $::preface
 
     append text ".. list-table:: Corners\n   :header-rows: 1\n\n"
@@ -115,6 +136,9 @@ proc page {folder benches corners} {
                     error "$table: unreadable line '$line'"
                 }
                 lassign $cells about limit worst unit where least greatest status
+                if {![dict exists $abouts $name] || [dict get $abouts $name] ne $about} {
+                    error "$table: the line taken for $name reads '$about'"
+                }
                 append results [row [list $bench $corner $name "$limit $unit" "$worst $unit" $where $status]]
                 if {[string match missed* $status]} {
                     lappend missed "$name at $corner ($worst $unit, $where)"
