@@ -66,8 +66,14 @@ proc page {record_path log_path} {
 
     set diode [lindex $devices [lsearch -exact -index 0 $devices xmpa] 3]
     set other [lindex $devices [lsearch -exact -index 0 $devices xmpb] 3]
-    append text [format "The diode side of the core mirror (xmpa, %+.2f code) weighs %.1f times the other side (xmpb, %+.2f code), because a ratio error on the diode side also unbalances the NMOS pair, as finding 4 of the design review of the plan says.\n\n" \
-        $diode [expr {abs($diode / $other)}] $other]
+    # the reason holds only while the diode side weighs more
+    if {abs($diode) > abs($other)} {
+        append text [format "The diode side of the core mirror (xmpa, %+.2f code) weighs %.1f times the other side (xmpb, %+.2f code), because a ratio error on the diode side also unbalances the NMOS pair, as finding 4 of the design review of the plan says.\n\n" \
+            $diode [expr {abs($diode / $other)}] $other]
+    } else {
+        append text [format "The diode side of the core mirror (xmpa, %+.2f code) weighs no more than the other side (xmpb, %+.2f code).\n\n" \
+            $diode $other]
+    }
 
     append text ".. list-table:: Devices\n   :header-rows: 1\n\n"
     append text [row {device group type "fingers x W x L (um)" "sigma a finger (mV)" codes C}]
