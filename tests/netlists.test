@@ -21,12 +21,13 @@ test netlists-generated {the committed netlists are what the generators type out
     list [llength $paths] $differ
 } -result {4 {}}
 
-# a source in a block would fail its LVS once drawn
-test netlists-no-source {the product netlists hold no source or switch} -body {
+# a source in a block would fail its LVS once drawn. XSPICE models (a) and lines (o, u, y)
+# are ideal switches, gains and delays too
+test netlists-no-source {the product netlists hold no source, switch, delay or XSPICE model} -body {
     set found {}
     foreach path [lsort [glob -directory [file join $root circuit] *.spice]] {
         foreach line [split [slurp $path] \n] {
-            if {[regexp -nocase {^\s*[vieftghbsw]\S*\s} $line]} {
+            if {[regexp -nocase {^\s*[vieftghbswaouy]\S*\s} $line]} {
                 lappend found "[file tail $path]: $line"
             }
         }
