@@ -42,11 +42,15 @@ rramp ramp 0 1meg
 
 .nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.pvbe)={vdd-0.5}
 
-.save i(vcore) i(vvbe) v(ramp)
+.save i(vcore) i(vvbe) v(ramp) v(xtop.xcore.ng) v(xtop.xcore.det)
 
 .control
 set num_threads=1
 op
+* read the core's inner nets of the nodeset, so that the run fails where a layout has lost
+* their labels. ngspice only warns and drops a nodeset on a missing net.
+let nodeset_ng = v(xtop.xcore.ng)
+let nodeset_det = v(xtop.xcore.det)
 let core_op = i(vcore)
 let vbe_op = i(vvbe)
 let tend = v(ramp) * 1u + 50u
