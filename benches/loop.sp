@@ -43,6 +43,10 @@ foreach code 0 16 31
   let b3 = floor($code / 8) % 2
   let b4 = floor($code / 16) % 2
   op
+  * read the core's inner nets of the nodeset, so that the run fails where a layout has lost
+  * their labels. ngspice only warns and drops a nodeset on a missing net.
+  let nodeset_ng = v(xtop.xcore.ng)
+  let nodeset_det = v(xtop.xcore.det)
   let vsup = v(vdd)
   alter vtrim0 dc = $&b0 * $&vsup
   alter vtrim1 dc = $&b1 * $&vsup
