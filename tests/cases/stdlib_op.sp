@@ -23,6 +23,9 @@ ccomp comp 0 3f
 .control
 set num_threads=1
 op
+* a nodeset on a net that has gone is only a warning, and reading the nets makes it an error
+let nodeset_ng = v(xtop.xcore.ng)
+let nodeset_det = v(xtop.xcore.det)
 let ve1 = v(xtop.ve1)
 echo ve1 = $&ve1
 .endc
