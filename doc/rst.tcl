@@ -20,6 +20,9 @@ proc row {cells} {
 
 # which view of the core the runs simulated, from signoff's list of schematic cells
 proc core_view {netlists} {
+    if {[llength $netlists] == 0} {
+        error "no run says which netlists it simulated"
+    }
     set schematic 0
     foreach words $netlists {
         if {[regexp {\mtsen_core\M} $words]} {
