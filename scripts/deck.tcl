@@ -125,6 +125,19 @@ proc device_fingers {cells block name {schematic ""}} {
     if {[llength $fingers] == 0} {
         error "no device $name in tsen_$block, by name or on its nets"
     }
+
+    # a finger lost to another net, or a stray device on these, would shift the share unseen
+    set width 0.0
+    foreach finger $fingers {
+        set width [expr {$width + [lindex $finger 2]}]
+    }
+    set drawn_width 0.0
+    foreach finger $drawn {
+        set drawn_width [expr {$drawn_width + [lindex $finger 2]}]
+    }
+    if {abs($width - $drawn_width) > 0.01 * $drawn_width} {
+        error "$name in tsen_$block is [format %g $width] um wide on its nets, [format %g $drawn_width] um in the schematic"
+    }
     return $fingers
 }
 

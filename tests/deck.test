@@ -61,8 +61,8 @@ test fingers-garbled {a device without a plain width fails} -body {
     device_fingers [string map {w=160 w=1.6e2u} $netlist] core xmpb
 } -returnCodes error -result {xmpb in tsen_core has no plain w}
 
-# an extraction names devices by number, on a continued line, with drain and source swapped;
-# X5 and X6 differ from xmpa only in gate and in type
+# an extraction names devices by number, on a continued line, with drain and source swapped,
+# and may cut a finger in two (X1 and X7). X5 and X6 differ from xmpa only in gate and in type.
 set extracted {.subckt tsen_core vdd vss ve1 pbias pcas ncas
 X0 vdd pbias pa vdd sky130_fd_pr__pfet_01v8_lvt ad=23.2 pd=160.58 as=23.2 ps=160.58
 + w=80 l=20
@@ -72,12 +72,17 @@ X3 pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=160
 X4 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt l=10 w=80
 X5 pa pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=80
 X6 pa pbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=80
+X7 vdd pbias pa vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=40
 .ends
 }
 
 test fingers-extracted {an extraction's fingers are found on the schematic's nets} -body {
     device_fingers $extracted core xmpa $netlist
-} -result {{x0 pfet_01v8_lvt 80 20} {x1 pfet_01v8_lvt 40 20}}
+} -result {{x0 pfet_01v8_lvt 80 20} {x1 pfet_01v8_lvt 40 20} {x7 pfet_01v8_lvt 40 20}}
+
+test fingers-extracted-short {an extraction with less width on the nets than the schematic fails} -body {
+    device_fingers [string map {"X7 vdd pbias pa" "X7 vdd pbias pz"} $extracted] core xmpa $netlist
+} -returnCodes error -result {xmpa in tsen_core is 120 um wide on its nets, 160 um in the schematic}
 
 test fingers-extracted-missing {a device on no net of the extraction fails} -body {
     device_fingers [string map {" pa " " pz "} $extracted] core xmpa $netlist
