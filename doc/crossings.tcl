@@ -25,6 +25,26 @@ proc crossed_corners {path} {
     return $corners
 }
 
+# each row's name and about, from the file and the files it includes
+proc row_abouts {path} {
+    set abouts [dict create]
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]*)"$} $line -> included]} {
+            set abouts [dict merge $abouts [row_abouts $included]]
+        } elseif {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq {[[spec]]}}]
+        } elseif {$inside && [regexp {^(name|about)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            set $key $value
+            if {$key eq "about"} {
+                dict set abouts $name $value
+            }
+        }
+    }
+    return $abouts
+}
+
 set blocks {
     startup "tsen_core and VBE/R start-up"
     loop "VBE/R amplifier loop (tsen_vbe)"
@@ -45,6 +65,7 @@ The locked corners move process, supply, temperature and passives together (slow
 
 proc page {folder benches corners} {
     set config tests/cases/crossings.toml
+    set abouts [row_abouts $config]
     set text $::preface
 
     append text ".. list-table:: Corners\n   :header-rows: 1\n\n"
@@ -81,6 +102,7 @@ proc page {folder benches corners} {
     set dates {}
     set failed {}
     set missed {}
+    set unjudged {}
     foreach bench $benches {
         foreach corner $corners {
             set run [file join $folder $bench.$corner]
@@ -92,7 +114,7 @@ proc page {folder benches corners} {
             set table [file join $run spec table.md]
             if {![file readable $table]} {
                 lappend failed "$bench at $corner"
-                append results [row [list $bench $corner "" "" "" "" "" "no result, the run failed"]]
+                append results [row [list $bench $corner "" "" "" "" "no result, the run failed"]]
                 continue
             }
             # rows by name from the values, in the order of the table's lines
@@ -114,9 +136,14 @@ proc page {folder benches corners} {
                     error "$table: unreadable line '$line'"
                 }
                 lassign $cells about limit worst unit where least greatest status
+                if {![dict exists $abouts $name] || [dict get $abouts $name] ne $about} {
+                    error "$table: the line taken for $name reads '$about'"
+                }
                 append results [row [list $bench $corner $name "$limit $unit" "$worst $unit" $where $status]]
                 if {[string match missed* $status]} {
                     lappend missed "$name at $corner ($worst $unit, $where)"
+                } elseif {![string match met* $status]} {
+                    lappend unjudged "$name at $corner ($status)"
                 }
                 incr found
             }
@@ -140,9 +167,12 @@ proc page {folder benches corners} {
     if {[llength $failed] > 0} {
         append text "These runs gave no result: [join $failed {, }].\n\n"
     }
+    if {[llength $unjudged] > 0} {
+        append text "Rows neither met nor missed: [join $unjudged {, }].\n\n"
+    }
     if {[llength $missed] > 0} {
         append text "Rows missed: [join $missed {, }]. Their causes, where known, are kept in Design failures.\n\n"
-    } elseif {[llength $failed] == 0} {
+    } elseif {[llength $failed] == 0 && [llength $unjudged] == 0} {
         append text "Every row is met at every crossed corner.\n\n"
     }
 
