@@ -165,7 +165,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the core's layout. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 743 s on 8 cores in a clean clone with an empty HOME, for commit 91e6c32, while `make crossings` ran on the same machine. `make crossings` took about 24 minutes beside that CI run (14:44 to 15:09 on 2026-12-25, by its output files) and `make shares` about 4 minutes just before it, which is why they stay outside CI.
+CI (`.ci/run`) took 743 s on 8 cores in a clean clone with an empty HOME, for commit 91e6c32, while `make crossings` ran on the same machine. Run alone for commit 0c9d1de, after the review mends of the benches and their pages, it took 671 s and printed the same table and counts. `make crossings` took about 24 minutes beside that CI run (14:44 to 15:09 on 2026-12-25, by its output files) and `make shares` about 4 minutes just before it, which is why they stay outside CI.
 
 ## Testbenches
 
