@@ -49,6 +49,14 @@ signoff: setup rtl layout
 
 check: test signoff
 
+# the controller around the model with the reset test, and the controller through the stock flow
+.PHONY: logic flow
+logic: setup
+	tclsh scripts/logic_bench.tcl
+
+flow: setup
+	bash flow/run.sh
+
 # drawn core, from the kit's device generators
 layout:
 	rm -f build/layout/tsen_core.gds

@@ -1,0 +1,13 @@
+source [file join [file dirname [file normalize [info script]]] reports.tcl]
+
+if {[llength $argv] < 3} {
+    puts stderr "usage: figures.tcl DRC_REPORT ROUTE_LOG TIMING_LOG..."
+    exit 1
+}
+if {[catch {flow::figures [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} figures]} {
+    puts stderr "figures.tcl: $figures"
+    exit 1
+}
+puts "violations = [dict get $figures violations]"
+puts [format "setup_slack_ns = %.3f" [dict get $figures setup_slack_ns]]
+puts [format "hold_slack_ns = %.3f" [dict get $figures hold_slack_ns]]
