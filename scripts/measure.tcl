@@ -390,3 +390,52 @@ proc measure::largest {values} {
     }
     return $worst
 }
+
+# Integral of a one-sided noise density (rows of frequency and rms density) over its
+# frequencies. With a window of T seconds, each frequency is weighted by the response of an
+# integrator open for T, (sin(pi f T) / (pi f))^2, and the result is the variance of the
+# charge. The density is interpolated log-log on a fine grid between the points, and the
+# response's ripple is averaged to one half above ten cycles of 1/T, where the grid cannot
+# follow it.
+proc measure::noise_integral {rows {window 0} {points 200}} {
+    if {[llength $rows] < 2} {
+        error "a noise spectrum needs two points or more"
+    }
+    if {$window < 0} {
+        error "the window must not be negative"
+    }
+    set rows [lsort -real -index 0 $rows]
+    foreach row $rows {
+        if {[lindex $row 0] <= 0 || [lindex $row 1] <= 0} {
+            error "a noise spectrum needs positive frequencies and densities, found '$row'"
+        }
+    }
+    set pi [expr {acos(-1.0)}]
+    set total 0.0
+    foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
+        lassign $low f0 d0
+        lassign $high f1 d1
+        if {$f1 <= $f0} {
+            error "the spectrum repeats the frequency $f0"
+        }
+        set span [expr {log($f1 / $f0)}]
+        set slope [expr {2.0 * log($d1 / $d0) / $span}]
+        set previous ""
+        for {set k 0} {$k <= $points} {incr k} {
+            set f [expr {$f0 * exp($span * $k / $points)}]
+            set value [expr {$d0 * $d0 * exp($slope * $span * $k / $points)}]
+            if {$window > 0} {
+                if {$f * $window < 10.0} {
+                    set value [expr {$value * pow(sin($pi * $f * $window) / ($pi * $f), 2)}]
+                } else {
+                    set value [expr {$value * 0.5 / pow($pi * $f, 2)}]
+                }
+            }
+            if {$previous ne ""} {
+                set total [expr {$total + 0.5 * ($value + [lindex $previous 1]) * ($f - [lindex $previous 0])}]
+            }
+            set previous [list $f $value]
+        }
+    }
+    return $total
+}

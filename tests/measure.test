@@ -345,3 +345,55 @@ test largest-empty {nothing to compare fails} -body {
 test largest-garbled {a value that is no number fails} -body {
     measure::largest {mirror 0.77 pair none}
 } -returnCodes error -result {pair: 'none' is not a number}
+
+# noise integrals
+
+proc flat {low high density} {
+    set rows {}
+    for {set decade $low} {$decade <= $high} {incr decade} {
+        lappend rows [list [expr {pow(10, $decade)}] $density]
+    }
+    return $rows
+}
+
+test noise-white-window {white current noise on an integrator open for T gives S T / 2} -body {
+    # 1 pA/rtHz for 25.6 us: 1e-24 * 12.8e-6
+    set variance [measure::noise_integral [flat 0 9 1e-12] 25.6e-6]
+    format %.3f [expr {$variance / 1.28e-29}]
+} -result 1.000
+
+test noise-window-length {doubling the window doubles the variance of white noise} -body {
+    set short [measure::noise_integral [flat 0 9 1e-12] 10e-6]
+    set long [measure::noise_integral [flat 0 9 1e-12] 20e-6]
+    format %.3f [expr {$long / $short}]
+} -result 2.000
+
+test noise-plain-power {without a window a flat density integrates to d^2 times its band} -body {
+    set power [measure::noise_integral {{1e3 2e-6} {1e6 2e-6}}]
+    format %.4f [expr {$power / (4e-12 * (1e6 - 1e3))}]
+} -result 1.0000
+
+test noise-flicker {a 1/f density integrates to K ln(f1 / f0)} -body {
+    # d^2 = 1e-20 / f
+    set rows [list [list 1.0 1e-10] [list 1e4 1e-12]]
+    set power [measure::noise_integral $rows]
+    format %.3f [expr {$power / (1e-20 * log(1e4))}]
+} -result 1.000
+
+test noise-order {the rows may come in either order} -body {
+    set rising [measure::noise_integral {{10 1e-9} {1e5 3e-9}} 1e-5]
+    set falling [measure::noise_integral {{1e5 3e-9} {10 1e-9}} 1e-5]
+    expr {$rising == $falling}
+} -result 1
+
+test noise-refuses-negative {a negative density is refused} -body {
+    measure::noise_integral {{10 1e-9} {100 -1e-9}}
+} -returnCodes error -match glob -result {*positive frequencies and densities*}
+
+test noise-refuses-single {one point is no spectrum} -body {
+    measure::noise_integral {{10 1e-9}}
+} -returnCodes error -match glob -result {*two points*}
+
+test noise-refuses-repeat {a repeated frequency is refused} -body {
+    measure::noise_integral {{10 1e-9} {10 2e-9} {100 1e-9}}
+} -returnCodes error -match glob -result {*repeats*}
