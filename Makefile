@@ -30,7 +30,7 @@ cubic: setup
 	mv data/cubic.txt.new data/cubic.txt
 
 # mismatch shares at tt, typed into doc/mismatch.rst
-.PHONY: shares crossings
+.PHONY: shares crossings model-check
 shares: setup layout
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --out build/shares | tee build/shares.log
@@ -40,6 +40,14 @@ shares: setup layout
 # each block's shortest bench at the crossed corners, typed into doc/crossings.rst
 crossings: setup ctrl layout
 	bash scripts/crossings.sh
+
+# the real-number model with the controller, then its tests
+model-check: setup build/model/tsen_model.vvp
+	tclsh tests/all.tcl model.test
+
+build/model/tsen_model.vvp: model/tsen_model.sv rtl/tsen_ctrl.sv model/tsen_model_tb.sv
+	@mkdir -p build/model
+	$(IVERILOG) -o $@ $^
 
 signoff: setup rtl layout
 	@status=0; for config in $(CONFIGS); do \

@@ -6,7 +6,9 @@ tcltest::configure -verbose {e}
 # scratch files of the tests go under build/, never into the work tree
 file mkdir [file join $root build test_scratch]
 tcltest::configure -tmpdir [file join $root build test_scratch]
-foreach path [lsort [glob -directory $here *.test]] {
+# one suite alone when its file name is given, as in make model-check
+set suites [expr {[llength $argv] > 0 ? [lindex $argv 0] : "*.test"}]
+foreach path [lsort [glob -directory $here $suites]] {
     source $path
 }
 

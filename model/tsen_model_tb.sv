@@ -1,0 +1,127 @@
+`timescale 1ns / 1ps
+
+module tsen_model_tb;
+
+  localparam real PERIOD = 100.0;
+  localparam int  WAIT_LIMIT = 3000;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b0;
+  logic [4:0] trim = 5'd16;
+  real        temp_c = 27.0;
+  real        residue = 0.0;
+  logic [8:0] count;
+  logic       done, busy, err, chg, dis, rst, comp;
+  real        vc;
+
+  tsen_model dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // last chg interval of the conversion, which is its CHARGE
+  realtime charge_rise, charge_fall;
+  real     vc_rise, vc_fall;
+
+  // vc is read 1 ps after the switch edge, once the model has settled it
+  always @(posedge chg) begin
+    charge_rise = $realtime;
+    #0.001 vc_rise = vc;
+  end
+
+  always @(negedge chg) begin
+    charge_fall = $realtime;
+    #0.001 vc_fall = vc;
+  end
+
+  task automatic clear_charge;
+    charge_rise = -1.0;
+    charge_fall = -1.0;
+    vc_rise     = 0.0;
+    vc_fall     = 0.0;
+  endtask
+
+  task automatic power_up(input real temperature, input int code, input real start_residue);
+    @(negedge clk);
+    rst_n   = 1'b0;
+    start   = 1'b0;
+    temp_c  = temperature;
+    trim    = 5'(code);
+    residue = start_residue;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+  endtask
+
+  // cycles are rising edges from start (or the last done) up to this done
+  task automatic run(input int job, input int total, input bit hold);
+    int index, cycles;
+    index  = 0;
+    cycles = 0;
+    clear_charge;
+    start = 1'b1;
+    while (index < total) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+      if (!hold) start = 1'b0;
+      if (done) begin
+        $display("conversion %0d %0d count %0d err %0d cycles %0d charge %0.3f %0.3f vc %0.9f %0.9f",
+                 job, index, count, err, cycles, charge_rise, charge_fall, vc_rise, vc_fall);
+        index++;
+        cycles = 0;
+        clear_charge;
+        if (index == total) start = 1'b0;
+      end
+      if (cycles > WAIT_LIMIT)
+        $fatal(1, "tsen_model_tb: job %0d: no done within %0d cycles", job, WAIT_LIMIT);
+    end
+    @(negedge clk);
+    if (busy)
+      $fatal(1, "tsen_model_tb: job %0d: still busy after the last done", job);
+  endtask
+
+  initial begin
+    string path, line, kind, extra;
+    int handle, fields, job, line_number, code;
+    real temperature, third, fourth;
+
+    if (!$value$plusargs("jobs=%s", path))
+      $fatal(1, "tsen_model_tb: no job list, give +jobs=PATH");
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      $fatal(1, "tsen_model_tb: no job list at %s", path);
+
+    // "convert TEMP CODE RESIDUE" pulses start once, "continuous TEMP CODE N" holds it for N
+    job = 0;
+    line_number = 0;
+    while (!$feof(handle)) begin
+      line = "";
+      if ($fgets(line, handle) == 0) break;
+      line_number++;
+      kind = "";
+      fields = $sscanf(line, "%s %f %f %f %s", kind, temperature, third, fourth, extra);
+      if (fields <= 0) continue;
+      if (fields != 4 || third != $floor(third) || third < 0 || third > 31)
+        $fatal(1, "tsen_model_tb: %s:%0d: 'kind temp code value' expected", path, line_number);
+      code = int'(third);
+      if (kind == "convert") begin
+        if (fourth < 0.0 || fourth >= 1.0)
+          $fatal(1, "tsen_model_tb: %s:%0d: residue %f outside 0 to 1", path, line_number, fourth);
+        power_up(temperature, code, fourth);
+        run(job, 1, 1'b0);
+      end else if (kind == "continuous") begin
+        if (fourth < 1 || fourth != $floor(fourth))
+          $fatal(1, "tsen_model_tb: %s:%0d: bad number of conversions", path, line_number);
+        power_up(temperature, code, 0.0);
+        run(job, int'(fourth), 1'b1);
+      end else
+        $fatal(1, "tsen_model_tb: %s:%0d: unknown job %s", path, line_number, kind);
+      job++;
+    end
+    $fclose(handle);
+    $display("end %0d", job);
+    $finish(0);
+  end
+
+endmodule

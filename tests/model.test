@@ -1,0 +1,319 @@
+package require tcltest 2.5
+namespace import -force tcltest::test
+
+source [file join $root scripts model.tcl]
+
+set model_ideal [file join $root tests cases model_ideal.params]
+set model_tt [file join $root tests cases model_tt.params]
+set model_cubic [measure::read_cubic [file join $root data cubic.txt]]
+set model_scratch [file join [tcltest::temporaryDirectory] model]
+set model_build_error ""
+if {[catch {model::build $model_scratch $root} model_vvp]} {
+    set model_build_error $model_vvp
+    set model_vvp [file join $model_scratch tsen_model.vvp]
+}
+
+proc model_file {name text} {
+    set path [file join $::model_scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# a copy of a parameter file with some values replaced
+proc model_variant {name base changes} {
+    set params [model::read_params $base]
+    foreach {key value} $changes {
+        dict set params $key $value
+    }
+    return [model::write_params [file join $::model_scratch $name] $params]
+}
+
+proc model_ideal_text {} {
+    set handle [open $::model_ideal r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc model_mean_reading {params temp code} {
+    set counts [model::continuous $::model_vvp $params $temp $code 16]
+    return [measure::cubic_eval $::model_cubic [model::mean $counts]]
+}
+
+test model-build {the model, the controller and the driver compile} -body {
+    set model_build_error
+} -result {}
+
+# parameter files, refused by Tcl
+
+test params-read {every key reads back as a number} -body {
+    set params [model::read_params $model_ideal]
+    list [dict size $params] [dict get $params a_p] [dict get $params cap]
+} -result {22 0.8984375 4.5e-11}
+
+test params-missing-file {a missing file is refused} -body {
+    model::read_params [file join $model_scratch absent.params]
+} -returnCodes error -match glob -result {no parameter file at *absent.params}
+
+test params-garbled {values that are not finite decimal numbers are refused} -body {
+    set refused {}
+    foreach value {0.4.1 4e-1x abc 0x10 Inf NaN 1e999 .} {
+        set path [model_file garbled.params [string map [list "vref_r 0.4" "vref_r $value"] [model_ideal_text]]]
+        lappend refused [catch {model::read_params $path}]
+    }
+    set refused
+} -result {1 1 1 1 1 1 1 1}
+
+test params-garbled-message {the refusal names the key and the value} -body {
+    model::read_params [model_file garbled.params [string map {"vref_r 0.4" "vref_r 0.4.1"} [model_ideal_text]]]
+} -returnCodes error -match glob -result {*garbled.params:*: vref_r is not a finite number: '0.4.1'}
+
+test params-missing-key {a missing key is refused} -body {
+    model::read_params [model_file missing.params [string map {"cap 45e-12\n" ""} [model_ideal_text]]]
+} -returnCodes error -match glob -result {*missing.params has no cap}
+
+test params-unknown-key {an unknown key is refused} -body {
+    model::read_params [model_file unknown.params "[model_ideal_text]c_total 45e-12\n"]
+} -returnCodes error -match glob -result {*unknown.params:*: unknown key c_total}
+
+test params-repeated-key {a repeated key is refused} -body {
+    model::read_params [model_file repeated.params "[model_ideal_text]g_p 0.01\n"]
+} -returnCodes error -match glob -result {*repeated.params:*: g_p given twice}
+
+test params-third-word {a line of three words is refused} -body {
+    model::read_params [model_file third.params [string map {"g_v 0" "g_v 0 # none"} [model_ideal_text]]]
+} -returnCodes error -match glob -result {*third.params:*: 'key value' expected*}
+
+test params-comments {comment lines, blank lines and indentation are read} -body {
+    set path [model_file comments.params "  # leading comment\n\n[string map {"td_fall 0" "   td_fall   1.5E-8  "} [model_ideal_text]]\n\n"]
+    dict get [model::read_params $path] td_fall
+} -result 1.5e-8
+
+# parameter files, refused by the compiled model
+
+proc model_vvp_refusal {path} {
+    set job [list [list convert 27 16 0]]
+    if {[catch {model::simulate $::model_vvp $path $job} message]} {
+        return [regexp -inline {tsen_model: [^\n]*} $message]
+    }
+    return "accepted"
+}
+
+test vvp-missing-file {the model refuses a missing file} -body {
+    model_vvp_refusal [file join $model_scratch absent.params]
+} -match glob -result {{tsen_model: no parameter file at *absent.params}}
+
+test vvp-garbled {the model refuses values that are not finite decimal numbers} -body {
+    set refused {}
+    foreach value {0.4.1 4e-1x abc 0x10 Inf NaN 1e999 .} {
+        set path [model_file garbled.params [string map [list "vref_r 0.4" "vref_r $value"] [model_ideal_text]]]
+        lappend refused [string match {*vref_r is not a finite number*} [model_vvp_refusal $path]]
+    }
+    set refused
+} -result {1 1 1 1 1 1 1 1}
+
+test vvp-missing-key {the model refuses a missing key} -body {
+    model_vvp_refusal [model_file missing.params [string map {"cap 45e-12\n" ""} [model_ideal_text]]]
+} -match glob -result {{tsen_model: *missing.params has no cap}}
+
+test vvp-unknown-key {the model refuses an unknown key} -body {
+    model_vvp_refusal [model_file unknown.params "[model_ideal_text]c_total 45e-12\n"]
+} -match glob -result {{tsen_model: *unknown.params:*: unknown key c_total}}
+
+test vvp-repeated-key {the model refuses a repeated key} -body {
+    model_vvp_refusal [model_file repeated.params "[model_ideal_text]g_p 0.01\n"]
+} -match glob -result {{tsen_model: *repeated.params:*: g_p given twice}}
+
+test vvp-no-plusarg {the model refuses to run without +params} -body {
+    set jobs [model_file jobs.txt "convert 27 16 0\n"]
+    list [catch {exec -ignorestderr vvp -n $model_vvp +jobs=$jobs 2>@1} message] \
+        [regexp -inline {tsen_model: [^\n]*} $message]
+} -result {1 {{tsen_model: no parameter file, give +params=PATH}}}
+
+# the ideal part: 256 Iptat / Ivbe = 230, charge ramp 0.5111 V, one code 2.222 mV
+
+test ideal-count {the ideal part counts 230 at every residue and temperature} -body {
+    set counts {}
+    foreach {temp residue} {27 0 27 0.375 27 0.75 -20 0.5 110 0.25} {
+        lappend counts [dict get [model::convert $model_vvp $model_ideal $temp 16 $residue] count]
+    }
+    set counts
+} -result {230 230 230 230 230}
+
+test ideal-convert-record {a conversion gives count, err and cycles} -body {
+    set record [model::convert $model_vvp $model_ideal 27 16 0]
+    list [lsort [dict keys $record]] [dict get $record err] [expr {[dict get $record cycles] > 256 + 230}]
+} -result {{count cycles err} 0 1}
+
+test ideal-ramp {CHARGE lifts vc by 256 Tclk Iptat / C from just below vref} -body {
+    set record [lindex [model::run $model_vvp $model_ideal {{convert 27 16 0.5}}] 0 0]
+    set ramp [expr {256 * 100e-9 * 0.8984375e-6 / 45e-12}]
+    set code [expr {100e-9 * 1e-6 / 45e-12}]
+    set top [dict get $record vc_fall]
+    list [expr {abs($top - [dict get $record vc_rise] - $ramp) < 1e-6}] \
+        [expr {$top < 0.4 + $ramp && $top > 0.4 + $ramp - 3 * $code}]
+} -result {1 1}
+
+test ideal-vref {CHARGE starts just below the trip level of the temperature} -body {
+    # vref = 0.4 + 1 mV/K * 50 K at 77 C
+    set path [model_variant vref.params $model_ideal {vref_tc 1e-3}]
+    set record [lindex [model::run $model_vvp $path {{convert 77 16 0}}] 0 0]
+    set start [dict get $record vc_rise]
+    expr {$start < 0.45 && $start > 0.45 - 3 * 100e-9 * 1e-6 / 45e-12}
+} -result 1
+
+test ideal-charge-edges {CHARGE runs 256 periods from a rising clock edge} -body {
+    set record [lindex [model::run $model_vvp $model_ideal {{convert 27 16 0}}] 0 0]
+    set rise [dict get $record charge_rise]
+    list [expr {fmod($rise, 100.0)}] [expr {[dict get $record charge_fall] - $rise}]
+} -result {50.0 25600.0}
+
+test ideal-continuous-carry {continuous conversions take 256 + N + 1 cycles} -body {
+    set records [lindex [model::run $model_vvp $model_ideal {{continuous 27 16 3}}] 0]
+    lmap record [lrange $records 1 end] {dict get $record cycles}
+} -result {487 487}
+
+test ideal-fraction {the mean of 16 continuous counts resolves a quarter code} -body {
+    # a_p set for 256 Iptat / Ivbe = 230.25
+    set path [model_variant quarter.params $model_ideal {a_p 0.899414062500}]
+    set counts [model::continuous $model_vvp $path 27 16 16]
+    list [lsort -unique $counts] [expr {abs([model::mean $counts] - 230.25) <= 1.0 / 16}]
+} -result {{230 231} 1}
+
+test ideal-fraction-single {single conversions across one code of residue give both neighbours} -body {
+    set path [model_variant quarter.params $model_ideal {a_p 0.899414062500}]
+    set jobs {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend jobs [list convert 27 16 [expr {$k / 8.0}]]
+    }
+    set counts {}
+    foreach records [model::run $model_vvp $path $jobs] {
+        lappend counts [dict get [lindex $records 0] count]
+    }
+    lsort -unique $counts
+} -result {230 231}
+
+test ideal-code {a larger code selects fewer R2 segments and lowers N} -body {
+    set found {}
+    foreach {code ratio} {20 225.4 12 234.6} {
+        set mean [model::mean [model::continuous $model_vvp $model_ideal 27 $code 16]]
+        lappend found [expr {abs($mean - $ratio) <= 1.0 / 16}]
+    }
+    set found
+} -result {1 1}
+
+# CHARGE starts some 5 mV below vref, where the front-end ratio does not
+# look, which moves the count by about g * 5 mV * N = 0.06 code. A wrong sign
+# of g moves it by 6 codes.
+test ideal-gp {the PTAT current falls with vc above vref} -body {
+    set path [model_variant gp.params $model_ideal {g_p 0.05}]
+    # charge: dv/dt = a (1 - g v), a = Iptat / C, for 25.6 us
+    set a [expr {0.8984375e-6 / 45e-12}]
+    set top [expr {(1 - exp(-0.05 * $a * 25.6e-6)) / 0.05}]
+    set ratio [expr {$top * 45e-12 / 1e-6 / 100e-9}]
+    set mean [model::mean [model::continuous $model_vvp $path 27 16 16]]
+    list [format %.2f $ratio] [expr {abs($mean - $ratio) < 0.15}]
+} -result {227.09 1}
+
+test ideal-gv {the VBE/R current rises with vc above vref} -body {
+    set path [model_variant gv.params $model_ideal {g_v 0.05}]
+    # discharge: dv/dt = -b (1 + g v), b = Ivbe / C, from the top of the ramp
+    set top [expr {256 * 100e-9 * 0.8984375e-6 / 45e-12}]
+    set ratio [expr {log(1 + 0.05 * $top) / 0.05 * 45e-12 / 1e-6 / 100e-9}]
+    set mean [model::mean [model::continuous $model_vvp $path 27 16 16]]
+    list [format %.2f $ratio] [expr {abs($mean - $ratio) < 0.15}]
+} -result {227.11 1}
+
+test ideal-delays {comparator delays lengthen the conversion but cancel in the count} -body {
+    set path [model_variant delays.params $model_ideal {td_rise 250e-9 td_fall 170e-9}]
+    set found {}
+    foreach residue {0 0.5} {
+        set plain [model::convert $model_vvp $model_ideal 27 16 $residue]
+        set slow [model::convert $model_vvp $path 27 16 $residue]
+        lappend found [dict get $slow count] [expr {[dict get $slow cycles] > [dict get $plain cycles]}]
+    }
+    set found
+} -result {230 1 230 1}
+
+test ideal-err {a count past 511 ends in err, which continuous mode refuses} -body {
+    set path [model_variant slow.params $model_ideal {a_v 0.4}]
+    list [dict get [model::convert $model_vvp $path 27 16 0] err] \
+        [catch {model::continuous $model_vvp $path 27 16 2} message] $message
+} -match glob -result {1 1 {*ended in err*}}
+
+# the driver's output
+
+test parse-good {a complete record parses} -body {
+    set output "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883\nend 1\n"
+    dict get [lindex [model::parse $output {1}] 0 0] count
+} -result 229
+
+test parse-stray-line {a line the library can't read is refused} -body {
+    set output "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883\nwarning: x\nend 1\n"
+    model::parse $output {1}
+} -returnCodes error -match glob -result {*unreadable line: 'warning: x'}
+
+test parse-missing-result {a missing conversion or a missing end is refused} -body {
+    set one "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883\n"
+    list [catch {model::parse "${one}end 1\n" {2}} first] $first \
+        [catch {model::parse $one {1}} second] $second
+} -result {1 {job 0 gave 1 conversions, 2 expected} 1 {the model stopped before its end line}}
+
+# the typical part
+
+test tt-counts {the typical part reproduces the transistor counts within 0.5 code} -body {
+    set found {}
+    foreach {temp count} {-20 171.2958 27 229.0974 110 382.8637} {
+        set mean [model::mean [model::continuous $model_vvp $model_tt $temp 16 16]]
+        lappend found [expr {abs($mean - $count) < 0.5}]
+    }
+    set found
+} -result {1 1 1}
+
+# The hot and cold parts are the typical part with a_v scaled by 0.982 and
+# 1.0183, which makes them read about +3 C and -3 C at 27 C before the trim.
+foreach {name factor sign} {hot 0.982 1 cold 1.0183 -1} {
+    test trim-$name "a part reading [expr {$sign > 0 ? {+3} : {-3}}] C is trimmed nearer 27 C" -body {
+        set params [model::read_params $model_tt]
+        set path [model_variant $name.params $model_tt [list a_v [expr {[dict get $params a_v] * $factor}]]]
+        set trim [model::trim $model_vvp $path $model_cubic]
+        set before [expr {[dict get $trim reading] - 27}]
+        set after [expr {[model_mean_reading $path 27 [dict get $trim code]] - 27}]
+        list [expr {abs($before - 3 * $sign) < 0.25}] \
+            [expr {$sign * ([dict get $trim code] - 16) > 0}] \
+            [expr {abs($after) < abs($before)}] \
+            [expr {abs($after) <= [dict get $trim step]}]
+    } -result {1 1 1 1}
+}
+
+test trim-code {the trim code rounds the reading in steps and clamps to 0..31} -body {
+    list [model::trim_code 27.3 0.78] [model::trim_code 28.6 0.78] [model::trim_code 24.6 0.78] \
+        [model::trim_code 67 0.78] [model::trim_code -13 0.78]
+} -result {16 18 13 31 0}
+
+test trim-step-sign {a step that is not positive is refused} -body {
+    model::trim_code 27 -0.78
+} -returnCodes error -match glob -result {the trim step*not positive}
+
+# picking the worst
+
+test worst-first {the worst error is found first in the list} -body {
+    model::worst {{-20 0.0 172 0.71} {110 0.5 383 0.11}}
+} -result {-20 0.0 172 0.71}
+
+test worst-last {the worst error is found last in the list} -body {
+    model::worst {{110 0.5 383 0.11} {-20 0.0 172 0.71}}
+} -result {-20 0.0 172 0.71}
+
+test trimmed-error-ideal {the trimmed error is |cubic(count) - T| at each temperature and residue} -body {
+    # reading = count - 256, so 230 reads -26 C
+    set cubic {0.0 128.0 0.0 0.0}
+    set found {}
+    foreach temps {{-20 -26 -30} {-30 -26 -20}} {
+        set result [model::trimmed_error $model_vvp $model_ideal $cubic 16 $temps {0 0.5}]
+        lappend found [dict get $result worst] [dict get $result temp] [llength [dict get $result errors]]
+    }
+    set found
+} -result {6.0 -20 6 6.0 -20 6}
