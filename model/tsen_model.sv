@@ -248,10 +248,20 @@ module tsen_model (
     comp <= #((above ? td_rise : td_fall) * NS) above;
 
   // switch changes
+  // The residue raises the level at which PREDISCHARGE starts by a fraction of one discharge
+  // cycle, which moves its crossing by the same fraction of a clock period. Stepped from 0 to
+  // 1, it sweeps the start of CHARGE evenly across one code, as the phase of the PRECHARGE
+  // crossing against the clock does in the circuit.
+  bit predischarge_next = 1'b0;
+
   always @(chg, dis, rst)
     if (loaded) begin
       settle;
-      if (shorted && rst !== 1'b1) vc_from = residue * ivbe * TCLK / cap;
+      if (rst === 1'b1) predischarge_next = 1'b1;
+      if (dis === 1'b1 && predischarge_next) begin
+        vc_from += residue * ivbe * TCLK / cap;
+        predischarge_next = 1'b0;
+      end
       shorted = rst === 1'b1;
       if (shorted) vc_from = 0.0;
       vc = vc_from;

@@ -195,6 +195,23 @@ test ideal-fraction-single {single conversions across one code of residue give b
     lsort -unique $counts
 } -result {230 231}
 
+test residue-even {residues k/64 end one code up in the share given by the ratio's fraction} -body {
+    # an even sweep of the start across one code gives the upper count to a share of the
+    # conversions equal to the fraction of the front-end ratio
+    set jobs {}
+    for {set k 0} {$k < 64} {incr k} {
+        lappend jobs [list convert -20 16 [expr {$k / 64.0}]]
+    }
+    set ratio [model::front_ratio [model::read_params $model_tt] -20 16]
+    set upper 0
+    foreach records [model::run $model_vvp $model_tt $jobs] {
+        if {[dict get [lindex $records 0] count] == int(ceil($ratio))} {
+            incr upper
+        }
+    }
+    expr {abs($upper - 64 * ($ratio - floor($ratio))) <= 1.0}
+} -result 1
+
 test ideal-code {a larger code selects fewer R2 segments and lowers N} -body {
     set found {}
     foreach {code ratio} {20 225.4 12 234.6} {
