@@ -66,11 +66,13 @@ meas tran dis_rise when v(dis)=0.9 rise=1
 meas tran dis_fall when v(dis)=0.9 fall=1
 meas tran charge_rise when v(chg)=0.9 rise=2
 
+meas tran idle_a avg i(vsup) from=0.5505u to=0.9505u
 meas tran reset_a avg i(vsup) from=1.1505u to=2.5505u
 meas tran precharge_a avg i(vsup) from=2.7505u to=3.9505u
 meas tran predischarge_a avg i(vsup) from=4.6505u to=5.9505u
 meas tran charge_a avg i(vsup) from=7.0505u to=8.4505u
 
+let idd_idle = -idle_a * 1e6
 let idd_reset = -reset_a * 1e6
 let idd_precharge = -precharge_a * 1e6
 let idd_predischarge = -predischarge_a * 1e6
@@ -87,11 +89,12 @@ if idd_charge gt idd
 end
 
 * each window must lie inside its state
-let inside = (rst_rise lt 1.15u) & (rst_fall gt 2.56u) & (chg_rise lt 2.75u) & (chg_fall gt 3.96u)
+let inside = (rst_rise gt 0.96u) & (rst_rise lt 1.15u) & (rst_fall gt 2.56u) & (chg_rise lt 2.75u) & (chg_fall gt 3.96u)
 let inside = inside & (dis_rise lt 4.65u) & (dis_fall gt 5.96u) & (charge_rise lt 7.05u)
 if inside eq 0
   echo "Error: a current window lies outside its state"
 end
+echo "idd_idle_ua = $&idd_idle"
 echo "idd_reset_ua = $&idd_reset"
 echo "idd_precharge_ua = $&idd_precharge"
 echo "idd_predischarge_ua = $&idd_predischarge"
