@@ -46,7 +46,12 @@ proc simulate {folder deck} {
     cd $folder
     set failed [catch {exec ngspice -b run.sp > $log 2>@1} message]
     cd $previous
-    set text [slurp $log]
+    ngspice_verdict $folder $failed $message
+}
+
+# fails on any ngspice error in a run folder's log, or on a run that exited badly
+proc ngspice_verdict {folder failed message} {
+    set text [slurp [file join $folder run.log]]
     if {[regexp -line {^.*(Error|error:|simulation\(s\) aborted|Timestep too small|no such command|is not available).*$} $text line]} {
         error "ngspice failed in $folder: [string trim $line]"
     }

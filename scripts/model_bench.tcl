@@ -1,0 +1,77 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+source [file join $here deck.tcl]
+source [file join $here model_fit.tcl]
+
+proc figure {name value {format %.4f}} {
+    puts [format "%s = $format" $name $value]
+}
+
+measure::main {
+    set root [measure::root]
+    set folder $env(SIGNOFF_DIR)
+    set temp [measure::number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
+    set vdd [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+    set vvp [file join $root build tsen_ctrl.vvp]
+    if {![file exists $vvp]} {
+        error "no $vvp for the transistor conversion; run make rtl first"
+    }
+    set header [slurp $env(SIGNOFF_HEADER)]
+    set cells [slurp $env(SIGNOFF_NETLIST)]
+    set top [deck_body [file join $root circuit tsen_top.spice]]
+
+    # transistor conversion, beside the block sweeps
+    set cosim [string map [list {$ROOT} $root] [slurp [file join $root benches ctrl_cosim.inc]]]
+    set deck "* tsen conversion for the model\n$header\n$cells\n$top\n$cosim\n"
+    append deck [deck_body [file join $root benches convert.sp]] "\n.end\n"
+    set conversion [model_fit::launch [file join $folder conversion] $deck]
+
+    set piece [deck_body [file join $root benches model_frontend.inc]]
+    set fits [model_fit::fit_blocks $folder $header $cells $top $piece $temp $vdd]
+    set params [dict get $fits params]
+    set path [file join $folder model.params]
+    model_fit::write_params $path $params "fitted at corner $env(SIGNOFF_CORNER), $temp C, $vdd V, extracted core"
+    dict for {name value} [dict get $fits residues] {
+        figure residue_$name $value
+    }
+    dict for {name value} $params {
+        puts "fitted $name [format %.6g $value]"
+    }
+
+    model_fit::finish $conversion
+    set record [measure::read_info [file join $folder conversion conversion.txt] \
+        {tstart tdone vdd tclk err count0 count1 count2 count3 count4 count5 count6 count7 count8}]
+    set result [measure::read_conversion $record [dict get $record vdd] [dict get $record tclk]]
+    if {[dict get $result err]} {
+        error "the transistor conversion ended with err, count [dict get $result count]"
+    }
+    set count [dict get $result count]
+    figure count_transistor $count %d
+
+    # the equations' own front-end ratio, with no model simulation
+    figure predicted_count [model_fit::front_count $params $temp 16]
+    set cubic [measure::read_cubic [file join $root data cubic.txt]]
+    set temps {-20 -10 0 10 20 30 40 50 60 70 80 90 100 110}
+    set estimate [model_fit::trimmed_estimate $params $cubic $temps]
+    figure estimate_trim_code [dict get $estimate code] %d
+    figure estimate_trimmed_error_c [expr {abs([dict get $estimate worst])}]
+
+    set library [file join $root scripts model.tcl]
+    if {![file exists $library]} {
+        error "no scripts/model.tcl: the model rows can't be judged"
+    }
+    source $library
+    set model [model::build [file join $folder model] $root]
+    set converted [model::convert $model $path $temp 16 0]
+    figure count_model [dict get $converted count] %d
+    figure count_delta_codes [expr {abs([dict get $converted count] - $count)}] %d
+    set trim [model::trim $model $path $cubic]
+    figure trim_code [dict get $trim code] %d
+    set residues {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend residues [expr {$k / 8.0}]
+    }
+    set trimmed [model::trimmed_error $model $path $cubic [dict get $trim code] $temps $residues]
+    puts "worst trimmed error at [dict get $trimmed temp] C, residue [dict get $trimmed residue]"
+    figure trimmed_error_c [expr {abs([dict get $trimmed worst])}]
+}
