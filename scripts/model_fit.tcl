@@ -4,7 +4,8 @@ namespace eval model_fit {
     variable kelvin 273.15
     variable reference 27.0
     variable temps {-20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110}
-    # each dc point costs about as much as an operating point, so the outputs are swept at fewer
+    # Under signoff's ngspice settings a dc point costs about as much as an operating point, so
+    # the outputs are swept at fewer temperatures than the operating points are taken.
     variable sweep_temps {-20 0 20 27 50 70 90 110}
     variable levels {0.3 1.2 0.1}
     variable tclk 100e-9
@@ -25,8 +26,8 @@ proc model_fit::thermal_voltage {temp} {
     return [expr {$boltzmann * ($temp + $kelvin) / $charge}]
 }
 
-# least squares of rows {x1 x2 ... y}; columns are scaled first so the normal equations stay
-# well conditioned when one regressor is a few millivolts and another is one
+# Least squares of rows {x1 x2 ... y}. The columns are scaled first, which keeps the normal
+# equations well conditioned when one regressor is a few millivolts and another is one.
 proc model_fit::least_squares {rows} {
     set size [expr {[llength [lindex $rows 0]] - 1}]
     if {[llength $rows] < $size} {
@@ -262,8 +263,8 @@ proc model_fit::fit_line {points} {
 # An output current I = a (1 + a_tc dT) base(T) (1 + sign g (vc - vref)), from sweeps given
 # as {temp base vref {{vc current} ...}} with positive currents. sign is -1 for the PTAT
 # output, whose current falls as vc rises, and +1 for the sink. Each temperature gives the
-# current at vref and its relative slope from a straight line through its levels; g is their
-# mean and a, a_tc a line through the currents at vref over base.
+# current at vref and its relative slope from a straight line through its levels. g is the mean
+# of the slopes, and a and a_tc come from a line through the currents at vref over base.
 proc model_fit::fit_output {sweeps sign} {
     variable reference
     set slopes {}
@@ -309,7 +310,7 @@ proc model_fit::number {word what} {
     return $value
 }
 
-# lines of "name = value" as ngspice prints them; every key in wanted must be there, once
+# lines of "name = value" as ngspice prints them, each key once and every wanted key there
 proc model_fit::read_record {path wanted} {
     if {![file readable $path]} {
         error "no record at $path"
