@@ -14,7 +14,7 @@ measure::main {
     set vdd [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
     set vvp [file join $root build tsen_ctrl.vvp]
     if {![file exists $vvp]} {
-        error "no $vvp for the transistor conversion; run make rtl first"
+        error "no $vvp for the transistor conversion (make rtl builds it)"
     }
     set header [slurp $env(SIGNOFF_HEADER)]
     set cells [slurp $env(SIGNOFF_NETLIST)]
@@ -61,17 +61,10 @@ measure::main {
         error "no scripts/model.tcl: the model rows can't be judged"
     }
     source $library
-    set model [model::build [file join $folder model] $root]
-    set converted [model::convert $model $path $temp 16 0]
-    figure count_model [dict get $converted count] %d
-    figure count_delta_codes [expr {abs([dict get $converted count] - $count)}] %d
-    set trim [model::trim $model $path $cubic]
-    figure trim_code [dict get $trim code] %d
-    set residues {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend residues [expr {$k / 8.0}]
-    }
-    set trimmed [model::trimmed_error $model $path $cubic [dict get $trim code] $temps $residues]
-    puts "worst trimmed error at [dict get $trimmed temp] C, residue [dict get $trimmed residue]"
-    figure trimmed_error_c [expr {abs([dict get $trimmed worst])}]
+    set figures [model_fit::model_figures [file join $folder model] $root $path $temp $count $cubic $temps]
+    puts "worst trimmed error at [dict get $figures worst_temp] C, residue [dict get $figures worst_residue]"
+    figure count_model [dict get $figures count_model] %d
+    figure count_delta_codes [dict get $figures count_delta_codes] %d
+    figure trim_code [dict get $figures trim_code] %d
+    figure trimmed_error_c [dict get $figures trimmed_error_c]
 }

@@ -613,6 +613,27 @@ proc model_fit::read_delay {folder ramp} {
     return [dict create td_rise $rise td_fall $fall]
 }
 
+# The model's rows through the contract's library: one conversion at the corner's temperature
+# against the transistor count, then the trim and the trimmed error over temps, each at start
+# residues of k/8.
+proc model_fit::model_figures {folder root params temp count cubic temps} {
+    set model [model::build $folder $root]
+    set converted [model::convert $model $params $temp 16 0]
+    if {[dict get $converted err]} {
+        error "the model's conversion at $temp C ended with err"
+    }
+    set trim [model::trim $model $params $cubic]
+    set residues {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend residues [expr {$k / 8.0}]
+    }
+    set trimmed [model::trimmed_error $model $params $cubic [dict get $trim code] $temps $residues]
+    return [dict create count_model [dict get $converted count] \
+        count_delta_codes [expr {abs([dict get $converted count] - $count)}] \
+        trim_code [dict get $trim code] trimmed_error_c [expr {abs([dict get $trimmed worst])}] \
+        worst_temp [dict get $trimmed temp] worst_residue [dict get $trimmed residue]]
+}
+
 # the parameter file of the contract, every key once
 proc model_fit::write_params {path params comment} {
     variable keys

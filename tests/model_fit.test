@@ -247,3 +247,52 @@ test delay-early {a comparator that switched before vc crossed vref is refused} 
     spill [file join $folder delay.txt] "comp_rise = 1.0e-06\ncomp_fall = 3.0e-05\n"
     model_fit::read_delay $folder [model_fit::delay_ramp 0.42 20e3 22e3]
 } -returnCodes error -match glob -result {comp switched before vc crossed vref*}
+
+# the model's rows, through a stand-in for the contract's library in an interpreter of its own
+
+set standin [interp create]
+$standin eval [list set root $root]
+$standin eval {
+    source [file join $root scripts measure.tcl]
+    source [file join $root scripts model_fit.tcl]
+    namespace eval model {}
+    proc model::build {folder root} {
+        return [file join $folder tsen_model.vvp]
+    }
+    proc model::convert {vvp params temp code residue} {
+        set ::converted [list $vvp $params $temp $code $residue]
+        return [dict create count 227 err 0 cycles 733]
+    }
+    proc model::trim {vvp params cubic} {
+        return [dict create code 17 reading 27.6 step 0.79]
+    }
+    proc model::trimmed_error {vvp params cubic code temps residues} {
+        set ::trimmed [list $code $temps $residues]
+        return [dict create worst -1.25 temp 110 residue 0.375 errors {}]
+    }
+}
+
+test model-figures {the rows come from the library's conversion, trim and trimmed error} -body {
+    $standin eval {
+        set figures [model_fit::model_figures /run/model /root /run/model.params 27.0 229 {0 1 0 0} {-20 110}]
+        list [dict get $figures count_model] [dict get $figures count_delta_codes] [dict get $figures trim_code] \
+            [dict get $figures trimmed_error_c] $::converted $::trimmed
+    }
+} -result {227 2 17 1.25 {/run/model/tsen_model.vvp /run/model.params 27.0 16 0} {17 {-20 110} {0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875}}}
+
+test model-figures-above {a model count above the transistor count gives the same delta} -body {
+    $standin eval {
+        dict get [model_fit::model_figures /run/model /root /run/model.params 27.0 225 {0 1 0 0} {-20 110}] count_delta_codes
+    }
+} -result 2
+
+test model-figures-err {a model conversion that ends in err is refused} -body {
+    $standin eval {
+        proc model::convert {vvp params temp code residue} {
+            return [dict create count 511 err 1 cycles 1023]
+        }
+        model_fit::model_figures /run/model /root /run/model.params 27.0 229 {0 1 0 0} {-20 110}
+    }
+} -returnCodes error -result {the model's conversion at 27.0 C ended with err}
+
+interp delete $standin
