@@ -62,6 +62,11 @@ measure::main {
     }
     source $library
     set figures [model_fit::model_figures [file join $folder model] $root $path $temp $count $cubic $temps]
+    set lines [list "# temperature residue count error, trimmed code [dict get $figures trim_code]"]
+    foreach row [dict get $figures errors] {
+        lappend lines [format "%g %g %d %.4f" {*}$row]
+    }
+    spill [file join $folder trimmed_errors.txt] [join $lines \n]\n
     puts "worst trimmed error at [dict get $figures worst_temp] C, residue [dict get $figures worst_residue]"
     figure count_model [dict get $figures count_model] %d
     figure count_delta_codes [dict get $figures count_delta_codes] %d

@@ -631,7 +631,8 @@ proc model_fit::model_figures {folder root params temp count cubic temps} {
     return [dict create count_model [dict get $converted count] \
         count_delta_codes [expr {abs([dict get $converted count] - $count)}] \
         trim_code [dict get $trim code] trimmed_error_c [expr {abs([dict get $trimmed worst])}] \
-        worst_temp [dict get $trimmed temp] worst_residue [dict get $trimmed residue]]
+        worst_temp [dict get $trimmed temp] worst_residue [dict get $trimmed residue] \
+        errors [dict get $trimmed errors]]
 }
 
 # the parameter file of the contract, every key once
