@@ -1,13 +1,15 @@
 #!/usr/bin/env bash
 # usage: bash scripts/plots.sh [SPEC_FOLDER [WAVEFORM]]
-# draws doc/count_vs_temperature.png and doc/conversion.png from the spec folder
-# of a signoff run (build/signoff/tsen/spec); needs gnuplot
+# draws doc/count_vs_temperature.png, doc/conversion.png and doc/trimmed_error.png from the
+# spec folder of a signoff run (build/signoff/tsen/spec); needs gnuplot
 set -euo pipefail
 runs=${1:-build/signoff/tsen/spec}
 cd "$(dirname "$0")/.."
 
 for corner in tt slow_cold fast_hot; do
-    [ -f "$runs/tempsweep/$corner/counts.txt" ] || { echo "plots: no $runs/tempsweep/$corner/counts.txt" >&2; exit 1; }
+    for file in tempsweep/$corner/counts.txt model/$corner/trimmed_errors.txt; do
+        [ -f "$runs/$file" ] || { echo "plots: no $runs/$file" >&2; exit 1; }
+    done
 done
 wave=${2:-$runs/convert/tt_temp_27/waveform.txt}
 [ -f "$wave" ] || { echo "plots: no $wave" >&2; exit 1; }
@@ -43,5 +45,16 @@ set ylabel "v (V)"
 set key top right
 plot "$wave" using (\$1 * 1e6):2 with lines title "vc", \
      "$wave" using (\$1 * 1e6):(\$3 * 0.5) with lines title "comp / 2"
+
+set output "doc/trimmed_error.png"
+set xlabel "temperature (C)"
+set ylabel "reading - temperature after trim (C)"
+set key bottom right
+set yrange [-3.2:3.2]
+set arrow from -25, 3 to 115, 3 nohead dashtype 2
+set arrow from -25, -3 to 115, -3 nohead dashtype 2
+plot "$runs/model/tt/trimmed_errors.txt" using (\$1 - 1):(reading(\$3) - \$1) with points pointtype 7 pointsize 0.6 title "tt", \
+     "$runs/model/slow_cold/trimmed_errors.txt" using 1:(reading(\$3) - \$1) with points pointtype 5 pointsize 0.6 title "slow_cold", \
+     "$runs/model/fast_hot/trimmed_errors.txt" using (\$1 + 1):(reading(\$3) - \$1) with points pointtype 9 pointsize 0.6 title "fast_hot"
 PLOT
-echo "wrote doc/count_vs_temperature.png and doc/conversion.png"
+echo "wrote doc/count_vs_temperature.png, doc/conversion.png and doc/trimmed_error.png"
