@@ -26,17 +26,17 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The datasheet trim formula moved the code the wrong way: a part reading +3 C got code 12 and read about +6 C.
      - major
      - code = 16 + round((reading - 27) / step), with step the trim step measured on the part (0.79 C at 27 C by arithmetic on the schematic: one R2 segment in 211 against the slope of the typical ``tempsweep``).
-     - Not yet built: the model test that trims parts reading +3 C and -3 C comes with the model.
+     - ``tests/model.test`` trims the hand-fitted typical part with its VBE/R current scaled to read +3 C and -3 C. By the model at commit 9b4fedf, the part reading 29.99 C got code 20 and then read 26.83 C, and the part reading 24.02 C got code 12 and then read 27.10 C, with a measured step of 0.78 C.
    * - 4
      - The mismatch budget counted the core mirror's error as VT·e, but the NMOS pair then runs at unequal currents too, so dVBE moves by e·(VT + 1/(gm/I)). The first sizes reached 2.1 to 2.6 C against 2.5 C.
      - major
      - Weak-inversion PMOS family at W 320 L 20, corrected budget with a target of 1.8 C.
-     - ``ratio`` with 30 mismatch samples (row mismatch_untrimmed). Each source's share was run once at tt by the ``shares`` bench (the mismatch shares document); that bench is not in CI, which is listed as pending.
+     - ``ratio`` with 30 mismatch samples (row mismatch_untrimmed). Each source's share was run once at tt by the ``shares`` bench (the mismatch shares document); that bench runs outside CI (``make shares``), because no row reads it.
    * - 5
      - Quantisation took most of the trimmed-error row: one code at 27 C from a single-conversion trim, plus 0.92 C at -20 C, and a trim step of 0.80 C.
      - major
      - Continuous mode carries the residue, the trim reads the mean of 16 conversions, the tap step is one R2 segment in 211, 0.47 % of N.
-     - The controller testbench checks that the mean of 16 continuous counts lies within 0.1 code of the ratio. The model rows are not yet built.
+     - ``model`` at every corner (rows trimmed_error and model_agreement). The controller testbench checks that the mean of 16 continuous counts lies within 0.1 code of the ratio, ``tests/model.test`` that it lies within 1/16 code of the model's ratio, and the ``logic`` bench that it lies within 1/8 code of the ratio of the model's equations.
    * - 6
      - With uncascoded source and sink the ramp's mid-point moves 0.15 V between passive corners, which moves N by 2.6 codes, and a bench that holds vc at one voltage would miss it.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A core mirror at W/L near 2 broke the headroom at ss, -20 C, 1.62 V and added a cold-only offset.
      - major
      - Weak inversion at W/L of 16 with L = 20 um.
-     - ``startup`` and ``convert`` at slow_cold. The crossed corner with slow transistors, 1.62 V, -20 C and low passives (``tests/cases/crossings.toml``) was run once outside CI; its figures are in the README, and its place in CI is listed as pending (crossings).
+     - ``startup`` and ``convert`` at slow_cold. The crossed corner with slow transistors, 1.62 V, -20 C and low passives (``tests/cases/crossings.toml``) is run outside CI by ``make crossings``, which takes about 24 minutes, and its figures are in the README.
    * - 8
      - The CPU estimate was low: six conversions, fault reruns, and a gate-level controller over a whole conversion.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A conversion from IDLE starts up to one code below the trip level, so one temperature can give two counts. A deterministic model prints one of them, and an average of continuous conversions hides both, while the specification applies to each reading.
      - major
      - The trimmed-error bench steps the start residue across one code at each temperature and reports the largest error of single conversions.
-     - Not yet built: the rule is part of the model's pending entry.
+     - ``model`` at every corner: 14 temperatures from -20 to 110 C, each with the start residue at k/8 of a code, k = 0 to 7. ``tests/model.test`` checks that an even sweep of the residue ends one code up in the share given by the fraction of the ratio.
    * - 12
      - Eight devices of 160 to 400 um were written as one finger. The kit's standard binned library, which an integrator loads, stops at the operating point with "could not find a valid modelname" above 100 um, while the continuous model set used for sign-off takes any width.
      - major

@@ -122,3 +122,8 @@ Tap distance and pnp pitch in the drawn core
 --------------------------------------------
 
 The first drawn core failed DRC (``signoff run signoff/tsen_core.toml --only drc``, 2026-12-25, on the layout's GDS). Magic's full rules found 56 LU.3 and 31 LU.2 errors: the W 80 and W 40 fingers had taps only in the ring around their row, and the middle of a mirror finger was 40 um from the nearest one, against the limit of 15 um. A tap strip between every two fingers brings every diffusion within 10.7 um of a tap. The same run found the pnp devices placed at their cell width of 6.7 um, which leaves 0.26 um between the collector taps of neighbours (40 difftap.3 errors in KLayout's deck, 660 diff/tap.3 in Magic's). At the kit's own step of 6.44 um the collector taps abut, and both decks are clean (the CI run of commit 91e6c32). The failing layout was never committed and the output of its run was not kept, so the error counts can't be traced. The distances are measured on the GDS that ``make layout`` builds from the present script, where a mirror finger's diffusion is 20.58 um wide with a 0.5 um tap strip in each 1.3 um gap, 10.69 um from its middle, and the pnp cell's collector tap lies 0.13 um inside its 6.7 um outline.
+
+Start residue of the model
+--------------------------
+
+The model first placed the start residue at the end of RESET, raising vc by a fraction of one discharge cycle. That moves the PRECHARGE crossing by the fraction times Ivbe/Iptat of a clock period, so whenever a clock edge fell inside that sweep the overshoot after PREDISCHARGE jumped by 1 - Iptat/Ivbe of a code, and some starts were met twice while others were never met. With the hand-fitted typical part at -20 C, 64 residues from 0 to 63/64 gave the upper count 35 times where the front-end ratio of 171.297 calls for 19. The residue now raises the level at which PREDISCHARGE starts, whose slope is Ivbe, so it moves that crossing by exactly the fraction of a clock period. The same sweep then gives 19 (model, ``tests/model.test``, commit 9b4fedf, where the test asks for 19 within one).

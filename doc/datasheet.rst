@@ -1,0 +1,150 @@
+tsen on-die thermal sensor
+==========================
+
+tsen converts the die temperature to a 9-bit count for the power and throttling controller of an application processor. It is built in SKY130 for a supply of 1.62 to 1.98 V and a die temperature of -20 to 110 C, and runs from a 10 MHz clock. A conversion takes at most 1024 cycles, and one code is finer than 1 C over the whole range. A fixed cubic maps the count to degrees, and a one-point trim at 27 C sets a 5-bit code on pins.
+
+Design
+------
+
+The conversion is ratiometric and dual slope. A PTAT current charges a 45 pF MIM capacitor for exactly 256 clock cycles, and a VBE/R current then discharges it until the comparator trips. Each conversion starts from that same trip point, reached by a short pre-discharge with the VBE/R current, so
+
+.. code-block:: text
+
+   N = 256 · Iptat / Ivbe = 256 · (R2 / R1) · VT · ln(8) / VBE1
+
+The count depends on neither the absolute value of the resistors, nor the capacitor, nor the comparator's threshold and delay. R1 and R2 are strings of one res_high_po segment (W 1.41 um, L 12.5 um), R1 of 19 segments and R2 of 211 at trim code 16, which makes the two currents nearly equal at 45 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - block
+     - function
+   * - tsen_core
+     - Self-biased ΔVBE core. Q1 and eight Q8 (pnp_05v5_W3p40L3p40) in a common-centroid array, a cascoded nfet_01v8_lvt pair that holds the top of R1 at VBE1, a cascoded pfet_01v8_lvt mirror in weak inversion (W 320 L 20 a side), the cascode biases and a current-sensing start-up. Drawn in Magic from the kit's device generators.
+   * - tsen_vbe
+     - Folded-cascode amplifier with a pfet_01v8_lvt input pair that forces VBE1 across the selected length of R2, the cascoded output device P_vbe, the R2 string with 32 taps and a 5-bit tap multiplexer.
+   * - tsen_steer
+     - Cascoded PTAT source and VBE/R sink, switches that steer each current either into vc or into a dump node, and the reset switch from vc to vss.
+   * - tsen_cap
+     - 25 cap_mim_m3_1 units of 30 x 30 um, 45 pF.
+   * - tsen_comp
+     - Two-stage open-loop comparator with a PMOS input pair and its own trip level vref of 0.35 to 0.45 V.
+   * - tsen_ctrl
+     - Synthesisable SystemVerilog controller: two-flop synchroniser on comp, sequencer, 9-bit counter and result register.
+
+.. image:: tsen_core_layout.png
+   :alt: layout of tsen_core
+
+The core measures 230.00 x 202.50 um.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - clk
+     - in
+     - conversion clock, 10 MHz
+   * - rst_n
+     - in
+     - asynchronous reset. Low opens every switch and returns the controller to IDLE.
+   * - start
+     - in
+     - starts a conversion, sampled on the rising clock edge. Held high, conversions follow one another.
+   * - trim[4:0]
+     - in
+     - trim code, static during a conversion, 16 nominal. A larger code selects a lower R2 tap and lowers the count.
+   * - count[8:0]
+     - out
+     - result, held until the next conversion ends
+   * - done
+     - out
+     - high for one cycle when count is valid
+   * - busy
+     - out
+     - high from leaving IDLE until DONE
+   * - err
+     - out
+     - the last conversion timed out, saturated at 511, or found vc already below the trip point at the start of DISCHARGE
+
+Conversion sequence
+-------------------
+
+Every state changes on the rising clock edge. comp is high while vc is above vref and reaches the sequencer through two flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - state
+     - switches
+     - ends
+   * - IDLE
+     - none
+     - start high
+   * - RESET
+     - rst (vc to vss)
+     - after 16 cycles
+   * - PRECHARGE
+     - chg
+     - synchronised comp high for 4 cycles, err after 400 cycles
+   * - PREDISCHARGE
+     - dis
+     - synchronised comp low, err after 64 cycles
+   * - CHARGE
+     - chg
+     - after exactly 256 cycles
+   * - DISCHARGE
+     - dis, counting
+     - synchronised comp low. err when the count reaches 511 or the conversion reaches cycle 1023.
+   * - DONE
+     - none
+     - count and done for one cycle. CHARGE follows while start stays high after a conversion without err, RESET after an err, else IDLE.
+
+PREDISCHARGE and DISCHARGE end through the same synchroniser and the same decision logic, so the comparator delay and the synchroniser latency leave the same overshoot below vref at both ends and cancel. The count is the number of DISCHARGE cycles.
+
+A conversion from IDLE takes 16 cycles of RESET, PRECHARGE until vc first reaches vref from vss (about 200 cycles), a few cycles of PREDISCHARGE, 256 cycles of CHARGE, N cycles of DISCHARGE and two more cycles to DONE. While start stays high, DONE goes straight to CHARGE. vc then already sits just below vref, the residue of each conversion carries into the next, and a conversion takes 256 + N + 1 cycles. The mean of K such counts resolves 1/K code.
+
+.. image:: conversion.png
+   :alt: vc and comp during one conversion at tt and 27 C
+
+Reading
+-------
+
+The count maps to degrees through a fixed cubic, fitted once to the front-end count of the typical corner at trim code 16:
+
+.. code-block:: text
+
+   reading = c0 + c1·u + c2·u² + c3·u³,   u = (count - 256) / 128
+
+CUBIC_TABLE
+
+Trim
+----
+
+The trim sets the code once, at 27 C, with the part held at a known temperature:
+
+1. Set trim[4:0] to 16 and hold start high. Take the mean of the first 16 counts and read it through the cubic.
+2. Measure the trim step on the part: take the mean of 16 counts at code 12 and at code 20, read each through the cubic, and divide their difference by 8. It is about 0.79 C at 27 C.
+3. Set code = 16 + round((reading - 27) / step), clamped to 0 to 31.
+
+A part that reads high gets a larger code, which raises Ivbe and lowers the count. One code moves N by one R2 segment in 211, 0.47 %, and the 32 codes span about +12.6 C (code 0) to -11.9 C (code 31) against code 16.
+
+Characteristics
+---------------
+
+CHARACTERISTICS
+
+Curves
+------
+
+CURVES
