@@ -126,4 +126,4 @@ The first drawn core failed DRC (``signoff run signoff/tsen_core.toml --only drc
 Start residue of the model
 --------------------------
 
-The model first placed the start residue at the end of RESET, raising vc by a fraction of one discharge cycle. That moves the PRECHARGE crossing by the fraction times Ivbe/Iptat of a clock period, so whenever a clock edge fell inside that sweep the overshoot after PREDISCHARGE jumped by 1 - Iptat/Ivbe of a code, and some starts were met twice while others were never met. With the hand-fitted typical part at -20 C, 64 residues from 0 to 63/64 gave the upper count 35 times where the front-end ratio of 171.297 calls for 19. The residue now raises the level at which PREDISCHARGE starts, whose slope is Ivbe, so it moves that crossing by exactly the fraction of a clock period. The same sweep then gives 19 (model, ``tests/model.test``, commit 9b4fedf, where the test asks for 19 within one).
+The model first placed the start residue at the end of RESET, raising vc by a fraction of one discharge cycle. That moves the PRECHARGE crossing by the fraction times Ivbe/Iptat of a clock period, so whenever a clock edge fell inside that sweep the overshoot after PREDISCHARGE jumped by 1 - Iptat/Ivbe of a code, and some starts were met twice while others were never met. With the hand-fitted typical part at -20 C, 64 residues from 0 to 63/64 gave the upper count 35 times where the front-end ratio of 171.297 calls for 19 (model at commit ff95068, run by a scratch script whose output was not kept). The residue now raises the level at which PREDISCHARGE starts, whose slope is Ivbe, so it moves that crossing by exactly the fraction of a clock period. The same sweep then gives 19 (model, ``tests/model.test``, commit 9b4fedf, where the test asks for 19 within one).
