@@ -30,7 +30,7 @@ cubic: setup
 	mv data/cubic.txt.new data/cubic.txt
 
 # mismatch shares at tt, typed into doc/mismatch.rst
-.PHONY: shares crossings model-check
+.PHONY: shares crossings current-discharge model-check
 shares: setup layout
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --out build/shares | tee build/shares.log
@@ -40,6 +40,11 @@ shares: setup layout
 # each block's shortest bench at the crossed corners, typed into doc/crossings.rst
 crossings: setup ctrl layout
 	bash scripts/crossings.sh
+
+# the current bench run on into DISCHARGE, 25 us more at gate level
+current-discharge: setup rtl layout
+	tclsh scripts/current_discharge.tcl
+	set -o pipefail; signoff sim build/current_discharge.toml current_discharge --corner tt --out build/current_discharge | tee build/current_discharge.log
 
 # the real-number model with the controller, then its tests
 model-check: setup build/model/tsen_model.vvp

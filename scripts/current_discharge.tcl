@@ -1,0 +1,57 @@
+# The current bench run on through 256 CHARGE cycles into DISCHARGE. That is 25 us more of
+# gate-level simulation, so the deck is kept out of signoff/tsen.toml and run from a
+# configuration of its own under build/.
+set here [file dirname [file normalize [info script]]]
+source [file join $here deck.tcl]
+set root [file dirname $here]
+
+proc replace_once {text old new} {
+    set at [string first $old $text]
+    if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {
+        error "benches/current.sp holds \"[lindex [split $old \n] 0]\" other than once"
+    }
+    return [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+}
+
+set deck [slurp [file join $root benches current.sp]]
+
+# CHARGE starts at 6.25 us and lasts 25.6 us, and comp held high keeps DISCHARGE going
+set save "save v(chg) v(dis) v(rst) i(vsup)"
+set deck [replace_once $deck $save "$save v(vc)"]
+set deck [replace_once $deck "tran 10n 8.5u 0 10n" "tran 10n 33.5u 0 10n"]
+
+set charge "if idd_charge gt idd\n  let idd = idd_charge\nend\n"
+set deck [replace_once $deck $charge "$charge
+meas tran discharge_rise when v(dis)=0.9 rise=2
+meas tran discharge_chg_fall when v(chg)=0.9 fall=2
+meas tran discharge_dis_end find v(dis) at=33.4505u
+meas tran discharge_a avg i(vsup) from=32.0505u to=33.4505u
+meas tran vc_start find v(vc) at=32.0505u
+meas tran vc_end find v(vc) at=33.4505u
+let idd_discharge = -discharge_a * 1e6
+if idd_discharge gt idd
+  let idd = idd_discharge
+end
+"]
+
+set inside "& (charge_rise lt 7.05u)\n"
+set deck [replace_once $deck $inside "$inside[string cat \
+    "let inside = inside & (discharge_rise lt 32.05u) & (discharge_chg_fall lt 32.05u)" \
+    " & (discharge_dis_end gt 0.9)\n"]"]
+
+set echo "echo \"idd_charge_ua = \$&idd_charge\"\n"
+set deck [replace_once $deck $echo [string cat $echo \
+    "echo \"idd_discharge_ua = \$&idd_discharge\"\n" \
+    "echo \"vc_discharge_start_v = \$&vc_start\"\n" \
+    "echo \"vc_discharge_end_v = \$&vc_end\"\n"]]
+
+file mkdir [file join $root build]
+spill [file join $root build current_discharge.sp] $deck
+spill [file join $root build current_discharge.toml] {include = "signoff/tsen.toml"
+
+# no row reads this bench
+[[bench]]
+name = "current_discharge"
+deck = "build/current_discharge.sp"
+minutes = 60
+}
