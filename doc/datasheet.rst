@@ -126,7 +126,22 @@ The count maps to degrees through a fixed cubic, fitted once to the front-end co
 
    reading = c0 + c1·u + c2·u² + c3·u³,   u = (count - 256) / 128
 
-CUBIC_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30
+
+   * - coefficient
+     - value (C)
+   * - c0
+     - 45.28688525
+   * - c1
+     - 82.33559632
+   * - c2
+     - -21.55621658
+   * - c3
+     - 4.457846273
+
+The coefficients were fitted by ``make cubic`` to the front-end counts of the ``tempsweep`` bench at tt, with the core extracted from its layout, at the 15 temperatures from -20 to 110 C. The worst residue of the fit is 0.07 C. The same coefficients serve every part and every corner, and the one-point trim takes up the spread between parts.
 
 Trim
 ----
