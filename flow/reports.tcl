@@ -1,13 +1,9 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+
 namespace eval flow {}
 
 proc flow::read_report {path} {
-    if {![file isfile $path]} {
-        error "no report at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [measure::read_text $path report]
 }
 
 # An unconstrained design reads as INF or 1e30, which is refused like text.

@@ -20,8 +20,8 @@ proc logic::count {text name what} {
     return [scan $word %d]
 }
 
-proc logic::compile {output sources {defines {}}} {
-    set command [list iverilog -g2012 {*}$defines -o $output {*}$sources]
+proc logic::compile {output sources {flags {}}} {
+    set command [list iverilog -g2012 {*}$flags -o $output {*}$sources]
     if {[catch {exec -ignorestderr {*}$command 2>@1} message]} {
         error "iverilog failed for $output: $message"
     }

@@ -8,16 +8,18 @@ proc run {model} {
     set ctrl [file join $root rtl tsen_ctrl.sv]
     set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
     set reset_tb [file join $root tests ctrl tsen_ctrl_reset_tb.sv]
+    set include [list -I [file join $root tests ctrl]]
 
     # builds
     set bench [file join $build tsen_logic_tb.vvp]
-    logic::compile $bench [list $model $ctrl [file join $root tests logic tsen_logic_tb.sv]]
+    logic::compile $bench [list $model $ctrl [file join $root tests logic tsen_logic_tb.sv]] $include
     set reset_rtl [file join $build tsen_ctrl_reset_tb.vvp]
-    logic::compile $reset_rtl [list $ctrl $reset_tb]
+    logic::compile $reset_rtl [list $ctrl $reset_tb] $include
     exec tclsh [file join $root scripts ctrl_gates.tcl]
     set reset_gates [file join $build tsen_ctrl_gates_reset_tb.vvp]
     logic::compile $reset_gates [list [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] \
-        [file join $root build tsen_ctrl_gates.v] $reset_tb] {-DFUNCTIONAL -DUNIT_DELAY=#1}
+        [file join $root build tsen_ctrl_gates.v] $reset_tb] \
+        [concat $include {-DFUNCTIONAL -DUNIT_DELAY=#1}]
 
     # controller around the model
     set failures 0

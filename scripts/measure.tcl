@@ -10,16 +10,23 @@ proc measure::number {word what} {
     return [expr {double($word)}]
 }
 
-proc measure::read_table {path {columns 2}} {
-    if {![file readable $path]} {
-        error "no table at $path"
+# a file's whole text
+proc measure::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no $what at $path"
     }
     set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    try {
+        return [read $handle]
+    } finally {
+        close $handle
+    }
+}
+
+proc measure::read_table {path {columns 2}} {
     set rows {}
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path table] \n] {
         incr line_number
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
@@ -41,22 +48,16 @@ proc measure::read_table {path {columns 2}} {
 
 # lines of "key value"; every key in wanted must be there and numeric
 proc measure::read_info {path wanted} {
-    if {![file readable $path]} {
-        error "no record at $path"
-    }
-    set handle [open $path r]
     set info [dict create]
-    foreach line [split [read $handle] \n] {
+    foreach line [split [read_text $path record] \n] {
         if {[string index [string trim $line] 0] eq "#"} {
             continue
         } elseif {[llength $line] == 2} {
             dict set info [lindex $line 0] [lindex $line 1]
         } elseif {[string trim $line] ne ""} {
-            close $handle
             error "$path: unreadable line '$line'"
         }
     }
-    close $handle
     foreach key $wanted {
         if {![dict exists $info $key]} {
             error "$path has no $key"

@@ -183,6 +183,34 @@ proc model_fit::trimmed_estimate {params cubic temps} {
 
 # fits
 
+# rows {1 dT ... dT^degree value} of {temp value} points, for a polynomial in dT
+proc model_fit::power_rows {points degree} {
+    variable reference
+    set rows {}
+    foreach point $points {
+        lassign $point temp value
+        set dt [expr {$temp - $reference}]
+        set row {}
+        set power 1.0
+        for {set k 0} {$k <= $degree} {incr k} {
+            lappend row $power
+            set power [expr {$power * $dt}]
+        }
+        lappend rows [concat $row $value]
+    }
+    return $rows
+}
+
+# the worst difference in mV of a voltage equation from its {temp volts} points
+proc model_fit::residue_mv {equation params points} {
+    set residues {}
+    foreach point $points {
+        lassign $point temp volts
+        lappend residues [expr {1e3 * ([$equation $params $temp] - $volts)}]
+    }
+    return [worst $residues]
+}
+
 # VBE1 = vg0 (1 - T/Tr) + vbe1_r T/Tr - (eta - 1) VT ln(T/Tr), from {temp vbe1} points
 proc model_fit::fit_vbe1 {points} {
     variable kelvin
@@ -196,12 +224,7 @@ proc model_fit::fit_vbe1 {points} {
     }
     lassign [least_squares $rows] vg0 vbe1_r curvature
     set params [dict create vg0 $vg0 vbe1_r $vbe1_r eta [expr {$curvature + 1}]]
-    set residues {}
-    foreach point $points {
-        lassign $point temp volts
-        lappend residues [expr {1e3 * ([vbe1 $params $temp] - $volts)}]
-    }
-    dict set params residue_mv [worst $residues]
+    dict set params residue_mv [residue_mv vbe1 $params $points]
     return $params
 }
 
@@ -214,25 +237,13 @@ proc model_fit::fit_dvbe {points} {
     }
     lassign [least_squares $rows] logarithm offset
     set params [dict create rho [expr {exp($logarithm) / 8}] vos_core $offset]
-    set residues {}
-    foreach point $points {
-        lassign $point temp volts
-        lappend residues [expr {1e3 * ([dvbe $params $temp] - $volts)}]
-    }
-    dict set params residue_mv [worst $residues]
+    dict set params residue_mv [residue_mv dvbe $params $points]
     return $params
 }
 
 # R = rseg_r (1 + tc1 dT + tc2 dT^2), from {temp ohms} points
 proc model_fit::fit_segment {points} {
-    variable reference
-    set rows {}
-    foreach point $points {
-        lassign $point temp ohms
-        set dt [expr {$temp - $reference}]
-        lappend rows [list 1.0 $dt [expr {$dt * $dt}] $ohms]
-    }
-    lassign [least_squares $rows] r0 r1 r2
+    lassign [least_squares [power_rows $points 2]] r0 r1 r2
     set params [dict create rseg_r $r0 tc1 [expr {$r1 / $r0}] tc2 [expr {$r2 / $r0}]]
     set residues {}
     foreach point $points {
@@ -246,12 +257,7 @@ proc model_fit::fit_segment {points} {
 # value = v0 + slope dT, from {temp value} points
 proc model_fit::fit_line {points} {
     variable reference
-    set rows {}
-    foreach point $points {
-        lassign $point temp value
-        lappend rows [list 1.0 [expr {$temp - $reference}] $value]
-    }
-    lassign [least_squares $rows] v0 slope
+    lassign [least_squares [power_rows $points 1]] v0 slope
     set residues {}
     foreach point $points {
         lassign $point temp value
@@ -312,14 +318,8 @@ proc model_fit::number {word what} {
 
 # lines of "name = value" as ngspice prints them, each key once and every wanted key there
 proc model_fit::read_record {path wanted} {
-    if {![file readable $path]} {
-        error "no record at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set record [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [measure::read_text $path record] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
@@ -341,14 +341,8 @@ proc model_fit::read_record {path wanted} {
 
 # a wrdata file of one vector over a dc sweep: level and value a row, at exactly the levels given
 proc model_fit::read_sweep {path levels} {
-    if {![file readable $path]} {
-        error "no sweep at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set rows {}
-    foreach line [split [string trim $text] \n] {
+    foreach line [split [string trim [measure::read_text $path sweep]] \n] {
         if {[string trim $line] eq ""} {
             continue
         }

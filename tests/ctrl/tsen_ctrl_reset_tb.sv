@@ -5,8 +5,6 @@ module tsen_ctrl_reset_tb;
   localparam real PERIOD = 100.0;
   localparam int  WAIT_LIMIT = 1400;
 
-  typedef enum {IDLE, RESET, PRECHARGE, PREDISCHARGE, CHARGE, DISCHARGE, DONE} state_t;
-
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       start = 1'b0;
@@ -46,16 +44,7 @@ module tsen_ctrl_reset_tb;
     $display("FAIL  %s", message);
   endtask
 
-  // the output that is high only in a state
-  function automatic logic marker(input state_t state);
-    case (state)
-      RESET:                   return rst;
-      PRECHARGE, CHARGE:       return chg;
-      PREDISCHARGE, DISCHARGE: return dis;
-      DONE:                    return done;
-      default:                 return !busy;
-    endcase
-  endfunction
+  `include "tsen_ctrl_states.svh"
 
   // rst_n low a quarter period from now, high again a quarter period after a later clock edge
   task automatic pulse_reset(input string name);
@@ -77,27 +66,8 @@ module tsen_ctrl_reset_tb;
     $display("%-13s unknown outputs %2d before rst_n, %0d under it, %0d after", name, ahead, during, released);
   endtask
 
-  // from IDLE into a state, held there for a few cycles
-  task automatic reach(input state_t state, output bit reached);
-    state_t order[6] = '{RESET, PRECHARGE, PREDISCHARGE, CHARGE, DISCHARGE, DONE};
-    int hold[7] = '{0, 3, 5, 3, 100, 100, 0};
-    int step = 0, waited = 0;
-    reached = state == IDLE;
-    if (reached) return;
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    while (waited < WAIT_LIMIT) begin
-      if (marker(order[step]) === 1'b1) begin
-        if (order[step] == state) break;
-        step++;
-      end
-      @(negedge clk);
-      waited++;
-    end
-    repeat (hold[state]) @(negedge clk);
-    reached = waited < WAIT_LIMIT && marker(state) === 1'b1;
-  endtask
-
+  // cycles held in each state before rst_n
+  int hold[7] = '{0, 3, 5, 3, 100, 100, 0};
   bit reached;
   state_t state;
 
@@ -109,7 +79,7 @@ module tsen_ctrl_reset_tb;
     for (int s = IDLE; s <= DONE; s++) begin
       state = state_t'(s);
       repeat (3) @(negedge clk);
-      reach(state, reached);
+      reach(state, hold[s], reached);
       if (!reached) begin
         fail($sformatf("%s not reached", state.name()));
         rst_n = 1'b0;

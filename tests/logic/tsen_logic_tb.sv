@@ -9,8 +9,6 @@ module tsen_logic_tb;
   localparam real ELEMENTARY_CHARGE = 1.602176634e-19;
   localparam real TR = 300.15;
 
-  typedef enum {IDLE, RESET, PRECHARGE, PREDISCHARGE, CHARGE, DISCHARGE, DONE} state_t;
-
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       start = 1'b0;
@@ -183,37 +181,10 @@ module tsen_logic_tb;
     check("continuous_stops", !busy && !chg && !dis && !rst);
   endtask
 
-  // the output that is high only in a state
-  function automatic logic marker(input state_t state);
-    case (state)
-      RESET:                   return rst;
-      PRECHARGE, CHARGE:       return chg;
-      PREDISCHARGE, DISCHARGE: return dis;
-      DONE:                    return done;
-      default:                 return !busy;
-    endcase
-  endfunction
+  `include "tsen_ctrl_states.svh"
 
-  // from IDLE into a state, held there for a few cycles
-  task automatic reach(input state_t state, output bit reached);
-    state_t order[6] = '{RESET, PRECHARGE, PREDISCHARGE, CHARGE, DISCHARGE, DONE};
-    int hold[7] = '{0, 3, 20, 1, 100, 100, 0};
-    int step = 0, waited = 0;
-    reached = state == IDLE;
-    if (reached) return;
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    while (waited < WAIT_LIMIT) begin
-      if (marker(order[step]) === 1'b1) begin
-        if (order[step] == state) break;
-        step++;
-      end
-      @(negedge clk);
-      waited++;
-    end
-    repeat (hold[state]) @(negedge clk);
-    reached = waited < WAIT_LIMIT && marker(state) === 1'b1;
-  endtask
+  // cycles held in each state before rst_n
+  int hold[7] = '{0, 3, 20, 1, 100, 100, 0};
 
   task automatic reset_in_every_state(input real celsius);
     bit reached;
@@ -225,7 +196,7 @@ module tsen_logic_tb;
       state = state_t'(s);
       residue = 0.1 * s;
       repeat (3) @(negedge clk);
-      reach(state, reached);
+      reach(state, hold[s], reached);
       check({"reach_", state.name()}, reached);
       #(PERIOD / 4) rst_n = 1'b0;
       #5;
