@@ -149,7 +149,7 @@ Trim
 The trim sets the code once, at 27 C, with the part held at a known temperature:
 
 1. Set trim[4:0] to 16 and hold start high. Take the mean of the first 16 counts and read it through the cubic.
-2. Measure the trim step on the part: take the mean of 16 counts at code 12 and at code 20, read each through the cubic, and divide their difference by 8. It is about 0.79 C at 27 C.
+2. Measure the trim step on the part: take the mean of 16 counts at code 12 and at code 20, read each through the cubic, and divide their difference by 8. It is about 0.78 C at 27 C.
 3. Set code = 16 + round((reading - 27) / step), clamped to 0 to 31.
 
 A part that reads high gets a larger code, which raises Ivbe and lowers the count. One code moves N by one R2 segment in 211, 0.47 %, and the 32 codes span about +12.6 C (code 0) to -11.9 C (code 31) against code 16.
@@ -157,9 +157,219 @@ A part that reads high gets a larger code, which raises Ivbe and lowers the coun
 Characteristics
 ---------------
 
-CHARACTERISTICS
+Each figure below is from one of three sources, named in the last column:
+
+- CI: ``signoff run signoff/tsen.toml`` in the CI run of commit 9b4fedf (2026-12-25), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+- DIS: ``make current-discharge`` at tt, commit 3e8ae41 (2026-12-25).
+- NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25).
+
+The view is the core extracted from its layout with the other analog blocks as schematics (extracted), the real-number model with parameters fitted at the corner from block sweeps of those netlists (model), or the controller routed by the stock flow (routed). Min and max are over the three corners unless the condition names one, and typ is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 8 8 8 20
+
+   * - parameter
+     - condition
+     - min
+     - typ
+     - max
+     - unit
+     - source, view
+   * - supply voltage
+     -
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+     - specification
+   * - die temperature
+     -
+     - -20
+     -
+     - 110
+     - C
+     - specification
+   * - clock
+     -
+     -
+     - 10
+     -
+     - MHz
+     - specification
+   * - front-end count
+     - -20 C, code 16
+     - 170.50
+     - 171.30
+     - 171.93
+     - codes
+     - CI tempsweep, extracted
+   * - front-end count
+     - 27 C, code 16
+     - 228.34
+     - 229.10
+     - 229.86
+     - codes
+     - CI tempsweep, extracted
+   * - front-end count
+     - 110 C, code 16
+     - 381.43
+     - 382.86
+     - 385.83
+     - codes
+     - CI tempsweep, extracted
+   * - least slope of the count
+     - -20 to 110 C
+     - 1.113
+     - 1.113
+     - 1.117
+     - codes/C
+     - CI tempsweep, extracted
+   * - untrimmed error of one conversion
+     - tt at -20, 27 and 110 C, and each corner at its own temperature
+     -
+     - 0.08
+     - 0.93
+     - C
+     - CI convert, extracted
+   * - untrimmed error at 27 C, 1 sigma of mismatch
+     - tt, 30 samples
+     -
+     - 1.50
+     -
+     - C
+     - CI ratio, extracted
+   * - trimmed error of one conversion
+     - one-point trim at 27 C, -20 to 110 C, any start residue
+     - 0.71
+     - 0.71
+     - 0.99
+     - C
+     - CI model, model
+   * - trim step
+     - 27 C, codes 12 to 20
+     - 0.777
+     - 0.780
+     - 0.783
+     - C
+     - CI model parameters, model
+   * - trim span against code 16
+     - codes 0 and 31, 27 C
+     - -11.9
+     -
+     - +12.6
+     - C
+     - arithmetic on the tap string
+   * - count shift over the supply
+     - 1.62 to 1.98 V, 27 C
+     - 0.66
+     - 0.68
+     - 0.73
+     - codes
+     - CI supply, extracted
+   * - count shift between resistor corners
+     - high and low passives, 27 C
+     - 0.005
+     - 0.005
+     - 0.048
+     - codes
+     - CI rescorner, extracted
+   * - conversion time from IDLE
+     - start to done
+     - 725
+     - 733
+     - 831
+     - cycles
+     - CI convert, extracted
+   * - conversion time in continuous mode
+     - 256 + N + 1
+     - 428
+     - 486
+     - 643
+     - cycles
+     - from the front-end counts above
+   * - noise of one conversion, estimate
+     - from .noise, 1 Hz to 1 GHz
+     - 0.110
+     - 0.120
+     - 0.160
+     - codes rms
+     - NOISE, extracted
+   * - supply current, IDLE
+     - after power-up
+     -
+     - 22.6
+     -
+     - uA
+     - DIS, extracted, controller as standard cells
+   * - supply current while converting
+     - RESET to DISCHARGE
+     - 20.5
+     -
+     - 22.9
+     - uA
+     - DIS, extracted, controller as standard cells
+   * - core start-up
+     - error 50 us after a 10 us or 1 ms ramp, -20 and 110 C
+     -
+     - 0.11
+     - 0.31
+     - %
+     - CI startup, extracted
+   * - VBE/R loop phase margin
+     - codes 0, 16, 31, -20 and 110 C
+     - 65.9
+     - 68.6
+     - 75.6
+     - deg
+     - CI loop, extracted
+   * - model against transistors
+     - one conversion at the corner's temperature
+     - 0
+     - 0
+     - 1
+     - codes
+     - CI model, model against extracted
+   * - controller setup slack
+     - slow and fast Liberty at -40 C, 5 % derate
+     - 76.75
+     -
+     - 78.89
+     - ns
+     - CI flow, routed
+   * - controller hold slack
+     - slow and fast Liberty at -40 C, 5 % derate
+     - 0.111
+     -
+     - 0.923
+     - ns
+     - CI flow, routed
+   * - core area
+     - tsen_core
+     -
+     - 46,575
+     -
+     - um²
+     - CI LVS of tsen_core
+
+The noise estimate weights the output current noise density of the PTAT source (during CHARGE) and of the VBE/R sink (during DISCHARGE) by the response of an integrator open for 256 and for N clock periods, and adds the comparator's noise at both trip events, referred to vc through its first stage's gain. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so this is an estimate. At the slopes of the count it is below 0.1 C rms.
+
+The supply current is averaged at tt and 27 C over 14 clock periods of each converting state and 4 of IDLE, which is measured after power-up with vc at 0.53 V, where the operating point leaves it.
 
 Curves
 ------
 
-CURVES
+.. image:: count_vs_temperature.png
+   :alt: front-end count against temperature at the three corners
+
+Front-end count at code 16 against temperature at the three corners (CI tempsweep, extracted), with the residue of the fixed cubic at tt.
+
+.. image:: trimmed_error.png
+   :alt: error after the one-point trim against temperature at the three corners
+
+Error of every single conversion after the one-point trim at 27 C, 14 temperatures with 8 start residues each, at the three corners (CI model, model). The dashed lines are the limits of ±3.0 C.
+
+.. image:: supply_current.png
+   :alt: supply current in each state at tt
+
+Supply current in each state at tt and 27 C (DIS, extracted, controller as standard cells).

@@ -70,6 +70,8 @@ measure::main {
     puts "worst trimmed error at [dict get $figures worst_temp] C, residue [dict get $figures worst_residue]"
     figure count_model [dict get $figures count_model] %d
     figure count_delta_codes [dict get $figures count_delta_codes] %d
+    figure trim_reading_c [dict get $figures trim_reading_c]
+    figure trim_step_c [dict get $figures trim_step_c]
     figure trim_code [dict get $figures trim_code] %d
     figure trimmed_error_c [dict get $figures trimmed_error_c]
 }

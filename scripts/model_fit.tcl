@@ -624,7 +624,8 @@ proc model_fit::model_figures {folder root params temp count cubic temps} {
     set trimmed [model::trimmed_error $model $params $cubic [dict get $trim code] $temps $residues]
     return [dict create count_model [dict get $converted count] \
         count_delta_codes [expr {abs([dict get $converted count] - $count)}] \
-        trim_code [dict get $trim code] trimmed_error_c [expr {abs([dict get $trimmed worst])}] \
+        trim_code [dict get $trim code] trim_step_c [dict get $trim step] \
+        trim_reading_c [dict get $trim reading] trimmed_error_c [expr {abs([dict get $trimmed worst])}] \
         worst_temp [dict get $trimmed temp] worst_residue [dict get $trimmed residue] \
         errors [dict get $trimmed errors]]
 }

@@ -36,9 +36,24 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 
 `circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches. The loop bench includes `benches/tsen_top_loop.spice` instead, the same wiring with tsen_vbe_loop in place of tsen_vbe. tsen_vbe_loop (`benches/tsen_vbe_loop.spice`) is tsen_vbe with a 0 V source between the tap mux output and the amplifier input, where the bench injects. The break sits in this bench copy so that the product's tsen_vbe holds kit devices only. Both files are typed out by `circuit/tsen_vbe.tcl`, tsen_top_loop from `circuit/tsen_top.spice` as it stands, so `make netlists` is run again after that file changes. Wide devices are written as repeated fingers of W 80 (five for the comparator's reference diode), since the kit's standard binned library refuses a finger wider than 100 um.
 
+## Model
+
+`model/tsen_model.sv` is a real-number model of the analog blocks around the real controller, `rtl/tsen_ctrl.sv`, for Icarus (`-g2012`). With T in kelvin, Tr = 300.15 K and dT = T - Tr, it computes
+
+    VBE1  = vg0 - (vg0 - vbe1_r)·T/Tr - (eta - 1)·VT·ln(T/Tr)
+    dVBE  = VT·ln(8·rho) + vos_core
+    Rseg  = rseg_r·(1 + tc1·dT + tc2·dT²),   R1 = 19·Rseg,   R2 = (211 - (code - 16))·Rseg
+    Iptat = a_p·(1 + a_p_tc·dT)·dVBE/R1·(1 - g_p·(vc - vref))
+    Ivbe  = a_v·(1 + a_v_tc·dT)·(VBE1 + vamp)/R2·(1 + g_v·(vc - vref))
+    vref  = vref_r + vref_tc·dT
+
+and integrates vc on cap in closed form between switch events. comp follows vc through vref after td_rise or td_fall. The start residue after PREDISCHARGE and the carry of continuous mode come out of the integration. An input, residue, raises the level at which PREDISCHARGE starts by a fraction of one discharge cycle, which sweeps the start of CHARGE evenly across one code. The parameters are read from a file of `key value` lines, and a missing, unknown, repeated or non-numeric key stops the simulation.
+
+The model bench writes that file at each corner from block sweeps of the corner's netlists (`scripts/model_fit.tcl`), and `scripts/model.tcl` runs the driver `model/tsen_model_tb.sv` and carries out the datasheet's trim. `tests/cases/model_tt.params` is a typical part fitted by hand to the typical tempsweep counts, for the tests and the logic bench only.
+
 ## Results
 
-The figures below come from the `signoff run` of one CI run (`.ci/run` in a clean clone of commit 91e6c32 with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench of the sensor the core is the netlist extracted from its layout, and tsen_vbe, tsen_steer, tsen_cap, tsen_comp and the controller are schematics, which signoff prints as "met on the schematic". core_startup simulates the extracted core alone, with the other blocks as its load.
+The figures below come from the `signoff run` of one CI run (`.ci/run` in a clean clone of commit 9b4fedf with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench of the sensor the core is the netlist extracted from its layout, and tsen_vbe, tsen_steer, tsen_cap, tsen_comp and the controller are schematics, which signoff prints as "met on the schematic". core_startup simulates the extracted core alone, with the other blocks as its load. The model's parameters are fitted at each corner from block sweeps of the same netlists.
 
 | row | limit | worst figure | where | view | status |
 | --- | --- | --- | --- | --- | --- |
@@ -46,6 +61,9 @@ The figures below come from the `signoff run` of one CI run (`.ci/run` in a clea
 | untrimmed reading at every corner (function_corners) | at most 10 C | 0.93 C | fast_hot | extracted core | met |
 | cycles from start to a held count (conversion_cycles) | at most 1024 | 804 | slow_cold | extracted core | met |
 | least slope of the count, -20 to 110 C (resolution) | at least 1.0 codes/C | 1.113 codes/C | tt | extracted core | met |
+| error after one-point trim at 27 C, -20 to 110 C (trimmed_error) | at most 3.0 C | 0.99 C | fast_hot, 0 C | model, fitted on the extracted core | met |
+| the same against the stretch limit (trimmed_error_stretch) | at most 2.0 C | 0.99 C | fast_hot, 0 C | model, fitted on the extracted core | met (stretch, gates nothing) |
+| model count against a transistor conversion (model_agreement) | at most 1 code | 1 code | slow_cold and fast_hot | model against extracted core | met |
 | untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | at most 2.5 C | 1.50 C | tt | extracted core | met |
 | count shift between resistor corners at 27 C (res_corner_shift) | at most 2 codes | 0.05 code | slow_cold | extracted core | met |
 | count shift from 1.62 to 1.98 V at 27 C (supply_shift) | at most 1 code | 0.73 code | fast_hot | extracted core | met |
@@ -53,26 +71,31 @@ The figures below come from the `signoff run` of one CI run (`.ci/run` in a clea
 | start-up of the drawn core alone (core_startup, own configuration) | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
 | supply current while converting, logic included (supply_current) | at most 80 uA | 21.6 uA | tt | extracted core | met |
 | VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | at least 60 deg | 65.9 deg | slow_cold, -20 C | extracted core | met |
-| error after one-point trim (trimmed_error, stretch 2.0 C) | at most 3.0 C | | | | model not built |
-| model against transistors (model_agreement) | at most 1 code | | | | model not built |
-| controller bench and reset test (logic_bench, logic_reset) | 0 | | | | not built |
-| controller through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0, 0 ns, 0 ns | | | | not built |
+| self-checking controller bench around the model (logic_bench) | 0 failures | 0 | | RTL with the model | met |
+| controller outputs unknown after reset (logic_reset) | 0 outputs | 0 | | RTL and gate level | met |
+| routing and design-rule violations in the stock flow (flow_violations) | 0 | 0 | | routed controller | met |
+| setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 76.75 ns | slow | routed controller | met |
+| hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.111 ns | fast | routed controller | met |
 
-The conversions of the convert bench in the same run read:
+The supply_current row reads windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE. DISCHARGE is reached only after 256 CHARGE cycles at gate level, which takes about half an hour of simulation, so it is measured outside CI (see below). It reads 22.9 uA there, the highest of the converting states and under the limit.
 
-| corner, temperature | count | reading (C) | cycles |
-| --- | --- | --- | --- |
-| tt, -20 C | 172 | -19.29 | 725 |
-| tt, 27 C | 229 | 26.92 | 733 |
-| tt, 110 C | 383 | 110.11 | 831 |
-| slow_cold (-20 C) | 171 | -20.20 | 804 |
-| fast_hot (110 C) | 385 | 110.93 | 794 |
+The conversions of the convert bench and of the model bench in the same run read:
 
-The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE.
+| corner, temperature | count | reading (C) | cycles | model count |
+| --- | --- | --- | --- | --- |
+| tt, -20 C | 172 | -19.29 | 725 | |
+| tt, 27 C | 229 | 26.92 | 733 | 229 |
+| tt, 110 C | 383 | 110.11 | 831 | |
+| slow_cold (-20 C) | 171 | -20.20 | 804 | 170 |
+| fast_hot (110 C) | 385 | 110.93 | 794 | 384 |
+
+The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner, and the model counts from the log of the model bench, which runs its own transistor conversion (229, 171 and 385, the same counts). A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE. The model bench sweeps that residue across one code at every temperature. The front-end ratio of the fitted model at the corner's temperature is 229.13, 170.61 and 384.64, so its single conversions sit on either side of the transistors' count by less than one code.
+
+The one-point trim of the model bench chose code 16 at tt, 15 at slow_cold and 17 at fast_hot. The flow timed the slow corner (ss_n40C_1v60 Liberty) at 76.75 ns of setup and 0.923 ns of hold slack, and the fast corner (ff_n40C_1v95) at 78.89 ns and 0.111 ns, each with one corner loaded. The slow Liberty at 100 C was not timed, and the setup slack leaves three quarters of the clock period for it.
 
 ### Schematic against extracted core
 
-The same rows were run with the core as a schematic (`signoff run signoff/tsen.toml` on commit 856df3b, 2026-12-25, before the core's layout was simulated). Every conversion gave the same count and cycles on both. The readings moved by 0.01 to 0.02 C because the cubic was fitted again from the extracted core's typical sweep in between, not because a count moved.
+The same rows were run with the core as a schematic (`signoff run signoff/tsen.toml` on commit 856df3b, 2026-12-25, before the core's layout was simulated). The extracted column is the CI run above, whose figures for these rows are the same to the digit as those of the CI run of commit 91e6c32, the first with the drawn core. Every conversion gave the same count and cycles on both. The readings moved by 0.01 to 0.02 C because the cubic was fitted again from the extracted core's typical sweep in between, not because a count moved.
 
 | row | schematic core | extracted core |
 | --- | --- | --- |
@@ -97,17 +120,21 @@ Before both, the wide devices of tsen_steer and tsen_vbe were split into W 80 fi
 | mismatch shares, `make shares` (the mismatch shares document), 2026-12-25 | extracted core | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
 | current bench at slow_cold and fast_hot (`signoff sim signoff/tsen.toml current --corner slow_cold,fast_hot`), 2026-12-25, first written at commit 8bb8fca, before the bench's wire loads were changed and before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 17.0 uA and 30.9 uA |
 | count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), 2026-12-25, first written at commit 17542a2, before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
+| supply current in each state at tt, the current bench run on into DISCHARGE (`make current-discharge`, commit 3e8ae41, 2026-12-25, 28 minutes) | extracted core, controller as standard cells | IDLE 22.57, RESET 21.40, PRECHARGE 21.39, PREDISCHARGE 20.51, CHARGE 21.63, DISCHARGE 22.94 uA |
+| noise of a conversion, an estimate from `.noise` (`signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot`, commit 83359a6, 2026-12-25) | extracted core | 0.120, 0.110 and 0.160 code rms at tt, slow_cold and fast_hot |
 | conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-25 | extracted core | 229, 229 and 229 after the cut, every switch open under rst_n |
 
-Three planted faults are listed: the VBE/R copy without its cascode (`signoff/tsen.toml`, caught by supply_shift), a controller that continues after err (`signoff/tsen.toml`, caught by the controller testbench) and a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS). All three were caught in the CI run above.
+Four planted faults are listed: the VBE/R copy without its cascode (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a controller that continues after err (`signoff/tsen.toml`, caught by logic_bench) and a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS). All four were caught in the CI run above. With the amplifier fault the model's trimmed error read 4.99 to 6.98 C over the three corners (worst at fast_hot), and with the copy's cascode removed the supply shift read 1.65 to 2.20 codes.
 
 ![count against temperature](doc/count_vs_temperature.png)
 
 ![one conversion at tt, 27 C](doc/conversion.png)
 
-The plots are drawn by `scripts/plots.sh` from the spec folder of that CI run: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, and vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE).
+![trimmed error against temperature](doc/trimmed_error.png)
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The plots are drawn by `scripts/plots.sh` from the spec folder of that CI run: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
+
+Rows that are not met, and parts not built yet, would be listed in `signoff/pending`, which CI prints. It holds none now, and both configurations end in SIGNOFF PASS.
 
 ## Drawn core
 
@@ -119,53 +146,27 @@ In the CI run above, `signoff run signoff/tsen_core.toml` found no DRC error in 
 
 The two halves of a matched pair are wired alike but not to the same length. In the same extraction the mirror's drain nets carry 124.5 fF (pa) and 107.9 fF (pb) of wiring, of which 64.6 and 40.3 fF go to vdd, since the pa track runs beside the vdd track. The pair's drain nets carry 42.1 fF (na) and 34.4 fF (nb). A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
 
-## Pins
+## Datasheet
 
-| pin | direction | function |
-| --- | --- | --- |
-| vdd, vss | supply | 1.62 to 1.98 V |
-| clk | in | 10 MHz conversion clock |
-| rst_n | in | asynchronous reset, low opens every switch and returns to IDLE |
-| start | in | starts a conversion; held high, conversions follow one another |
-| trim[4:0] | in | static trim code, 16 nominal; a larger code selects a lower R2 tap and lowers N. One code is one R2 segment in the 211 below tap 15 (code 16), 0.47 % of N, about 0.79 C at 27 C by the 1.38 codes/C slope of the typical tempsweep in the CI run above (arithmetic, no trimmed run yet) |
-| count[8:0] | out | result, held until the next conversion ends |
-| done | out | high for one cycle when count is valid |
-| busy | out | high from leaving IDLE until DONE |
-| err | out | the last conversion timed out, saturated, or found vc below the trip point at DISCHARGE |
-
-## Conversion sequence
-
-| state | switches | ends |
-| --- | --- | --- |
-| IDLE | none | start high |
-| RESET | rst (vc to vss) | after 16 cycles |
-| PRECHARGE | chg | synchronised comp high for 4 cycles, err after 400 |
-| PREDISCHARGE | dis | synchronised comp low, err after 64 |
-| CHARGE | chg | after exactly 256 cycles |
-| DISCHARGE | dis, counting | synchronised comp low; err at count 511 or conversion cycle 1023 |
-| DONE | none | count and done for one cycle; CHARGE while start stays high after a conversion without err, RESET after an err, else IDLE |
-
-PREDISCHARGE and DISCHARGE end through the same synchroniser and decision path, so the comparator delay and the synchroniser latency leave the same overshoot at both ends and cancel.
-
-## Reading
-
-The count maps to degrees through the cubic in `data/cubic.txt`, which `scripts/fit_cubic.tcl` writes from the typical-corner `tempsweep` bench at trim code 16 (`make cubic`, last run 2026-12-25 with the extracted core):
-
-    reading = c0 + c1·u + c2·u² + c3·u³,   u = (count - 256) / 128
+Pins, the conversion sequence and its timing, the fixed cubic, the trim procedure and the characteristics over the corners are in the datasheet (tsen on-die thermal sensor).
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
     make convert    # one conversion at typical and 27 C: prints the count and the reading
     make layout     # the drawn core, build/layout/tsen_core.gds
     make check      # what CI runs: own tests, the layout, then signoff run on every configuration
     make crossings  # each block's shortest bench at the crossed corners, writes the crossings document
     make shares     # the mismatch share of each matched device, writes the mismatch shares document
+    make model-check        # the real-number model with the controller in Icarus, then its tests
+    make logic              # the controller testbench around the model and the reset test
+    make flow               # the controller through the stock OpenROAD flow, timed at both corners
+    make current-discharge  # the current bench run on into DISCHARGE, about half an hour
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the core's layout. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 743 s on 8 cores in a clean clone with an empty HOME, for commit 91e6c32, while `make crossings` ran on the same machine. Run alone for commit 0c9d1de, after the review mends of the benches and their pages, it took 671 s and printed the same table and counts. `make crossings` took about 24 minutes beside that CI run (14:44 to 15:09 on 2026-12-25, by its output files) and `make shares` about 4 minutes just before it, which is why they stay outside CI.
+CI (`.ci/run`) took 1115 s on 8 cores in a clean clone with an empty HOME, for commit 9b4fedf, while other simulations ran on the same machine. `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
 
 ## Testbenches
 
@@ -178,11 +179,15 @@ CI (`.ci/run`) took 743 s on 8 cores in a clean clone with an empty HOME, for co
 | supply | front-end count at 1.62 and 1.98 V |
 | startup | core and VBE/R branch currents 50 us after 10 us and 1 ms supply ramps, each against an operating point solved with the core's nodes preset; the larger error is the figure |
 | core_startup | the same for the drawn core alone, in its own configuration, with the other blocks as its load |
-| current | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE |
+| current | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of IDLE, RESET, PRECHARGE, PREDISCHARGE and CHARGE; the figure is the largest of the converting states. `make current-discharge` types out a longer copy with a DISCHARGE window into build/ and runs it outside CI |
+| model | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, and one conversion against a transistor conversion that the bench runs itself |
+| logic | tsen_ctrl around the model in Icarus: conversions at -20 and 110 C, continuous mode, the three err cases and rst_n in every state; and the reset test on the RTL and on the synthesised netlist |
+| flow | tsen_ctrl through the stock OpenROAD flow on sky130hd at 10 MHz with a 5 % derate, then OpenSTA at the slow and the fast corner, one at a time |
+| noise | `.noise` of the PTAT source and the VBE/R sink into vc and of the comparator at its trip point, weighted by the integration windows (no row; run by hand) |
 | loop | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, in tsen_top_loop |
 | cases | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
 | shares | each finger of every matched device shifted by one sigma of threshold mismatch in turn (no row; `make shares`) |
 
 The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 29 us after a 1 us step, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis.
 
-The own tests (`tests/run.sh`) cover the measurement scripts (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`), the generated netlists against what their scripts type out, and the operating point of the analog top on the kit's standard library at tt (`tests/cases/stdlib_op.sp`, trim code 16, switches open, ve1 between 0.5 and 0.8 V with no model refused). The last one takes about half a minute, most of it the kit's `.lib` call.
+The own tests (`tests/run.sh`) cover the measurement scripts, the model and its fits, the flow's report readers (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`), the generated netlists against what their scripts type out, and the operating point of the analog top on the kit's standard library at tt (`tests/cases/stdlib_op.sp`, trim code 16, switches open, ve1 between 0.5 and 0.8 V with no model refused). The last one takes about half a minute, most of it the kit's `.lib` call.
