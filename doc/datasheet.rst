@@ -112,7 +112,7 @@ Every state changes on the rising clock edge. comp is high while vc is above vre
 
 PREDISCHARGE and DISCHARGE end through the same synchroniser and the same decision logic, so the comparator delay and the synchroniser latency leave the same overshoot below vref at both ends and cancel. The count is the number of DISCHARGE cycles.
 
-A conversion from IDLE takes 16 cycles of RESET, PRECHARGE until vc first reaches vref from vss (about 200 cycles), a few cycles of PREDISCHARGE, 256 cycles of CHARGE, N cycles of DISCHARGE and two more cycles to DONE. While start stays high, DONE goes straight to CHARGE. vc then already sits just below vref, the residue of each conversion carries into the next, and a conversion takes 256 + N + 1 cycles. The mean of K such counts resolves 1/K code.
+A conversion from IDLE takes 16 cycles of RESET, PRECHARGE until vc has reached vref from vss and stayed above it for 4 cycles, a few cycles of PREDISCHARGE (together 170 to 280 cycles at tt, longest when cold), 256 cycles of CHARGE, N cycles of DISCHARGE and two more cycles to DONE. While start stays high, DONE goes straight to CHARGE. vc then already sits just below vref, the residue of each conversion carries into the next, and a conversion takes 256 + N + 1 cycles. The mean of K such counts resolves 1/K code.
 
 .. image:: conversion.png
    :alt: vc and comp during one conversion at tt and 27 C
@@ -157,11 +157,13 @@ A part that reads high gets a larger code, which raises Ivbe and lowers the coun
 Characteristics
 ---------------
 
-Each figure below is from one of three sources, named in the last column:
+Each measured figure below is from one of three runs, named in the last column:
 
-- CI: ``signoff run signoff/tsen.toml`` in the CI run of commit 9b4fedf (2026-12-25), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+- CI: ``signoff run signoff/tsen.toml`` in the CI run of commit de2136d (2026-12-25), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 - DIS: ``make current-discharge`` at tt, commit 3e8ae41 (2026-12-25).
 - NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25).
+
+The curves marked CI were drawn from the CI run of commit 9b4fedf, which printed the same figures to the digit.
 
 The view is the core extracted from its layout with the other analog blocks as schematics (extracted), the real-number model with parameters fitted at the corner from block sweeps of those netlists (model), or the controller routed by the stock flow (routed). Min and max are over the three corners unless the condition names one, and typ is tt.
 
@@ -252,7 +254,7 @@ The view is the core extracted from its layout with the other analog blocks as s
      - 0.780
      - 0.783
      - C
-     - CI model parameters, model
+     - CI model, model
    * - trim span against code 16
      - codes 0 and 31, 27 C
      - -11.9

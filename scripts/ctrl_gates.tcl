@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set build [file join $root build]
+# into build/, or into the folder given, so that a bench can have its own copy
+set build [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : [file join $root build]}]
 set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 set liberty [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 set cell_spice [file join $kit spice sky130_fd_sc_hd.spice]

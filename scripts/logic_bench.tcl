@@ -15,10 +15,11 @@ proc run {model} {
     logic::compile $bench [list $model $ctrl [file join $root tests logic tsen_logic_tb.sv]] $include
     set reset_rtl [file join $build tsen_ctrl_reset_tb.vvp]
     logic::compile $reset_rtl [list $ctrl $reset_tb] $include
-    exec tclsh [file join $root scripts ctrl_gates.tcl]
+    # own gate netlist, since the current bench reads the one under build/ meanwhile
+    exec tclsh [file join $root scripts ctrl_gates.tcl] $build
     set reset_gates [file join $build tsen_ctrl_gates_reset_tb.vvp]
     logic::compile $reset_gates [list [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] \
-        [file join $root build tsen_ctrl_gates.v] $reset_tb] \
+        [file join $build tsen_ctrl_gates.v] $reset_tb] \
         [concat $include {-DFUNCTIONAL -DUNIT_DELAY=#1}]
 
     # controller around the model

@@ -53,7 +53,7 @@ The model bench writes that file at each corner from block sweeps of the corner'
 
 ## Results
 
-The figures below come from the `signoff run` of one CI run (`.ci/run` in a clean clone of commit 9b4fedf with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench of the sensor the core is the netlist extracted from its layout, and tsen_vbe, tsen_steer, tsen_cap, tsen_comp and the controller are schematics, which signoff prints as "met on the schematic". core_startup simulates the extracted core alone, with the other blocks as its load. The model's parameters are fitted at each corner from block sweeps of the same netlists.
+The figures below come from the `signoff run` of one CI run (`.ci/run` in a clean clone of commit de2136d with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench of the sensor the core is the netlist extracted from its layout, and tsen_vbe, tsen_steer, tsen_cap, tsen_comp and the controller are schematics, which signoff prints as "met on the schematic". core_startup simulates the extracted core alone, with the other blocks as its load. The model's parameters are fitted at each corner from block sweeps of the same netlists.
 
 | row | limit | worst figure | where | view | status |
 | --- | --- | --- | --- | --- | --- |
@@ -132,7 +132,7 @@ Four planted faults are listed: the VBE/R copy without its cascode (`signoff/tse
 
 ![trimmed error against temperature](doc/trimmed_error.png)
 
-The plots are drawn by `scripts/plots.sh` from the spec folder of that CI run: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
+The plots are drawn by `scripts/plots.sh` from the spec folder of the CI run of commit 9b4fedf, whose figures are those of the run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
 
 Rows that are not met, and parts not built yet, would be listed in `signoff/pending`, which CI prints. It holds none now, and both configurations end in SIGNOFF PASS.
 
@@ -166,7 +166,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the core's layout. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 1115 s on 8 cores in a clean clone with an empty HOME, for commit 9b4fedf, while other simulations ran on the same machine. `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
+CI (`.ci/run`) took 1088 s on 8 cores in a clean clone with an empty HOME, for commit de2136d, with nothing else running. For commit 9b4fedf, while other simulations ran beside it, it took 1115 s and printed the same figures. `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
 
 ## Testbenches
 
