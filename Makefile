@@ -15,16 +15,16 @@ test: setup rtl build/tsen_ctrl_tb.vvp build/tsen_ctrl_gates_tb.vvp
 
 # the generated netlists typed out again from their scripts
 netlists:
-	tclsh circuit/tsen_vbe.tcl
+	tclsh circuit/tsen_r2.tcl
 	tclsh circuit/tsen_cap.tcl
 
 # one conversion at the typical corner and 27 C
-convert: setup rtl
+convert: setup rtl layout
 	set -o pipefail; signoff sim signoff/tsen.toml convert --corner tt --at temp=27 | tee build/convert.log
 	@grep -h -E '^(count|reading_c|error_c|cycles) = ' build/signoff/tsen.sim.convert/spec/convert/*/post.log 2>/dev/null || true
 
 # the fixed cubic, fitted again from the typical front-end sweep
-cubic: setup
+cubic: setup layout
 	signoff sim signoff/tsen.toml tempsweep --corner tt
 	tclsh scripts/fit_cubic.tcl build/signoff/tsen.sim.tempsweep/spec/tempsweep/tt/counts.txt > data/cubic.txt.new
 	mv data/cubic.txt.new data/cubic.txt
@@ -70,12 +70,18 @@ logic: setup
 flow: setup
 	bash flow/run.sh
 
-# drawn core, from the kit's device generators
-layout:
-	rm -f build/layout/tsen_core.gds
+# drawn blocks, from the kit's device generators
+BLOCKS := tsen_core tsen_vamp tsen_r2 tsen_steer tsen_comp tsen_cap
+DRAWN := $(foreach block,$(BLOCKS),$(if $(wildcard layout/$(block).tcl),$(block)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
+	rm -f $@
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tsen_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -f build/layout/tsen_core.gds || (tail -20 build/layout/magic.log; exit 1)
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -f $@ || (tail -20 build/layout/$*.log; exit 1)
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tsen_core.gds doc/tsen_core_layout.png

@@ -1,13 +1,29 @@
 vbe/r amplifier loop gain
-
-.include tsen_top_loop.spice
+.include ../circuit/tsen_top.spice
 
 vdd vdd 0 {vdd}
 
-* whole analog top, so pbias, pcas and pvbe carry their real loads
-* tsen_top_loop is tsen_top with tsen_vbe_loop, whose vloop breaks the loop at the amplifier
-* input. The product's tsen_vbe holds kit devices only.
-xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top_loop
+* the blocks of tsen_top, wired as there but for fb, which the injection source breaks between
+* the tap mux of tsen_r2 and the amplifier input of tsen_vamp
+xcore vdd 0 ve1 pbias pcas ncas tsen_core
+xvamp vdd 0 ve1 pbias pcas ncas fb_amp rtop pvbe tsen_vamp
+xr2 vdd 0 rtop fb trim0 trim1 trim2 trim3 trim4 tsen_r2
+xsteer vdd 0 pbias pcas ncas pvbe chg dis rst vc tsen_steer
+xcap vc 0 tsen_cap
+xcomp vdd 0 pbias vc comp tsen_comp
+
+cwire_ve1 ve1 0 20f
+cwire_pbias pbias 0 60f
+cwire_pcas pcas 0 40f
+cwire_ncas ncas 0 40f
+cwire_pvbe pvbe 0 30f
+cwire_rtop rtop 0 10f
+cwire_fb fb 0 20f
+cwire_vc vc 0 30f
+cwire_comp comp 0 10f
+
+* series injection, whose ac magnitude the control block sets
+vinject fb_amp fb dc 0 ac 0
 
 * trim pins
 vtrim0 tsrc0 0 0
@@ -27,10 +43,10 @@ rdis dis 0 1k
 rrst rst vdd 1k
 ccomp comp 0 3f
 
-* current injection at the break, through the cell's inner net
-iloop 0 xtop.xvbe.fb dc 0 ac 0
+* shunt injection at the break
+iloop 0 fb dc 0 ac 0
 
-.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.pvbe)={vdd-0.5}
+.nodeset v(pbias)={vdd-0.5} v(xcore.ng)=1.2 v(ncas)=1.3 v(pcas)={vdd-0.7} v(ve1)=0.7 v(xcore.det)={vdd} v(pvbe)={vdd-0.5}
 
 .control
 set num_threads=1
@@ -45,24 +61,24 @@ foreach code 0 16 31
   op
   * read the core's inner nets of the nodeset, so that the run fails where a layout has lost
   * their labels. ngspice only warns and drops a nodeset on a missing net.
-  let nodeset_ng = v(xtop.xcore.ng)
-  let nodeset_det = v(xtop.xcore.det)
+  let nodeset_ng = v(xcore.ng)
+  let nodeset_det = v(xcore.det)
   let vsup = v(vdd)
   alter vtrim0 dc = $&b0 * $&vsup
   alter vtrim1 dc = $&b1 * $&vsup
   alter vtrim2 dc = $&b2 * $&vsup
   alter vtrim3 dc = $&b3 * $&vsup
   alter vtrim4 dc = $&b4 * $&vsup
-  alter @v.xtop.xvbe.vloop[acmag] = 1
+  alter @vinject[acmag] = 1
   alter @iloop[acmag] = 0
   ac dec 40 0.1 100meg
-  let tv = -v(xtop.xvbe.fb) / v(xtop.xvbe.fbi)
+  let tv = -v(fb) / v(fb_amp)
   set vplot = $curplot
 
-  alter @v.xtop.xvbe.vloop[acmag] = 0
+  alter @vinject[acmag] = 0
   alter @iloop[acmag] = 1
   ac dec 40 0.1 100meg
-  let forward = -i(v.xtop.xvbe.vloop)
+  let forward = -i(vinject)
   let ti = (1 - forward) / forward
   let tv = {$vplot}.tv
   let loopgain = (tv * ti - 1) / (tv + ti + 2)

@@ -47,10 +47,10 @@ proc row_abouts {path} {
 
 set blocks {
     startup "tsen_core and VBE/R start-up"
-    loop "VBE/R amplifier loop (tsen_vbe)"
-    supply "front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)"
-    rescorner "front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)"
-    tempsweep "front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)"
+    loop "VBE/R amplifier loop (tsen_vamp, tsen_r2)"
+    supply "front end (tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_cap)"
+    rescorner "front end (tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_cap)"
+    tempsweep "front end (tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_cap)"
     convert "whole sensor, with tsen_comp and tsen_ctrl"
 }
 

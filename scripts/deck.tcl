@@ -146,10 +146,23 @@ proc device_fingers {cells block name {schematic ""}} {
     return $fingers
 }
 
+# the cells that signoff gives, and the schematic of every block of the top level that it
+# does not give (a block configuration lists its one block)
+proc top_cells {root netlist} {
+    set cells $netlist
+    foreach {- name} [regexp -all -inline -line {^\.include\s+(tsen_\w+)\.spice\s*$} \
+            [slurp [file join $root circuit tsen_top.spice]]] {
+        if {![regexp -nocase -line "^\\.subckt\\s+$name\\s" $netlist]} {
+            append cells \n [slurp [file join $root circuit $name.spice]]
+        }
+    }
+    return $cells
+}
+
 # the corner's header and cells from signoff, and the front end of the ratio bench
 proc front_end_parts {root} {
     global env
-    return [list [slurp $env(SIGNOFF_HEADER)] [slurp $env(SIGNOFF_NETLIST)] \
+    return [list [slurp $env(SIGNOFF_HEADER)] [top_cells $root [slurp $env(SIGNOFF_NETLIST)]] \
         [deck_body [file join $root circuit tsen_top.spice]] \
         [deck_body [file join $root benches frontend.inc]] \
         [deck_body [file join $root benches ratio.sp]]]

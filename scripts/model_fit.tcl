@@ -396,7 +396,7 @@ proc model_fit::operating_control {temps} {
     lappend lines .control "set num_threads=1" "set numdgt=12"
     lappend lines "foreach tc $temps"
     lappend lines "  option temp = \$tc" "  op"
-    foreach {key net} {ve1 xtop.ve1 rt xtop.xcore.rt e8 xtop.xcore.e8 fb xtop.xvbe.fb vref xtop.xcomp.vref} {
+    foreach {key net} {ve1 xtop.ve1 rt xtop.xcore.rt e8 xtop.xcore.e8 fb xtop.fb vref xtop.xcomp.vref} {
         lappend lines "  let $key = v($net)"
     }
     lappend lines "  let ohms = 0.1 / abs(i(vseg))"

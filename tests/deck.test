@@ -54,8 +54,8 @@ test fingers-missing {a device that is not there fails} -body {
 } -returnCodes error -result {no device xmp in tsen_core}
 
 test fingers-no-block {a block that is not there fails} -body {
-    device_fingers $netlist vbe xmpa
-} -returnCodes error -result {no subcircuit tsen_vbe in the netlist}
+    device_fingers $netlist vamp xmpa
+} -returnCodes error -result {no subcircuit tsen_vamp in the netlist}
 
 test fingers-garbled {a device without a plain width fails} -body {
     device_fingers [string map {w=160 w=1.6e2u} $netlist] core xmpb

@@ -2,7 +2,8 @@ front-end ratio at one supply, dc
 * ngspice -b with the kit's tt models included ahead, .temp 27 and .param vdd set
 vdd vdd 0 {vdd}
 xcore vdd 0 ve1 pbias pcas ncas tsen_core
-xvbe vdd 0 ve1 pbias pcas ncas trim0 trim1 trim2 trim3 trim4 pvbe tsen_vbe
+xvamp vdd 0 ve1 pbias pcas ncas fb rtop pvbe tsen_vamp
+xr2 vdd 0 rtop fb trim0 trim1 trim2 trim3 trim4 tsen_r2
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
