@@ -26,7 +26,7 @@ setting() {
     make -s -f "$build/config.mk" -f <(printf 'show:\n\t@echo $(%s)\n' "$1") show
 }
 logs=()
-for corner in $(setting CORNERS); do
+for corner in $(setting TIMING_CORNERS); do
     log=$build/timing_$corner.log
     if ! FLOW_RESULTS=$results FLOW_LIBERTY="$(setting "${corner^^}_LIB_FILES")" \
             FLOW_SDC=$build/constraint.sdc \
