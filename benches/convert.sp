@@ -28,7 +28,7 @@ rstart start_source start 1k
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(done) v(err) v(vc) v(comp) v(chg) v(dis) v(rst)
+save v(vdd) v(clk) v(start) v(done) v(err) v(vc) v(comp) v(chg) v(dis) v(rst) v(xtop.xcomp.vref)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 tran 10n 171u 0 20n
 
@@ -47,6 +47,14 @@ meas tran bit6 find v(count6) at=$&tsample
 meas tran bit7 find v(count7) at=$&tsample
 meas tran bit8 find v(count8) at=$&tsample
 
+* vref where vc crosses it at the end of PREDISCHARGE and of DISCHARGE
+meas tran rise_pre when v(vc)=v(xtop.xcomp.vref) rise=1 td=$&tstart
+meas tran trip_pre when v(vc)=v(xtop.xcomp.vref) fall=1 td=$&rise_pre
+meas tran rise_dis when v(vc)=v(xtop.xcomp.vref) rise=1 td=$&trip_pre
+meas tran trip_dis when v(vc)=v(xtop.xcomp.vref) fall=1 td=$&rise_dis
+meas tran vref_pre find v(xtop.xcomp.vref) at=$&trip_pre
+meas tran vref_dis find v(xtop.xcomp.vref) at=$&trip_dis
+
 echo "tstart $&tstart" > conversion.txt
 echo "tdone $&tdone" >> conversion.txt
 echo "vdd $&supply" >> conversion.txt
@@ -61,8 +69,12 @@ echo "count5 $&bit5" >> conversion.txt
 echo "count6 $&bit6" >> conversion.txt
 echo "count7 $&bit7" >> conversion.txt
 echo "count8 $&bit8" >> conversion.txt
+echo "vref_pre $&vref_pre" >> conversion.txt
+echo "vref_dis $&vref_dis" >> conversion.txt
 
 set wr_singlescale
+* every time point, so that the clock edges keep their place
+wrdata edges.txt v(clk) v(comp) v(dis)
 linearize v(vc) v(comp)
 wrdata waveform.txt v(vc) v(comp)
 .endc

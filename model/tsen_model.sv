@@ -20,14 +20,15 @@ module tsen_model (
   localparam real NS       = 1e9;
   localparam real LONGEST  = 1.0;
   localparam real TOLERANCE = 1e-6;
-  localparam int  KEYS     = 22;
+  localparam int  KEYS     = 26;
 
   tsen_ctrl ctrl (.*);
 
   // parameter file
   string names [KEYS] = '{
     "vbe1_r", "vg0", "eta", "rho", "vos_core", "rseg_r", "tc1", "tc2",
-    "r1_segments", "r2_segments", "a_p", "a_p_tc", "a_v", "a_v_tc", "vamp",
+    "r1_segments", "r2_segments", "a_p", "a_p_tc", "a_p_tc2", "a_p_tc3", "a_v", "a_v_tc", "a_v_tc2",
+    "a_v_tc3", "vamp",
     "g_p", "g_v", "cap", "vref_r", "vref_tc", "td_rise", "td_fall"
   };
   real values [KEYS];
@@ -35,7 +36,7 @@ module tsen_model (
   bit  loaded = 1'b0;
 
   real vbe1_r, vg0, eta, rho, vos_core, rseg_r, tc1, tc2, r1_segments, r2_segments;
-  real a_p, a_p_tc, a_v, a_v_tc, vamp, g_p, g_v, cap, vref_r, vref_tc, td_rise, td_fall;
+  real a_p, a_p_tc, a_p_tc2, a_p_tc3, a_v, a_v_tc, a_v_tc2, a_v_tc3, vamp, g_p, g_v, cap, vref_r, vref_tc, td_rise, td_fall;
 
   function automatic bit is_digit(byte c);
     return c >= "0" && c <= "9";
@@ -119,8 +120,12 @@ module tsen_model (
     r2_segments = param("r2_segments");
     a_p         = param("a_p");
     a_p_tc      = param("a_p_tc");
+    a_p_tc2     = param("a_p_tc2");
+    a_p_tc3     = param("a_p_tc3");
     a_v         = param("a_v");
     a_v_tc      = param("a_v_tc");
+    a_v_tc2     = param("a_v_tc2");
+    a_v_tc3     = param("a_v_tc3");
     vamp        = param("vamp");
     g_p         = param("g_p");
     g_v         = param("g_v");
@@ -156,8 +161,8 @@ module tsen_model (
       iptat = 0.0;
       ivbe  = 0.0;
     end else begin
-      iptat = a_p * (1.0 + a_p_tc * delta) * dvbe / r1;
-      ivbe  = a_v * (1.0 + a_v_tc * delta) * (vbe1 + vamp) / r2;
+      iptat = a_p * (1.0 + delta * (a_p_tc + delta * (a_p_tc2 + delta * a_p_tc3))) * dvbe / r1;
+      ivbe  = a_v * (1.0 + delta * (a_v_tc + delta * (a_v_tc2 + delta * a_v_tc3))) * (vbe1 + vamp) / r2;
     end
   endtask
 

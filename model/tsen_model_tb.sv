@@ -34,6 +34,24 @@ module tsen_model_tb;
     #0.001 vc_fall = vc;
   end
 
+  // phase of the first trip of a job, the PREDISCHARGE one: the delay from the fall of comp
+  // to the next rising clock edge, in clock periods
+  realtime trip_time;
+  real     trip_phase = -1.0;
+  bit      trip_open = 1'b0;
+
+  always @(negedge comp)
+    if (trip_phase < 0.0 && !trip_open) begin
+      trip_time = $realtime;
+      trip_open = 1'b1;
+    end
+
+  always @(posedge clk)
+    if (trip_open) begin
+      trip_phase = ($realtime - trip_time) / PERIOD;
+      trip_open  = 1'b0;
+    end
+
   task automatic clear_charge;
     charge_rise = -1.0;
     charge_fall = -1.0;
@@ -48,6 +66,8 @@ module tsen_model_tb;
     temp_c  = temperature;
     trim    = 5'(code);
     residue = start_residue;
+    trip_phase = -1.0;
+    trip_open = 1'b0;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     repeat (2) @(negedge clk);
@@ -66,8 +86,8 @@ module tsen_model_tb;
       cycles++;
       if (!hold) start = 1'b0;
       if (done) begin
-        $display("conversion %0d %0d count %0d err %0d cycles %0d charge %0.3f %0.3f vc %0.9f %0.9f",
-                 job, index, count, err, cycles, charge_rise, charge_fall, vc_rise, vc_fall);
+        $display("conversion %0d %0d count %0d err %0d cycles %0d charge %0.3f %0.3f vc %0.9f %0.9f phase %0.6f",
+                 job, index, count, err, cycles, charge_rise, charge_fall, vc_rise, vc_fall, trip_phase);
         index++;
         cycles = 0;
         clear_charge;

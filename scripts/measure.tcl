@@ -440,3 +440,121 @@ proc measure::noise_integral {rows {window 0} {points 200}} {
     }
     return $total
 }
+
+# time of the first crossing of column through level after time after, in the given direction
+proc measure::crossing {rows column level direction after what} {
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$previous ne "" && $time > $after} {
+            set before [lindex $previous $column]
+            set now [lindex $row $column]
+            if {($direction eq "rise" && $before < $level && $now >= $level)
+                    || ($direction eq "fall" && $before > $level && $now <= $level)} {
+                set start [lindex $previous 0]
+                set at [expr {$start + ($level - $before) / ($now - $before) * ($time - $start)}]
+                if {$at > $after} {
+                    return $at
+                }
+            }
+        }
+        set previous $row
+    }
+    error "no $what"
+}
+
+# Rows of time, clk, comp and dis from a conversion. The start phase is the delay from the
+# PREDISCHARGE trip (the first fall of comp once dis has risen) to the next rising clock edge,
+# in clock periods.
+proc measure::start_phase {rows vdd tclk} {
+    set half [expr {$vdd / 2.0}]
+    set discharge [crossing $rows 3 $half rise -1 "rise of dis"]
+    set trip [crossing $rows 2 $half fall $discharge "PREDISCHARGE trip after dis rose"]
+    set edge [crossing $rows 1 $half rise $trip "clock edge after the PREDISCHARGE trip"]
+    return [expr {($edge - $trip) / $tclk}]
+}
+
+# Counts at trim codes 0, 1, 2 and so on. A larger code must lower the count, and each step
+# to the next code is given as a share of the count it starts from, in percent.
+proc measure::trim_steps {counts} {
+    if {[llength $counts] < 2} {
+        error "[llength $counts] trim codes, two or more needed"
+    }
+    set steps {}
+    foreach count [lrange $counts 0 end-1] next [lrange $counts 1 end] {
+        if {$count <= 0} {
+            error "count [format %.4f $count] is not positive"
+        }
+        lappend steps [expr {100.0 * ($count - $next) / $count}]
+    }
+    return $steps
+}
+
+# integral of column 1 of time rows from t0 to t1, trapezoidal, with the ends interpolated
+proc measure::integral {rows t0 t1} {
+    if {[lindex $rows 0 0] > $t0 || [lindex $rows end 0] < $t1} {
+        error "the waveform does not cover [format %.4g $t0] to [format %.4g $t1] s"
+    }
+    set total 0.0
+    set previous {}
+    foreach row $rows {
+        if {$previous ne ""} {
+            lassign $previous ta va
+            lassign $row tb vb
+            set a [expr {max($ta, $t0)}]
+            set b [expr {min($tb, $t1)}]
+            if {$b > $a && $tb > $ta} {
+                set fa [expr {$va + ($vb - $va) * ($a - $ta) / ($tb - $ta)}]
+                set fb [expr {$va + ($vb - $va) * ($b - $ta) / ($tb - $ta)}]
+                set total [expr {$total + 0.5 * ($fa + $fb) * ($b - $a)}]
+            }
+        }
+        set previous $row
+    }
+    return $total
+}
+
+# Charge that a switching edge at time edge adds to a current held before and after it: the
+# integral from t0 to t1 less the settled currents, each the mean over the settle time that
+# ends at the edge and at t1.
+proc measure::edge_charge {rows t0 edge t1 settle} {
+    if {!($t0 < $edge - $settle && $edge < $t1 - $settle)} {
+        error "the windows around the edge at [format %.4g $edge] s are shorter than the settle time"
+    }
+    set before [expr {[integral $rows [expr {$edge - $settle}] $edge] / $settle}]
+    set after [expr {[integral $rows [expr {$t1 - $settle}] $t1] / $settle}]
+    return [expr {[integral $rows $t0 $t1] - $before * ($edge - $t0) - $after * ($t1 - $edge)}]
+}
+
+# Capacitance in farads from a net of a subcircuit to every net not named in allowed, from its
+# capacitor lines (name, two nets, plain value). A net alone on a capacitor gives nothing.
+proc measure::coupling {text cell net allowed} {
+    set start [regexp -nocase -indices -line "^\\.subckt\\s+$cell\\s.*$" $text range]
+    if {!$start} {
+        error "no subcircuit $cell in the netlist"
+    }
+    set body [string range $text [lindex $range 0] end]
+    set end [regexp -nocase -indices -line {^\.ends\M.*$} $body found]
+    if {!$end} {
+        error "subcircuit $cell has no .ends"
+    }
+    set body [string range $body 0 [lindex $found 0]]
+    set total 0.0
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*c} $line]} {
+            continue
+        }
+        if {![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+            error "unreadable capacitor line '[string trim $line]'"
+        }
+        if {![string is double -strict $value]} {
+            error "capacitor value '$value' is not a plain number: '[string trim $line]'"
+        }
+        foreach {one other} [list $a $b $b $a] {
+            if {$one eq $net && $other ni $allowed && $other ne $net} {
+                set total [expr {$total + $value}]
+            }
+        }
+    }
+    return $total
+}

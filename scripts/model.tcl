@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval model {
     variable keys {
         vbe1_r vg0 eta rho vos_core rseg_r tc1 tc2 r1_segments r2_segments
-        a_p a_p_tc a_v a_v_tc vamp g_p g_v cap vref_r vref_tc td_rise td_fall
+        a_p a_p_tc a_p_tc2 a_p_tc3 a_v a_v_tc a_v_tc2 a_v_tc3 vamp g_p g_v cap vref_r vref_tc
+        td_rise td_fall
     }
     variable tclk 100e-9
     variable k_over_q 8.617333262e-5
@@ -98,8 +99,8 @@ proc model::bias {params temp code} {
     set r1 [expr {$r1_segments * $rseg}]
     set r2 [expr {($r2_segments - ($code - 16)) * $rseg}]
     return [dict create \
-        iptat [expr {$a_p * (1 + $a_p_tc * $delta) * $dvbe / $r1}] \
-        ivbe [expr {$a_v * (1 + $a_v_tc * $delta) * ($vbe1 + $vamp) / $r2}] \
+        iptat [expr {$a_p * (1 + $delta * ($a_p_tc + $delta * ($a_p_tc2 + $delta * $a_p_tc3))) * $dvbe / $r1}] \
+        ivbe [expr {$a_v * (1 + $delta * ($a_v_tc + $delta * ($a_v_tc2 + $delta * $a_v_tc3))) * ($vbe1 + $vamp) / $r2}] \
         vref [expr {$vref_r + $vref_tc * $delta}] \
         vbe1 $vbe1 dvbe $dvbe]
 }
@@ -202,16 +203,16 @@ proc model::simulate {vvp params jobs} {
 }
 
 proc model::parse {output expected} {
-    set pattern {^conversion (\d+) (\d+) count (\d+) err ([01]) cycles (\d+) charge (-?[0-9.]+) (-?[0-9.]+) vc (-?[0-9.]+) (-?[0-9.]+)$}
+    set pattern {^conversion (\d+) (\d+) count (\d+) err ([01]) cycles (\d+) charge (-?[0-9.]+) (-?[0-9.]+) vc (-?[0-9.]+) (-?[0-9.]+) phase (-?[0-9.]+)$}
     set results [lrepeat [llength $expected] {}]
     set ended ""
     foreach line [split [string trim $output] \n] {
-        if {[regexp $pattern $line -> job index count err cycles rise fall vc_rise vc_fall]} {
+        if {[regexp $pattern $line -> job index count err cycles rise fall vc_rise vc_fall phase]} {
             if {$ended ne "" || $job >= [llength $expected] || $index != [llength [lindex $results $job]]} {
                 error "the model printed a conversion out of order: '$line'"
             }
             lset results $job end+1 [dict create count $count err $err cycles $cycles \
-                charge_rise $rise charge_fall $fall vc_rise $vc_rise vc_fall $vc_fall]
+                charge_rise $rise charge_fall $fall vc_rise $vc_rise vc_fall $vc_fall phase $phase]
         } elseif {[regexp {^end (\d+)$} $line -> ended]} {
             continue
         } else {
@@ -247,7 +248,7 @@ proc model::run {vvp params jobs} {
 
 proc model::convert {vvp params temp code residue} {
     set record [lindex [run $vvp $params [list [list convert $temp $code $residue]]] 0 0]
-    return [dict filter $record key count err cycles]
+    return [dict filter $record key count err cycles phase]
 }
 
 proc model::counts {records what} {

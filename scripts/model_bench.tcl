@@ -47,6 +47,23 @@ measure::main {
     }
     set count [dict get $result count]
     figure count_transistor $count %d
+    set phase [measure::start_phase [measure::read_table [file join $folder conversion edges.txt] 4] \
+        [dict get $record vdd] [dict get $record tclk]]
+    figure start_phase_transistor $phase
+
+    # the front-end ratios of the transistors and of the model, from the same sweeps
+    set rows [model_fit::ratio_rows [dict get $fits outputs] $params [dict get $fits records] \
+        {-20 -10 0 10 20 30 40 50 60 70 80 90 100 110}]
+    set lines [list "# temperature transistors model, front-end ratio at code 16"]
+    set deltas {}
+    foreach row $rows {
+        lappend lines [format "%g %.4f %.4f" {*}$row]
+        lappend deltas [expr {abs([lindex $row 2] - [lindex $row 1])}]
+    }
+    spill [file join $folder ratios.txt] [join $lines \n]\n
+    set worst [lindex [lsort -real -decreasing $deltas] 0]
+    puts "largest ratio difference at [lindex $rows [lsearch -exact -real $deltas $worst] 0] C"
+    figure ratio_delta_codes $worst
 
     # the equations' own front-end ratio, with no model simulation
     figure predicted_count [model_fit::front_count $params $temp 16]
@@ -61,13 +78,15 @@ measure::main {
         error "no scripts/model.tcl: the model rows can't be judged"
     }
     source $library
-    set figures [model_fit::model_figures [file join $folder model] $root $path $temp $count $cubic $temps]
+    set figures [model_fit::model_figures [file join $folder model] $root $path $temp $count $phase $cubic $temps]
     set lines [list "# temperature residue count error, trimmed code [dict get $figures trim_code]"]
     foreach row [dict get $figures errors] {
         lappend lines [format "%g %g %d %.4f" {*}$row]
     }
     spill [file join $folder trimmed_errors.txt] [join $lines \n]\n
     puts "worst trimmed error at [dict get $figures worst_temp] C, residue [dict get $figures worst_residue]"
+    figure start_phase_model [dict get $figures phase_model]
+    figure start_residue [dict get $figures residue]
     figure count_model [dict get $figures count_model] %d
     figure count_delta_codes [dict get $figures count_delta_codes] %d
     figure trim_reading_c [dict get $figures trim_reading_c]

@@ -4,15 +4,16 @@ namespace eval model_fit {
     variable kelvin 273.15
     variable reference 27.0
     variable temps {-20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110}
-    # Under signoff's ngspice settings a dc point costs about as much as an operating point, so
-    # the outputs are swept at fewer temperatures than the operating points are taken.
-    variable sweep_temps {-20 0 20 27 50 70 90 110}
-    variable levels {0.3 1.2 0.1}
+    # the outputs at every temperature, in two decks side by side, so that the transistors'
+    # front-end ratio is known wherever the model's is compared with it
+    variable sweep_temps {{-20 0 20 27 40 60 80 100} {-10 10 30 50 70 90 110}}
+    variable levels {0.3 1.4 0.1}
     variable tclk 100e-9
     variable cycles 256
     variable keys {
         vbe1_r vg0 eta rho vos_core rseg_r tc1 tc2 r1_segments r2_segments
-        a_p a_p_tc a_v a_v_tc vamp g_p g_v cap vref_r vref_tc td_rise td_fall
+        a_p a_p_tc a_p_tc2 a_p_tc3 a_v a_v_tc a_v_tc2 a_v_tc3 vamp g_p g_v cap vref_r vref_tc
+        td_rise td_fall
     }
     variable launched 0
     variable ended
@@ -132,8 +133,8 @@ proc model_fit::currents {params temp code vc} {
     set dt [expr {$temp - $reference}]
     set above [expr {$vc - [vref $params $temp]}]
     dict with params {
-        set ptat [expr {$a_p * (1 + $a_p_tc * $dt) * [ptat_base $params $temp] * (1 - $g_p * $above)}]
-        set sink [expr {$a_v * (1 + $a_v_tc * $dt) * [sink_base $params $temp $code] * (1 + $g_v * $above)}]
+        set ptat [expr {$a_p * (1 + $dt * ($a_p_tc + $dt * ($a_p_tc2 + $dt * $a_p_tc3))) * [ptat_base $params $temp] * (1 - $g_p * $above)}]
+        set sink [expr {$a_v * (1 + $dt * ($a_v_tc + $dt * ($a_v_tc2 + $dt * $a_v_tc3))) * [sink_base $params $temp $code] * (1 + $g_v * $above)}]
     }
     return [list $ptat [expr {-$sink}]]
 }
@@ -266,11 +267,13 @@ proc model_fit::fit_line {points} {
     return [dict create value $v0 slope $slope residue [worst $residues]]
 }
 
-# An output current I = a (1 + a_tc dT) base(T) (1 + sign g (vc - vref)), from sweeps given
-# as {temp base vref {{vc current} ...}} with positive currents. sign is -1 for the PTAT
-# output, whose current falls as vc rises, and +1 for the sink. Each temperature gives the
+# An output current I = a (1 + a_tc dT + a_tc2 dT^2 + a_tc3 dT^3) base(T) (1 + sign g (vc - vref)), from
+# sweeps given as {temp base vref {{vc current} ...}} with positive currents. sign is -1 for the
+# PTAT output, whose current falls as vc rises, and +1 for the sink. Each temperature gives the
 # current at vref and its relative slope from a straight line through its levels. g is the mean
-# of the slopes, and a and a_tc come from a line through the currents at vref over base.
+# of the slopes, and the gain coefficients come from a cubic through the currents at vref over
+# base. The cubic carries the gain rising at the hot end, where the mirrors run at a few VT of
+# source-drain voltage and their cascodes' drain-induced shifts move that voltage apart.
 proc model_fit::fit_output {sweeps sign} {
     variable reference
     set slopes {}
@@ -289,20 +292,25 @@ proc model_fit::fit_output {sweeps sign} {
         lappend slopes [expr {$sign * $slope / $at_trip}]
         lappend gains [list $temp [expr {$at_trip / $base}]]
     }
+    if {[llength $gains] < 4} {
+        error "the output is swept at [llength $gains] temperatures, 4 or more needed"
+    }
     set g [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
-    set line [fit_line $gains]
-    set a [dict get $line value]
-    set a_tc [expr {[dict get $line slope] / $a}]
+    lassign [least_squares [power_rows $gains 3]] a linear square cube
+    set a_tc [expr {$linear / $a}]
+    set a_tc2 [expr {$square / $a}]
+    set a_tc3 [expr {$cube / $a}]
     set residues {}
     foreach sweep $sweeps {
         lassign $sweep temp base trip levels
+        set dt [expr {$temp - $reference}]
         foreach level $levels {
             lassign $level vc current
-            set model [expr {$a * (1 + $a_tc * ($temp - $reference)) * $base * (1 + $sign * $g * ($vc - $trip))}]
+            set model [expr {$a * (1 + $dt * ($a_tc + $dt * ($a_tc2 + $dt * $a_tc3))) * $base * (1 + $sign * $g * ($vc - $trip))}]
             lappend residues [expr {100 * ($model / $current - 1)}]
         }
     }
-    return [dict create a $a a_tc $a_tc g $g residue_pct [worst $residues]]
+    return [dict create a $a a_tc $a_tc a_tc2 $a_tc2 a_tc3 $a_tc3 g $g residue_pct [worst $residues]]
 }
 
 # readers
@@ -408,7 +416,7 @@ proc model_fit::operating_control {temps} {
 }
 
 # the two output currents across the ramp, and the sink at codes 12 and 20 at 27 C
-proc model_fit::outputs_control {temps vdd} {
+proc model_fit::outputs_control {temps vdd {codes 1}} {
     variable levels
     lassign $levels low high step
     set sweep "dc vvc $low $high $step"
@@ -421,11 +429,13 @@ proc model_fit::outputs_control {temps vdd} {
     lappend lines "  $sweep" "  wrdata charge_{\$tc}.txt i(vvc)"
     lappend lines "  alter vchg dc = 0" "  alter vdis dc = $vdd" "  $sweep" "  wrdata discharge_{\$tc}.txt i(vvc)"
     lappend lines end
-    lappend lines "option temp = 27" "alter vchg dc = 0" "alter vdis dc = $vdd"
-    lappend lines "alter vtrim2 dc = $vdd" "alter vtrim3 dc = $vdd" "alter vtrim4 dc = 0"
-    lappend lines $sweep "wrdata discharge_code12.txt i(vvc)"
-    lappend lines "alter vtrim3 dc = 0" "alter vtrim4 dc = $vdd"
-    lappend lines $sweep "wrdata discharge_code20.txt i(vvc)"
+    if {$codes} {
+        lappend lines "option temp = 27" "alter vchg dc = 0" "alter vdis dc = $vdd"
+        lappend lines "alter vtrim2 dc = $vdd" "alter vtrim3 dc = $vdd" "alter vtrim4 dc = 0"
+        lappend lines $sweep "wrdata discharge_code12.txt i(vvc)"
+        lappend lines "alter vtrim3 dc = 0" "alter vtrim4 dc = $vdd"
+        lappend lines $sweep "wrdata discharge_code20.txt i(vvc)"
+    }
     lappend lines .endc
     return [join $lines \n]
 }
@@ -571,11 +581,15 @@ proc model_fit::fit_currents {folder params records temps} {
     set fit [fit_output $ptat -1]
     dict set params a_p [dict get $fit a]
     dict set params a_p_tc [dict get $fit a_tc]
+    dict set params a_p_tc2 [dict get $fit a_tc2]
+    dict set params a_p_tc3 [dict get $fit a_tc3]
     dict set params g_p [dict get $fit g]
     dict set residues ptat_pct [dict get $fit residue_pct]
     set fit [fit_output $sink 1]
     dict set params a_v [dict get $fit a]
     dict set params a_v_tc [dict get $fit a_tc]
+    dict set params a_v_tc2 [dict get $fit a_tc2]
+    dict set params a_v_tc3 [dict get $fit a_tc3]
     dict set params g_v [dict get $fit g]
     dict set residues sink_pct [dict get $fit residue_pct]
     return [dict create params $params residues $residues tops $tops]
@@ -607,15 +621,32 @@ proc model_fit::read_delay {folder ramp} {
     return [dict create td_rise $rise td_fall $fall]
 }
 
-# The model's rows through the contract's library: one conversion at the corner's temperature
-# against the transistor count, then the trim and the trimmed error over temps, each at start
-# residues of k/8.
-proc model_fit::model_figures {folder root params temp count cubic temps} {
-    set model [model::build $folder $root]
-    set converted [model::convert $model $params $temp 16 0]
+# The model converted at the start phase of a transistor conversion. A residue r delays the
+# model's PREDISCHARGE trip by r periods, so its phase to the next clock edge falls by r.
+proc model_fit::phase_convert {model params temp phase} {
+    if {$phase <= 0 || $phase > 1} {
+        error "start phase [format %.4f $phase] is not in 0 to 1 periods"
+    }
+    set first [model::convert $model $params $temp 16 0]
+    set residue [expr {[dict get $first phase] - $phase}]
+    set residue [expr {$residue - floor($residue)}]
+    set converted [model::convert $model $params $temp 16 $residue]
     if {[dict get $converted err]} {
         error "the model's conversion at $temp C ended with err"
     }
+    set miss [expr {abs([dict get $converted phase] - $phase)}]
+    if {min($miss, 1 - $miss) > 0.01} {
+        error "the model's start phase [dict get $converted phase] at residue [format %.4f $residue] misses [format %.4f $phase]"
+    }
+    return [dict merge $converted [dict create residue $residue]]
+}
+
+# The model's rows through the contract's library: one conversion at the corner's temperature
+# and the transistor conversion's start phase against the transistor count, then the trim and the trimmed error over temps, each at start
+# residues of k/8.
+proc model_fit::model_figures {folder root params temp count phase cubic temps} {
+    set model [model::build $folder $root]
+    set converted [phase_convert $model $params $temp $phase]
     set trim [model::trim $model $params $cubic]
     set residues {}
     for {set k 0} {$k < 8} {incr k} {
@@ -623,6 +654,7 @@ proc model_fit::model_figures {folder root params temp count cubic temps} {
     }
     set trimmed [model::trimmed_error $model $params $cubic [dict get $trim code] $temps $residues]
     return [dict create count_model [dict get $converted count] \
+        residue [dict get $converted residue] phase_model [dict get $converted phase] \
         count_delta_codes [expr {abs([dict get $converted count] - $count)}] \
         trim_code [dict get $trim code] trim_step_c [dict get $trim step] \
         trim_reading_c [dict get $trim reading] trimmed_error_c [expr {abs([dict get $trimmed worst])}] \
@@ -651,31 +683,44 @@ proc model_fit::fit_blocks {folder header cells top piece temp vdd} {
     variable temps
     variable sweep_temps
     variable reference
-    foreach wanted [concat $sweep_temps [expr {int($reference)}]] {
+    set swept [concat {*}$sweep_temps]
+    foreach wanted [concat $swept [expr {int($reference)}]] {
         if {[lsearch -exact $temps $wanted] < 0} {
             error "the operating points hold no $wanted C"
         }
     }
-    if {[lsearch -exact $sweep_temps [expr {int($reference)}]] < 0} {
-        error "the output sweeps hold no $reference C"
+    if {[lsearch -exact [lindex $sweep_temps 0] [expr {int($reference)}]] < 0} {
+        error "the first output deck holds no $reference C"
     }
     set circuit "$header\n$cells\n$top\n$piece"
     set operating [launch [file join $folder operating] \
         "* tsen operating points for the model\n$circuit\n[operating_control $temps]\n.end\n"]
-    set outputs [launch [file join $folder outputs] \
-        "* tsen output currents for the model\n$circuit\n[outputs_control $sweep_temps $vdd]\n.end\n"]
+    set runs {}
+    foreach group $sweep_temps index {0 1} {
+        lappend runs [launch [file join $folder outputs$index] \
+            "* tsen output currents for the model\n$circuit\n[outputs_control $group $vdd [expr {$index == 0}]]\n.end\n"]
+    }
     finish $operating
-    finish $outputs
+    foreach run $runs {
+        finish $run
+    }
+    set outputs [file join $folder outputs]
+    file mkdir $outputs
+    foreach index {0 1} {
+        foreach path [glob -directory [file join $folder outputs$index] *.txt] {
+            file copy -force $path $outputs
+        }
+    }
 
     set fits [fit_operating [file join $folder operating] $temps]
     set params [dict get $fits params]
     set residues [dict get $fits residues]
     set records [dict get $fits records]
-    set currents [fit_currents [file join $folder outputs] $params $records $sweep_temps]
+    set currents [fit_currents $outputs $params $records $swept]
     set params [dict get $currents params]
     set residues [dict merge $residues [dict get $currents residues]]
     set key [expr {int($reference)}]
-    dict set residues r2_code_pct [code_residue [file join $folder outputs] $params \
+    dict set residues r2_code_pct [code_residue $outputs $params \
         [dict get $records $key vref] [dict get $currents tops $key]]
 
     # the delay at the corner's temperature and at the conversion's slopes
@@ -691,5 +736,22 @@ proc model_fit::fit_blocks {folder header cells top piece temp vdd} {
         "* tsen comparator delay for the model\n$header\n$cells\n$top\n$piece\n[delay_control $temp $vdd $ramp]\n.end\n"]
     finish $delay
     set params [dict merge $params [read_delay [file join $folder delay] $ramp]]
-    return [dict create params $params residues $residues]
+    return [dict create params $params residues $residues records $records outputs $outputs]
+}
+
+# the transistors' front-end ratio at code 16 against the model's, at each temperature
+proc model_fit::ratio_rows {outputs params records temps} {
+    variable tclk
+    variable cycles
+    set levels [sweep_levels]
+    set rows {}
+    foreach temp $temps {
+        set record [dict get $records $temp]
+        set charge [read_sweep [file join $outputs charge_$temp.txt] $levels]
+        set discharge [read_sweep [file join $outputs discharge_$temp.txt] $levels]
+        set transistors [dict get [measure::ramp_ratio $charge $discharge [dict get $record vref] \
+            [dict get $record cap] $tclk $cycles] count]
+        lappend rows [list $temp $transistors [front_count $params $temp 16]]
+    }
+    return $rows
 }

@@ -397,3 +397,102 @@ test noise-refuses-single {one point is no spectrum} -body {
 test noise-refuses-repeat {a repeated frequency is refused} -body {
     measure::noise_integral {{10 1e-9} {10 2e-9} {100 1e-9}}
 } -returnCodes error -match glob -result {*repeats*}
+
+# start phase
+# dis rises at 1 us, comp falls through vdd/2 at trip, midway between two samples, and the clock
+# (100 ns) rises through vdd/2 at 22.5 ns past each period
+proc phase_rows {trip {falls 1}} {
+    set rows {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 5e-9}]
+        set clock [expr {($step * 5 + 975) % 100 < 50 ? 1.8 : 0.0}]
+        set dis [expr {$time >= 1e-6 ? 1.8 : 0.0}]
+        set comp [expr {$falls && $time >= $trip ? 0.0 : 1.8}]
+        if {$time < 0.5e-6} { set comp 0.0 }
+        lappend rows [list $time $clock $comp $dis]
+    }
+    return $rows
+}
+
+test start-phase-after-edge {a trip just after a clock edge waits almost a whole period} -body {
+    format %.3f [measure::start_phase [phase_rows 1.4325e-6] 1.8 100e-9]
+} -result 0.900
+
+test start-phase-before-edge {a trip just before a clock edge takes that edge} -body {
+    format %.3f [measure::start_phase [phase_rows 1.4175e-6] 1.8 100e-9]
+} -result 0.050
+
+test start-phase-period {the phase is in periods of the clock given} -body {
+    format %.3f [measure::start_phase [phase_rows 1.4175e-6] 1.8 50e-9]
+} -result 0.100
+
+test start-phase-no-trip {a conversion whose comp never falls after dis fails} -body {
+    measure::start_phase [phase_rows 1.4e-6 0] 1.8 100e-9
+} -returnCodes error -result {no PREDISCHARGE trip after dis rose}
+
+# trim steps
+test trim-steps-known {steps of one unit in 200 and 100 read 0.5 and 1 percent} -body {
+    lmap step [measure::trim_steps {200.0 199.0 197.0}] {format %.4f $step}
+} -result {0.5000 1.0050}
+
+test trim-steps-order {a count that rises with the code gives a negative step, in either place} -body {
+    list [lmap step [measure::trim_steps {200.0 201.0 200.0}] {format %.3f $step}] \
+        [lmap step [measure::trim_steps {201.0 200.0 201.0}] {format %.3f $step}]
+} -result {{-0.500 0.498} {0.498 -0.500}}
+
+test trim-steps-short {a single code gives no step} -body {
+    measure::trim_steps {229.0}
+} -returnCodes error -result {1 trim codes, two or more needed}
+
+# edge charge
+# 1 uA before an edge at 5 us and 2 uA after it, with a spike of 10 nA for 1 us right after
+# the edge (10 fC)
+proc edge_rows {spike} {
+    set high [expr {2e-6 + $spike}]
+    return [list {0 1e-6} {5e-6 1e-6} [list 5e-6 $high] [list 6e-6 $high] {6e-6 2e-6} {10e-6 2e-6}]
+}
+
+test edge-charge-known {a known spike after an edge is the charge found} -body {
+    format %.3f [expr {1e15 * [measure::edge_charge [edge_rows 10e-9] 1e-6 5e-6 10e-6 1e-6]}]
+} -result 10.000
+
+test edge-charge-sign {a dip gives a negative charge, and no spike gives none} -body {
+    list [format %.3f [expr {1e15 * [measure::edge_charge [edge_rows -10e-9] 1e-6 5e-6 10e-6 1e-6]}]] \
+        [expr {abs([measure::edge_charge [edge_rows 0] 1e-6 5e-6 10e-6 1e-6]) < 1e-18}]
+} -result {-10.000 1}
+
+test edge-charge-short {a waveform that ends before the window fails} -body {
+    measure::edge_charge [edge_rows 0] 1e-6 5e-6 12e-6 1e-6
+} -returnCodes error -result {the waveform does not cover 1.1e-05 to 1.2e-05 s}
+
+# coupling from a net
+set coupled {* extraction
+.subckt tsen_cap vc vss
+X0 vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Cw0 vc vss 2.4e-13
+Cw1 vc a_12_40# 3.0e-16
+Cw2 a_12_40# vc 2.0e-16
+Cw3 a_12_40# vss 5.0e-15
+.ends
+.subckt other vc x
+C1 vc x 1e-12
+.ends
+}
+
+test coupling-known {capacitors from vc to a stray net add up, in either order, and vss is left out} -body {
+    format %.2f [expr {1e15 * [measure::coupling $coupled tsen_cap vc {vss}]}]
+} -result 0.50
+
+test coupling-own-cell {only the named subcircuit is read} -body {
+    list [format %.2f [expr {1e15 * [measure::coupling $coupled other vc {}]}]] \
+        [format %.2f [expr {1e15 * [measure::coupling $coupled tsen_cap vss {vc}]}]]
+} -result {1000.00 5.00}
+
+test coupling-garbled {a capacitor value with a unit suffix is refused, and a missing cell fails} -body {
+    list [catch {measure::coupling [string map {3.0e-16 0.3f} $coupled] tsen_cap vc {vss}} message] $message \
+        [catch {measure::coupling $coupled tsen_vamp vc {vss}} other] $other
+} -result {1 {capacitor value '0.3f' is not a plain number: 'Cw1 vc a_12_40# 0.3f'} 1 {no subcircuit tsen_vamp in the netlist}}
+
+test coupling-unread {a capacitor line of another form is refused} -body {
+    measure::coupling [string map {"Cw3 a_12_40# vss 5.0e-15" "Cw3 a_12_40# vss 5.0e-15 m=2"} $coupled] tsen_cap vc {vss}
+} -returnCodes error -result {unreadable capacitor line 'Cw3 a_12_40# vss 5.0e-15 m=2'}

@@ -51,7 +51,7 @@ test model-build {the model, the controller and the driver compile} -body {
 test params-read {every key reads back as a number} -body {
     set params [model::read_params $model_ideal]
     list [dict size $params] [dict get $params a_p] [dict get $params cap]
-} -result {22 0.8984375 4.5e-11}
+} -result {26 0.8984375 4.5e-11}
 
 test params-missing-file {a missing file is refused} -body {
     model::read_params [file join $model_scratch absent.params]
@@ -142,10 +142,25 @@ test ideal-count {the ideal part counts 230 at every residue and temperature} -b
     set counts
 } -result {230 230 230 230 230}
 
-test ideal-convert-record {a conversion gives count, err and cycles} -body {
+test ideal-convert-record {a conversion gives count, err, cycles and its start phase} -body {
     set record [model::convert $model_vvp $model_ideal 27 16 0]
-    list [lsort [dict keys $record]] [dict get $record err] [expr {[dict get $record cycles] > 256 + 230}]
-} -result {{count cycles err} 0 1}
+    set phase [dict get $record phase]
+    list [lsort [dict keys $record]] [dict get $record err] [expr {[dict get $record cycles] > 256 + 230}] \
+        [expr {$phase > 0 && $phase <= 1}]
+} -result {{count cycles err phase} 0 1 1}
+
+# the residue delays the PREDISCHARGE trip by its share of a period, so the phase to the next
+# clock edge falls by as much, modulo one period
+test ideal-residue-phase {the start phase moves back by the residue} -body {
+    set found {}
+    set first [dict get [model::convert $model_vvp $model_ideal 27 16 0] phase]
+    foreach residue {0.25 0.6} {
+        set phase [dict get [model::convert $model_vvp $model_ideal 27 16 $residue] phase]
+        set wanted [expr {$first - $residue + ($first - $residue <= 0 ? 1 : 0)}]
+        lappend found [expr {abs($phase - $wanted) < 0.01}]
+    }
+    set found
+} -result {1 1}
 
 test ideal-ramp {CHARGE lifts vc by 256 Tclk Iptat / C from just below vref} -body {
     set record [lindex [model::run $model_vvp $model_ideal {{convert 27 16 0.5}}] 0 0]
@@ -263,17 +278,17 @@ test ideal-err {a count past 511 ends in err, which continuous mode refuses} -bo
 # the driver's output
 
 test parse-good {a complete record parses} -body {
-    set output "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883\nend 1\n"
+    set output "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883 phase 0.412500\nend 1\n"
     dict get [lindex [model::parse $output {1}] 0 0] count
 } -result 229
 
 test parse-stray-line {a line the library can't read is refused} -body {
-    set output "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883\nwarning: x\nend 1\n"
+    set output "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883 phase 0.412500\nwarning: x\nend 1\n"
     model::parse $output {1}
 } -returnCodes error -match glob -result {*unreadable line: 'warning: x'}
 
 test parse-missing-result {a missing conversion or a missing end is refused} -body {
-    set one "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883\n"
+    set one "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883 phase 0.412500\n"
     list [catch {model::parse "${one}end 1\n" {2}} first] $first \
         [catch {model::parse $one {1}} second] $second
 } -result {1 {job 0 gave 1 conversions, 2 expected} 1 {the model stopped before its end line}}

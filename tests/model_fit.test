@@ -22,7 +22,8 @@ set temps {-20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110}
 # a parameter set near the typical corner's
 set typical {
     vbe1_r 0.677 vg0 1.10 eta 6.1 rho 1.05 vos_core -0.57e-3 rseg_r 3157 tc1 4.7e-4 tc2 1.14e-6
-    r1_segments 19 r2_segments 211 a_p 1.003 a_p_tc -2.7e-6 a_v 1.0002 a_v_tc -2.6e-6 vamp 3e-6
+    r1_segments 19 r2_segments 211 a_p 1.003 a_p_tc -2.7e-6 a_p_tc2 0 a_p_tc3 0 a_v 1.0002 a_v_tc -2.6e-6 a_v_tc2 0
+    a_v_tc3 0 vamp 3e-6
     g_p 2.07e-3 g_v 1.2e-3 cap 45.52e-12 vref_r 0.4252 vref_tc -5.8e-4 td_rise 128e-9 td_fall 167e-9
 }
 
@@ -82,19 +83,32 @@ proc output_sweeps {params sign} {
     return $sweeps
 }
 
-test fit-ptat-output {a_p, a_p_tc and g_p are recovered from the PTAT output} -body {
-    set params [dict replace $typical a_p_tc 3e-4 g_p 5e-3]
+test fit-ptat-output {a_p, both gain coefficients and g_p are recovered from the PTAT output} -body {
+    set params [dict replace $typical a_p_tc 3e-4 a_p_tc2 2e-7 a_p_tc3 4e-9 g_p 5e-3]
     set fit [model_fit::fit_output [output_sweeps $params -1] -1]
     list [close_to [dict get $fit a] 1.003 1e-9] [close_to [dict get $fit a_tc] 3e-4 1e-6] \
+        [close_to [dict get $fit a_tc2] 2e-7 1e-5] [close_to [dict get $fit a_tc3] 4e-9 1e-4] \
         [close_to [dict get $fit g] 5e-3 1e-6] [expr {abs([dict get $fit residue_pct]) < 1e-6}]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
-test fit-sink-output {a_v, a_v_tc and g_v are recovered from the sink} -body {
-    set params [dict replace $typical a_v_tc -2e-4 g_v 4e-3]
+test fit-output-curvature {a gain that bends with temperature is not taken for a straight one} -body {
+    set params [dict replace $typical a_p_tc2 -3e-7]
+    set fit [model_fit::fit_output [output_sweeps $params -1] -1]
+    list [close_to [dict get $fit a_tc2] -3e-7 1e-5] [close_to [dict get $fit a_tc] -2.7e-6 1e-4] \
+        [expr {abs([dict get $fit a_tc3]) < 1e-13}]
+} -result {1 1 1}
+
+test fit-output-three-temperatures {a gain swept at three temperatures is refused} -body {
+    model_fit::fit_output [lrange [output_sweeps $typical -1] 0 2] -1
+} -returnCodes error -result {the output is swept at 3 temperatures, 4 or more needed}
+
+test fit-sink-output {a_v, both gain coefficients and g_v are recovered from the sink} -body {
+    set params [dict replace $typical a_v_tc -2e-4 a_v_tc2 1e-7 a_v_tc3 -3e-9 g_v 4e-3]
     set fit [model_fit::fit_output [output_sweeps $params 1] 1]
     list [close_to [dict get $fit a] 1.0002 1e-9] [close_to [dict get $fit a_tc] -2e-4 1e-6] \
+        [close_to [dict get $fit a_tc2] 1e-7 1e-5] [close_to [dict get $fit a_tc3] -3e-9 1e-4] \
         [close_to [dict get $fit g] 4e-3 1e-6]
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test fit-output-one-level {a temperature with one level in the ramp is refused} -body {
     model_fit::fit_output {{27 1e-6 0.42 {{0.45 1e-6}}}} -1
@@ -161,10 +175,10 @@ test sweep-levels {a sweep at other levels is refused} -body {
     model_fit::read_sweep $path {0.35 0.4}
 } -returnCodes error -match glob -result {*has a row at 0.45 V where 0.4 V is expected}
 
-test sweep-levels-listed {the levels of the sweep command run from 0.3 to 1.2 V} -body {
+test sweep-levels-listed {the levels of the sweep command run from 0.3 to 1.4 V} -body {
     set levels [model_fit::sweep_levels]
     list [llength $levels] [format %.2f [lindex $levels 0]] [format %.2f [lindex $levels end]]
-} -result {10 0.30 1.20}
+} -result {12 0.30 1.40}
 
 test record-read {a record as ngspice prints it is read} -body {
     set path [scratch record_good.txt "ve1 = 6.770620000000e-01\ncap = 4.552e-11\n"]
@@ -197,7 +211,7 @@ test params-written {every key of the contract is written once and reads back} -
     model_fit::write_params $path $typical "typical"
     set info [measure::read_info $path $model_fit::keys]
     list [dict size $info] [dict get $info r2_segments] [format %.3e [dict get $info td_fall]]
-} -result {22 211.0 1.670e-07}
+} -result {26 211.0 1.670e-07}
 
 test params-missing {a missing key is refused} -body {
     model_fit::write_params [file join [tcltest::temporaryDirectory] short.params] \
@@ -259,9 +273,14 @@ $standin eval {
     proc model::build {folder root} {
         return [file join $folder tsen_model.vvp]
     }
+    # a stand-in whose PREDISCHARGE trip lies 0.7 periods before a clock edge at residue 0
     proc model::convert {vvp params temp code residue} {
-        set ::converted [list $vvp $params $temp $code $residue]
-        return [dict create count 227 err 0 cycles 733]
+        set ::converted [list $vvp $params $temp $code [format %.4f $residue]]
+        set phase [expr {0.7 - $residue}]
+        if {$phase <= 0} {
+            set phase [expr {$phase + 1}]
+        }
+        return [dict create count 227 err 0 cycles 733 phase $phase]
     }
     proc model::trim {vvp params cubic} {
         return [dict create code 17 reading 27.6 step 0.79]
@@ -274,25 +293,65 @@ $standin eval {
 
 test model-figures {the rows come from the library's conversion, trim and trimmed error} -body {
     $standin eval {
-        set figures [model_fit::model_figures /run/model /root /run/model.params 27.0 229 {0 1 0 0} {-20 110}]
+        set figures [model_fit::model_figures /run/model /root /run/model.params 27.0 229 0.45 {0 1 0 0} {-20 110}]
         list [dict get $figures count_model] [dict get $figures count_delta_codes] [dict get $figures trim_code] \
             [dict get $figures trimmed_error_c] $::converted $::trimmed
     }
-} -result {227 2 17 1.25 {/run/model/tsen_model.vvp /run/model.params 27.0 16 0} {17 {-20 110} {0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875}}}
+} -result {227 2 17 1.25 {/run/model/tsen_model.vvp /run/model.params 27.0 16 0.2500} {17 {-20 110} {0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875}}}
+
+test model-figures-phase-wraps {a transistor phase later than the model's wraps the residue into 0 to 1} -body {
+    $standin eval {
+        set figures [model_fit::model_figures /run/model /root /run/model.params 27.0 229 0.9 {0 1 0 0} {-20 110}]
+        list [lindex $::converted 4] [format %.3f [dict get $figures phase_model]]
+    }
+} -result {0.8000 0.900}
+
+test model-figures-phase-bad {a start phase outside 0 to 1 period is refused} -body {
+    $standin eval {
+        model_fit::model_figures /run/model /root /run/model.params 27.0 229 1.3 {0 1 0 0} {-20 110}
+    }
+} -returnCodes error -result {start phase 1.3000 is not in 0 to 1 periods}
 
 test model-figures-above {a model count above the transistor count gives the same delta} -body {
     $standin eval {
-        dict get [model_fit::model_figures /run/model /root /run/model.params 27.0 225 {0 1 0 0} {-20 110}] count_delta_codes
+        dict get [model_fit::model_figures /run/model /root /run/model.params 27.0 225 0.45 {0 1 0 0} {-20 110}] count_delta_codes
     }
 } -result 2
 
 test model-figures-err {a model conversion that ends in err is refused} -body {
     $standin eval {
         proc model::convert {vvp params temp code residue} {
-            return [dict create count 511 err 1 cycles 1023]
+            return [dict create count 511 err 1 cycles 1023 phase 0.5]
         }
-        model_fit::model_figures /run/model /root /run/model.params 27.0 229 {0 1 0 0} {-20 110}
+        model_fit::model_figures /run/model /root /run/model.params 27.0 229 0.45 {0 1 0 0} {-20 110}
     }
 } -returnCodes error -result {the model's conversion at 27.0 C ended with err}
 
+test model-figures-phase-stuck {a model whose phase does not follow its residue is refused} -body {
+    $standin eval {
+        proc model::convert {vvp params temp code residue} {
+            return [dict create count 229 err 0 cycles 733 phase 0.7]
+        }
+        model_fit::model_figures /run/model /root /run/model.params 27.0 229 0.45 {0 1 0 0} {-20 110}
+    }
+} -returnCodes error -match glob -result {the model's start phase 0.7 at residue 0.2500 misses 0.4500}
+
 interp delete $standin
+
+test ratio-rows {the transistors' ratio comes from the sweeps, the model's from the equations} -body {
+    set folder [file join [tcltest::temporaryDirectory] ratio_rows]
+    file mkdir $folder
+    set levels [model_fit::sweep_levels]
+    # flat sweeps of 1 uA charge and 0.8 uA discharge read 320 at any vref and capacitance
+    spill [file join $folder charge_27.txt] [join [lmap vc $levels {format "%g 1e-6" $vc}] \n]\n
+    spill [file join $folder discharge_27.txt] [join [lmap vc $levels {format "%g -0.8e-6" $vc}] \n]\n
+    set records [dict create 27 [dict create vref 0.42 cap 45e-12]]
+    set row [lindex [model_fit::ratio_rows $folder $typical $records {27}] 0]
+    list [lindex $row 0] [format %.3f [lindex $row 1]] \
+        [expr {abs([lindex $row 2] - [model_fit::front_count $typical 27 16]) < 1e-9}]
+} -result {27 320.000 1}
+
+test ratio-rows-missing {a temperature without its sweeps fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] ratio_rows]
+    model_fit::ratio_rows $folder $typical [dict create 30 [dict create vref 0.42 cap 45e-12]] {30}
+} -returnCodes error -match glob -result {no sweep at *charge_30.txt}

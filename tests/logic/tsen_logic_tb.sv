@@ -24,11 +24,12 @@ module tsen_logic_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // parameter file
-  string names[22] = '{"vbe1_r", "vg0", "eta", "rho", "vos_core", "rseg_r", "tc1", "tc2",
-                       "r1_segments", "r2_segments", "a_p", "a_p_tc", "a_v", "a_v_tc", "vamp",
-                       "g_p", "g_v", "cap", "vref_r", "vref_tc", "td_rise", "td_fall"};
-  real   values[22];
-  bit    found[22];
+  string names[26] = '{"vbe1_r", "vg0", "eta", "rho", "vos_core", "rseg_r", "tc1", "tc2",
+                       "r1_segments", "r2_segments", "a_p", "a_p_tc", "a_p_tc2", "a_p_tc3", "a_v",
+                       "a_v_tc", "a_v_tc2", "a_v_tc3", "vamp", "g_p", "g_v", "cap", "vref_r",
+                       "vref_tc", "td_rise", "td_fall"};
+  real   values[26];
+  bit    found[26];
 
   function automatic real param(input string name);
     foreach (names[i])
@@ -75,8 +76,9 @@ module tsen_logic_tb;
            - (param("eta") - 1.0) * vt * $ln(t / TR);
     dvbe = vt * $ln(8.0 * param("rho")) + param("vos_core");
     rseg = param("rseg_r") * (1.0 + param("tc1") * dt + param("tc2") * dt * dt);
-    ip = param("a_p") * (1.0 + param("a_p_tc") * dt) * dvbe / (param("r1_segments") * rseg);
-    iv = param("a_v") * (1.0 + param("a_v_tc") * dt) * (vbe1 + param("vamp"))
+    ip = param("a_p") * (1.0 + dt * (param("a_p_tc") + dt * (param("a_p_tc2") + dt * param("a_p_tc3")))) * dvbe / (param("r1_segments") * rseg);
+    iv = param("a_v") * (1.0 + dt * (param("a_v_tc") + dt * (param("a_v_tc2") + dt * param("a_v_tc3"))))
+         * (vbe1 + param("vamp"))
          / ((param("r2_segments") - (code - 16)) * rseg);
     cap = param("cap");
     gp = param("g_p");
