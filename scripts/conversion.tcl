@@ -8,6 +8,11 @@ measure::main {
     set count [dict get $result count]
     puts "count = $count"
     puts "cycles = [dict get $result cycles]"
+    if {[dict exists $record vref_pre] || [dict exists $record vref_dis]} {
+        set trips [measure::read_info [file join $folder conversion.txt] {vref_pre vref_dis}]
+        puts [format "vref_shift_mv = %.4f" \
+            [expr {1e3 * abs([dict get $trips vref_dis] - [dict get $trips vref_pre])}]]
+    }
     if {[dict get $result err]} {
         error "the conversion ended with err, count $count"
     }
