@@ -46,16 +46,4 @@ xno2 out2 out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xpo3 comp out2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xno3 comp out2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire estimates
-cw1 vref vss 5f
-cw2 tail vss 5f
-cw3 stage1_n vss 3f
-cw4 stage1 vss 3f
-cw5 stage2 vss 3f
-cw6 out1 vss 2f
-cw7 out2 vss 2f
-cw8 comp vss 5f
-cw9 vref_source vss 3f
-cw10 local_nbias vss 3f
-cw11 local_pbias vss 3f
 .ends tsen_comp

@@ -44,13 +44,4 @@ xmvk pvbe vbe_kick vbe_kick_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1
 * short, so that its current follows the core's and only this device limits the kick
 xmvkg vbe_kick_source nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire estimates
-cw1 cs vss 5f
-cw2 f1 vss 5f
-cw3 f2 vss 5f
-cw4 x1 vss 5f
-cw5 nbias vss 5f
-cw6 vbe_drain vss 5f
-cw9 vbe_detect vss 3f
-cw10 vbe_kick vss 3f
 .ends tsen_vamp

@@ -1,0 +1,363 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here paint.tcl]
+file mkdir build/layout
+cd build/layout
+load tsen_vamp
+
+# tap ring around an inner box, with met1 on the sides listed
+proc ring {kind x0 y0 x1 y1 sides} {
+    if {$kind eq "p"} { set diff psubdiff; set cont psc } else { set diff nsubdiff; set cont nsc }
+    set xa [expr {$x0 - 0.6}]; set xb [expr {$x1 + 0.6}]
+    set ya [expr {$y0 - 0.6}]; set yb [expr {$y1 + 0.6}]
+    foreach {side a b c d} [list s $xa $ya $xb $y0 n $xa $y1 $xb $yb w $xa $y0 $x0 $y1 e $x1 $y0 $xb $y1] {
+        rect $diff $a $b $c $d
+        if {$side in {s n}} {
+            set yc [expr {($b + $d) / 2.0}]
+            hline $cont $yc [expr {$a + 0.215}] [expr {$c - 0.215}] 0.17
+            hline locali $yc $a $c 0.33
+            if {$side in $sides} {
+                hline mcon $yc [expr {$a + 0.3}] [expr {$c - 0.3}] 0.17
+                hline metal1 $yc [expr {$a + 0.2}] [expr {$c - 0.2}] 0.37
+            }
+        } else {
+            set xc [expr {($a + $c) / 2.0}]
+            vline $cont $xc [expr {$b + 0.2}] [expr {$d - 0.2}] 0.17
+            vline locali $xc [expr {$b - 0.3}] [expr {$d + 0.3}] 0.33
+            if {$side in $sides} {
+                vline mcon $xc [expr {$b + 0.2}] [expr {$d - 0.2}] 0.17
+                vline metal1 $xc [expr {$b - 0.3}] [expr {$d + 0.3}] 0.37
+            }
+        }
+    }
+}
+
+# tap strip between two fingers
+proc strip {kind x y0 y1} {
+    if {$kind eq "p"} { set diff psubdiff; set cont psc } else { set diff nsubdiff; set cont nsc }
+    vline $diff $x $y0 $y1 0.5
+    vline $cont $x [expr {$y0 + 0.2}] [expr {$y1 - 0.2}] 0.17
+    vline locali $x [expr {$y0 - 0.3}] [expr {$y1 + 0.3}] 0.33
+}
+
+# met2 channels, one track for each group of nets
+set tracks [dict create]
+set taps [dict create]
+set stubs {}
+set risers {}
+proc channel {name ytop nets} {
+    global tracks
+    set y [expr {$ytop - 0.6}]
+    foreach group $nets {
+        foreach net $group { dict set tracks $name $net $y }
+        set y [expr {$y - 0.8}]
+    }
+}
+proc track {ch net} { global tracks; return [dict get $tracks $ch $net] }
+proc tap {ch net x} { global taps; dict lappend taps "$ch $net" $x }
+
+proc stub {ch net x y0 {w 0.23}} {
+    global stubs
+    set y1 [track $ch $net]
+    vline metal1 $x $y0 $y1 $w
+    via1 $x $y1
+    tap $ch $net $x
+    lappend stubs [list $x $y0 $y1 $net]
+}
+
+# met3 column between the same net's tracks in two channels
+proc join3 {net x ch0 ch1} {
+    global risers
+    set y0 [track $ch0 $net]
+    set y1 [track $ch1 $net]
+    via2 $x $y0
+    vline metal3 $x $y0 $y1 0.4
+    via2 $x $y1
+    tap $ch0 $net $x
+    tap $ch1 $net $x
+    lappend risers [list $x $y0 $y1 $net]
+}
+
+# one finger, diffusion bottom at yb, centred on x
+proc mos {name gen w l x yb} {
+    if {[string match *pfet* $gen]} { set s 0.18; set g0 0.205 } else { set s 0.155; set g0 0.16 }
+    set def [devdef $gen w $w l $l nf 1 guard 0 topc 1 botc 0]
+    place $name $def $x [expr {$yb + $w / 2.0 + $s}]
+    set top [expr {$yb + $w}]
+    return [dict create x $x l $l sx [expr {$x - $l / 2.0 - 0.145}] dx [expr {$x + $l / 2.0 + 0.145}] \
+        yb $yb top $top gy [expr {$top + $g0 + 0.115}]]
+}
+
+# dummy gate onto both strips
+proc tie {d} {
+    set top [dict get $d top]
+    set gy [dict get $d gy]
+    foreach side {sx dx} dir {1 -1} {
+        set xs [dict get $d $side]
+        rect metal1 [expr {$xs - $dir * 0.115}] [expr {$top - 0.3}] [expr {$xs + $dir * 0.5}] [expr {$gy + 0.115}]
+    }
+}
+
+# row of fingers {name gen w l left right gate}, strips to channel sdch and gates to gch
+proc row {devs x yb gap sdch gch} {
+    global placed gaps
+    set gaps {}
+    foreach dev $devs {
+        lassign $dev name gen w l sn dn gn
+        set half [expr {$l / 2.0 + 0.29}]
+        set x [expr {$x + $half}]
+        set d [mos $name $gen $w $l $x $yb]
+        dict set placed $name $d
+        stub $sdch $sn [dict get $d sx] [expr {$yb + 0.1}]
+        stub $sdch $dn [dict get $d dx] [expr {$yb + 0.1}]
+        if {$gn eq "tie"} {
+            tie $d
+        } else {
+            dict set placed $name gate [list $gch $gn]
+        }
+        set x [expr {$x + $half + $gap}]
+        lappend gaps [expr {$x - $gap / 2.0}]
+    }
+    set gaps [lrange $gaps 0 end-1]
+    return [expr {$x - $gap + 1.0}]
+}
+
+# a place is free when no stub or via of another net lies within 0.7 um on the way
+proc free {net x y0 y1} {
+    global stubs risers
+    foreach s [concat $stubs $risers] {
+        lassign $s sx sy0 sy1 snet
+        set dx [expr {abs($sx - $x)}]
+        if {$dx >= 0.7 || ($snet eq $net && $dx < 0.01)} continue
+        if {max($sy0, $sy1) > min($y0, $y1) - 0.3 && min($sy0, $sy1) < max($y0, $y1) + 0.3} { return 0 }
+    }
+    return 1
+}
+
+# gate stubs after all rows, each at the first free place along its gate
+proc gates {} {
+    global placed
+    dict for {name d} $placed {
+        if {![dict exists $d gate]} continue
+        lassign [dict get $d gate] ch net
+        set x [dict get $d x]
+        set y0 [expr {[dict get $d gy] - 0.1}]
+        set y1 [track $ch $net]
+        set span [expr {max(0.0, [dict get $d l] / 2.0 - 0.25)}]
+        set done 0
+        foreach off {0 0.7 -0.7 1.4 -1.4 2.1 -2.1 2.8 -2.8 3.5 -3.5 5 -5 7 -7} {
+            if {abs($off) > $span} continue
+            if {[free $net [expr {$x + $off}] $y0 $y1]} {
+                stub $ch $net [expr {$x + $off}] $y0
+                set done 1
+                break
+            }
+        }
+        if {!$done} { error "no free place for the gate stub of $name" }
+    }
+}
+
+set placed [dict create]
+set P sky130_fd_pr__pfet_01v8_lvt
+set N sky130_fd_pr__nfet_01v8_lvt
+set Pk sky130_fd_pr__pfet_01v8
+set Nk sky130_fd_pr__nfet_01v8
+
+# vertical plan, from the vss rail up
+set D {nbias vss f1 f2 vbe_detect vbe_kick_source vbe_kick x1 pvbe}
+set C {cs f1 f2 nbias ncas vbe_kick vbe_detect}
+set B {vdd {rp vbe_sense} cs nbias x1 pvbe vbe_detect vbe_kick fb ve1}
+set A {vdd vbe_drain rtop pbias pcas x1 pvbe vbe_detect}
+set T {pvbe pcas}
+proc height {nets} { return [expr {0.6 + 1.2 + [llength $nets] * 0.8 + 0.6}] }
+
+set yrail 2.0
+set chDtop [expr {$yrail + 0.6 + [llength $D] * 0.8 + 0.6}]
+channel D $chDtop $D
+set r4y0 [expr {$chDtop + 1.2}]
+set r4yb [expr {$r4y0 + 0.8}]
+set r4y1 [expr {$r4yb + 10 + 0.5 + 0.8}]
+set chCtop [expr {$r4y1 + [height $C]}]
+channel C $chCtop $C
+set r3y0 [expr {$chCtop + 1.2}]
+set r3yb [expr {$r3y0 + 0.8}]
+set r3y1 [expr {$r3yb + 5 + 0.5 + 0.8}]
+set chBtop [expr {$r3y1 + [height $B]}]
+channel B $chBtop $B
+set r2y0 [expr {$chBtop + 1.2}]
+set r2yb [expr {$r2y0 + 0.8}]
+set r2y1 [expr {$r2yb + 40 + 0.5 + 0.8}]
+set chAtop [expr {$r2y1 + [height $A]}]
+channel A $chAtop $A
+set r1y0 [expr {$chAtop + 1.2}]
+set r1yb [expr {$r1y0 + 0.8}]
+set r1y1 [expr {$r1yb + 80 + 0.5 + 0.8}]
+set chTtop [expr {$r1y1 + [height $T]}]
+channel T $chTtop $T
+set yvdd [expr {$chTtop + 1.4}]
+
+# output device beside its cascodes
+set x0 2.0
+set x1e [row [list \
+    [list xmvbe_0 $P 80 20 vdd vbe_drain pvbe] [list xmvbe_1 $P 80 20 vbe_drain vdd pvbe] \
+    [list xmvbec_0 $P 80 4 vbe_drain rtop pcas] [list xmvbec_1 $P 80 4 rtop vbe_drain pcas] \
+    [list xmvbe_2 $P 80 20 vdd vbe_drain pvbe] [list xmvbe_3 $P 80 20 vbe_drain vdd pvbe] \
+    ] [expr {$x0 + 1.0}] $r1yb 1.3 A T]
+set gaps1 $gaps
+
+# tail, sink reference, load and sense devices
+set x2e [row [list \
+    [list xmtail $P 40 20 vdd cs pbias] [list xmref $P 40 20 rp vdd pbias] \
+    [list xmrefc $P 10 4 rp nbias pcas] \
+    [list xml1 $P 10 10 x1 vdd x1] [list xml2 $P 10 10 vdd pvbe x1] \
+    [list xmvs $P 15 2.5 vdd vbe_sense pvbe] [list xmvsc $P 10 1 vbe_sense vbe_detect pcas] \
+    [list xmvi1p $Pk 0.42 1 vdd vbe_kick vbe_detect] \
+    ] [expr {$x0 + 1.0}] $r2yb 1.3 B A]
+set gaps2 $gaps
+
+# input pair abba in its own well on cs, dummies at both ends
+set x3e [row [list \
+    [list dmin_0 $P 5 16 cs cs tie] \
+    [list xmin1_0 $P 5 16 f1 cs fb] [list xmin2_0 $P 5 16 cs f2 ve1] \
+    [list xmin2_1 $P 5 16 f2 cs ve1] [list xmin1_1 $P 5 16 cs f1 fb] \
+    [list dmin_1 $P 5 16 cs cs tie] \
+    ] [expr {$x0 + 1.0}] $r3yb 1.3 C B]
+set gaps3 $gaps
+
+# sinks, folding cascodes and start-up kick
+# The kick's source device is drawn as two fingers of w 10, which keeps the row 10 um high.
+set x4e [row [list \
+    [list xmnref $Nk 10 20 nbias vss nbias] \
+    [list xmsink1 $Nk 10 20 f1 vss nbias] [list xmsink2 $Nk 10 20 vss f2 nbias] \
+    [list xmfc1 $N 2 4 f1 x1 ncas] [list xmfc2 $N 2 4 pvbe f2 ncas] \
+    [list xmvr $Nk 10 20 vss vbe_detect nbias] \
+    [list xmvkg_0 $Nk 10 0.5 vss vbe_kick_source nbias] [list xmvkg_1 $Nk 10 0.5 vbe_kick_source vss nbias] \
+    [list xmvk $Nk 0.42 8 vbe_kick_source pvbe vbe_kick] [list xmvi1n $Nk 0.42 1 vss vbe_kick vbe_detect] \
+    ] [expr {$x0 + 1.0}] $r4yb 1.3 D C]
+set gaps4 $gaps
+
+# joins between channels in met3, each just right of the rows it passes
+set order {T A B C D}
+set edges [list $x1e $x2e $x3e $x4e]
+set columns {}
+foreach {net ch0 ch1} {
+    pvbe T A  pcas T A  x1 A B  pvbe A B  vbe_detect A B  x1 B D  pvbe B D
+    vbe_detect B C  nbias B C  cs B C  vbe_kick B C
+    vbe_detect C D  nbias C D  f1 C D  f2 C D  vbe_kick C D
+} {
+    set xj 0
+    foreach edge [lrange $edges [lsearch $order $ch0] [expr {[lsearch $order $ch1] - 1}]] {
+        set xj [expr {max($xj, $edge + 2.0)}]
+    }
+    set y0 [track $ch1 $net]
+    set y1 [track $ch0 $net]
+    while 1 {
+        set clear 1
+        foreach c $columns {
+            lassign $c cx cy0 cy1
+            if {abs($cx - $xj) < 1.0 && $y0 < $cy1 + 1.0 && $y1 > $cy0 - 1.0} { set clear 0; break }
+        }
+        if {$clear} break
+        set xj [expr {$xj + 1.0}]
+    }
+    join3 $net $xj $ch0 $ch1
+    lappend columns [list $xj $y0 $y1]
+}
+set xj [tcl::mathfunc::max {*}[lmap c $columns {lindex $c 0}]]
+set xmax [expr {$xj + 0.5}]
+
+gates
+
+# wells and rings
+rect nwell [expr {$x0 - 0.9}] [expr {$r1y0 - 0.9}] [expr {$x1e + 0.9}] [expr {$r1y1 + 0.9}]
+ring n $x0 $r1y0 $x1e $r1y1 {w e}
+rect nwell [expr {$x0 - 0.9}] [expr {$r2y0 - 0.9}] [expr {$x2e + 0.9}] [expr {$r2y1 + 0.9}]
+ring n $x0 $r2y0 $x2e $r2y1 {w e}
+rect nwell [expr {$x0 - 0.9}] [expr {$r3y0 - 0.9}] [expr {$x3e + 0.9}] [expr {$r3y1 + 0.9}]
+ring n $x0 $r3y0 $x3e $r3y1 {w e}
+ring p $x0 $r4y0 $x4e $r4y1 {w e}
+foreach x $gaps1 { strip n $x $r1y0 $r1y1 }
+foreach x $gaps2 { strip n $x $r2y0 $r2y1 }
+foreach x $gaps3 { strip n $x $r3y0 $r3y1 }
+foreach x $gaps4 { strip p $x $r4y0 $r4y1 }
+
+# vdd rail and west spine, vss rail
+set xw [expr {$x0 - 0.3}]
+hline metal2 [expr {$yvdd + 1.0}] 0 $xmax 2.0
+vline metal1 $xw [track B vdd] [expr {$yvdd + 1.0}] 0.37
+foreach ch {A B} { via1 $xw [track $ch vdd]; tap $ch vdd $xw }
+via1 $xw [expr {$yvdd + 1.0}]
+foreach x [list [expr {$x1e + 0.3}]] {
+    vline metal1 $x [track A vdd] [expr {$yvdd + 1.0}] 0.37
+    via1 $x [track A vdd]
+    via1 $x [expr {$yvdd + 1.0}]
+    tap A vdd $x
+}
+stub B vdd [expr {$x2e + 0.3}] $r2y0 0.37
+hline metal2 [expr {$yrail / 2.0 + 0.2}] 0 $xmax $yrail
+foreach x [list $xw [expr {$x4e + 0.3}]] {
+    vline metal1 $x 0.5 $r4y0 0.37
+    via1 $x 1.2
+    via1 $x [track D vss]
+    tap D vss $x
+}
+foreach x [list $xw [expr {$x3e + 0.3}]] {
+    stub C cs $x $r3y0 0.37
+}
+
+# met2 tracks, with no two nets meeting on a shared one
+set spans [dict create]
+dict for {key xs} $taps {
+    lassign $key ch net
+    set y [track $ch $net]
+    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {![dict exists $spans "$ch $y"]} { dict set spans "$ch $y" {} }
+    foreach other [dict get $spans "$ch $y"] {
+        lassign $other a b n
+        if {$xa < $b + 0.6 && $xb > $a - 0.6} { error "$net meets $n on a shared track" }
+    }
+    dict lappend spans "$ch $y" [list $xa $xb $net]
+    hline metal2 $y $xa $xb 0.3
+
+    # vias less than 1 um apart leave a notch between their pads, which is filled
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 1.0} { rect metal2 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$b + 0.2}] [expr {$y + 0.2}] }
+    }
+}
+
+# stubs of different nets kept apart
+set n [llength $stubs]
+for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $stubs $i] xa a0 a1 na
+    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+        lassign [lindex $stubs $j] xb b0 b1 nb
+        if {$na eq $nb || abs($xa - $xb) >= 0.7} continue
+        if {max($a0, $a1) > min($b0, $b1) - 0.3 && min($a0, $a1) < max($b0, $b1) + 0.3} {
+            error "$na at $xa crosses $nb at $xb"
+        }
+    }
+}
+
+# ports
+proc pin {name layer x y n} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $n
+}
+proc trackpin {name ch n} {
+    global taps
+    pin $name metal2 [lindex [lsort -real [dict get $taps "$ch $name"]] 0] [track $ch $name] $n
+}
+pin vdd metal2 [expr {$xmax / 2.0}] [expr {$yvdd + 1.0}] 1
+pin vss metal2 [expr {$xmax / 2.0}] [expr {$yrail / 2.0 + 0.2}] 2
+trackpin ve1 B 3
+trackpin pbias A 4
+trackpin pcas A 5
+trackpin ncas C 6
+trackpin fb B 7
+trackpin rtop A 8
+trackpin pvbe A 9
+
+gds write tsen_vamp.gds
+quit -noprompt
