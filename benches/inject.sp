@@ -24,11 +24,15 @@ rrst rst_drive rst 1k
 ccomp comp 0 3f
 vvc vc 0 ac 1 pwl(0 {vlow} 9u {vlow} 10u {vhigh} 20u {vhigh})
 
+* The injected charge is some 1e-5 of the charge that flows in the windows. Trapezoidal
+* integration rings in the current of the source that holds vc on 45 pF, and the window means
+* take the ringing for charge, so the bench integrates by Gear. The options sit on a dot line,
+* because reset drops those set in the control block.
+.option reltol=1e-6 abstol=1e-15 chgtol=1e-18 method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
-* the injected charge is some 1e-5 of the charge that flows in the windows
-option reltol=1e-6 abstol=1e-15 chgtol=1e-18
 op
 let supply = v(vdd)
 set high = "$&supply"

@@ -33,7 +33,6 @@ xpv_2 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=
 xpv_3 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xpvc_0 sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xpvc_1 sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-cw18 vcopy_drain vss 5f
 xnci sink_gate ncas_local sink_diode vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xnd sink_diode sink_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
@@ -74,21 +73,4 @@ xpr1 rst_n rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xnr1 rst_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpr2 rst_gate rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnr2 rst_gate rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* wire estimates
-cw1 psource vss 5f
-cw2 pout vss 3f
-cw3 pdump vss 3f
-cw4 nsource vss 5f
-cw5 nout vss 3f
-cw6 ndump vss 3f
-cw7 sink_gate vss 10f
-cw8 sink_diode vss 3f
-cw9 ncas_local vss 5f
-cw11 chg_gate_vc vss 2f
-cw12 chg_gate_dump vss 2f
-cw13 dis_gate_vc vss 2f
-cw14 dis_gate_dump vss 2f
-cw15 rst_gate vss 2f
-cw16 vc vss 20f
 .ends tsen_steer
