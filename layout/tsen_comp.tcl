@@ -164,10 +164,12 @@ set Pk sky130_fd_pr__pfet_01v8
 set Nk sky130_fd_pr__nfet_01v8
 
 # vertical plan, from the vss rail up
+# vref's tracks lie beside quiet nets only. Beside stage2, which swings rail to rail, they took
+# 7 fF of coupling, and each decision left vref 0.4 to 0.6 mV off at the PREDISCHARGE trip.
 set C {local_nbias vss local_pbias stage1_n stage1 stage2 out1 out2 comp}
 set B {vref vref_source vss local_nbias stage1_n stage1 stage2 out1 out2}
-set A {vdd vref local_nbias tail local_pbias stage1_n stage1 stage2 out1 out2 comp}
-set T {pbias local_pbias vc vref stage2 out1 out2}
+set A {vref vdd local_nbias tail local_pbias stage1_n stage1 stage2 out1 out2 comp}
+set T {stage2 out1 out2 local_pbias pbias vref vc}
 proc height {nets} { return [expr {0.6 + 1.2 + [llength $nets] * 0.8 + 0.6}] }
 
 set yrail 2.0
@@ -271,14 +273,15 @@ foreach {net ch0 ch1} {
     while 1 {
         set clear 1
         foreach c $columns {
-            lassign $c cx cy0 cy1
-            if {abs($cx - $xj) < 1.0 && $y0 < $cy1 + 1.0 && $y1 > $cy0 - 1.0} { set clear 0; break }
+            lassign $c cx cy0 cy1 cnet
+            set gap [expr {"vref" in [list $net $cnet] ? 3.0 : 1.0}]
+            if {abs($cx - $xj) < $gap && $y0 < $cy1 + 1.0 && $y1 > $cy0 - 1.0} { set clear 0; break }
         }
         if {$clear} break
         set xj [expr {$xj + 1.0}]
     }
     join3 $net $xj $ch0 $ch1
-    lappend columns [list $xj $y0 $y1]
+    lappend columns [list $xj $y0 $y1 $net]
 }
 set xj [tcl::mathfunc::max {*}[lmap c $columns {lindex $c 0}]]
 set xmax [expr {$xj + 0.5}]
