@@ -1,5 +1,4 @@
 SHELL := /bin/bash
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup rtl test netlists convert cubic check signoff clean layout layout-plot
 
@@ -55,9 +54,7 @@ build/model/tsen_model.vvp: model/tsen_model.sv rtl/tsen_ctrl.sv model/tsen_mode
 	$(IVERILOG) -o $@ $^
 
 signoff: setup rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
-	done; \
+	@status=0; bash scripts/signoff.sh || status=1; \
 	echo "open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
@@ -83,8 +80,11 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -f $@ || (tail -20 build/layout/$*.log; exit 1)
 
+# the drawn blocks side by side, drawn from the built GDS
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/tsen_core.gds doc/tsen_core_layout.png
+	mkdir -p build/layout/plot
+	$(PYTHON_EXE) layout/plot.py build/layout/plot/tsen_blocks.png $(DRAWN:%=build/layout/%.gds)
+	cp build/layout/plot/tsen_blocks.png doc/tsen_blocks_layout.png
 
 clean:
 	rm -rf build
