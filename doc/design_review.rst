@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, and a reading of the first circuit added cases 12 to 16. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, a reading of the first circuit added cases 12 to 16, and the review of the plan beyond the specification (every block drawn) added cases 17 to 19. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 13
      - The 0 V loop-break source of the stability bench sat inside the product netlist of tsen_vbe, which fails LVS once the block is drawn.
      - minor
-     - The generator types out the product block with one feedback net and a bench variant (tsen_vbe_loop with tsen_top_loop) that holds the break.
-     - ``tests/netlists.test`` (no source in a product netlist, generated netlists equal their generator's output); ``loop`` reads 68.64 deg at tt, -20 C after the move, in the schematic run of commit 856df3b and in the CI run of commit 91e6c32 on the extracted core. The output of the run before the move was not kept, so the figure before it can't be traced.
+     - The block is split at its feedback net into tsen_vamp and tsen_r2, and the loop bench wires the blocks itself with its injection source between them on fb. The bench copies that first held the break are gone.
+     - ``tests/netlists.test`` (no source in a product netlist, the loop bench wired as tsen_top but for fb, generated netlists equal their generator's output). ``loop`` and ``tempsweep`` at tt gave the same phase margin (68.64 deg at -20 C) and the same counts to the digit before and after the split (``signoff sim signoff/tsen.toml loop`` and ``tempsweep``, commits c0f2bc2 and 8de448c, 2026-12-25, extracted core, other blocks as schematics).
    * - 14
      - The start-up bench probed the core alone. With P_vbe probed too, the pvbe kick fired during a 1 ms ramp before the core ran, drove pvbe to vss, and the branch was still 312 % off at tt and 393 % at slow_cold (-20 C) 50 us after the ramp (``signoff sim signoff/tsen.toml startup``, 2026-12-25, whose output was not kept, so these figures can't be traced).
      - blocking
@@ -92,3 +92,18 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - minor
      - The generators sit beside their netlists in ``circuit/``, and ``make netlists`` types them out again.
      - ``tests/netlists.test``.
+   * - 17
+     - model_agreement rested on the start residue. At fast_hot, 110 C the transistors' ratio was 385.83 and the model's 384.64, and the model bench converted at residue 0, so a transistor conversion reading 386 would have failed the row.
+     - blocking
+     - The model bench measures the start phase of its own transistor conversion and converts the model at that phase. It also computes the transistors' front-end ratio from its own sweeps at every 10 C and compares the model's with it. The copies' gain that rises at the hot end is carried by a cubic in temperature (the failures list).
+     - ``model`` at every corner (rows model_agreement and the own row model_ratio_agreement, at most 0.5 code). ``tests/measure.test`` reads the start phase of a waveform with the trip before and after a clock edge and refuses one with no trip, and ``tests/model.test`` checks that the model's start phase falls by its residue.
+   * - 18
+     - The locked block rows do not test what the layouts must get right: a tap one segment off passes the resolution row, the supply bench never switches, the count ignores the comparator by design, and C barely enters rescorner.
+     - major
+     - Own rows in each block configuration, on the extracted block.
+     - ``trimsteps`` (every step 0.42 to 0.52 % of N) in the tsen_r2 configuration, ``inject`` (at most 14 fC) in tsen_steer's, vref at both trips (at most 0.25 mV) in tsen_comp's, ``capacitance`` (within 2 %, coupling under 1 fF) in tsen_cap's. Each reader has a test with a known answer in ``tests/measure.test``.
+   * - 19
+     - Five more configurations, each with single-threaded DRC, LVS and extraction and rows at three corners, put CI past 30 minutes.
+     - major
+     - ``make check`` runs the block configurations beside the sensor's, one core each, and the comparator's configuration converts from the settled operating point (105 us instead of 171 us).
+     - CI wall time of each configuration in the README.

@@ -127,3 +127,28 @@ Start residue of the model
 --------------------------
 
 The model first placed the start residue at the end of RESET, raising vc by a fraction of one discharge cycle. That moves the PRECHARGE crossing by the fraction times Ivbe/Iptat of a clock period, so whenever a clock edge fell inside that sweep the overshoot after PREDISCHARGE jumped by 1 - Iptat/Ivbe of a code, and some starts were met twice while others were never met. With the hand-fitted typical part at -20 C, 64 residues from 0 to 63/64 gave the upper count 35 times where the front-end ratio of 171.297 calls for 19 (model at commit ff95068, run by a scratch script whose output was not kept). The residue now raises the level at which PREDISCHARGE starts, whose slope is Ivbe, so it moves that crossing by exactly the fraction of a clock period. The same sweep then gives 19 (model, ``tests/model.test``, commit 9b4fedf, where the test asks for 19 within one).
+
+Gain of the output copies at the hot end
+----------------------------------------
+
+At ff, 1.98 V the transistors' front-end ratio at 110 C stood 1.19 codes above the fitted model (385.83 against 384.64, CI run of commit c0f2bc2), and the excess grew faster with temperature than the model's linear gain terms allow. A DC deck at fast_hot with vc held at 0.7 V (the blocks other than the core as schematics, 2026-12-25, run by hand and not kept, so its figures can't be traced) split it up. The PTAT copy ran 0.48 % above the core's diode at -20 C, 0.40 % at 27 C and 0.58 % at 110 C, and the b side of the core mirror 0.10, 0.17 and 0.49 % above the a side. The copy's source node sat 3.4 mV below the diode's at -20 C and 8.7 mV at 110 C. At ff and 110 C the mirror runs at a source-drain voltage of only 0.136 V, about 4 VT, where a weak-inversion current still follows exp(-VSD/VT). The cascodes above the mirror devices have their drains at different voltages (pbias, ng, pout), and their drain-induced barrier lowering moves the mirror devices' source-drain voltages apart by a few millivolts, most at the hot end. Leakage was the smaller part. With every junction area set to zero the ratio at 110 C fell by 0.19 code (385.90 to 385.71), and the off switches and junctions on vc leaked 45 pA against a current of 1.3 uA. No leakage path carried enough of the excess to be worth a change in the circuit. The model carries the excess instead. Its output gains are cubic in temperature, fitted from output sweeps at all fifteen temperatures of the model bench, and the bench compares the model's front-end ratio with the transistors' at every 10 C (row model_ratio_agreement). A quadratic left the model 0.63 code low at 110 C, and the cubic leaves 0.32 code (``signoff sim signoff/tsen.toml model --corner fast_hot``, commit 6507068 with the blocks other than the core as schematics, 2026-12-25). A larger source-drain voltage on the mirror would take the excess out at its cause, but the headroom at slow_cold does not allow it with the present core.
+
+Ringing in the injected-charge bench
+------------------------------------
+
+The first injected-charge bench read 150 fC at tt and 123 to 164 fC over the corners on the drawn steering block (``signoff sim signoff/tsen_steer.toml inject``, commit 6dc2f9f, 2026-12-25), against 7.4 fC on the schematic. Under trapezoidal integration the current of the source that holds vc on the 45 pF capacitor rang after each edge, between +1.4 and -3.4 uA around its mean of -1.0 uA, and the settled means of the window took the ringing for charge. The bench now integrates by Gear, set on a dot line because reset drops options set in the control block, and reads 2.5 to 3.8 fC over the corners on the same layout.
+
+Metal4 over the capacitor's top plate
+-------------------------------------
+
+The first drawing of tsen_cap took the generator's default top-plate contact, which covers the plate with metal4. Magic counts metal4 to metal3 capacitance even where the MIM lies between them, so vc carried 2.17 pF more than the schematic, nearly 5 %. A top-plate contact stripe of 0.9 um (``ccov 3``) brings the array to 0.54 % above the schematic at tt. Without a substrate tap the uncovered capm also showed 30 fF to an untied substrate, so a tap strip ties the substrate to vss. The figures are from the checks made while drawing (``signoff extract signoff/tsen_cap.toml``, 2026-12-25, output not kept).
+
+Contact heads of a resistor drawn in segments
+---------------------------------------------
+
+The comparator's two res_high_po resistors of L 107 are drawn as two segments each, because one body does not fit beside the diode row. Each segment brings its own contact head of about 0.7 kOhm, so segments of L 53.5 read 0.9 % high. They are drawn at L 53.0, and the extracted chain reads 214.78 kOhm against the schematic's 214.84 kOhm at 27 C. The figures are from the checks made while drawing (2026-12-25, output not kept).
+
+vref kicked through the comparator's wiring
+-------------------------------------------
+
+The first drawing of tsen_comp put vref's met2 tracks beside those of stage2, which swings rail to rail at every decision, and beside the local bias lines. vref took 7.3 fF from stage2 and 10 fF from the bias lines, and at the PREDISCHARGE trip, 1.6 us after the PRECHARGE decision, it had not settled: vref stood 0.36 mV (tt), 0.63 mV (slow_cold) and 0.12 mV (fast_hot) apart between the two trips, against 0.25 mV (``signoff run signoff/tsen_comp.toml``, commit 45fcbbe, 2026-12-25). The schematic gives 0.04 mV at tt. With the extracted couplings from vref to every net but vss, vdd and vref_source moved to vss in a scratch copy, the extraction gave 0.03 mV, which placed the fault on the wiring. vref's tracks now lie beside quiet nets only and its met3 joins keep 3 um from any other, which leaves 2.4 fF to stage2, and the shift reads at most 0.14 mV, at slow_cold (``signoff run signoff/tsen_comp.toml``, commit 0629cf4, 2026-12-25).

@@ -118,3 +118,19 @@ test simulate-command {an unknown control command fails} -body {
     simulate [file join [tcltest::temporaryDirectory] command] \
         "* unknown command\nv1 in 0 dc 1.8\nr1 in 0 1k\n.control\nop\nwrdat out.txt v(in)\n.endc\n.end\n"
 } -returnCodes error -match glob -result {ngspice failed in *wrdat*}
+
+# a block configuration gives its one block; the rest of the top level comes from circuit/
+test top-cells-fill {the blocks that signoff does not give are read from their schematics} -body {
+    set given ".subckt tsen_cap vc vss\nXC0 vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n.ends\n"
+    set cells [top_cells $root $given]
+    list [regexp -all -line {^\.subckt tsen_cap } $cells] [regexp -all -line {^\.subckt tsen_vamp } $cells] \
+        [regexp -all -line {^\.subckt tsen_r2 } $cells] [regexp -all -line {^\.subckt tsen_core } $cells]
+} -result {1 1 1 1}
+
+test top-cells-all-given {a netlist that holds every block is left as it is} -body {
+    set given {}
+    foreach block {core vamp r2 steer cap comp} {
+        append given ".subckt tsen_$block a b\n.ends\n"
+    }
+    expr {[top_cells $root $given] eq $given}
+} -result 1
