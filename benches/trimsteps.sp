@@ -18,7 +18,7 @@ let cap_vc = abs(imag(i(vvc))) / (2 * pi * 100k)
 echo "cap $&cap_vc" >> frontend.txt
 
 alter vchg dc = $high
-dc vvc 0.3 1.3 0.1
+dc vvc 0.3 1.3 0.2
 wrdata charge.txt i(vvc)
 alter vchg dc = 0
 alter vdis dc = $high
@@ -35,7 +35,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vtrim2 dc = $&b2 * $high
   alter vtrim3 dc = $&b3 * $high
   alter vtrim4 dc = $&b4 * $high
-  dc vvc 0.3 1.3 0.1
+  dc vvc 0.3 1.3 0.2
   wrdata discharge_{$code}.txt i(vvc)
 end
 .endc

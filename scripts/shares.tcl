@@ -17,13 +17,13 @@ set groups {
     {core "nmos pair" xmna} {core "nmos pair" xmnb}
     {core "nmos pair cascodes" xmnac} {core "nmos pair cascodes" xmnbc}
     {steer "ptat copy" xp1} {steer "ptat copy" xp2}
-    {vbe "vbe/r pmos pair" xmvbe} {vbe "vbe/r pmos pair" xmvbec}
+    {vamp "vbe/r pmos pair" xmvbe} {vamp "vbe/r pmos pair" xmvbec}
     {steer "vbe/r pmos pair" xpv} {steer "vbe/r pmos pair" xpvc}
     {steer "nmos sink mirror" xnd} {steer "nmos sink mirror" xn1}
     {steer "nmos sink mirror" xnci} {steer "nmos sink mirror" xn2}
-    {vbe "amplifier offset" xmin1} {vbe "amplifier offset" xmin2}
-    {vbe "amplifier offset" xmsink1} {vbe "amplifier offset" xmsink2}
-    {vbe "amplifier offset" xml1} {vbe "amplifier offset" xml2}
+    {vamp "amplifier offset" xmin1} {vamp "amplifier offset" xmin2}
+    {vamp "amplifier offset" xmsink1} {vamp "amplifier offset" xmsink2}
+    {vamp "amplifier offset" xml1} {vamp "amplifier offset" xml2}
 }
 
 measure::main {

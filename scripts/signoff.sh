@@ -11,9 +11,9 @@ for config in signoff/*.toml; do
     case $config in *.limits.toml|"$sensor") continue ;; esac
     blocks+=("$config")
 done
-# the blocks' runs are short beside the sensor's, so they take one core each and share what
-# the sensor leaves
-sensor_cores=$(( cores > 4 ? cores - 3 : 1 ))
+# the blocks' runs are short beside the sensor's, so they take one core each and share the
+# machine with it
+sensor_cores=$(( cores > 2 ? cores - 1 : 1 ))
 block_cores=1
 
 mkdir -p build/logs
