@@ -21,22 +21,55 @@ The count depends on neither the absolute value of the resistors, nor the capaci
    * - block
      - function
    * - tsen_core
-     - Self-biased ΔVBE core. Q1 and eight Q8 (pnp_05v5_W3p40L3p40) in a common-centroid array, a cascoded nfet_01v8_lvt pair that holds the top of R1 at VBE1, a cascoded pfet_01v8_lvt mirror in weak inversion (W 320 L 20 a side), the cascode biases and a current-sensing start-up. Drawn in Magic from the kit's device generators.
-   * - tsen_vbe
-     - Folded-cascode amplifier with a pfet_01v8_lvt input pair that forces VBE1 across the selected length of R2, the cascoded output device P_vbe, the R2 string with 32 taps and a 5-bit tap multiplexer.
+     - Self-biased ΔVBE core. Q1 and eight Q8 (pnp_05v5_W3p40L3p40) in a common-centroid array, a cascoded nfet_01v8_lvt pair that holds the top of R1 at VBE1, a cascoded pfet_01v8_lvt mirror in weak inversion (W 320 L 20 a side), the cascode biases and a current-sensing start-up.
+   * - tsen_vamp
+     - Folded-cascode amplifier with a pfet_01v8_lvt input pair that forces VBE1 onto the selected tap of R2 through the cascoded output device P_vbe.
+   * - tsen_r2
+     - The R2 string of 227 segments with 32 taps, and a 5-bit tap multiplexer with its trim inverters.
    * - tsen_steer
      - Cascoded PTAT source and VBE/R sink, switches that steer each current either into vc or into a dump node, and the reset switch from vc to vss.
    * - tsen_cap
-     - 25 cap_mim_m3_1 units of 30 x 30 um, 45 pF.
+     - 25 cap_mim_m3_1 units of 30 x 30 um inside a ring of dummy units, 45 pF.
    * - tsen_comp
      - Two-stage open-loop comparator with a PMOS input pair and its own trip level vref of 0.35 to 0.45 V.
    * - tsen_ctrl
      - Synthesisable SystemVerilog controller: two-flop synchroniser on comp, sequencer, 9-bit counter and result register.
 
-.. image:: tsen_core_layout.png
-   :alt: layout of tsen_core
+Every analog block is drawn in Magic from the kit's device generators. From the left: tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_comp and tsen_cap.
 
-The core measures 230.00 x 202.50 um.
+.. image:: tsen_blocks_layout.png
+   :alt: layout of the six analog blocks
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 30
+
+   * - block
+     - size (um)
+     - area (um²)
+   * - tsen_core
+     - 230.00 x 202.50
+     - 46,575
+   * - tsen_vamp
+     - 128.00 x 193.00
+     - 24,704
+   * - tsen_r2
+     - 83.23 x 174.99
+     - 14,565
+   * - tsen_steer
+     - 222.40 x 196.80
+     - 43,768
+   * - tsen_comp
+     - 54.82 x 176.30
+     - 9,665
+   * - tsen_cap
+     - 231.86 x 236.40
+     - 54,812
+   * - analog blocks
+     -
+     - 194,089
+
+The blocks are not yet placed in one top cell, so the total holds no wiring between them.
 
 Pins
 ----

@@ -15,8 +15,8 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
   Q1 + 8 x Q8, R1, NMOS pair,  |                                |
   PMOS mirror, start-up        | ve1                            |
                                v                                v
-                    tsen_vbe: amplifier, P_vbe, R2 taps   trim[4:0]
-                               | pvbe
+                    tsen_vamp: amplifier, P_vbe  <-- fb --  tsen_r2: R2 taps, tap mux <-- trim[4:0]
+                               | pvbe  \-- rtop -------------->^
                                v
                     tsen_steer: PTAT source, VBE/R sink, reset switch
                                | vc               ^ chg dis rst
@@ -25,16 +25,20 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
                     tsen_comp: vc against vref --comp--^   ^ clk rst_n start
 ```
 
-| block | file | contents |
-| --- | --- | --- |
-| tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 for the 1:8 pair and two more under the cascode biases, R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up |
-| tsen_vbe | `circuit/tsen_vbe.spice` (typed out by `circuit/tsen_vbe.tcl`) | folded-cascode amplifier with a pfet_01v8_lvt input pair, cascoded P_vbe, R2 string with 32 taps and a 5-bit tap mux, pvbe start-up |
-| tsen_steer | `circuit/tsen_steer.spice` | cascoded PTAT source and VBE/R sink, steering switches with dump nodes, reset switch, control buffers |
-| tsen_cap | `circuit/tsen_cap.spice` (typed out by `circuit/tsen_cap.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um |
-| tsen_comp | `circuit/tsen_comp.spice` | two-stage open-loop comparator with PMOS input and its own vref of 0.35 to 0.45 V |
-| tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, result register (41 flops, 180 sky130_fd_sc_hd cells) |
+| block | file | contents | drawn by | size (um) | area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 for the 1:8 pair and two more under the cascode biases, R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up | `layout/tsen_core.tcl` | 230.00 x 202.50 | 46,575 |
+| tsen_vamp | `circuit/tsen_vamp.spice` | folded-cascode amplifier with a pfet_01v8_lvt input pair, sink bias, P_vbe (four fingers W 80 L 20) and its cascode onto rtop, pvbe start-up | `layout/tsen_vamp.tcl` | 128.00 x 193.00 | 24,704 |
+| tsen_r2 | `circuit/tsen_r2.spice` (typed out by `circuit/tsen_r2.tcl`) | R2 string of 227 unit segments from rtop to vss with 32 taps, trim inverters, 5-level tap mux onto fb | `layout/tsen_r2.tcl` | 83.23 x 174.99 | 14,565 |
+| tsen_steer | `circuit/tsen_steer.spice` | cascoded PTAT source and VBE/R sink, steering switches with dump nodes, reset switch, control buffers | `layout/tsen_steer.tcl` | 222.40 x 196.80 | 43,768 |
+| tsen_comp | `circuit/tsen_comp.spice` | two-stage open-loop comparator with PMOS input and its own vref of 0.35 to 0.45 V | `layout/tsen_comp.tcl` | 54.82 x 176.30 | 9,665 |
+| tsen_cap | `circuit/tsen_cap.spice` (typed out by `circuit/tsen_cap.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um inside a ring of 24 dummy units | `layout/tsen_cap.tcl` | 231.86 x 236.40 | 54,812 |
+| analog blocks | | | | | 194,089 |
+| tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, result register (41 flops, 180 sky130_fd_sc_hd cells) | stock OpenROAD flow | | |
 
-`circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches. The loop bench includes `benches/tsen_top_loop.spice` instead, the same wiring with tsen_vbe_loop in place of tsen_vbe. tsen_vbe_loop (`benches/tsen_vbe_loop.spice`) is tsen_vbe with a 0 V source between the tap mux output and the amplifier input, where the bench injects. The break sits in this bench copy so that the product's tsen_vbe holds kit devices only. Both files are typed out by `circuit/tsen_vbe.tcl`, tsen_top_loop from `circuit/tsen_top.spice` as it stands, so `make netlists` is run again after that file changes. Wide devices are written as repeated fingers of W 80 (five for the comparator's reference diode), since the kit's standard binned library refuses a finger wider than 100 um.
+The sizes are the cells' bounding boxes in the built GDS (`make layout-plot` prints them), and the areas are those recorded by the LVS of each block's configuration. The blocks are not yet placed in one top cell, so the total is the sum of the blocks and holds no wiring between them.
+
+`circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches. The VBE/R loop closes through the top-level nets fb and rtop: tsen_vamp forces the tap that tsen_r2 selects onto fb to VBE1 by driving rtop, the top of the string, through P_vbe. The loop bench wires the blocks itself, as tsen_top does but for fb, which its injection source breaks between the tap mux and the amplifier input, so no netlist of the product holds a source. Wide devices are written as repeated fingers of W 80 (five for the comparator's reference diode), since the kit's standard binned library refuses a finger wider than 100 um.
 
 ## Model
 
@@ -43,13 +47,15 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
     VBE1  = vg0 - (vg0 - vbe1_r)·T/Tr - (eta - 1)·VT·ln(T/Tr)
     dVBE  = VT·ln(8·rho) + vos_core
     Rseg  = rseg_r·(1 + tc1·dT + tc2·dT²),   R1 = 19·Rseg,   R2 = (211 - (code - 16))·Rseg
-    Iptat = a_p·(1 + a_p_tc·dT)·dVBE/R1·(1 - g_p·(vc - vref))
-    Ivbe  = a_v·(1 + a_v_tc·dT)·(VBE1 + vamp)/R2·(1 + g_v·(vc - vref))
+    Iptat = a_p·(1 + a_p_tc·dT + a_p_tc2·dT² + a_p_tc3·dT³)·dVBE/R1·(1 - g_p·(vc - vref))
+    Ivbe  = a_v·(1 + a_v_tc·dT + a_v_tc2·dT² + a_v_tc3·dT³)·(VBE1 + vamp)/R2·(1 + g_v·(vc - vref))
     vref  = vref_r + vref_tc·dT
 
 and integrates vc on cap in closed form between switch events. comp follows vc through vref after td_rise or td_fall. The start residue after PREDISCHARGE and the carry of continuous mode come out of the integration. An input, residue, raises the level at which PREDISCHARGE starts by a fraction of one discharge cycle, which sweeps the start of CHARGE evenly across one code. The parameters are read from a file of `key value` lines, and a missing, unknown, repeated or non-numeric key stops the simulation.
 
-The model bench writes that file at each corner from block sweeps of the corner's netlists (`scripts/model_fit.tcl`), and `scripts/model.tcl` runs the driver `model/tsen_model_tb.sv` and carries out the datasheet's trim. `tests/cases/model_tt.params` is a typical part fitted by hand to the typical tempsweep counts, for the tests and the logic bench only.
+The gains of the two output currents are cubic in temperature. The mirrors of the core and of the output copies run at a source-drain voltage of a few VT, where a weak-inversion current still follows it, and the cascodes above them shift those voltages apart by a few millivolts, most at ff and 110 C. The gains therefore rise at the hot end faster than a straight line allows (the failures list, gain of the output copies at the hot end).
+
+The model bench writes that file at each corner from block sweeps of the corner's netlists (`scripts/model_fit.tcl`), with the output currents swept at all 15 temperatures from -20 to 110 C, and `scripts/model.tcl` runs the driver `model/tsen_model_tb.sv` and carries out the datasheet's trim. From the same sweeps the bench computes the transistors' front-end ratio at every 10 C, as the tempsweep bench defines it, and compares the model's ratio with it (model_ratio_agreement). The bench also reads the start phase of its own transistor conversion, the delay from the PREDISCHARGE trip to the next rising clock edge in clock periods, and converts the model at the residue that gives the same phase, so the two single conversions are compared at the same start (model_agreement). `tests/cases/model_tt.params` is a typical part fitted by hand to the typical tempsweep counts, for the tests and the logic bench only.
 
 ## Results
 
@@ -136,15 +142,20 @@ The plots are drawn by `scripts/plots.sh` from the spec folder of the CI run of 
 
 Rows that are not met, and parts not built yet, would be listed in `signoff/pending`, which CI prints. It holds none now, and both configurations end in SIGNOFF PASS.
 
-## Drawn core
+## Layout
 
-![tsen_core layout](doc/tsen_core_layout.png)
+![the six drawn blocks](doc/tsen_blocks_layout.png)
 
-tsen_core is drawn by `layout/tsen_core.tcl`, a Magic script that places the kit's own device generators and paints the wiring (`make layout` writes `build/layout/tsen_core.gds`). The cell is 230.00 x 202.50 um (46,575 um2, the area recorded by the LVS of the CI run above). The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies and the start-up sink of ten series devices above them. At its right end sit the NMOS devices of the pcas and ncas legs and of the kick. Every dummy has its gate, source and drain on its rail. Tap strips sit between the fingers. Wiring runs in met2 channels between the rows, with met1 drops and met3 links.
+Every analog block is drawn by a Magic script of its own in `layout/`, which places the kit's own device generators and paints the wiring, and `make layout` writes each block's GDS into `build/layout/`. The picture shows, from the left, tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_comp and tsen_cap at one scale, drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`). Every dummy has its gate, source and drain on its rail, tap strips sit between the fingers, and wiring runs in met2 channels between the rows with met1 drops and met3 links.
 
-In the CI run above, `signoff run signoff/tsen_core.toml` found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 113 devices and 6 ports in LVS, extracted 3721 fF of wiring capacitance, and met core_startup at every corner. The picture is drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`).
+- tsen_core. The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies.
+- tsen_vamp. P_vbe and its cascodes share one W 80 row (0, 1, c0, c1, 2, 3), so each pair of P_vbe fingers sits beside its cascode. The input pair is drawn ABBA in W 5 fingers in a well of its own on cs, with a dummy of W 5 L 16 tied to cs at each end.
+- tsen_r2. The 196 segments below tap 0 lie in five rows of 39 in R1's direction and pitch (1.89 um), joined at alternate ends, with a vss dummy at each end of every row and no metal over the bodies. The 31 segments of the taps lie in one row, each joined to the next by the same met1 wire, and each tap rises to the mux by the same via stack and met3 riser, so every tap is wired alike. The mux has one row for each level, with its trim inverters at the left.
+- tsen_steer. The PTAT copy and the VBE/R copy are interleaved ABBAABBA in the core mirror's finger pitch and orientation, with a dummy at each end. The switches and their buffers sit on a fixed pitch, each vc switch one slot from its dump twin and each buffer one slot from its twin's, so the twins have the same orientation and gate lines of the same shape.
+- tsen_comp. The input pair is drawn ABBA in W 5 fingers with dummies, and the five fingers of the vref diode lie side by side with a dummy at each end. vref's tracks and joins keep away from stage2 and the local bias lines (the failures list). The two resistors of L 107 are drawn as two segments each.
+- tsen_cap. The 25 units lie in a 5 x 5 array inside a ring of 24 dummy units whose plates are both on vss. The top plates are joined in met4 to vc, the bottom plates lie in one met3 sheet on vss, and no other net is drawn over the array.
 
-The two halves of a matched pair are wired alike but not to the same length. In the same extraction the mirror's drain nets carry 124.5 fF (pa) and 107.9 fF (pb) of wiring, of which 64.6 and 40.3 fF go to vdd, since the pa track runs beside the vdd track. The pair's drain nets carry 42.1 fF (na) and 34.4 fF (nb). A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
+The two halves of a matched pair in the core are wired alike but not to the same length: the mirror's drain nets carry 124.5 fF (pa) and 107.9 fF (pb) of wiring, and the pair's 42.1 fF (na) and 34.4 fF (nb), in the extraction of the CI run of commit de2136d, which the core's layout has not changed since. A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
 
 ## Datasheet
 
