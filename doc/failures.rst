@@ -138,6 +138,11 @@ Ringing in the injected-charge bench
 
 The first injected-charge bench read 150 fC at tt and 123 to 164 fC over the corners on the drawn steering block (``signoff sim signoff/tsen_steer.toml inject``, commit 6dc2f9f, 2026-12-25), against 7.4 fC on the schematic. Under trapezoidal integration the current of the source that holds vc on the 45 pF capacitor rang after each edge, between +1.4 and -3.4 uA around its mean of -1.0 uA, and the settled means of the window took the ringing for charge. The bench now integrates by Gear, set on a dot line because reset drops options set in the control block, and reads 2.5 to 3.8 fC over the corners on the same layout.
 
+Ringing in the front-end benches
+--------------------------------
+
+With every block extracted, the typical tempsweep read 182.61 at -10 C and 317.16 at 80 C, 0.19 and 0.40 code above a smooth curve through its neighbours, and the least slope rose from 1.113 to 1.132 codes/C (``signoff run signoff/tsen.toml``, commit 0629cf4, 2026-12-25). At -10 C vref sits at 0.447 V, next to the held level of 0.45 V. The current of the source that holds vc on 45 pF alternated by ±8.3 nA from one time step to the next for the whole hold, the undamped ringing of trapezoidal integration on a capacitor driven by an ideal source, and the last sample of the hold, which the bench reads, sat 1 % off. The front-end benches now integrate by Gear, and the same sweep reads 182.44 at -10 C and 316.76 at 80 C, within 0.02 code of the schematic blocks, with a least slope of 1.1126 codes/C (``signoff sim signoff/tsen.toml tempsweep --corner tt``, 2026-12-25, on the files of commit cc7b5f8 before it was made).
+
 Metal4 over the capacitor's top plate
 -------------------------------------
 
@@ -152,3 +157,8 @@ vref kicked through the comparator's wiring
 -------------------------------------------
 
 The first drawing of tsen_comp put vref's met2 tracks beside those of stage2, which swings rail to rail at every decision, and beside the local bias lines. vref took 7.3 fF from stage2 and 10 fF from the bias lines, and at the PREDISCHARGE trip, 1.6 us after the PRECHARGE decision, it had not settled: vref stood 0.36 mV (tt), 0.63 mV (slow_cold) and 0.12 mV (fast_hot) apart between the two trips, against 0.25 mV (``signoff run signoff/tsen_comp.toml``, commit 45fcbbe, 2026-12-25). The schematic gives 0.04 mV at tt. With the extracted couplings from vref to every net but vss, vdd and vref_source moved to vss in a scratch copy, the extraction gave 0.03 mV, which placed the fault on the wiring. vref's tracks now lie beside quiet nets only and its met3 joins keep 3 um from any other, which leaves 2.4 fF to stage2, and the shift reads at most 0.14 mV, at slow_cold (``signoff run signoff/tsen_comp.toml``, commit 0629cf4, 2026-12-25).
+
+Controller path in lower case
+-----------------------------
+
+In a clone whose folder name held capitals, the model bench's own transistor conversion never reached done, at every corner, and the three model rows were not measured (``.ci/run`` on commit 758dc08 in a folder under ``/tmp/ci.JFBI``, 2026-12-25). ngspice reads the model line of d_cosim in lower case, so the absolute path of the controller in sim_args named no file, and the co-simulator came up with no ports. The convert bench was not hit, because signoff copies the controller into each run folder under a name of its own. The model bench now copies the controller into its conversion folder and names it by a relative path.

@@ -20,8 +20,16 @@ measure::main {
     set cells [slurp $env(SIGNOFF_NETLIST)]
     set top [deck_body [file join $root circuit tsen_top.spice]]
 
-    # transistor conversion, beside the block sweeps
-    set cosim [string map [list {$ROOT} $root] [slurp [file join $root benches ctrl_cosim.inc]]]
+    # Transistor conversion, beside the block sweeps. ngspice reads the model line of d_cosim in
+    # lower case, so a path with capitals would name no file: the controller is copied into the
+    # run folder and named from there.
+    file mkdir [file join $folder conversion]
+    file copy -force $vvp [file join $folder conversion tsen_ctrl.vvp]
+    set cosim [string map [list {$ROOT/build/tsen_ctrl.vvp} ./tsen_ctrl.vvp] \
+        [slurp [file join $root benches ctrl_cosim.inc]]]
+    if {[string first ./tsen_ctrl.vvp $cosim] < 0} {
+        error "benches/ctrl_cosim.inc names the controller otherwise than \$ROOT/build/tsen_ctrl.vvp"
+    }
     set deck "* tsen conversion for the model\n$header\n$cells\n$top\n$cosim\n"
     append deck [deck_body [file join $root benches convert.sp]] "\n.end\n"
     set conversion [model_fit::launch [file join $folder conversion] $deck]

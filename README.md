@@ -166,39 +166,44 @@ Pins, the conversion sequence and its timing, the fixed cubic, the trim procedur
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
     make convert    # one conversion at typical and 27 C: prints the count and the reading
-    make layout     # the drawn core, build/layout/tsen_core.gds
-    make check      # what CI runs: own tests, the layout, then signoff run on every configuration
+    make layout     # every drawn block, build/layout/BLOCK.gds
+    make check      # what CI runs: own tests, the layouts, then signoff run on every configuration
+    make layout-plot        # the picture of the drawn blocks, with their sizes
     make crossings  # each block's shortest bench at the crossed corners, writes the crossings document
     make shares     # the mismatch share of each matched device, writes the mismatch shares document
     make model-check        # the real-number model with the controller in Icarus, then its tests
     make logic              # the controller testbench around the model and the reset test
-    make flow               # the controller through the stock OpenROAD flow, timed at both corners
+    make flow               # the controller through the stock OpenROAD flow, timed at three corners
     make current-discharge  # the current bench run on into DISCHARGE, about half an hour
 
-Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the core's layout. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
+Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores but one, each block's with one core, and it prints each log whole once its run has ended. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
 CI (`.ci/run`) took 1088 s on 8 cores in a clean clone with an empty HOME, for commit de2136d, with nothing else running. For commit 9b4fedf, while other simulations ran beside it, it took 1115 s and printed the same figures. `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
 
 ## Testbenches
 
-| bench | what it runs |
-| --- | --- |
-| convert | power-up, then one conversion of the whole sensor on transistors, tsen_ctrl in Icarus through d_cosim |
-| tempsweep | front-end count from -20 to 110 C in steps of 10 C |
-| ratio | front-end count at 27 C, 30 mismatch samples |
-| rescorner | front-end count at the kit's high and low passive corners, built from the corner's header |
-| supply | front-end count at 1.62 and 1.98 V |
-| startup | core and VBE/R branch currents 50 us after 10 us and 1 ms supply ramps, each against an operating point solved with the core's nodes preset; the larger error is the figure |
-| core_startup | the same for the drawn core alone, in its own configuration, with the other blocks as its load |
-| current | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of IDLE, RESET, PRECHARGE, PREDISCHARGE and CHARGE; the figure is the largest of the converting states. `make current-discharge` types out a longer copy with a DISCHARGE window into build/ and runs it outside CI |
-| model | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, and one conversion against a transistor conversion that the bench runs itself |
-| logic | tsen_ctrl around the model in Icarus: conversions at -20 and 110 C, continuous mode, the three err cases and rst_n in every state; and the reset test on the RTL and on the synthesised netlist |
-| flow | tsen_ctrl through the stock OpenROAD flow on sky130hd at 10 MHz with a 5 % derate, then OpenSTA at the slow and the fast corner, one at a time |
-| noise | `.noise` of the PTAT source and the VBE/R sink into vc and of the comparator at its trip point, weighted by the integration windows (no row; run by hand) |
-| loop | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, in tsen_top_loop |
-| cases | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
-| shares | each finger of every matched device shifted by one sigma of threshold mismatch in turn (no row; `make shares`) |
+| bench | configuration | what it runs |
+| --- | --- | --- |
+| convert | tsen | power-up, then one conversion of the whole sensor on transistors, tsen_ctrl in Icarus through d_cosim; it also prints vref where vc crosses it at the end of PREDISCHARGE and of DISCHARGE |
+| convert | tsen_comp | the same conversion from the settled operating point (`benches/convert_settled.sp`), 105 us instead of 171 us |
+| tempsweep | tsen, tsen_r2 | front-end count from -20 to 110 C in steps of 10 C |
+| trimsteps | tsen_r2 | front-end count at 27 C at every trim code from DC sweeps of the sink, and each step to the next code as a share of the count |
+| ratio | tsen | front-end count at 27 C, 30 mismatch samples |
+| rescorner | tsen, tsen_cap | front-end count at the kit's high and low passive corners, built from the corner's header |
+| capacitance | tsen_cap | the drawn array's capacitance at vc against the schematic's, by an AC analysis of both, and the extraction's coupling from vc to any net but vss |
+| supply | tsen, tsen_steer | front-end count at 1.62 and 1.98 V |
+| inject | tsen_steer | vc held at vref and then at the top of the ramp while chg and dis change over as at the start and at the end of CHARGE; the charge of each pair of edges is the integral of the current into vc less the settled currents before and after it |
+| startup | tsen | core and VBE/R branch currents 50 us after 10 us and 1 ms supply ramps, each against an operating point solved with the core's nodes preset; the larger error is the figure |
+| core_startup | tsen_core | the same for the drawn core alone, with the other blocks as its load |
+| current | tsen | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of IDLE, RESET, PRECHARGE, PREDISCHARGE and CHARGE; the figure is the largest of the converting states. `make current-discharge` types out a longer copy with a DISCHARGE window into build/ and runs it outside CI |
+| loop | tsen, tsen_vamp | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, with the blocks wired as in tsen_top and the injection on fb between tsen_r2 and tsen_vamp |
+| model | tsen | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc at 15 temperatures, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, one conversion at the start phase of a transistor conversion that the bench runs itself, and its front-end ratio against the transistors' from the same sweeps |
+| logic | tsen | tsen_ctrl around the model in Icarus: conversions at -20 and 110 C, continuous mode, the three err cases and rst_n in every state; and the reset test on the RTL and on the synthesised netlist |
+| flow | tsen | tsen_ctrl through the stock OpenROAD flow on sky130hd at 10 MHz with a 5 % derate, then OpenSTA at the slow corner at -40 C and at 100 C and at the fast corner, one at a time |
+| noise | tsen | `.noise` of the PTAT source and the VBE/R sink into vc and of the comparator at its trip point, weighted by the integration windows (no row; run by hand) |
+| cases | tsen | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
+| shares | tsen | each finger of every matched device shifted by one sigma of threshold mismatch in turn (no row; `make shares`) |
 
-The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 29 us after a 1 us step, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis.
+The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 29 us after a 1 us step, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis. These benches and the injection bench integrate by Gear, because the source that holds vc on 45 pF rings from step to step under trapezoidal integration.
 
-The own tests (`tests/run.sh`) cover the measurement scripts, the model and its fits, the flow's report readers (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`), the generated netlists against what their scripts type out, and the operating point of the analog top on the kit's standard library at tt (`tests/cases/stdlib_op.sp`, trim code 16, switches open, ve1 between 0.5 and 0.8 V with no model refused). The last one takes about half a minute, most of it the kit's `.lib` call.
+The own tests (`tests/run.sh`) cover the measurement scripts (among them the readers of the start phase, the trim steps, the edge charge and the coupling), the model and its fits, the flow's report readers (`tests/*.test`), the controller's RTL and its synthesised netlist (`tests/ctrl`), the generated netlists against what their scripts type out, the loop bench's wiring against tsen_top's, and the operating point of the analog top on the kit's standard library at tt (`tests/cases/stdlib_op.sp`, trim code 16, switches open, ve1 between 0.5 and 0.8 V with no model refused). The last one takes about half a minute, most of it the kit's `.lib` call.
