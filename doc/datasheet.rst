@@ -166,15 +166,15 @@ The count maps to degrees through a fixed cubic, fitted once to the front-end co
    * - coefficient
      - value (C)
    * - c0
-     - 45.28688525
+     - 45.27940666
    * - c1
-     - 82.33559632
+     - 82.34803044
    * - c2
-     - -21.55621658
+     - -21.55700626
    * - c3
-     - 4.457846273
+     - 4.455088878
 
-The coefficients were fitted by ``make cubic`` to the front-end counts of the ``tempsweep`` bench at tt, with the core extracted from its layout, at the 15 temperatures from -20 to 110 C. The worst residue of the fit is 0.07 C. The same coefficients serve every part and every corner, and the one-point trim takes up the spread between parts.
+The coefficients were fitted by ``make cubic`` to the front-end counts of the ``tempsweep`` bench at tt, with every analog block extracted from its layout, at the 15 temperatures from -20 to 110 C (``make cubic``, 2026-12-25, committed as ac6b8ce). The worst residue of the fit is 0.07 C. The same coefficients serve every part and every corner, and the one-point trim takes up the spread between parts.
 
 Trim
 ----
@@ -192,13 +192,13 @@ Characteristics
 
 Each measured figure below is from one of three runs, named in the last column:
 
-- CI: ``signoff run signoff/tsen.toml`` in the CI run of commit de2136d (2026-12-25), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
-- DIS: ``make current-discharge`` at tt, commit 3e8ae41 (2026-12-25).
-- NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25).
+- CI: ``signoff run signoff/tsen.toml`` and the block configurations in the CI run of commit fc70ae9 (2026-12-25), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+- DIS: ``make current-discharge`` at tt, commit 0629cf4 (2026-12-25).
+- NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25), before the blocks other than the core were drawn, with those blocks as schematics. It was not run again on the drawn blocks.
 
-The curves marked CI were drawn from the CI run of commit 9b4fedf, which printed the same figures to the digit.
+The curves marked CI were drawn from the same CI run.
 
-The view is the core extracted from its layout with the other analog blocks as schematics (extracted), the real-number model with parameters fitted at the corner from block sweeps of those netlists (model), or the controller routed by the stock flow (routed). Min and max are over the three corners unless the condition names one, and typ is tt.
+The view is every analog block extracted from its layout (extracted), the real-number model with parameters fitted at the corner from block sweeps of those netlists (model), or the controller routed by the stock flow (routed). Min and max are over the three corners unless the condition names one, and typ is tt.
 
 .. list-table::
    :header-rows: 1
@@ -234,23 +234,23 @@ The view is the core extracted from its layout with the other analog blocks as s
      - specification
    * - front-end count
      - -20 C, code 16
-     - 170.50
-     - 171.30
-     - 171.93
+     - 170.52
+     - 171.31
+     - 171.94
      - codes
      - CI tempsweep, extracted
    * - front-end count
      - 27 C, code 16
-     - 228.34
-     - 229.10
-     - 229.86
+     - 228.36
+     - 229.11
+     - 229.87
      - codes
      - CI tempsweep, extracted
    * - front-end count
      - 110 C, code 16
-     - 381.43
+     - 381.42
      - 382.86
-     - 385.83
+     - 385.81
      - codes
      - CI tempsweep, extracted
    * - least slope of the count
@@ -260,30 +260,37 @@ The view is the core extracted from its layout with the other analog blocks as s
      - 1.117
      - codes/C
      - CI tempsweep, extracted
+   * - trim step as a share of the count
+     - 27 C, each of the 31 steps
+     - 0.441
+     -
+     - 0.509
+     - %
+     - CI trimsteps, extracted tsen_r2
    * - untrimmed error of one conversion
      - tt at -20, 27 and 110 C, and each corner at its own temperature
      -
-     - 0.08
-     - 0.93
+     - 0.09
+     - 1.13
      - C
      - CI convert, extracted
    * - untrimmed error at 27 C, 1 sigma of mismatch
      - tt, 30 samples
      -
-     - 1.50
+     - 1.18
      -
      - C
      - CI ratio, extracted
    * - trimmed error of one conversion
      - one-point trim at 27 C, -20 to 110 C, any start residue
+     - 0.70
+     - 0.70
      - 0.71
-     - 0.71
-     - 0.99
      - C
      - CI model, model
    * - trim step
      - 27 C, codes 12 to 20
-     - 0.777
+     - 0.778
      - 0.780
      - 0.783
      - C
@@ -298,22 +305,22 @@ The view is the core extracted from its layout with the other analog blocks as s
    * - count shift over the supply
      - 1.62 to 1.98 V, 27 C
      - 0.66
-     - 0.68
+     - 0.69
      - 0.73
      - codes
      - CI supply, extracted
    * - count shift between resistor corners
      - high and low passives, 27 C
-     - 0.005
-     - 0.005
-     - 0.048
+     - 0.018
+     - 0.018
+     - 0.056
      - codes
      - CI rescorner, extracted
    * - conversion time from IDLE
      - start to done
-     - 725
-     - 733
-     - 831
+     - 730
+     - 737
+     - 836
      - cycles
      - CI convert, extracted
    * - conversion time in continuous mode
@@ -323,13 +330,34 @@ The view is the core extracted from its layout with the other analog blocks as s
      - 643
      - cycles
      - from the front-end counts above
+   * - vref at the two trips of a conversion
+     - DISCHARGE against PREDISCHARGE
+     - 0.024
+     - 0.080
+     - 0.140
+     - mV
+     - CI convert, extracted tsen_comp
+   * - charge of the steering edges
+     - start and end of CHARGE, net
+     - 2.5
+     - 3.8
+     - 3.8
+     - fC
+     - CI inject, extracted tsen_steer
+   * - capacitance at vc
+     - above the schematic's 45.5 pF at tt
+     - 0.48
+     - 0.54
+     - 0.61
+     - %
+     - CI capacitance, extracted tsen_cap
    * - noise of one conversion, estimate
      - from .noise, 1 Hz to 1 GHz
      - 0.110
      - 0.120
      - 0.160
      - codes rms
-     - NOISE, extracted
+     - NOISE, core extracted
    * - supply current, IDLE
      - after power-up
      -
@@ -348,44 +376,51 @@ The view is the core extracted from its layout with the other analog blocks as s
      - error 50 us after a 10 us or 1 ms ramp, -20 and 110 C
      -
      - 0.11
-     - 0.31
+     - 0.32
      - %
      - CI startup, extracted
    * - VBE/R loop phase margin
      - codes 0, 16, 31, -20 and 110 C
-     - 65.9
-     - 68.6
-     - 75.6
+     - 61.4
+     - 64.5
+     - 74.2
      - deg
      - CI loop, extracted
    * - model against transistors
-     - one conversion at the corner's temperature
+     - one conversion at the start phase of a transistor conversion
      - 0
      - 0
-     - 1
+     - 0
+     - codes
+     - CI model, model against extracted
+   * - model's front-end ratio against the transistors'
+     - every 10 C from -20 to 110 C
+     - 0.06
+     - 0.14
+     - 0.32
      - codes
      - CI model, model against extracted
    * - controller setup slack
-     - slow and fast Liberty at -40 C, 5 % derate
+     - slow Liberty at -40 and 100 C, fast at -40 C, 5 % derate
      - 76.75
      -
      - 78.89
      - ns
      - CI flow, routed
    * - controller hold slack
-     - slow and fast Liberty at -40 C, 5 % derate
+     - slow Liberty at -40 and 100 C, fast at -40 C, 5 % derate
      - 0.111
      -
-     - 0.923
+     - 0.929
      - ns
      - CI flow, routed
-   * - core area
-     - tsen_core
+   * - area of the analog blocks
+     - sum of the six drawn blocks
      -
-     - 46,575
+     - 194,089
      -
      - um²
-     - CI LVS of tsen_core
+     - CI LVS of each block
 
 The noise estimate weights the output current noise density of the PTAT source (during CHARGE) and of the VBE/R sink (during DISCHARGE) by the response of an integrator open for 256 and for N clock periods, and adds the comparator's noise at both trip events, referred to vc through its first stage's gain. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so this is an estimate. At the slopes of the count it is below 0.1 C rms.
 
@@ -407,4 +442,4 @@ Error of every single conversion after the one-point trim at 27 C, 14 temperatur
 .. image:: supply_current.png
    :alt: supply current in each state at tt
 
-Supply current in each state at tt and 27 C (DIS, extracted, controller as standard cells).
+Supply current in each state at tt and 27 C (DIS, every block extracted, controller as standard cells).

@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - model_agreement rested on the start residue. At fast_hot, 110 C the transistors' ratio was 385.83 and the model's 384.64, and the model bench converted at residue 0, so a transistor conversion reading 386 would have failed the row.
      - blocking
      - The model bench measures the start phase of its own transistor conversion and converts the model at that phase. It also computes the transistors' front-end ratio from its own sweeps at every 10 C and compares the model's with it. The copies' gain that rises at the hot end is carried by a cubic in temperature (the failures list).
-     - ``model`` at every corner (rows model_agreement and the own row model_ratio_agreement, at most 0.5 code). ``tests/measure.test`` reads the start phase of a waveform with the trip before and after a clock edge and refuses one with no trip, and ``tests/model.test`` checks that the model's start phase falls by its residue.
+     - ``model`` at every corner (rows model_agreement and the own row model_ratio_agreement, at most 0.5 code). In the CI run of commit fc70ae9 the two conversions agreed to the code at every corner, and the ratios within 0.32 code (fast_hot, 110 C). ``tests/measure.test`` reads the start phase of a waveform with the trip before and after a clock edge and refuses one with no trip, and ``tests/model.test`` checks that the model's start phase falls by its residue.
    * - 18
      - The locked block rows do not test what the layouts must get right: a tap one segment off passes the resolution row, the supply bench never switches, the count ignores the comparator by design, and C barely enters rescorner.
      - major
@@ -106,4 +106,4 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Five more configurations, each with single-threaded DRC, LVS and extraction and rows at three corners, put CI past 30 minutes.
      - major
      - ``make check`` runs the block configurations beside the sensor's, one core each, and the comparator's configuration converts from the settled operating point (105 us instead of 171 us).
-     - CI wall time of each configuration in the README.
+     - CI wall time of each configuration in the README. The CI run of commit fc70ae9 took 2307 s, past the aim of 30 minutes: the sensor's configuration alone took 1962 s with seven cores, of which 523 s were its planted faults.

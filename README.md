@@ -59,78 +59,106 @@ The model bench writes that file at each corner from block sweeps of the corner'
 
 ## Results
 
-The figures below come from the `signoff run` of one CI run (`.ci/run` in a clean clone of commit de2136d with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench of the sensor the core is the netlist extracted from its layout, and tsen_vbe, tsen_steer, tsen_cap, tsen_comp and the controller are schematics, which signoff prints as "met on the schematic". core_startup simulates the extracted core alone, with the other blocks as its load. The model's parameters are fitted at each corner from block sweeps of the same netlists.
+The figures below come from one CI run (`.ci/run` in a clean clone of commit fc70ae9 with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it.
 
-| row | limit | worst figure | where | view | status |
-| --- | --- | --- | --- | --- | --- |
-| untrimmed reading at tt, -20, 27 and 110 C (function_typical) | at most 1.5 C | 0.71 C | tt, -20 C | extracted core | met |
-| untrimmed reading at every corner (function_corners) | at most 10 C | 0.93 C | fast_hot | extracted core | met |
-| cycles from start to a held count (conversion_cycles) | at most 1024 | 804 | slow_cold | extracted core | met |
-| least slope of the count, -20 to 110 C (resolution) | at least 1.0 codes/C | 1.113 codes/C | tt | extracted core | met |
-| error after one-point trim at 27 C, -20 to 110 C (trimmed_error) | at most 3.0 C | 0.99 C | fast_hot, 0 C | model, fitted on the extracted core | met |
-| the same against the stretch limit (trimmed_error_stretch) | at most 2.0 C | 0.99 C | fast_hot, 0 C | model, fitted on the extracted core | met (stretch, gates nothing) |
-| model count against a transistor conversion (model_agreement) | at most 1 code | 1 code | slow_cold and fast_hot | model against extracted core | met |
-| untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | at most 2.5 C | 1.50 C | tt | extracted core | met |
-| count shift between resistor corners at 27 C (res_corner_shift) | at most 2 codes | 0.05 code | slow_cold | extracted core | met |
-| count shift from 1.62 to 1.98 V at 27 C (supply_shift) | at most 1 code | 0.73 code | fast_hot | extracted core | met |
-| start-up of the core and the VBE/R branch, 10 us and 1 ms ramps at -20 and 110 C (startup) | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
-| start-up of the drawn core alone (core_startup, own configuration) | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
-| supply current while converting, logic included (supply_current) | at most 80 uA | 21.6 uA | tt | extracted core | met |
-| VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | at least 60 deg | 65.9 deg | slow_cold, -20 C | extracted core | met |
-| self-checking controller bench around the model (logic_bench) | 0 failures | 0 | | RTL with the model | met |
-| controller outputs unknown after reset (logic_reset) | 0 outputs | 0 | | RTL and gate level | met |
-| routing and design-rule violations in the stock flow (flow_violations) | 0 | 0 | | routed controller | met |
-| setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 76.75 ns | slow | routed controller | met |
-| hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.111 ns | fast | routed controller | met |
+| row | configuration | limit | worst figure | where | view | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| untrimmed reading at tt, -20, 27 and 110 C (function_typical) | tsen | at most 1.5 C | 0.22 C | tt, -20 C | extracted | met |
+| untrimmed reading at every corner (function_corners) | tsen | at most 10 C | 1.13 C | slow_cold | extracted | met |
+| cycles from start to a held count (conversion_cycles) | tsen | at most 1024 | 809 | slow_cold | extracted | met |
+| least slope of the count, -20 to 110 C (resolution) | tsen | at least 1.0 codes/C | 1.113 codes/C | tt | extracted | met |
+| error after one-point trim at 27 C, -20 to 110 C (trimmed_error) | tsen | at most 3.0 C | 0.71 C | slow_cold, 40 C | model, fitted on the extracted blocks | met |
+| the same against the stretch limit (trimmed_error_stretch) | tsen | at most 2.0 C | 0.71 C | slow_cold, 40 C | model, fitted on the extracted blocks | met (stretch, gates nothing) |
+| model count against a transistor conversion at the same start phase (model_agreement) | tsen | at most 1 code | 0 codes | every corner | model against extracted | met |
+| model's front-end ratio against the transistors', every 10 C (model_ratio_agreement, own row) | tsen | at most 0.5 code | 0.32 code | fast_hot, 110 C | model against extracted | met |
+| untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | tsen | at most 2.5 C | 1.18 C | tt | extracted | met |
+| count shift between resistor corners at 27 C (res_corner_shift) | tsen | at most 2 codes | 0.06 code | slow_cold | extracted | met |
+| count shift from 1.62 to 1.98 V at 27 C (supply_shift) | tsen | at most 1 code | 0.73 code | fast_hot | extracted | met |
+| start-up of the core and the VBE/R branch, 10 us and 1 ms ramps at -20 and 110 C (startup) | tsen | at most 1 % | 0.32 % | slow_cold, 10 us, -20 C | extracted | met |
+| supply current while converting, logic included (supply_current) | tsen | at most 80 uA | 21.6 uA | tt | extracted, controller as standard cells | met |
+| VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | tsen | at least 60 deg | 61.4 deg | slow_cold, -20 C | extracted | met |
+| self-checking controller bench around the model (logic_bench) | tsen | 0 failures | 0 | | RTL with the model | met |
+| controller outputs unknown after reset (logic_reset) | tsen | 0 outputs | 0 | | RTL and gate level | met |
+| routing and design-rule violations in the stock flow (flow_violations) | tsen | 0 | 0 | | routed controller | met |
+| setup slack, three corners, 5 % derate (flow_setup_slack) | tsen | at least 0 ns | 76.75 ns | slow, -40 C | routed controller | met |
+| hold slack, three corners, 5 % derate (flow_hold_slack) | tsen | at least 0 ns | 0.111 ns | fast | routed controller | met |
+| start-up of the drawn core alone (core_startup) | tsen_core | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
+| loop phase margin with the drawn amplifier (vbe_loop_stability) | tsen_vamp | at least 60 deg | 63.6 deg | slow_cold, -20 C | extracted tsen_vamp | met |
+| least slope with the drawn string and mux (resolution) | tsen_r2 | at least 1.0 codes/C | 1.113 codes/C | tt | extracted tsen_r2 | met |
+| least and largest of the 31 trim steps at 27 C (trim_step_min, trim_step_max, own rows) | tsen_r2 | 0.42 to 0.52 % of N | 0.441 to 0.509 % | tt and fast_hot | extracted tsen_r2 | met |
+| supply shift with the drawn source, sink and switches (supply_shift) | tsen_steer | at most 1 code | 0.73 code | fast_hot | extracted tsen_steer | met |
+| charge of the steering edges of one conversion (edge_charge, own row) | tsen_steer | at most 14 fC | 3.8 fC | tt | extracted tsen_steer | met |
+| cycles with the drawn comparator, from the settled operating point (conversion_cycles) | tsen_comp | at most 1024 | 807 | slow_cold | extracted tsen_comp | met |
+| vref at the DISCHARGE trip against the PREDISCHARGE trip (vref_trip_shift, own row) | tsen_comp | at most 0.25 mV | 0.14 mV | slow_cold | extracted tsen_comp | met |
+| resistor and capacitor corner shift with the drawn array (res_corner_shift) | tsen_cap | at most 2 codes | 0.06 code | slow_cold | extracted tsen_cap | met |
+| capacitance at vc against the schematic's (cap_match, own row) | tsen_cap | at most 2 % | 0.61 % | fast_hot | extracted tsen_cap | met |
+| coupling from vc to any net but vss (vc_coupling, own row) | tsen_cap | under 1 fF | 0 fF | | extracted tsen_cap | met |
 
-The supply_current row reads windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE. DISCHARGE is reached only after 256 CHARGE cycles at gate level, which takes about half an hour of simulation, so it is measured outside CI (see below). It reads 22.9 uA there, the highest of the converting states and under the limit.
+Every configuration ended in SIGNOFF PASS. Each drawn block had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic in LVS:
+
+| block | devices and ports in LVS | wiring capacitance (fF) | wall time of its configuration (s) |
+| --- | --- | --- | --- |
+| tsen_core | 113 devices and 6 ports | 3721 | 265 |
+| tsen_vamp | 25 devices and 9 ports | 2154 | 132 |
+| tsen_r2 | 371 devices and 9 ports | 913 | 1317 |
+| tsen_steer | 44 devices and 10 ports | 3271 | 194 |
+| tsen_comp | 25 devices and 5 ports | 631 | 470 |
+| tsen_cap | 25 devices and 2 ports | 246 | 69 |
+
+The sensor's configuration took 1962 s with seven cores (1439 s of rows and 523 s of planted faults), the others one core each beside it, and the whole of `.ci/run`, with `make convert` (302 s) and the own tests first, took 2307 s on 8 cores with nothing else running. That is 38 minutes, past the aim of 30 minutes in the design review. The rows run six conversions, the model's sweeps and its own conversion at three corners, 30 mismatch samples and the gate-level current bench, each a single-threaded ngspice run of several minutes with every block extracted, and the planted faults run theirs again. The aim is missed, and CI stays well inside its limit of two hours.
+
+The supply_current row reads windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE. DISCHARGE is reached only after 256 CHARGE cycles at gate level, so it is measured outside CI (see below). It reads 22.9 uA there, the highest of the converting states and under the limit.
 
 The conversions of the convert bench and of the model bench in the same run read:
 
-| corner, temperature | count | reading (C) | cycles | model count |
-| --- | --- | --- | --- | --- |
-| tt, -20 C | 172 | -19.29 | 725 | |
-| tt, 27 C | 229 | 26.92 | 733 | 229 |
-| tt, 110 C | 383 | 110.11 | 831 | |
-| slow_cold (-20 C) | 171 | -20.20 | 804 | 170 |
-| fast_hot (110 C) | 385 | 110.93 | 794 | 384 |
+| corner, temperature | count | reading (C) | cycles | start phase (periods) | model count at that phase |
+| --- | --- | --- | --- | --- | --- |
+| tt, -20 C | 171 | -20.22 | 730 | | |
+| tt, 27 C | 229 | 26.91 | 737 | 0.385 | 229 |
+| tt, 110 C | 383 | 110.11 | 836 | | |
+| slow_cold (-20 C) | 170 | -21.13 | 809 | 0.826 | 170 |
+| fast_hot (110 C) | 385 | 110.94 | 799 | 0.699 | 385 |
 
-The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner, and the model counts from the log of the model bench, which runs its own transistor conversion (229, 171 and 385, the same counts). A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE. The model bench sweeps that residue across one code at every temperature. The front-end ratio of the fitted model at the corner's temperature is 229.13, 170.61 and 384.64, so its single conversions sit on either side of the transistors' count by less than one code.
+The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner, and the model figures from the log of the model bench, which runs its own transistor conversion, reads its start phase and converts the model at the residue that gives the same phase. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE, so the model bench compares the two conversions at the same phase. The model's front-end ratio stays within 0.32 code of the transistors' at every 10 C at every corner, largest at fast_hot and 110 C, where the copies' gain rises fastest.
 
-The one-point trim of the model bench chose code 16 at tt, 15 at slow_cold and 17 at fast_hot. The flow timed the slow corner (ss_n40C_1v60 Liberty) at 76.75 ns of setup and 0.923 ns of hold slack, and the fast corner (ff_n40C_1v95) at 78.89 ns and 0.111 ns, each with one corner loaded. The slow Liberty at 100 C was not timed, and the setup slack leaves three quarters of the clock period for it.
+The one-point trim of the model bench chose code 16 at tt, 15 at slow_cold and 17 at fast_hot, with measured steps of 0.780, 0.783 and 0.778 C. The flow timed the slow corner at -40 C (ss_n40C_1v60 Liberty) at 76.75 ns of setup and 0.923 ns of hold slack, the slow corner at 100 C (ss_100C_1v60) at 77.08 ns and 0.929 ns, and the fast corner (ff_n40C_1v95) at 78.89 ns and 0.111 ns, each with one corner loaded.
 
-### Schematic against extracted core
+### Schematic against extracted blocks
 
-The same rows were run with the core as a schematic (`signoff run signoff/tsen.toml` on commit 856df3b, 2026-12-25, before the core's layout was simulated). The extracted column is the CI run above, whose figures for these rows are the same to the digit as those of the CI run of commit 91e6c32, the first with the drawn core. Every conversion gave the same count and cycles on both. The readings moved by 0.01 to 0.02 C because the cubic was fitted again from the extracted core's typical sweep in between, not because a count moved.
+The same rows were run with every block as a schematic (`signoff run signoff/tsen.toml` on commit 856df3b, 2026-12-25), with the core drawn and the other blocks as schematics (the CI run of commit de2136d), and with every block drawn (the CI run above). Between the last two, besides the drawing, the model was given cubic gains and the start phase, the front-end benches came to integrate by Gear, and the cubic was fitted again from the extracted typical sweep, which moved the readings by about 0.01 C.
 
-| row | schematic core | extracted core |
-| --- | --- | --- |
-| function_typical | 0.731 C | 0.711 C |
-| function_corners | 0.945 C | 0.935 C |
-| conversion_cycles | 804 | 804 |
-| resolution | 1.1125 codes/C | 1.1126 codes/C |
-| mismatch_untrimmed | 1.464 C | 1.496 C |
-| res_corner_shift | 0.048 code | 0.048 code |
-| supply_shift | 0.730 code | 0.730 code |
-| startup | 0.301 % (tt, 10 us, 110 C) | 0.314 % (slow_cold, 10 us, -20 C) |
-| supply_current | 21.63 uA | 21.63 uA |
-| vbe_loop_stability | 65.92 deg | 65.92 deg |
+| row | every block a schematic (856df3b) | core drawn (de2136d) | every block drawn (fc70ae9) |
+| --- | --- | --- | --- |
+| function_typical | 0.731 C | 0.711 C | 0.216 C |
+| function_corners | 0.945 C | 0.935 C | 1.131 C |
+| conversion_cycles | 804 | 804 | 809 |
+| resolution | 1.1125 codes/C | 1.1126 codes/C | 1.1126 codes/C |
+| mismatch_untrimmed | 1.464 C | 1.496 C | 1.181 C |
+| res_corner_shift | 0.048 code | 0.048 code | 0.056 code |
+| supply_shift | 0.730 code | 0.730 code | 0.734 code |
+| startup | 0.301 % (tt, 10 us, 110 C) | 0.314 % (slow_cold, 10 us, -20 C) | 0.316 % (slow_cold, 10 us, -20 C) |
+| supply_current | 21.63 uA | 21.63 uA | 21.63 uA |
+| vbe_loop_stability | 65.92 deg | 65.92 deg | 61.39 deg |
+| trimmed_error (model) | | 0.99 C | 0.71 C |
+| model_agreement (model) | | 1 code | 0 codes |
 
-Before both, the wide devices of tsen_steer and tsen_vbe were split into W 80 fingers, which lowered the front-end count at tt, 27 C by 0.39 code. The typical tempsweep with the schematic core (`signoff sim signoff/tsen.toml tempsweep --corner tt --schematic`, 2026-12-25) read 229.489 at commit 6fdabe7, before the split, and 229.096 at commit 0562a9e, after it. The CI run above reads 229.097 with the extracted core. The PTAT copy had been one W 320 device while the core mirror it copies was already four W 80 fingers, and the copies now match the mirror. The mismatch figure differs by 2 % because the extracted core's devices are other instances, so each takes other draws from the same seeds. Its 30 samples have a sampling spread of about 13 % in sigma.
+Drawing the last five blocks moved the front-end counts by 0.01 to 0.02 code (typical tempsweep: 171.296 to 171.313 at -20 C, 229.097 to 229.112 at 27 C and 382.864 to 382.864 at 110 C, the first from `signoff sim signoff/tsen.toml tempsweep --corner tt` on commit 8de448c with the blocks other than the core as schematics, 2026-12-25). The conversions moved by one code at -20 C (172 to 171 at tt, 171 to 170 at slow_cold), which lies within the start residue of a single conversion, since the ratios stayed within 0.02 code. The loop's phase margin fell by 4.5 deg at slow_cold, -20 C (65.92 to 61.39 deg). The extracted tsen_vamp carries 147 fF of wiring on pvbe, against the 30 fF estimated at the top level, and its folded nodes more than their estimates of 5 fF; which of these moved the margin was not analysed. The mismatch figure moved from 1.50 to 1.18 C because the extracted blocks' devices are other instances and take other draws from the same seeds; the 30 samples have a sampling spread of about 13 % in sigma, and the drawing changes no device size. The model rows moved because the model changed, not because of the layouts: with cubic gains the model's trimmed error at fast_hot fell from 0.99 to 0.70 C, and the start phase took the luck out of model_agreement.
+
+Before all of this, the wide devices of tsen_steer and tsen_vbe were split into W 80 fingers, which lowered the front-end count at tt, 27 C by 0.39 code (229.489 at commit 6fdabe7 against 229.096 at commit 0562a9e, `signoff sim signoff/tsen.toml tempsweep --corner tt --schematic`, 2026-12-25).
 
 ### Runs outside CI
 
 | run | view | figure |
 | --- | --- | --- |
-| crossed corners, `make crossings` (the crossings document), 2026-12-25 | extracted core | every row met at the three crossings: conversions within 1.34 C in at most 869 cycles, start-up within 0.23 %, phase margin at least 67.3 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
-| mismatch shares, `make shares` (the mismatch shares document), 2026-12-25 | extracted core | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
+| crossed corners, `make crossings` (the crossings document), 2026-12-25, before the blocks other than the core were drawn; not run again since | extracted core, other blocks as schematics | every row met at the three crossings: conversions within 1.34 C in at most 869 cycles, start-up within 0.23 %, phase margin at least 67.3 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
+| mismatch shares, `make shares` (the mismatch shares document), 2026-12-25, before the blocks other than the core were drawn; not run again since | extracted core, other blocks as schematics | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
 | current bench at slow_cold and fast_hot (`signoff sim signoff/tsen.toml current --corner slow_cold,fast_hot`), 2026-12-25, first written at commit 8bb8fca, before the bench's wire loads were changed and before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 17.0 uA and 30.9 uA |
 | count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), 2026-12-25, first written at commit 17542a2, before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
-| supply current in each state at tt, the current bench run on into DISCHARGE (`make current-discharge`, commit 3e8ae41, 2026-12-25, 28 minutes) | extracted core, controller as standard cells | IDLE 22.57, RESET 21.40, PRECHARGE 21.39, PREDISCHARGE 20.51, CHARGE 21.63, DISCHARGE 22.94 uA |
-| noise of a conversion, an estimate from `.noise` (`signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot`, commit 83359a6, 2026-12-25) | extracted core | 0.120, 0.110 and 0.160 code rms at tt, slow_cold and fast_hot |
-| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-25 | extracted core | 229, 229 and 229 after the cut, every switch open under rst_n |
+| supply current in each state at tt, the current bench run on into DISCHARGE (`make current-discharge`, commit 0629cf4, 2026-12-25, 28 minutes) | every block extracted, controller as standard cells | IDLE 22.58, RESET 21.41, PRECHARGE 21.40, PREDISCHARGE 20.51, CHARGE 21.63, DISCHARGE 22.94 uA, within 0.01 uA of the same run with the core alone drawn (commit 3e8ae41) |
+| noise of a conversion, an estimate from `.noise` (`signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot`, commit 83359a6, 2026-12-25, before the blocks other than the core were drawn) | extracted core, other blocks as schematics | 0.120, 0.110 and 0.160 code rms at tt, slow_cold and fast_hot |
+| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-25, before the blocks other than the core were drawn | extracted core, other blocks as schematics | 229, 229 and 229 after the cut, every switch open under rst_n |
 
-Four planted faults are listed: the VBE/R copy without its cascode (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a controller that continues after err (`signoff/tsen.toml`, caught by logic_bench) and a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS). All four were caught in the CI run above. With the amplifier fault the model's trimmed error read 4.99 to 6.98 C over the three corners (worst at fast_hot), and with the copy's cascode removed the supply shift read 1.65 to 2.20 codes.
+Five planted faults are listed, each drawn into the layout where it touches a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a controller that continues after err (`signoff/tsen.toml`, caught by logic_bench), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). All five were caught in the CI run above. With the amplifier fault the model's trimmed error read 5.39 to 9.35 C over the three corners (worst at fast_hot), and with the copy's cascode shorted the supply shift read 1.65 to 2.19 codes.
 
 ![count against temperature](doc/count_vs_temperature.png)
 
@@ -138,9 +166,9 @@ Four planted faults are listed: the VBE/R copy without its cascode (`signoff/tse
 
 ![trimmed error against temperature](doc/trimmed_error.png)
 
-The plots are drawn by `scripts/plots.sh` from the spec folder of the CI run of commit 9b4fedf, whose figures are those of the run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
+The plots are drawn by `scripts/plots.sh` from the spec folder of the CI run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
 
-Rows that are not met, and parts not built yet, would be listed in `signoff/pending`, which CI prints. It holds none now, and both configurations end in SIGNOFF PASS.
+Rows that are not met, and parts not built yet, would be listed in `signoff/pending`, which CI prints. It holds none now, and all seven configurations end in SIGNOFF PASS.
 
 ## Layout
 
@@ -178,7 +206,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores but one, each block's with one core, and it prints each log whole once its run has ended. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 1088 s on 8 cores in a clean clone with an empty HOME, for commit de2136d, with nothing else running. For commit 9b4fedf, while other simulations ran beside it, it took 1115 s and printed the same figures. `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
+CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for commit fc70ae9, with nothing else running (the results above). `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
 
 ## Testbenches
 
