@@ -74,7 +74,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/paint.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/rows.tcl
 	rm -f $@
 	mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1

@@ -174,7 +174,7 @@ Rows that are not met, and parts not built yet, would be listed in `signoff/pend
 
 ![the six drawn blocks](doc/tsen_blocks_layout.png)
 
-Every analog block is drawn by a Magic script of its own in `layout/`, which places the kit's own device generators and paints the wiring, and `make layout` writes each block's GDS into `build/layout/`. The picture shows, from the left, tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_comp and tsen_cap at one scale, drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`). Every dummy has its gate, source and drain on its rail, tap strips sit between the fingers, and wiring runs in met2 channels between the rows with met1 drops and met3 links.
+Every analog block is drawn by a Magic script of its own in `layout/`, which places the kit's own device generators and paints the wiring, and `make layout` writes each block's GDS into `build/layout/`. `layout/paint.tcl` holds the painting and placing procedures that the new scripts share, and `layout/rows.tcl` the rows of fingers over met2 channels that tsen_vamp and tsen_comp share. The core's script, drawn first, and tsen_steer's keep their own copies of such procedures. The picture shows, from the left, tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_comp and tsen_cap at one scale, drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`). Every dummy has its gate, source and drain on its rail, tap strips sit between the fingers, and wiring runs in met2 channels between the rows with met1 drops and met3 links.
 
 - tsen_core. The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies.
 - tsen_vamp. P_vbe and its cascodes share one W 80 row (0, 1, c0, c1, 2, 3), so each pair of P_vbe fingers sits beside its cascode. The input pair is drawn ABBA in W 5 fingers in a well of its own on cs, with a dummy of W 5 L 16 tied to cs at each end.
