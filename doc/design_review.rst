@@ -106,4 +106,4 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Five more configurations, each with single-threaded DRC, LVS and extraction and rows at three corners, put CI past 30 minutes.
      - major
      - ``make check`` runs the block configurations beside the sensor's, one core each, and the comparator's configuration converts from the settled operating point (105 us instead of 171 us).
-     - CI wall time of each configuration in the README. The CI run of commit fc70ae9 took 2307 s, past the aim of 30 minutes: the sensor's configuration alone took 1962 s with seven cores, of which 523 s were its planted faults.
+     - CI wall time of each configuration in the README. The CI run of commit fc70ae9 took 2307 s and that of commit e3dbfdb 2131 s, past the aim of 30 minutes: the sensor's configuration alone took 1962 and 1874 s with seven cores, of which 523 and 563 s were its planted faults.

@@ -206,7 +206,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores but one, each block's with one core, and it prints each log whole once its run has ended. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for commit fc70ae9, with nothing else running (the results above). `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
+CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for commit fc70ae9, with nothing else running (the results above). For commit e3dbfdb, which moved shared layout procedures into one file and left every GDS the same, it took 2131 s in a clone whose folder name held capitals, and printed the same figures. `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
 
 ## Testbenches
 
