@@ -156,7 +156,7 @@ The comparator's two res_high_po resistors of L 107 are drawn as two segments ea
 vref kicked through the comparator's wiring
 -------------------------------------------
 
-The first drawing of tsen_comp put vref's met2 tracks beside those of stage2, which swings rail to rail at every decision, and beside the local bias lines. vref took 7.3 fF from stage2 and 10 fF from the bias lines, and at the PREDISCHARGE trip, 1.6 us after the PRECHARGE decision, it had not settled: vref stood 0.36 mV (tt), 0.63 mV (slow_cold) and 0.12 mV (fast_hot) apart between the two trips, against 0.25 mV (``signoff run signoff/tsen_comp.toml``, commit 45fcbbe, 2026-12-25). The schematic gives 0.04 mV at tt. With the extracted couplings from vref to every net but vss, vdd and vref_source moved to vss in a scratch copy, the extraction gave 0.03 mV, which placed the fault on the wiring. vref's tracks now lie beside quiet nets only and its met3 joins keep 3 um from any other, which leaves 2.4 fF to stage2, and the shift reads at most 0.14 mV, at slow_cold (``signoff run signoff/tsen_comp.toml``, commit 0629cf4, 2026-12-25).
+The first drawing of tsen_comp put vref's met2 tracks beside those of stage2, which swings rail to rail at every decision, and beside the local bias lines. vref took 7.3 fF from stage2 and 11.6 fF from pbias and the local bias lines, and at the PREDISCHARGE trip, 1.6 us after the PRECHARGE decision, it had not settled: vref stood 0.36 mV (tt), 0.63 mV (slow_cold) and 0.12 mV (fast_hot) apart between the two trips, against 0.25 mV (``signoff run signoff/tsen_comp.toml``, commit 45fcbbe, 2026-12-25). The schematic gives 0.04 mV at tt. With the extracted couplings from vref to every net but vss, vdd and vref_source moved to vss in a scratch copy, the extraction gave 0.03 mV, which placed the fault on the wiring. vref's tracks now lie beside quiet nets only and its met3 joins keep 3 um from any other, which leaves 2.4 fF to stage2, and the shift reads at most 0.14 mV, at slow_cold (``signoff run signoff/tsen_comp.toml``, commit 0629cf4, 2026-12-25).
 
 Controller path in lower case
 -----------------------------
