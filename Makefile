@@ -25,7 +25,7 @@ convert: setup rtl layout
 # the fixed cubic, fitted again from the typical front-end sweep
 cubic: setup layout
 	signoff sim signoff/tsen.toml tempsweep --corner tt
-	tclsh scripts/fit_cubic.tcl build/signoff/tsen.sim.tempsweep/spec/tempsweep/tt/counts.txt > data/cubic.txt.new
+	tclsh data/fit_cubic.tcl build/signoff/tsen.sim.tempsweep/spec/tempsweep/tt/counts.txt > data/cubic.txt.new
 	mv data/cubic.txt.new data/cubic.txt
 
 # mismatch shares at tt, typed into doc/mismatch.rst
@@ -38,11 +38,11 @@ shares: setup layout
 
 # each block's shortest bench at the crossed corners, typed into doc/crossings.rst
 crossings: setup ctrl layout
-	bash scripts/crossings.sh
+	bash doc/crossings.sh
 
 # the current bench run on into DISCHARGE, 25 us more at gate level
 current-discharge: setup rtl layout
-	tclsh scripts/current_discharge.tcl
+	tclsh benches/current_discharge.tcl
 	set -o pipefail; signoff sim build/current_discharge.toml current_discharge --corner tt --out build/current_discharge | tee build/current_discharge.log
 
 # the real-number model with the controller, then its tests
@@ -62,7 +62,7 @@ check: test signoff
 # the controller around the model with the reset test, and the controller through the stock flow
 .PHONY: logic flow
 logic: setup
-	tclsh scripts/logic_bench.tcl
+	tclsh tests/logic/logic_bench.tcl
 
 flow: setup
 	bash flow/run.sh

@@ -1,4 +1,4 @@
-# writes doc/crossings.rst from the runs of scripts/crossings.sh (make crossings):
+# writes doc/crossings.rst from the runs of doc/crossings.sh (make crossings):
 # tclsh doc/crossings.tcl FOLDER BENCHES CORNERS > doc/crossings.rst
 
 source [file join [file dirname [info script]] rst.tcl]

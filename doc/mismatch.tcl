@@ -1,4 +1,4 @@
-# writes doc/mismatch.rst from the record of scripts/shares.tcl and the log of its signoff run
+# writes doc/mismatch.rst from the record of benches/shares.tcl and the log of its signoff run
 # (make shares): tclsh doc/mismatch.tcl RECORD LOG > doc/mismatch.rst
 
 source [file join [file dirname [info script]] rst.tcl]

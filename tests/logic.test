@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force tcltest::test
 
-source [file join $root scripts logic.tcl]
+source [file join $root tests logic logic.tcl]
 
 set logic_output "pass  convert_cold count 170 err 0\nFAIL  count_limit_then_reset rst 0 chg 1\n1 passed, 1 failed\nfailures = 1\nreset_unknowns = 0\n"
 

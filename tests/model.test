@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force tcltest::test
 
-source [file join $root scripts model.tcl]
+source [file join $root model model.tcl]
 
 set model_ideal [file join $root tests cases model_ideal.params]
 set model_tt [file join $root tests cases model_tt.params]

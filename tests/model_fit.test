@@ -3,7 +3,7 @@ namespace import -force tcltest::test
 
 source [file join $root scripts measure.tcl]
 source [file join $root scripts deck.tcl]
-source [file join $root scripts model_fit.tcl]
+source [file join $root model model_fit.tcl]
 
 proc scratch {name text} {
     set path [file join [tcltest::temporaryDirectory] $name]
@@ -268,7 +268,7 @@ set standin [interp create]
 $standin eval [list set root $root]
 $standin eval {
     source [file join $root scripts measure.tcl]
-    source [file join $root scripts model_fit.tcl]
+    source [file join $root model model_fit.tcl]
     namespace eval model {}
     proc model::build {folder root} {
         return [file join $folder tsen_model.vvp]

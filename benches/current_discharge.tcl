@@ -2,7 +2,8 @@
 # gate-level simulation, so the deck is kept out of signoff/tsen.toml and run from a
 # configuration of its own under build/.
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
+set shared [file join [file dirname $here] scripts]
+source [file join $shared deck.tcl]
 set root [file dirname $here]
 
 proc replace_once {text old new} {

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
 
 measure::main {
     set folder [measure::run_folder]

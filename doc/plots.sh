@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: bash scripts/plots.sh [SPEC_FOLDER [WAVEFORM [CURRENT_LOG]]]
+# usage: bash doc/plots.sh [SPEC_FOLDER [WAVEFORM [CURRENT_LOG]]]
 # draws doc/count_vs_temperature.png, doc/conversion.png and doc/trimmed_error.png from the
 # spec folder of a signoff run (build/signoff/tsen/spec), and doc/supply_current.png from the
 # log of make current-discharge; needs gnuplot

@@ -1,7 +1,10 @@
-namespace eval logic {}
+namespace eval logic {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
 
 proc logic::root {} {
-    return [file dirname [file dirname [file normalize [info script]]]]
+    variable root
+    return $root
 }
 
 # the one line NAME = N of a simulation's output

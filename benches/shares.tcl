@@ -4,8 +4,9 @@
 # device's share is that of one device of their summed area. Resistor and pnp mismatch are taken
 # from the kit's coefficients by hand.
 set here [file dirname [file normalize [info script]]]
-source [file join $here measure.tcl]
-source [file join $here deck.tcl]
+set shared [file join [file dirname $here] scripts]
+source [file join $shared measure.tcl]
+source [file join $shared deck.tcl]
 
 # kit mismatch coefficients, V um for thresholds
 set avt {pfet_01v8_lvt 10.89e-3 nfet_01v8_lvt 5.456e-3 nfet_01v8 3.356e-3}

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
 
 namespace eval model {
     variable keys {

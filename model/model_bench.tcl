@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here measure.tcl]
-source [file join $here deck.tcl]
+set shared [file join [file dirname $here] scripts]
+source [file join $shared measure.tcl]
+source [file join $shared deck.tcl]
 source [file join $here model_fit.tcl]
 
 proc figure {name value {format %.4f}} {
@@ -81,9 +82,9 @@ measure::main {
     figure estimate_trim_code [dict get $estimate code] %d
     figure estimate_trimmed_error_c [expr {abs([dict get $estimate worst])}]
 
-    set library [file join $root scripts model.tcl]
+    set library [file join $root model model.tcl]
     if {![file exists $library]} {
-        error "no scripts/model.tcl: the model rows can't be judged"
+        error "no model/model.tcl: the model rows can't be judged"
     }
     source $library
     set figures [model_fit::model_figures [file join $folder model] $root $path $temp $count $phase $cubic $temps]

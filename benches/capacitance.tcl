@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here measure.tcl]
-source [file join $here deck.tcl]
+set shared [file join [file dirname $here] scripts]
+source [file join $shared measure.tcl]
+source [file join $shared deck.tcl]
 
 measure::main {
     set root [measure::root]

@@ -55,7 +55,7 @@ and integrates vc on cap in closed form between switch events. comp follows vc t
 
 The gains of the two output currents are cubic in temperature. The mirrors of the core and of the output copies run at a source-drain voltage of a few VT, where a weak-inversion current still follows it, and the cascodes above them shift those voltages apart by a few millivolts, most at ff and 110 C. The gains therefore rise at the hot end faster than a straight line allows (the failures list, gain of the output copies at the hot end).
 
-The model bench writes that file at each corner from block sweeps of the corner's netlists (`scripts/model_fit.tcl`), with the output currents swept at all 15 temperatures from -20 to 110 C, and `scripts/model.tcl` runs the driver `model/tsen_model_tb.sv` and carries out the datasheet's trim. From the same sweeps the bench computes the transistors' front-end ratio at every 10 C, as the tempsweep bench defines it, and compares the model's ratio with it (model_ratio_agreement). The bench also reads the start phase of its own transistor conversion, the delay from the PREDISCHARGE trip to the next rising clock edge in clock periods, and converts the model at the residue that gives the same phase, so the two single conversions are compared at the same start (model_agreement). `tests/cases/model_tt.params` is a typical part fitted by hand to the typical tempsweep counts, for the tests and the logic bench only.
+The model bench writes that file at each corner from block sweeps of the corner's netlists (`model/model_fit.tcl`), with the output currents swept at all 15 temperatures from -20 to 110 C, and `model/model.tcl` runs the driver `model/tsen_model_tb.sv` and carries out the datasheet's trim. From the same sweeps the bench computes the transistors' front-end ratio at every 10 C, as the tempsweep bench defines it, and compares the model's ratio with it (model_ratio_agreement). The bench also reads the start phase of its own transistor conversion, the delay from the PREDISCHARGE trip to the next rising clock edge in clock periods, and converts the model at the residue that gives the same phase, so the two single conversions are compared at the same start (model_agreement). `tests/cases/model_tt.params` is a typical part fitted by hand to the typical tempsweep counts, for the tests and the logic bench only.
 
 ## Results
 
@@ -166,7 +166,7 @@ Five planted faults are listed, each drawn into the layout where it touches a dr
 
 ![trimmed error against temperature](doc/trimmed_error.png)
 
-The plots are drawn by `scripts/plots.sh` from the spec folder of the CI run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
+The plots are drawn by `doc/plots.sh` from the spec folder of the CI run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
 
 Rows that are not met, and parts not built yet, would be listed in `signoff/pending`, which CI prints. It holds none now, and all seven configurations end in SIGNOFF PASS.
 
