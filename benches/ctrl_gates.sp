@@ -21,8 +21,17 @@ rstart start_src start 1k
 vcomp comp_src vss PWL(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd})
 rcomp comp_src comp 1k
 
-xctrl vdd vss clk rst_n start comp chg dis rst
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err tsen_ctrl_gates
+xctrl vdd vss clk rst_n start comp avg0 avg1
++ levels levels levels levels levels levels levels levels levels
++ levels levels levels levels levels levels levels levels levels
++ chg dis rst count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err
++ result0 result1 result2 result3 result4 result5 result6 result7
++ result8 result9 result10 result11 result12 result13 result14 alert tsen_ctrl_gates
+
+* one conversion a run, alert levels at 0
+ravg0 avg0 vss 1k
+ravg1 avg1 vss 1k
+rlevels levels vss 1k
 
 * switch wires and the steering buffers behind them
 cchg chg vss 20f

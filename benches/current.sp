@@ -6,8 +6,17 @@ tsen supply current while converting, controller as the kit's standard cells
 vsup vdd 0 {vdd}
 
 xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp_analog tsen_top
-xctrl vdd 0 clk rst_n start comp chg dis rst
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err tsen_ctrl_gates
+xctrl vdd 0 clk rst_n start comp avg0 avg1
++ levels levels levels levels levels levels levels levels levels
++ levels levels levels levels levels levels levels levels levels
++ chg dis rst count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err
++ result0 result1 result2 result3 result4 result5 result6 result7
++ result8 result9 result10 result11 result12 result13 result14 alert tsen_ctrl_gates
+
+* one conversion a run, alert levels at 0
+ravg0 avg0 0 1k
+ravg1 avg1 0 1k
+rlevels levels 0 1k
 
 * code 16 on the trim pins
 rtrim0 trim0 0 1k
@@ -47,6 +56,22 @@ ccount8 count8 0 10f
 cdone done 0 10f
 cbusy busy 0 10f
 cerr err 0 10f
+cresult0 result0 0 10f
+cresult1 result1 0 10f
+cresult2 result2 0 10f
+cresult3 result3 0 10f
+cresult4 result4 0 10f
+cresult5 result5 0 10f
+cresult6 result6 0 10f
+cresult7 result7 0 10f
+cresult8 result8 0 10f
+cresult9 result9 0 10f
+cresult10 result10 0 10f
+cresult11 result11 0 10f
+cresult12 result12 0 10f
+cresult13 result13 0 10f
+cresult14 result14 0 10f
+calert alert 0 10f
 
 .nodeset v(xtop.pbias)={vdd-0.55} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.pvbe)={vdd-0.55}
 

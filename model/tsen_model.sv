@@ -5,10 +5,14 @@
 module tsen_model (
   input  logic       clk, rst_n, start,
   input  logic [4:0] trim,
+  input  logic [1:0] avg,
+  input  logic [8:0] alert_th, alert_clr,
   input  real        temp_c,
   input  real        residue,
   output logic [8:0] count,
   output logic       done, busy, err,
+  output logic [14:0] result,
+  output logic       alert,
   output logic       chg, dis, rst, comp,
   output real        vc
 );

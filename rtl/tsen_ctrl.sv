@@ -5,13 +5,18 @@ module tsen_ctrl (
   input  logic       rst_n,
   input  logic       start,
   input  logic       comp,
+  input  logic [1:0] avg,
+  input  logic [8:0] alert_th,
+  input  logic [8:0] alert_clr,
   output logic       chg,
   output logic       dis,
   output logic       rst,
   output logic [8:0] count,
   output logic       done,
   output logic       busy,
-  output logic       err
+  output logic       err,
+  output logic [14:0] result,
+  output logic       alert
 );
 
   typedef enum logic [2:0] {
@@ -39,6 +44,13 @@ module tsen_ctrl (
   logic [1:0]  high_run;
   logic        fault;
 
+  // run of K = 4^avg conversions
+  logic [1:0]  avg_run;
+  logic [8:0]  alert_th_run, alert_clr_run;
+  logic [5:0]  converted;
+  logic [14:0] sum;
+  logic        run_end;
+
   // comparator synchroniser
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) sync <= 2'b00;
@@ -49,6 +61,11 @@ module tsen_ctrl (
   wire tripped = !sync[1];
 
   wire last_discharge = timer == 9'(COUNT_LIMIT - 1) || cycle == 10'(CONVERSION_LIMIT);
+
+  // The K-th good conversion or any err ends a run; until then DONE leads straight back to
+  // CHARGE, so each conversion starts where the last one ended.
+  wire [5:0] last_of_run = 6'((1 << (2 * avg_run)) - 1);
+  wire       starting    = (state == IDLE || state == DONE && run_end) && next != IDLE;
 
   // next state
   always_comb begin
@@ -79,9 +96,10 @@ module tsen_ctrl (
           fault = last_discharge || timer == 9'd0;
         end
       DONE:
-        if (!start)   next = IDLE;
-        else if (err) next = RESET;
-        else          next = CHARGE;
+        if (!run_end)   next = CHARGE;
+        else if (!start) next = IDLE;
+        else if (err)   next = RESET;
+        else            next = CHARGE;
       default:
         next = IDLE;
     endcase
@@ -116,8 +134,8 @@ module tsen_ctrl (
       chg  <= next == PRECHARGE || next == CHARGE;
       dis  <= next == PREDISCHARGE || next == DISCHARGE;
       rst  <= next == RESET;
-      done <= next == DONE;
-      busy <= next != IDLE && next != DONE;
+      done <= next == DONE && (fault || converted == last_of_run);
+      busy <= next != IDLE && !(next == DONE && (fault || converted == last_of_run));
     end
 
   // result, held until the next conversion ends
@@ -129,6 +147,51 @@ module tsen_ctrl (
     end else if (next == DONE && state != DONE) begin
       count <= state == DISCHARGE ? timer + 9'd1 : '0;
       err   <= fault;
+    end
+
+  // run settings, latched at the start of each run
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      avg_run       <= '0;
+      alert_th_run  <= '0;
+      alert_clr_run <= '0;
+    end else if (starting) begin
+      avg_run       <= avg;
+      alert_th_run  <= alert_th;
+      alert_clr_run <= alert_clr;
+    end
+
+  // sum of the run's counts
+  // run_end is also set by reset, so that DONE can only continue a run that was started.
+  wire [14:0] total = sum + 15'(timer) + 15'd1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      converted <= '0;
+      sum       <= '0;
+      run_end   <= 1'b1;
+    end else if (starting) begin
+      converted <= '0;
+      sum       <= '0;
+      run_end   <= 1'b0;
+    end else if (next == DONE && state != DONE) begin
+      converted <= converted + 6'd1;
+      sum       <= total;
+      run_end   <= fault || converted == last_of_run;
+    end
+
+  // mean in 1/64 code and the alert, only on a finished run without err
+  wire [14:0] mean  = total << (6 - 2 * avg_run);
+  wire        finished = state == DISCHARGE && next == DONE && !fault && converted == last_of_run;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      result <= '0;
+      alert  <= 1'b0;
+    end else if (finished) begin
+      result <= mean;
+      if (mean[14:6] >= alert_th_run)      alert <= 1'b1;
+      else if (mean[14:6] < alert_clr_run) alert <= 1'b0;
     end
 
 endmodule

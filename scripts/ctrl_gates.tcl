@@ -10,7 +10,9 @@ set blif [file join $build tsen_ctrl_gates.blif]
 set output [file join $build tsen_ctrl_gates.spice]
 set cell_copy [file join $build tsen_ctrl_cells.spice]
 
-set ports {clk rst_n start comp chg dis rst count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err}
+set ports {clk rst_n start comp avg0 avg1 alert_th0 alert_th1 alert_th2 alert_th3 alert_th4 alert_th5 alert_th6 alert_th7 alert_th8 alert_clr0 alert_clr1 alert_clr2 alert_clr3 alert_clr4 alert_clr5 alert_clr6 alert_clr7 alert_clr8
+  chg dis rst count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err
+  result0 result1 result2 result3 result4 result5 result6 result7 result8 result9 result10 result11 result12 result13 result14 alert}
 set power {VPWR vdd VPB vdd VGND vss VNB vss}
 
 file mkdir $build

@@ -7,8 +7,17 @@ tsen conversions from a preset vc and after rst_n in CHARGE
 vsup vdd 0 {vdd}
 
 xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
-xctrl vdd 0 clk rst_n start comp chg dis rst
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err tsen_ctrl_cosim
+xctrl vdd 0 clk rst_n start comp avg0 avg1
++ levels levels levels levels levels levels levels levels levels
++ levels levels levels levels levels levels levels levels levels
++ chg dis rst count0 count1 count2 count3 count4 count5 count6 count7 count8 done busy err
++ result0 result1 result2 result3 result4 result5 result6 result7
++ result8 result9 result10 result11 result12 result13 result14 alert tsen_ctrl_cosim
+
+* one conversion a run, alert levels at 0
+ravg0 avg0 0 1k
+ravg1 avg1 0 1k
+rlevels levels 0 1k
 
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k

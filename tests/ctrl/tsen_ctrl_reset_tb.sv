@@ -10,7 +10,11 @@ module tsen_ctrl_reset_tb;
   logic       start = 1'b0;
   logic       comp = 1'b0;
   logic       chg, dis, rst, done, busy, err;
+  logic [1:0] avg = 2'd0;
+  logic [8:0] alert_th = 9'd511, alert_clr = 9'd0;
   logic [8:0] count;
+  logic [14:0] result;
+  logic       alert;
 
   tsen_ctrl dut (.*);
 

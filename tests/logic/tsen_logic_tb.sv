@@ -15,7 +15,11 @@ module tsen_logic_tb;
   logic [4:0] trim = 5'd16;
   real        temp_c = 27.0;
   real        residue = 0.5;
+  logic [1:0] avg = 2'd0;
+  logic [8:0] alert_th = 9'd511, alert_clr = 9'd0;
   logic [8:0] count;
+  logic [14:0] result;
+  logic       alert;
   logic       done, busy, err, chg, dis, rst, comp;
   real        vc;
 
