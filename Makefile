@@ -29,7 +29,7 @@ cubic: setup layout
 	mv data/cubic.txt.new data/cubic.txt
 
 # mismatch shares at tt, typed into doc/mismatch.rst
-.PHONY: shares crossings current-discharge model-check
+.PHONY: shares crossings current-discharge convert-avg model-check
 shares: setup layout
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --out build/shares | tee build/shares.log
@@ -44,6 +44,14 @@ crossings: setup ctrl layout
 current-discharge: setup rtl layout
 	tclsh benches/current_discharge.tcl
 	set -o pipefail; signoff sim build/current_discharge.toml current_discharge --corner tt --out build/current_discharge | tee build/current_discharge.log
+
+# an averaged reading of four conversions at the typical corner and 27 C, against the front-end
+# ratio of the tempsweep bench
+convert-avg: setup rtl layout
+	tclsh benches/convert_avg.tcl
+	set -o pipefail; signoff sim build/convert_avg.toml convert_avg --corner tt --at temp=27 --out build/convert_avg | tee build/convert_avg.log
+	set -o pipefail; signoff sim signoff/tsen.toml tempsweep --corner tt --out build/convert_avg_tempsweep | tee build/convert_avg_tempsweep.log
+	tclsh benches/average_check.tcl build/convert_avg/spec/convert_avg/tt_temp_27*/post.log build/convert_avg_tempsweep/spec/tempsweep/tt/counts.txt 27
 
 # the real-number model with the controller, then its tests
 model-check: setup build/model/tsen_model.vvp

@@ -16,6 +16,20 @@ measure::main {
     if {[dict get $result err]} {
         error "the conversion ended with err, count $count"
     }
+
+    # the mean of an averaged reading, in 1/64 code
+    if {[dict exists $record result0]} {
+        set mean 0
+        for {set bit 14} {$bit >= 0} {incr bit -1} {
+            if {![dict exists $record result$bit]} {
+                error "the conversion record has no result$bit"
+            }
+            set level [measure::logic_level [dict get $record result$bit] [dict get $record vdd] result$bit]
+            set mean [expr {2 * $mean + $level}]
+        }
+        puts "result = $mean"
+        puts [format "result_codes = %.4f" [expr {$mean / 64.0}]]
+    }
     set cubic [measure::read_cubic [file join [measure::root] data cubic.txt]]
     set reading [measure::cubic_eval $cubic $count]
     set temp [measure::number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]

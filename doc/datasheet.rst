@@ -96,18 +96,33 @@ Pins
    * - trim[4:0]
      - in
      - trim code, static during a conversion, 16 nominal. A larger code selects a lower R2 tap and lowers the count.
+   * - avg[1:0]
+     - in
+     - conversions a reading, K = 1, 4, 16 or 64 for 0 to 3, latched at start
+   * - alert_th[8:0]
+     - in
+     - alert threshold in count units, latched at start
+   * - alert_clr[8:0]
+     - in
+     - alert release level in count units, at most alert_th, latched at start
    * - count[8:0]
      - out
-     - result, held until the next conversion ends
+     - count of the last single conversion, held until the next conversion ends
+   * - result[14:0]
+     - out
+     - mean of the K counts of the last reading without err, in 1/64 code. result[14:6] is its whole part in count units.
    * - done
      - out
-     - high for one cycle when count is valid
+     - high for one cycle when a reading has ended, after its K-th conversion or an err
    * - busy
      - out
-     - high from leaving IDLE until DONE
+     - high from leaving IDLE until the DONE of the reading's last conversion
    * - err
      - out
      - the last conversion timed out, saturated at 511, or found vc already below the trip point at the start of DISCHARGE
+   * - alert
+     - out
+     - set by a reading whose result[14:6] reaches alert_th, cleared by a reading whose result[14:6] is below alert_clr
 
 Conversion sequence
 -------------------
