@@ -24,8 +24,19 @@ proc run {model} {
 
     # controller around the model
     set failures 0
-    foreach name {nominal precharge_timeout predischarge_timeout count_limit} {
-        set params [file join $root tests cases logic_$name.params]
+    foreach {name set} {
+        nominal nominal
+        averaging nominal
+        settings nominal
+        run_err nominal
+        alert nominal
+        run_reset nominal
+        count_top count_top
+        precharge_timeout precharge_timeout
+        predischarge_timeout predischarge_timeout
+        count_limit count_limit
+    } {
+        set params [file join $root tests cases logic_$set.params]
         set text [logic::simulate $bench [file join $build $name.log] [list +params=$params +case=$name]]
         set found [logic::count $text failures $name]
         puts "$name: $found failures"

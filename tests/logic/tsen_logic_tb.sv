@@ -8,6 +8,8 @@ module tsen_logic_tb;
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real ELEMENTARY_CHARGE = 1.602176634e-19;
   localparam real TR = 300.15;
+  localparam int  AFTER_RUN = 600;
+  localparam real MEAN_MARGIN = 0.02;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -71,8 +73,10 @@ module tsen_logic_tb;
   // count from the model's equations
   // The fall of the PTAT current and the rise of the VBE/R current along the ramp
   // (g_p, g_v) are integrated over it; with both zero this is 256 Iptat / Ivbe.
-  function automatic real expected(input real celsius, input int code);
-    real t, dt, vt, vbe1, dvbe, rseg, ip, iv, cap, top, gp, gv;
+  // With below > 0 the ramp starts and ends that many discharge cycles under vref, as a
+  // conversion of a run does after the last one's trip.
+  function automatic real expected(input real celsius, input int code, input real below = 0.0);
+    real t, dt, vt, vbe1, dvbe, rseg, ip, iv, cap, bottom, top, gp, gv;
     t = celsius + 273.15;
     dt = t - TR;
     vt = BOLTZMANN * t / ELEMENTARY_CHARGE;
@@ -87,8 +91,11 @@ module tsen_logic_tb;
     cap = param("cap");
     gp = param("g_p");
     gv = param("g_v");
-    top = gp == 0.0 ? 256.0 * TCLK * ip / cap : (1.0 - $exp(-gp * 256.0 * TCLK * ip / cap)) / gp;
-    return gv == 0.0 ? top * cap / (iv * TCLK) : $ln(1.0 + gv * top) * cap / (gv * iv * TCLK);
+    bottom = -below * iv * TCLK / cap;
+    top = gp == 0.0 ? bottom + 256.0 * TCLK * ip / cap
+        : (1.0 - (1.0 - gp * bottom) * $exp(-gp * 256.0 * TCLK * ip / cap)) / gp;
+    return gv == 0.0 ? (top - bottom) * cap / (iv * TCLK)
+         : $ln((1.0 + gv * top) / (1.0 + gv * bottom)) * cap / (gv * iv * TCLK);
   endfunction
 
   // observers
@@ -246,6 +253,346 @@ module tsen_logic_tb;
     check({name, "_stops"}, !busy && !chg && !dis && !rst);
   endtask
 
+  // run observer
+  // A conversion ends in DONE, the one state with every switch open and busy or done high.
+  bit   watching = 1'b0;
+  int   ends = 0, done_pulses = 0, done_end = -1, busy_gaps = 0;
+  int   ended[$];
+
+  always @(negedge clk)
+    if (watching) begin
+      if (!chg && !dis && !rst && (busy || done)) begin
+        ends++;
+        ended.push_back(count);
+      end
+      if (done) begin
+        done_pulses++;
+        done_end = ends;
+      end else if (!busy && !done_pulses)
+        busy_gaps++;
+    end
+
+  // result and alert move only with done on a run without err, or under rst_n
+  logic [14:0] result_seen;
+  logic        alert_seen;
+  int          strays = 0;
+
+  always @(negedge clk) begin
+    if ({result, alert} !== {result_seen, alert_seen} && rst_n && !(done === 1'b1 && err === 1'b0))
+      strays++;
+    result_seen = result;
+    alert_seen = alert;
+  end
+
+  task automatic reset_pulse;
+    @(negedge clk) #(PERIOD / 4) rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4) rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+  endtask
+
+  function automatic int run_length(input logic [1:0] setting);
+    return 1 << (2 * setting);
+  endfunction
+
+  // one run from IDLE with avg at setting, watched until done and a while after
+  task automatic run(input logic [1:0] setting, output bit seen);
+    int waited = 0;
+    avg = setting;
+    ends = 0;
+    done_pulses = 0;
+    done_end = -1;
+    busy_gaps = 0;
+    ended = {};
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    watching = 1'b1;
+    while (done !== 1'b1 && waited < run_length(setting) * 1024 + WAIT_LIMIT) begin
+      @(negedge clk);
+      waited++;
+    end
+    seen = done === 1'b1;
+    repeat (AFTER_RUN) @(negedge clk);
+    watching = 1'b0;
+  endtask
+
+  function automatic longint total();
+    longint sum = 0;
+    foreach (ended[i]) sum += ended[i];
+    return sum;
+  endfunction
+
+  // the counts of K = 1 continuous mode, start held high until the k-th done
+  int  singles[$];
+  bit  singles_good;
+
+  task automatic single_counts(input int k);
+    int waited = 0;
+    avg = 2'd0;
+    singles = {};
+    singles_good = 1'b1;
+    @(negedge clk) start = 1'b1;
+    while (singles.size() < k && waited < k * 1024 + WAIT_LIMIT) begin
+      @(negedge clk);
+      waited++;
+      if (done === 1'b1) begin
+        singles.push_back(count);
+        if (err !== 1'b0) singles_good = 1'b0;
+      end
+    end
+    start = 1'b0;
+    if (singles.size() < k) singles_good = 1'b0;
+    repeat (3) @(negedge clk);
+  endtask
+
+  // Discharge goes on for td_fall and then two to three cycles of synchroniser and state
+  // register after vc crosses vref, so a run's ramps start that far below it. Where g_p and g_v
+  // are not zero, that raises the mean by a few hundredths of a code over expected() at vref.
+  function automatic real overshoot();
+    return param("td_fall") / TCLK + 2.5;
+  endfunction
+
+  // a run of K against K single conversions from the same power-up and residue
+  task automatic averaged(input string name, input logic [1:0] setting, input real celsius,
+                          input real start_residue);
+    int k = run_length(setting), same = 0, lowest = 511, highest = -1;
+    bit seen;
+    real target, mean;
+    temp_c = celsius;
+    residue = start_residue;
+    target = expected(celsius, trim, overshoot());
+    reset_pulse();
+    single_counts(k);
+    reset_pulse();
+    run(setting, seen);
+    foreach (ended[i]) begin
+      if (i < singles.size() && ended[i] == singles[i]) same++;
+      if (ended[i] < lowest) lowest = ended[i];
+      if (ended[i] > highest) highest = ended[i];
+    end
+    mean = result / 64.0;
+    check({name, "_done_once"}, seen && done_pulses == 1 && done_end == k && ends == k && !err,
+          $sformatf("done %0d times, after conversion %0d of %0d, err %0b", done_pulses, done_end, ends, err));
+    check({name, "_busy"}, busy_gaps == 0 && !busy, $sformatf("busy low for %0d cycles inside the run", busy_gaps));
+    check({name, "_counts"}, lowest >= target - 1.0 && highest <= target + 1.0,
+          $sformatf("min %0d max %0d, expected %.3f", lowest, highest, target));
+    check({name, "_as_singles"}, singles_good && same == k && ends == k,
+          $sformatf("%0d of %0d counts equal to K = 1 continuous mode", same, k));
+    check({name, "_result"}, result == total() * 64 / k,
+          $sformatf("result %0d, sum of counts %0d", result, total()));
+    check({name, "_mean"}, mean >= target - 1.0 / k - MEAN_MARGIN && mean <= target + 1.0 / k + MEAN_MARGIN,
+          $sformatf("mean %.4f, expected %.4f within %.4f", mean, target, 1.0 / k + MEAN_MARGIN));
+  endtask
+
+  // avg, alert_th and alert_clr changed during a run act from the next run on
+  task automatic settings_case(input real celsius);
+    bit seen;
+    temp_c = celsius;
+    residue = 0.3;
+    alert_th = 9'd511;
+    alert_clr = 9'd0;
+    reset_pulse();
+
+    fork
+      run(2'd1, seen);
+      begin
+        wait (watching);
+        wait (ends >= 2 || !watching);
+        @(negedge clk);
+        avg = 2'd3;
+        alert_th = 9'd0;
+      end
+    join
+    check("settings_avg_held", seen && done_end == 4 && ends == 4 && result == total() * 16,
+          $sformatf("done after %0d of %0d conversions, result %0d, sum %0d", done_end, ends, result, total()));
+    check("settings_th_held", alert === 1'b0, $sformatf("alert %b", alert));
+
+    run(avg, seen);
+    check("settings_avg_next", seen && done_end == 64 && ends == 64 && result == total(),
+          $sformatf("done after %0d of %0d conversions, result %0d, sum %0d", done_end, ends, result, total()));
+    check("settings_th_next", alert === 1'b1, $sformatf("alert %b", alert));
+
+    alert_th = 9'd511;
+    fork
+      run(2'd2, seen);
+      begin
+        wait (watching);
+        wait (ends >= 5 || !watching);
+        @(negedge clk);
+        avg = 2'd1;
+        alert_clr = 9'd511;
+      end
+    join
+    check("settings_avg_held_shorter", seen && done_end == 16 && ends == 16 && result == total() * 4,
+          $sformatf("done after %0d of %0d conversions, result %0d, sum %0d", done_end, ends, result, total()));
+    check("settings_clr_held", alert === 1'b1, $sformatf("alert %b", alert));
+
+    run(avg, seen);
+    check("settings_avg_next_shorter", seen && done_end == 4 && ends == 4 && result == total() * 16,
+          $sformatf("done after %0d of %0d conversions, result %0d, sum %0d", done_end, ends, result, total()));
+    check("settings_clr_next", alert === 1'b0, $sformatf("alert %b", alert));
+  endtask
+
+  // trim undriven in one conversion of a run: no tap, no current, and that conversion ends in err
+  task automatic run_err(input string name, input logic [1:0] setting, input int failing);
+    bit seen;
+    logic [14:0] result_before;
+    int want;
+    temp_c = 27.0;
+    residue = 0.3;
+    alert_th = 9'd0;
+    alert_clr = 9'd0;
+    run(setting, seen);
+    result_before = result;
+    check({name, "_before"}, seen && !err && alert === 1'b1 && result != 0,
+          $sformatf("err %b alert %b result %0d", err, alert, result));
+
+    // a finished run would read hot and clear alert
+    temp_c = 110.0;
+    alert_th = 9'd511;
+    alert_clr = 9'd511;
+    fork
+      run(setting, seen);
+      begin
+        wait (watching);
+        wait (ends >= failing - 1 || !watching);
+        if (failing > 1) repeat (100) @(negedge clk);
+        if (watching) trim = 'x;
+      end
+    join
+    trim = 5'd16;
+    want = failing == 1 ? 0 : 511;
+    check({name, "_ends_run"}, seen && err === 1'b1 && done_pulses == 1 && done_end == failing && ends == failing
+          && count == want,
+          $sformatf("err %b, done %0d times after conversion %0d of %0d, count %0d", err, done_pulses, done_end, ends, count));
+    check({name, "_keeps"}, result == result_before && alert === 1'b1,
+          $sformatf("result %0d, before %0d, alert %b", result, result_before, alert));
+    check({name, "_stops"}, !busy && !chg && !dis && !rst);
+  endtask
+
+  // alert on each side of alert_th and of alert_clr, with the mean at th - 1, th, clr and clr - 1
+  task automatic alert_case(input string name, input logic [1:0] setting, input real celsius);
+    bit seen, apart = 1'b0;
+    int mean;
+    temp_c = celsius;
+    residue = 0.3;
+    alert_th = 9'd511;
+    alert_clr = 9'd0;
+    reset_pulse();
+    run(setting, seen);
+    mean = result[14:6];
+    check({name, "_first"}, seen && !err && alert === 1'b0, $sformatf("result %0d, alert %b", result, alert));
+
+    alert_th = 9'(mean + 1);
+    run(setting, seen);
+    apart |= ended[$] != mean;
+    check({name, "_below_th"}, seen && result[14:6] == mean && alert === 1'b0,
+          $sformatf("mean %0d, th %0d, last count %0d, alert %b", result[14:6], alert_th, ended[$], alert));
+
+    alert_th = 9'(mean);
+    run(setting, seen);
+    check({name, "_at_th"}, seen && result[14:6] == mean && alert === 1'b1,
+          $sformatf("mean %0d, th %0d, alert %b", result[14:6], alert_th, alert));
+
+    // pins moved while idle leave alert alone
+    alert_th = 9'd511;
+    alert_clr = 9'd511;
+    repeat (50) @(negedge clk);
+    check({name, "_idle"}, alert === 1'b1, $sformatf("alert %b", alert));
+
+    alert_th = 9'(mean + 1);
+    alert_clr = 9'(mean);
+    run(setting, seen);
+    apart |= ended[$] != mean;
+    check({name, "_at_clr"}, seen && result[14:6] == mean && alert === 1'b1,
+          $sformatf("mean %0d, clr %0d, last count %0d, alert %b", result[14:6], alert_clr, ended[$], alert));
+
+    alert_clr = 9'(mean + 1);
+    run(setting, seen);
+    check({name, "_below_clr"}, seen && result[14:6] == mean && alert === 1'b0,
+          $sformatf("mean %0d, clr %0d, alert %b", result[14:6], alert_clr, alert));
+    check({name, "_mean_not_count"}, apart, "the last single count must differ from the mean in one run");
+  endtask
+
+  // rst_n at points of a run of four, each after a finished run has set result and alert
+  typedef enum {IN_IDLE, IN_RESET, IN_PRECHARGE, IN_PREDISCHARGE, FIRST_CHARGE, FIRST_DISCHARGE,
+                FIRST_DONE, THIRD_CHARGE, THIRD_DISCHARGE, LAST_DONE} point_t;
+
+  task automatic reach_point(input point_t point, output bit reached);
+    state_t early[4] = '{IDLE, RESET, PRECHARGE, PREDISCHARGE};
+    int hold[4] = '{0, 3, 20, 1};
+    reached = 1'b0;
+    avg = 2'd1;
+    if (point <= IN_PREDISCHARGE) begin
+      reach(early[point], hold[point], reached);
+      return;
+    end
+    ends = 0;
+    ended = {};
+    done_pulses = 0;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    watching = 1'b1;
+    fork
+      begin
+        case (point)
+          FIRST_CHARGE, FIRST_DISCHARGE: begin
+            wait (dis === 1'b1);
+            wait (chg === 1'b1);
+            if (point == FIRST_DISCHARGE) wait (dis === 1'b1);
+          end
+          FIRST_DONE:
+            wait (ends == 1);
+          THIRD_CHARGE, THIRD_DISCHARGE: begin
+            wait (ends == 2);
+            wait (point == THIRD_CHARGE ? chg === 1'b1 : dis === 1'b1);
+          end
+          default:
+            wait (done === 1'b1);
+        endcase
+        if (point != FIRST_DONE && point != LAST_DONE) repeat (100) @(negedge clk);
+        reached = point == FIRST_DONE ? busy === 1'b1 && !chg && !dis && ends == 1
+                : point == LAST_DONE ? done === 1'b1
+                : point == FIRST_CHARGE || point == THIRD_CHARGE ? chg === 1'b1 : dis === 1'b1;
+      end
+      repeat (4 * 1024 + WAIT_LIMIT) @(negedge clk);
+    join_any
+    disable fork;
+    watching = 1'b0;
+  endtask
+
+  task automatic run_reset_case(input real celsius);
+    bit seen, reached;
+    point_t point;
+    temp_c = celsius;
+    residue = 0.3;
+    alert_th = 9'd0;
+    alert_clr = 9'd0;
+    for (int p = IN_IDLE; p <= LAST_DONE; p++) begin
+      point = point_t'(p);
+      run(2'd1, seen);
+      check({"set_before_", point.name()}, seen && !err && alert === 1'b1 && result != 0,
+            $sformatf("result %0d alert %b", result, alert));
+      repeat (3) @(negedge clk);
+      reach_point(point, reached);
+      check({"reach_", point.name()}, reached);
+      #(PERIOD / 4) rst_n = 1'b0;
+      #5;
+      check({"rst_n_clears_", point.name()}, {chg, dis, rst, done, busy, err, count, result, alert} === '0,
+            $sformatf("chg dis rst done busy err %b count %0d result %0d alert %b",
+                      {chg, dis, rst, done, busy, err}, count, result, alert));
+      repeat (2) @(posedge clk);
+      #(PERIOD / 4) rst_n = 1'b1;
+      repeat (3) @(negedge clk);
+      check({"idle_after_", point.name()}, {chg, dis, rst, busy} === '0);
+    end
+    run(2'd1, seen);
+    check("run_after_resets", seen && !err && ends == 4 && result == total() * 16
+          && result / 64.0 >= expected(celsius, trim, overshoot()) - 0.25 - MEAN_MARGIN
+          && result / 64.0 <= expected(celsius, trim, overshoot()) + 0.25 + MEAN_MARGIN,
+          $sformatf("result %0d, sum %0d, expected mean %.4f", result, total(), expected(celsius, trim, overshoot())));
+  endtask
+
   string params, case_name;
 
   initial begin
@@ -269,9 +616,31 @@ module tsen_logic_tb;
       err_case(case_name, 27.0, 0, 1'b1, 64);
     else if (case_name == "count_limit")
       err_case(case_name, 27.0, 511, 1'b1, 511);
+    else if (case_name == "averaging") begin
+      averaged("avg1", 2'd0, 27.0, 0.3);
+      averaged("avg4", 2'd1, 27.0, 0.3);
+      averaged("avg16", 2'd2, 27.0, 0.3);
+      averaged("avg64", 2'd3, 27.0, 0.3);
+      averaged("avg16_cold", 2'd2, -20.0, 0.7);
+      averaged("avg16_hot", 2'd2, 110.0, 0.5);
+    end else if (case_name == "count_top")
+      averaged("avg64_top", 2'd3, 27.0, 0.3);
+    else if (case_name == "settings")
+      settings_case(27.0);
+    else if (case_name == "run_err") begin
+      run_err("err_first_of_4", 2'd1, 1);
+      run_err("err_last_of_4", 2'd1, 4);
+      run_err("err_7th_of_16", 2'd2, 7);
+    end else if (case_name == "alert") begin
+      alert_case("alert4", 2'd1, 27.0);
+      alert_case("alert16", 2'd2, 27.0);
+    end else if (case_name == "run_reset")
+      run_reset_case(27.0);
     else
       $fatal(1, "unknown case %s", case_name);
 
+    check("result_alert_only_when_finished", strays == 0,
+          $sformatf("%0d changes without a finished run", strays));
     $display("%0d passed, %0d failed", passed, failures);
     $display("failures = %0d", failures);
     $finish;
