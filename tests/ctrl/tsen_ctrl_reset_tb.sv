@@ -11,7 +11,7 @@ module tsen_ctrl_reset_tb;
   logic       comp = 1'b0;
   logic       chg, dis, rst, done, busy, err;
   logic [1:0] avg = 2'd0;
-  logic [8:0] alert_th = 9'd511, alert_clr = 9'd0;
+  logic [8:0] alert_th = 9'd0, alert_clr = 9'd0;
   logic [8:0] count;
   logic [14:0] result;
   logic       alert;
@@ -35,10 +35,10 @@ module tsen_ctrl_reset_tb;
   int unknowns = 0, failures = 0;
 
   function automatic int unknown_bits();
-    logic [14:0] outputs;
+    logic [30:0] outputs;
     int n = 0;
-    outputs = {chg, dis, rst, count, done, busy, err};
-    for (int i = 0; i < 15; i++)
+    outputs = {chg, dis, rst, count, done, busy, err, result, alert};
+    for (int i = 0; i < 31; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) n++;
     return n;
   endfunction
@@ -57,8 +57,8 @@ module tsen_ctrl_reset_tb;
     #(PERIOD / 4) rst_n = 1'b0;
     #5;
     during = unknown_bits();
-    if (!during && {chg, dis, rst, count, done, busy, err} !== '0)
-      fail($sformatf("%s: outputs %b under rst_n", name, {chg, dis, rst, count, done, busy, err}));
+    if (!during && {chg, dis, rst, count, done, busy, err, result, alert} !== '0)
+      fail($sformatf("%s: outputs %b under rst_n", name, {chg, dis, rst, count, done, busy, err, result, alert}));
     repeat (2) @(posedge clk);
     #(PERIOD / 4) rst_n = 1'b1;
     repeat (2) @(posedge clk);
@@ -70,8 +70,41 @@ module tsen_ctrl_reset_tb;
     $display("%-13s unknown outputs %2d before rst_n, %0d under it, %0d after", name, ahead, during, released);
   endtask
 
+  // a finished conversion, so that result and alert (alert_th at 0) are set before rst_n
+  task automatic set_result(input string name);
+    int waited = 0;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    while (done !== 1'b1 && waited < 4 * WAIT_LIMIT) begin
+      @(negedge clk);
+      waited++;
+    end
+    repeat (3) @(negedge clk);
+    if (!result || alert !== 1'b1)
+      fail($sformatf("%s: result %0d alert %b before rst_n", name, result, alert));
+  endtask
+
+  // into the DONE after the first conversion of a run of four, or a state of its third
+  task automatic reach_in_run(input state_t state, input int hold, output bit reached);
+    int ends = 0, waited = 0;
+    bit inside_done;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    while (waited < 4 * WAIT_LIMIT) begin
+      inside_done = busy === 1'b1 && {chg, dis, rst} === '0;
+      if (inside_done) ends++;
+      if (state == DONE ? inside_done : ends == 2 && marker(state) === 1'b1) break;
+      @(negedge clk);
+      waited++;
+    end
+    repeat (hold) @(negedge clk);
+    reached = waited < 4 * WAIT_LIMIT && (state == DONE ? busy === 1'b1 && {chg, dis, rst} === '0
+                                                          : marker(state) === 1'b1);
+  endtask
+
   // cycles held in each state before rst_n
   int hold[7] = '{0, 3, 5, 3, 100, 100, 0};
+  state_t in_run[3] = '{DONE, CHARGE, DISCHARGE};
   bit reached;
   state_t state;
 
@@ -82,7 +115,7 @@ module tsen_ctrl_reset_tb;
 
     for (int s = IDLE; s <= DONE; s++) begin
       state = state_t'(s);
-      repeat (3) @(negedge clk);
+      set_result(state.name());
       reach(state, hold[s], reached);
       if (!reached) begin
         fail($sformatf("%s not reached", state.name()));
@@ -91,6 +124,21 @@ module tsen_ctrl_reset_tb;
         continue;
       end
       pulse_reset(state.name());
+    end
+
+    // inside a run of four
+    avg = 2'd1;
+    foreach (in_run[i]) begin
+      state = in_run[i];
+      set_result({"run ", state.name()});
+      reach_in_run(state, state == DONE ? 0 : 100, reached);
+      if (!reached) begin
+        fail($sformatf("%s inside a run not reached", state.name()));
+        rst_n = 1'b0;
+        #(PERIOD) rst_n = 1'b1;
+        continue;
+      end
+      pulse_reset({"run ", state.name()});
     end
 
     $display("failures = %0d", failures);

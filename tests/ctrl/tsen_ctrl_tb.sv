@@ -63,7 +63,7 @@ module tsen_ctrl_tb;
   logic rst_before = 1'b0;
 
   always @(negedge clk) begin
-    if (watch && (^{chg, dis, rst, count, done, busy, err} === 1'bx)) unknowns++;
+    if (watch && (^{chg, dis, rst, count, done, busy, err, result, alert} === 1'bx)) unknowns++;
     if (chg) chg_run++;
     else if (chg_run) begin last_chg = chg_run; chg_run = 0; end
     if (dis) dis_run++;
@@ -126,16 +126,51 @@ module tsen_ctrl_tb;
     idle(4);
   endtask
 
-  int n, cycles, counts[$], lowest, highest, waited;
-  bit e;
+  // run observer
+  // A conversion ends in DONE, the one state with every switch open and busy or done high.
+  bit in_run = 1'b0;
+  int ends = 0, run_dones = 0, busy_gaps = 0, run_sum = 0;
+
+  always @(negedge clk)
+    if (in_run) begin
+      if (!chg && !dis && !rst && (busy || done)) begin
+        ends++;
+        run_sum += count;
+      end
+      if (done) run_dones++;
+      else if (!busy && !run_dones) busy_gaps++;
+    end
+
+  task automatic run(input logic [1:0] setting, output bit seen);
+    int waited = 0;
+    avg = setting;
+    ends = 0;
+    run_dones = 0;
+    busy_gaps = 0;
+    run_sum = 0;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    in_run = 1'b1;
+    while (!done && waited < (1 << (2 * setting)) * 1024 + WAIT_LIMIT) begin
+      @(negedge clk);
+      waited++;
+    end
+    seen = done;
+    idle(20);
+    in_run = 1'b0;
+  endtask
+
+  int n, cycles, counts[$], lowest, highest, waited, mean;
+  bit e, seen;
   real sum;
+  logic [14:0] result_before;
 
   initial begin
     // reset with no clock edge yet
     rst_n = 1'b0;
     #10;
-    if (^{chg, dis, rst, count, done, busy, err} === 1'bx) unknowns++;
-    check("reset_known", unknowns == 0 && {chg, dis, rst, count, done, busy, err} == '0);
+    if (^{chg, dis, rst, count, done, busy, err, result, alert} === 1'bx) unknowns++;
+    check("reset_known", unknowns == 0 && {chg, dis, rst, count, done, busy, err, result, alert} == '0);
     #(3 * PERIOD) rst_n = 1'b1;
     watch = 1'b1;
     idle(4);
@@ -283,6 +318,71 @@ module tsen_ctrl_tb;
     check("async_reset_idle", !chg && !dis && !rst && !busy);
     convert(n, e, cycles);
     check("after_async_reset", near(n, expected()) && !e, $sformatf("count %0d err %0b", n, e));
+
+    // a run of four, result in 1/64 code
+    settle();
+    iptat = 0.903e-6;
+    run(2'd1, seen);
+    check("run_done_once", seen && run_dones == 1 && ends == 4 && !err && busy_gaps == 0,
+          $sformatf("done %0d times after %0d conversions, err %0b, busy low %0d cycles", run_dones, ends, err, busy_gaps));
+    check("run_result", result == run_sum * 16, $sformatf("result %0d, sum %0d", result, run_sum));
+    check("run_mean", result / 64.0 > expected() - 0.3 && result / 64.0 < expected() + 0.3,
+          $sformatf("mean %.4f expected %.3f", result / 64.0, expected()));
+
+    // alert at alert_th and below alert_clr
+    mean = result[14:6];
+    alert_th = 9'(mean);
+    run(2'd1, seen);
+    check("alert_at_th", seen && result[14:6] == mean && alert, $sformatf("mean %0d alert %b", result[14:6], alert));
+    alert_th = 9'(mean + 1);
+    alert_clr = 9'(mean);
+    run(2'd1, seen);
+    check("alert_held_at_clr", seen && result[14:6] == mean && alert, $sformatf("mean %0d alert %b", result[14:6], alert));
+    alert_th = 9'd0;
+    alert_clr = 9'd0;
+    run(2'd1, seen);
+    result_before = result;
+
+    // avg and alert levels latched at start
+    fork
+      run(2'd1, seen);
+      begin
+        wait (in_run);
+        wait (ends >= 1 || !in_run);
+        avg = 2'd0;
+        alert_th = 9'd511;
+        alert_clr = 9'd511;
+      end
+    join
+    check("avg_latched", seen && run_dones == 1 && ends == 4 && result == run_sum * 16 && alert,
+          $sformatf("done after %0d conversions, result %0d, sum %0d, alert %b", ends, result, run_sum, alert));
+
+    // an err in the second conversion ends the run and keeps result and alert
+    alert_th = 9'd511;
+    alert_clr = 9'd511;
+    result_before = result;
+    iptat = 0.95e-6;
+    fork
+      run(2'd1, seen);
+      begin
+        wait (in_run);
+        wait (ends >= 1 || !in_run);
+        comp_mode = STUCK_HIGH;
+      end
+    join
+    check("run_err", seen && err && run_dones == 1 && ends == 2 && count == 511,
+          $sformatf("err %0b, done %0d times after %0d conversions, count %0d", err, run_dones, ends, count));
+    check("run_err_keeps", result == result_before && alert, $sformatf("result %0d before %0d alert %b", result, result_before, alert));
+    check("run_err_stops", !busy && !chg && !dis && !rst);
+
+    // alert falls below alert_clr
+    settle();
+    iptat = 0.903e-6;
+    run(2'd1, seen);
+    check("alert_below_clr", seen && !err && result[14:6] < alert_clr && !alert,
+          $sformatf("mean %0d alert %b", result[14:6], alert));
+    alert_th = 9'd511;
+    alert_clr = 9'd0;
 
     // global observers
     check("no_unknowns", unknowns == 0, $sformatf("%0d cycles with x", unknowns));
