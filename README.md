@@ -21,8 +21,8 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
                     tsen_steer: PTAT source, VBE/R sink, reset switch
                                | vc               ^ chg dis rst
                                v                  |
-                    tsen_cap (45 pF)       tsen_ctrl --> count[8:0] done busy err
-                    tsen_comp: vc against vref --comp--^   ^ clk rst_n start
+                    tsen_cap (45 pF)       tsen_ctrl --> count[8:0] result[14:0] done busy err alert
+                    tsen_comp: vc against vref --comp--^   ^ clk rst_n start avg[1:0] alert_th[8:0] alert_clr[8:0]
 ```
 
 | block | file | contents | drawn by | size (um) | area (um2) |
@@ -34,9 +34,9 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 | tsen_comp | `circuit/tsen_comp.spice` | two-stage open-loop comparator with PMOS input and its own vref of 0.35 to 0.45 V | `layout/tsen_comp.tcl` | 54.82 x 176.30 | 9,665 |
 | tsen_cap | `circuit/tsen_cap.spice` (typed out by `circuit/tsen_cap.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um inside a ring of 24 dummy units | `layout/tsen_cap.tcl` | 231.86 x 236.40 | 54,812 |
 | analog blocks | | | | | 194,089 |
-| tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, result register (41 flops, 180 sky130_fd_sc_hd cells) | stock OpenROAD flow | | |
+| tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, count register, runs of 1, 4, 16 or 64 conversions with their 15-bit sum, the mean and the alert (99 flops, 451 sky130_fd_sc_hd cells) | stock OpenROAD flow | | |
 
-The sizes are the cells' bounding boxes in the built GDS (`make layout-plot` prints them), and the areas are those recorded by the LVS of each block's configuration. The blocks are not yet placed in one top cell, so the total is the sum of the blocks and holds no wiring between them.
+The sizes are the cells' bounding boxes in the built GDS (`make layout-plot` prints them), and the areas are those recorded by the LVS of each block's configuration. The controller's flops and cells are those of its own synthesis (`make rtl`), before the flow adds buffers. The blocks are not yet placed in one top cell, so the total is the sum of the blocks and holds no wiring between them.
 
 `circuit/tsen_top.spice` wires the analog blocks and is included by the testbenches. The VBE/R loop closes through the top-level nets fb and rtop: tsen_vamp forces the tap that tsen_r2 selects onto fb to VBE1 by driving rtop, the top of the string, through P_vbe. The loop bench wires the blocks itself, as tsen_top does but for fb, which its injection source breaks between the tap mux and the amplifier input, so no netlist of the product holds a source. Wide devices are written as repeated fingers of W 80 (five for the comparator's reference diode), since the kit's standard binned library refuses a finger wider than 100 um.
 
@@ -157,8 +157,9 @@ Before all of this, the wide devices of tsen_steer and tsen_vbe were split into 
 | supply current in each state at tt, the current bench run on into DISCHARGE (`make current-discharge`, commit 0629cf4, 2026-12-25, 28 minutes) | every block extracted, controller as standard cells | IDLE 22.58, RESET 21.41, PRECHARGE 21.40, PREDISCHARGE 20.51, CHARGE 21.63, DISCHARGE 22.94 uA, within 0.01 uA of the same run with the core alone drawn (commit 3e8ae41) |
 | noise of a conversion, an estimate from `.noise` (`signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot`, commit 83359a6, 2026-12-25, before the blocks other than the core were drawn) | extracted core, other blocks as schematics | 0.120, 0.110 and 0.160 code rms at tt, slow_cold and fast_hot |
 | conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-25, before the blocks other than the core were drawn | extracted core, other blocks as schematics | 229, 229 and 229 after the cut, every switch open under rst_n |
+| the controller with runs of K conversions and the alert, `make test`, `make logic` and `make flow` (two threads), 2026-12-26, on the RTL of commit 5965390 and the tests of commit 0cabd2e | RTL and synthesised netlist, RTL with the model, routed controller | own tests 274 passed and 0 failed; logic bench 0 failures in 170 checks around the model and 0 failures and 0 unknown outputs in the reset test, in 16 s; flow 0 violations, setup slack 74.27 ns (slow, -40 C), 75.15 ns (slow, 100 C) and 78.30 ns (fast), hold slack 0.866, 0.833 and 0.097 ns, 99 flops and 592 other cells besides 180 taps, 7450 um2 placed in a core of 13935 um2 (53 %) on a die of 121.6 x 121.6 um, in 5 minutes |
 
-Five planted faults are listed, each drawn into the layout where it touches a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a controller that continues after err (`signoff/tsen.toml`, caught by logic_bench), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). All five were caught in the CI run above. With the amplifier fault the model's trimmed error read 5.39 to 9.35 C over the three corners (worst at fast_hot), and with the copy's cascode shorted the supply shift read 1.65 to 2.19 codes.
+Six planted faults are listed. The four in the analog blocks are drawn into the layout where they touch a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). The two in the controller, both in `signoff/tsen.toml` and caught by logic_bench, are a controller that continues after err and a sum of counts that is not cleared at the start of a run. The four analog faults and the first controller fault, as it was planted before runs of K conversions, were caught in the CI run above. On the present controller `make logic` in a patched copy of the project printed 3 failures with the slip after err and 11 with the sum kept, against 0 in an unpatched copy (commit 0cabd2e, 2026-12-26). With the amplifier fault the model's trimmed error read 5.39 to 9.35 C over the three corners (worst at fast_hot), and with the copy's cascode shorted the supply shift read 1.65 to 2.19 codes.
 
 ![count against temperature](doc/count_vs_temperature.png)
 
@@ -226,11 +227,13 @@ CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for c
 | current | tsen | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of IDLE, RESET, PRECHARGE, PREDISCHARGE and CHARGE; the figure is the largest of the converting states. `make current-discharge` types out a longer copy with a DISCHARGE window into build/ and runs it outside CI |
 | loop | tsen, tsen_vamp | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, with the blocks wired as in tsen_top and the injection on fb between tsen_r2 and tsen_vamp |
 | model | tsen | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc at 15 temperatures, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, one conversion at the start phase of a transistor conversion that the bench runs itself, and its front-end ratio against the transistors' from the same sweeps |
-| logic | tsen | tsen_ctrl around the model in Icarus: conversions at -20 and 110 C, continuous mode, the three err cases and rst_n in every state; and the reset test on the RTL and on the synthesised netlist |
+| logic | tsen | tsen_ctrl around the model in Icarus: conversions at -20 and 110 C, continuous mode, the three err cases and rst_n in every state; runs of 1, 4, 16 and 64 conversions, each against as many conversions of continuous mode from the same start and against the model's ratio, and one of 64 with counts near 505 (`tests/cases/logic_count_top.params`); avg, alert_th and alert_clr changed during a run; an err in the first, a middle and the last conversion of a run, forced by leaving trim undriven; the alert with the mean at alert_th - 1, alert_th, alert_clr and alert_clr - 1; rst_n in every state of a run of four; and the reset test, result and alert included, on the RTL and on the synthesised netlist |
 | flow | tsen | tsen_ctrl through the stock OpenROAD flow on sky130hd at 10 MHz with a 5 % derate, then OpenSTA at the slow corner at -40 C and at 100 C and at the fast corner, one at a time |
 | noise | tsen | `.noise` of the PTAT source and the VBE/R sink into vc and of the comparator at its trip point, weighted by the integration windows (no row; run by hand) |
 | cases | tsen | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
 | shares | tsen | each finger of every matched device shifted by one sigma of threshold mismatch in turn (no row; `make shares`) |
+
+The logic bench compares the mean of a run with the ratio of the model's equations over a ramp that starts and ends td_fall and 2.5 clock cycles of discharge below vref, where a conversion of a run starts after the previous trip. With g_p and g_v at 0.02 per volt this raises the ratio by about 0.06 code at 27 C, and the mean must lie within 1/K + 0.02 code of it.
 
 The front-end benches compute the count as a conversion sees it. vc steps across the corner's own ramp and holds each level for 29 us after a 1 us step, the current is read at the end of each hold, and N = 256 · ∫dv/Ivbe / ∫dv/Iptat over the range from vref to where the charge integral C·∫dv/Iptat reaches 256 cycles. The capacitance is measured at vc by an AC analysis. These benches and the injection bench integrate by Gear, because the source that holds vc on 45 pF rings from step to step under trapezoidal integration.
 
