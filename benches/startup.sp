@@ -9,38 +9,12 @@ core and vbe/r start-up from a supply ramp
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 rsupply supply vdd 10
 
-* whole analog top, so pbias, pcas, ncas and pvbe carry their real loads
-xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
-
-* trim code 16, switches open, vc held by the reset switch
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 trim3 0 1k
-rtrim4 trim4 vdd 1k
-rchg chg 0 1k
-rdis dis 0 1k
-rrst rst vdd 1k
-ccomp comp 0 3f
-
-* current probe, a short copy of the mirror whose gate adds under 1% to pbias
-xmprobe probe_s xtop.pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmprobec probe xtop.pcas probe_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vcore probe probe_d 0
-xmprobed probe_d probe_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* vbe/r probe, a short copy of p_vbe sized like the core probe
-* its gate (0.12 pf at tt, -20 c) adds 0.4 % to the 31 pf of p_vbe and its copy in tsen_steer
-xmvprobe vprobe_s xtop.pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmvprobec vprobe xtop.pcas vprobe_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vvbe vprobe vprobe_d 0
-xmvprobed vprobe_d vprobe_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the analog top, its pins, the core and vbe/r probes and the nodesets
+.include probes.inc
 
 * ramp time for the control block
 vramp ramp 0 {ramp_us}
 rramp ramp 0 1meg
-
-.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.pvbe)={vdd-0.5}
 
 .save i(vcore) i(vvbe) v(ramp) v(xtop.xcore.ng) v(xtop.xcore.det)
 
