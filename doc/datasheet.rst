@@ -109,6 +109,11 @@ Pins
      - out
      - the last conversion timed out, saturated at 511, or found vc already below the trip point at the start of DISCHARGE
 
+Power-up and supply dips
+------------------------
+
+The analog blocks start by themselves. After a 10 us or 1 ms supply ramp from 0 V, the core and the VBE/R branch are within 1 % of their operating currents 50 us after the ramp ends (row startup). The same holds 50 us after a supply dip to 0 V or to 1.0 V for 10 us followed by the same 10 us ramp back (row dip_restart, worst 0.36 % at slow_cold, -20 C, after a dip to 0 V, in the run DIP of the characteristics below, every analog block extracted). The controller has no power-on reset of its own: after a dip below the voltage at which its flops keep their state, they may hold any state, with any switch closed. After a dip the host must therefore assert rst_n, and start the first conversion no earlier than 50 us after the supply is back at its level. Neither row runs a conversion across a dip.
+
 Conversion sequence
 -------------------
 
@@ -190,10 +195,11 @@ A part that reads high gets a larger code, which raises Ivbe and lowers the coun
 Characteristics
 ---------------
 
-Each measured figure below is from one of three runs, named in the last column:
+Each measured figure below is from one of four runs, named in the last column:
 
 - CI: ``signoff run signoff/tsen.toml`` and the block configurations in the CI run of commit fc70ae9 (2026-12-25), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 - DIS: ``make current-discharge`` at tt, commit 0629cf4 (2026-12-25).
+- DIP: ``signoff sim signoff/tsen.toml dip --corner tt``, then slow_cold and fast_hot, commit 9970e25 (2026-12-26).
 - NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25), before the blocks other than the core were drawn, with those blocks as schematics. It was not run again on the drawn blocks.
 
 The curves marked CI were drawn from the same CI run.
@@ -379,6 +385,13 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - 0.32
      - %
      - CI startup, extracted
+   * - restart after a supply dip
+     - error 50 us after a 10 us dip to 0 V or 1.0 V and a 10 us ramp back, -20 and 110 C
+     -
+     - 0.12
+     - 0.36
+     - %
+     - DIP, extracted
    * - VBE/R loop phase margin
      - codes 0, 16, 31, -20 and 110 C
      - 61.4

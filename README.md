@@ -75,6 +75,7 @@ The figures below come from one CI run (`.ci/run` in a clean clone of commit fc7
 | count shift between resistor corners at 27 C (res_corner_shift) | tsen | at most 2 codes | 0.06 code | slow_cold | extracted | met |
 | count shift from 1.62 to 1.98 V at 27 C (supply_shift) | tsen | at most 1 code | 0.73 code | fast_hot | extracted | met |
 | start-up of the core and the VBE/R branch, 10 us and 1 ms ramps at -20 and 110 C (startup) | tsen | at most 1 % | 0.32 % | slow_cold, 10 us, -20 C | extracted | met |
+| restart of the core and the VBE/R branch after a 10 us supply dip to 0 V or 1.0 V, -20 and 110 C (dip_restart, own row) | tsen | at most 1 % | 0.36 % | slow_cold, 0 V, -20 C | extracted | met in `signoff sim` at each corner on commit 9970e25, not yet in a CI run |
 | supply current while converting, logic included (supply_current) | tsen | at most 80 uA | 21.6 uA | tt | extracted, controller as standard cells | met |
 | VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | tsen | at least 60 deg | 61.4 deg | slow_cold, -20 C | extracted | met |
 | self-checking controller bench around the model (logic_bench) | tsen | 0 failures | 0 | | RTL with the model | met |
@@ -106,6 +107,19 @@ Every configuration ended in SIGNOFF PASS. Each drawn block had no DRC error in 
 | tsen_cap | 25 devices and 2 ports | 246 | 69 |
 
 The sensor's configuration took 1962 s with seven cores (1439 s of rows and 523 s of planted faults), the others one core each beside it, and the whole of `.ci/run`, with `make convert` (302 s) and the own tests first, took 2307 s on 8 cores with nothing else running. That is 38 minutes, past the aim of 30 minutes in the design review. The rows run six conversions, the model's sweeps and its own conversion at three corners, 30 mismatch samples and the gate-level current bench, each a single-threaded ngspice run of several minutes with every block extracted, and the planted faults run theirs again. The aim is missed, and CI stays well inside its limit of two hours.
+
+The own row dip_restart was added after that CI run. Its figures come from `signoff sim signoff/tsen.toml dip --corner tt`, then slow_cold and fast_hot, on commit 9970e25 (2026-12-26), with every analog block extracted. The supply falls from the corner's value to the dip level in 1 us, stays there for 10 us and ramps back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors:
+
+| corner | dip to | core, -20 C | VBE/R, -20 C | core, 110 C | VBE/R, 110 C |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0 V | 0.124 % | 0.033 % | 0.036 % | 0.006 % |
+| tt | 1.0 V | 0.110 % | 0.029 % | 0.002 % | 0.0004 % |
+| slow_cold | 0 V | 0.364 % | 0.111 % | 0.005 % | 0.001 % |
+| slow_cold | 1.0 V | 0.309 % | 0.094 % | 0.006 % | 0.001 % |
+| fast_hot | 0 V | 0.055 % | 0.013 % | 0.025 % | 0.004 % |
+| fast_hot | 1.0 V | 0.043 % | 0.010 % | 0.0002 % | 0.00002 % |
+
+The worst point, slow_cold at -20 C after a dip to 0 V, lies near the startup row's worst (0.32 % at the same corner and temperature after a 10 us ramp from 0 V). The twelve runs took 10 to 21 s each in ngspice on one core, 187 s in all, and `signoff sim` on one core took 99, 93 and 110 s for the four runs of tt, slow_cold and fast_hot, with the six blocks' extraction (2026-12-26, on a machine shared with other runs). The bench simulates 72 us at a step of at most 72 ns: the slow_cold deck at -20 C and 0 V, run again in ngspice with only the step changed, read 0.367, 0.364, 0.364 and 0.361 % at 18, 36, 72 and 144 ns (2026-12-26, output not kept).
 
 The supply_current row reads windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE. DISCHARGE is reached only after 256 CHARGE cycles at gate level, so it is measured outside CI (see below). It reads 22.9 uA there, the highest of the converting states and under the limit.
 
@@ -223,6 +237,7 @@ CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for c
 | inject | tsen_steer | vc held at vref and then at the top of the ramp while chg and dis change over as at the start and at the end of CHARGE; the charge of each pair of edges is the integral of the current into vc less the settled currents before and after it |
 | startup | tsen | core and VBE/R branch currents 50 us after 10 us and 1 ms supply ramps, each against an operating point solved with the core's nodes preset; the larger error is the figure |
 | core_startup | tsen_core | the same for the drawn core alone, with the other blocks as its load |
+| dip | tsen | core and VBE/R branch currents 50 us after a supply dip to 0 V or to 1.0 V (`dip_v`) for 10 us with a 1 us fall and the 10 us ramp back, each against the operating point, which both currents must hold within 1 % just before the dip; the larger error is the figure. It shares the analog top, the probes and the nodesets with startup (`benches/probes.inc`) |
 | current | tsen | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of IDLE, RESET, PRECHARGE, PREDISCHARGE and CHARGE; the figure is the largest of the converting states. `make current-discharge` types out a longer copy with a DISCHARGE window into build/ and runs it outside CI |
 | loop | tsen, tsen_vamp | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, with the blocks wired as in tsen_top and the injection on fb between tsen_r2 and tsen_vamp |
 | model | tsen | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc at 15 temperatures, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, one conversion at the start phase of a transistor conversion that the bench runs itself, and its front-end ratio against the transistors' from the same sweeps |
