@@ -148,8 +148,9 @@ proc model::build {folder root} {
     return $vvp
 }
 
-# Jobs are {convert temp code residue} or {continuous temp code n}. One vvp run
-# takes them all; the result is one list of conversion records a job.
+# Jobs are {convert temp code residue}, {continuous temp code n} or {average temp code k residue}.
+# One vvp run takes them all; the result is one list of conversion records for each convert or
+# continuous job, and one record of the run for each average job.
 proc model::simulate {vvp params jobs} {
     variable runs
     if {![file isfile $vvp]} {
@@ -159,14 +160,15 @@ proc model::simulate {vvp params jobs} {
     set handle [open $job_path w]
     set expected {}
     foreach job $jobs {
-        if {[llength $job] != 4} {
-            error "a job is kind, temperature, code and value, found '$job'"
+        set kind [lindex $job 0]
+        if {[llength $job] != ($kind eq "average" ? 5 : 4)} {
+            error "a job is kind, temperature, code and value, or average, temperature, code, k and residue, found '$job'"
         }
-        lassign $job kind temp code value
+        lassign $job kind temp code value residue
         if {![string is integer -strict $code] || $code < 0 || $code > 31} {
             error "trim code '$code' is not 0 to 31"
         }
-        foreach word [list $temp $value] {
+        foreach word [lrange $job 1 end] {
             if {![finite $word]} {
                 error "'$word' in job '$job' is not a finite number"
             }
@@ -184,11 +186,20 @@ proc model::simulate {vvp params jobs} {
                 }
                 lappend expected $value
             }
+            average {
+                if {$value ni {1 4 16 64}} {
+                    error "an averaged reading takes 1, 4, 16 or 64 conversions, found '$value'"
+                }
+                if {$residue < 0 || $residue >= 1} {
+                    error "residue $residue is not in 0 to 1"
+                }
+                lappend expected [list average $value]
+            }
             default {
                 error "unknown job '$kind'"
             }
         }
-        puts $handle "$kind $temp $code $value"
+        puts $handle [join $job " "]
     }
     close $handle
 
@@ -202,17 +213,41 @@ proc model::simulate {vvp params jobs} {
     return [parse $output $expected]
 }
 
+# expected holds a number of conversion records for each job, or {average k}
 proc model::parse {output expected} {
-    set pattern {^conversion (\d+) (\d+) count (\d+) err ([01]) cycles (\d+) charge (-?[0-9.]+) (-?[0-9.]+) vc (-?[0-9.]+) (-?[0-9.]+) phase (-?[0-9.]+)$}
-    set results [lrepeat [llength $expected] {}]
+    set conversion {^conversion (\d+) (\d+) count (\d+) err ([01]) cycles (\d+) charge (-?[0-9.]+) (-?[0-9.]+) vc (-?[0-9.]+) (-?[0-9.]+) phase (-?[0-9.]+)$}
+    set single {^single (\d+) (\d+) count (\d+) cycles (\d+)$}
+    set average {^average (\d+) (\d+) result (\d+) err ([01]) cycles (\d+) phase (-?[0-9.]+)$}
+    set jobs [llength $expected]
+    set results [lrepeat $jobs {}]
+    set singles [lrepeat $jobs {}]
     set ended ""
     foreach line [split [string trim $output] \n] {
-        if {[regexp $pattern $line -> job index count err cycles rise fall vc_rise vc_fall phase]} {
-            if {$ended ne "" || $job >= [llength $expected] || $index != [llength [lindex $results $job]]} {
+        if {[regexp $conversion $line -> job index count err cycles rise fall vc_rise vc_fall phase]} {
+            if {$ended ne "" || $job >= $jobs || [lindex $expected $job 0] eq "average"
+                    || $index != [llength [lindex $results $job]]} {
                 error "the model printed a conversion out of order: '$line'"
             }
             lset results $job end+1 [dict create count $count err $err cycles $cycles \
                 charge_rise $rise charge_fall $fall vc_rise $vc_rise vc_fall $vc_fall phase $phase]
+        } elseif {[regexp $single $line -> job index count cycles]} {
+            if {$ended ne "" || $job >= $jobs || [lindex $expected $job 0] ne "average"
+                    || [lindex $results $job] ne "" || $index != [llength [lindex $singles $job]]
+                    || $index >= [lindex $expected $job 1]} {
+                error "the model printed a single count out of order: '$line'"
+            }
+            lset singles $job end+1 [dict create count $count cycles $cycles]
+        } elseif {[regexp $average $line -> job k result err cycles phase]} {
+            if {$ended ne "" || $job >= $jobs || [lindex $expected $job 0] ne "average"
+                    || [lindex $results $job] ne "" || $k != [lindex $expected $job 1]} {
+                error "the model printed an averaged reading out of order: '$line'"
+            }
+            set counts [lmap record [lindex $singles $job] {dict get $record count}]
+            if {!$err && [llength $counts] != $k} {
+                error "job $job gave [llength $counts] single counts, $k expected"
+            }
+            lset results $job [dict create k $k result $result err $err cycles $cycles phase $phase \
+                counts $counts singles [lindex $singles $job]]
         } elseif {[regexp {^end (\d+)$} $line -> ended]} {
             continue
         } else {
@@ -222,12 +257,16 @@ proc model::parse {output expected} {
     if {$ended eq ""} {
         error "the model stopped before its end line"
     }
-    if {$ended != [llength $expected]} {
-        error "the model ended after $ended of [llength $expected] jobs"
+    if {$ended != $jobs} {
+        error "the model ended after $ended of $jobs jobs"
     }
-    foreach records $results number $expected job [range [llength $expected]] {
-        if {[llength $records] != $number} {
-            error "job $job gave [llength $records] conversions, $number expected"
+    foreach records $results wanted $expected job [range $jobs] {
+        if {[lindex $wanted 0] eq "average"} {
+            if {$records eq ""} {
+                error "job $job gave no averaged reading"
+            }
+        } elseif {[llength $records] != $wanted} {
+            error "job $job gave [llength $records] conversions, $wanted expected"
         }
     }
     return $results
@@ -331,4 +370,72 @@ proc model::trimmed_error {vvp params cubic code temps residues} {
     }
     lassign [worst $errors] temp residue count deviation
     return [dict create worst $deviation temp $temp residue $residue errors $errors]
+}
+
+# one reading in the controller's averaged mode, K conversions from power-up
+proc model::average {vvp params temp code k residue} {
+    return [lindex [run $vvp $params [list [list average $temp $code $k $residue]]] 0]
+}
+
+# the mean count of an averaged run, from result in 1/64 code
+proc model::mean_count {record what} {
+    if {[dict get $record err]} {
+        error "$what ended in err (count [lindex [dict get $record counts] end])"
+    }
+    return [expr {[dict get $record result] / 64.0}]
+}
+
+# After the trim, one reading of K = 16 at the chosen code and 27 C gives the residual offset,
+# which the host subtracts from every reading.
+proc model::offset {vvp params cubic code} {
+    set record [average $vvp $params 27 $code 16 0]
+    set reading [measure::cubic_eval $cubic [mean_count $record "the offset reading at code $code"]]
+    return [dict create offset [expr {$reading - 27.0}] reading $reading result [dict get $record result]]
+}
+
+# Readings of K = 16 after the trim and the offset. Rows are {temp residue result error} with
+# the error signed; the worst is the largest in magnitude, the first of a tie.
+proc model::trimmed_error_avg {vvp params cubic code offset temps residues} {
+    set jobs {}
+    set places {}
+    foreach temp $temps {
+        foreach residue $residues {
+            lappend jobs [list average $temp $code 16 $residue]
+            lappend places [list $temp $residue]
+        }
+    }
+    set errors {}
+    set worst {}
+    foreach place $places record [run $vvp $params $jobs] {
+        lassign $place temp residue
+        set mean [mean_count $record "the averaged reading at $temp C, residue $residue"]
+        set error [expr {[measure::cubic_eval $cubic $mean] - $offset - $temp}]
+        set row [list $temp $residue [dict get $record result] $error]
+        lappend errors $row
+        if {$worst eq "" || abs($error) > abs([lindex $worst 3])} {
+            set worst $row
+        }
+    }
+    if {$worst eq ""} {
+        error "no averaged readings to compare"
+    }
+    lassign $worst temp residue result error
+    return [dict create worst [expr {abs($error)}] error $error temp $temp residue $residue errors $errors]
+}
+
+# cycles from start to done of one averaged reading for each k at each temperature
+proc model::average_cycles {vvp params code temps ks} {
+    set jobs {}
+    foreach temp $temps {
+        foreach k $ks {
+            lappend jobs [list average $temp $code $k 0]
+        }
+    }
+    set cycles [dict create]
+    foreach job $jobs record [run $vvp $params $jobs] {
+        lassign $job kind temp code k
+        mean_count $record "the averaged reading at $temp C, k $k"
+        dict set cycles $temp $k [dict get $record cycles]
+    }
+    return $cycles
 }

@@ -105,10 +105,43 @@ module tsen_model_tb;
       $fatal(1, "tsen_model_tb: job %0d: still busy after the last done", job);
   endtask
 
+  // K conversions in the controller's own averaged mode, start pulsed once. A conversion has
+  // ended where dis falls with chg low, since the end of PREDISCHARGE raises chg on that edge.
+  task automatic average(input int job, input int total);
+    int index, cycles, since, limit;
+    logic dis_before;
+    index  = 0;
+    cycles = 0;
+    since  = 0;
+    limit  = total * WAIT_LIMIT;
+    dis_before = dis;
+    start = 1'b1;
+    while (!done) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+      since++;
+      start = 1'b0;
+      if (dis_before && !dis && !chg) begin
+        $display("single %0d %0d count %0d cycles %0d", job, index, count, since);
+        index++;
+        since = 0;
+      end
+      dis_before = dis;
+      if (cycles > limit)
+        $fatal(1, "tsen_model_tb: job %0d: no done within %0d cycles", job, limit);
+    end
+    $display("average %0d %0d result %0d err %0d cycles %0d phase %0.6f",
+             job, total, result, err, cycles, trip_phase);
+    @(negedge clk);
+    if (busy)
+      $fatal(1, "tsen_model_tb: job %0d: still busy after done", job);
+  endtask
+
   initial begin
     string path, line, kind, extra;
-    int handle, fields, job, line_number, code;
-    real temperature, third, fourth;
+    int handle, fields, job, line_number, code, total;
+    real temperature, third, fourth, fifth;
 
     if (!$value$plusargs("jobs=%s", path))
       $fatal(1, "tsen_model_tb: no job list, give +jobs=PATH");
@@ -116,7 +149,8 @@ module tsen_model_tb;
     if (handle == 0)
       $fatal(1, "tsen_model_tb: no job list at %s", path);
 
-    // "convert TEMP CODE RESIDUE" pulses start once, "continuous TEMP CODE N" holds it for N
+    // "convert TEMP CODE RESIDUE" pulses start once, "continuous TEMP CODE N" holds it for N,
+    // "average TEMP CODE K RESIDUE" runs K conversions with avg set
     job = 0;
     line_number = 0;
     while (!$feof(handle)) begin
@@ -124,10 +158,11 @@ module tsen_model_tb;
       if ($fgets(line, handle) == 0) break;
       line_number++;
       kind = "";
-      fields = $sscanf(line, "%s %f %f %f %s", kind, temperature, third, fourth, extra);
+      fields = $sscanf(line, "%s %f %f %f %f %s", kind, temperature, third, fourth, fifth, extra);
       if (fields <= 0) continue;
-      if (fields != 4 || third != $floor(third) || third < 0 || third > 31)
-        $fatal(1, "tsen_model_tb: %s:%0d: 'kind temp code value' expected", path, line_number);
+      if (fields != (kind == "average" ? 5 : 4) || third != $floor(third) || third < 0 || third > 31)
+        $fatal(1, "tsen_model_tb: %s:%0d: 'kind temp code value' or 'average temp code k residue' expected",
+               path, line_number);
       code = int'(third);
       if (kind == "convert") begin
         if (fourth < 0.0 || fourth >= 1.0)
@@ -139,6 +174,16 @@ module tsen_model_tb;
           $fatal(1, "tsen_model_tb: %s:%0d: bad number of conversions", path, line_number);
         power_up(temperature, code, 0.0);
         run(job, int'(fourth), 1'b1);
+      end else if (kind == "average") begin
+        if (fourth != 1 && fourth != 4 && fourth != 16 && fourth != 64)
+          $fatal(1, "tsen_model_tb: %s:%0d: %f conversions, 1, 4, 16 or 64 expected", path, line_number, fourth);
+        if (fifth < 0.0 || fifth >= 1.0)
+          $fatal(1, "tsen_model_tb: %s:%0d: residue %f outside 0 to 1", path, line_number, fifth);
+        total = int'(fourth);
+        power_up(temperature, code, fifth);
+        avg = total == 1 ? 2'd0 : total == 4 ? 2'd1 : total == 16 ? 2'd2 : 2'd3;
+        average(job, total);
+        avg = 2'd0;
       end else
         $fatal(1, "tsen_model_tb: %s:%0d: unknown job %s", path, line_number, kind);
       job++;

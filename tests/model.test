@@ -293,6 +293,96 @@ test parse-missing-result {a missing conversion or a missing end is refused} -bo
         [catch {model::parse $one {1}} second] $second
 } -result {1 {job 0 gave 1 conversions, 2 expected} 1 {the model stopped before its end line}}
 
+test parse-average {an averaged reading gathers its single counts} -body {
+    set output "single 0 0 count 230 cycles 728\nsingle 0 1 count 229 cycles 486\naverage 0 2 result 14688 err 0 cycles 1214 phase 0.004250\nend 1\n"
+    set record [lindex [model::parse $output {{average 2}}] 0]
+    list [dict get $record result] [dict get $record counts] [dict get $record cycles]
+} -result {14688 {230 229} 1214}
+
+test parse-average-malformed {a malformed averaged reading is refused} -body {
+    set singles "single 0 0 count 230 cycles 728\nsingle 0 1 count 229 cycles 486\n"
+    set good "average 0 2 result 14688 err 0 cycles 1214 phase 0.004250\n"
+    set found {}
+    foreach output [list \
+            "${singles}average 0 2 result 14688 err 0 cycles\nend 1\n" \
+            "${singles}average 0 2 result -14688 err 0 cycles 1214 phase 0.004250\nend 1\n" \
+            "${singles}average 0 4 result 14688 err 0 cycles 1214 phase 0.004250\nend 1\n" \
+            "single 0 0 count 230 cycles 728\n${good}end 1\n" \
+            "single 0 1 count 229 cycles 486\nsingle 0 0 count 230 cycles 728\n${good}end 1\n" \
+            "${singles}single 0 2 count 229 cycles 486\n${good}end 1\n" \
+            "${singles}${good}${good}end 1\n" \
+            "${singles}end 1\n" \
+            "${singles}${good}"] {
+        if {[catch {model::parse $output {{average 2}}} message]} {
+            lappend found [lindex [split $message :] 0]
+        } else {
+            lappend found accepted
+        }
+    }
+    set found
+} -result {{the model printed an unreadable line} {the model printed an unreadable line} {the model printed an averaged reading out of order} {job 0 gave 1 single counts, 2 expected} {the model printed a single count out of order} {the model printed a single count out of order} {the model printed an averaged reading out of order} {job 0 gave no averaged reading} {the model stopped before its end line}}
+
+test parse-average-kind {averaged and single records are refused for the other kinds of job} -body {
+    set conversion "conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883 phase 0.412500\n"
+    list [catch {model::parse "${conversion}end 1\n" {{average 1}}} first] $first \
+        [catch {model::parse "single 0 0 count 229 cycles 733\nend 1\n" {1}} second] $second
+} -result {1 {the model printed a conversion out of order: 'conversion 0 0 count 229 err 0 cycles 733 charge 150.000 25750.000 vc 0.395 0.883 phase 0.412500'} 1 {the model printed a single count out of order: 'single 0 0 count 229 cycles 733'}}
+
+test average-job-refused {an averaged job of another K or outside the residue range is refused} -body {
+    set found {}
+    foreach job {{average 27 16 8 0} {average 27 16 16 1.0} {average 27 16 16} {average 27 16 x 0}} {
+        lappend found [catch {model::simulate $model_vvp $model_ideal [list $job]}]
+    }
+    set found
+} -result {1 1 1 1}
+
+test average-line-refused {the driver refuses an averaged job of four words or another K} -body {
+    set found {}
+    foreach line {"average 27 16 16" "average 27 16 8 0" "average 27 16 16 0 x"} {
+        set jobs [model_file jobs.txt "$line\n"]
+        catch {exec -ignorestderr vvp -n $model_vvp +params=$model_ideal +jobs=$jobs 2>@1} message
+        lappend found [regexp {tsen_model_tb: [^\n]*jobs.txt:1:} $message]
+    }
+    set found
+} -result {1 1 1}
+
+test ideal-average {an averaged reading of the ideal part reads 230 at every K} -body {
+    set found {}
+    foreach k {1 4 16 64} {
+        set record [model::average $model_vvp $model_ideal 27 16 $k 0.5]
+        lappend found [dict get $record result] [llength [dict get $record counts]] [dict get $record err]
+    }
+    set found
+} -result {14720 1 0 14720 4 0 14720 16 0 14720 64 0}
+
+test ideal-average-cycles {an averaged reading takes the first conversion and 256 + N + 1 cycles for each further one} -body {
+    set first [dict get [model::convert $model_vvp $model_ideal 27 16 0] cycles]
+    set cycles [model::average_cycles $model_vvp $model_ideal 16 {27} {1 4 16}]
+    list [expr {[dict get $cycles 27 1] == $first}] \
+        [expr {[dict get $cycles 27 4] - $first}] [expr {[dict get $cycles 27 16] - $first}]
+} -result {1 1461 7305}
+
+test ideal-average-err {a count past 511 ends the run with err and leaves result at reset} -body {
+    set path [model_variant slow.params $model_ideal {a_v 0.4}]
+    set record [model::average $model_vvp $path 27 16 16 0]
+    list [dict get $record err] [dict get $record result] [dict get $record counts] \
+        [catch {model::mean_count $record "the reading"} message] $message
+} -result {1 0 511 1 {the reading ended in err (count 511)}}
+
+test trimmed-error-avg-ideal {the averaged error is cubic(result / 64) - offset - T, signed, at each temperature and residue} -body {
+    # reading = count - 256, so 230 reads -26 C
+    set cubic {0.0 128.0 0.0 0.0}
+    set result [model::trimmed_error_avg $model_vvp $model_ideal $cubic 16 -0.5 {-20 -30} {0 0.5}]
+    list [dict get $result worst] [dict get $result error] [dict get $result temp] \
+        [lmap row [dict get $result errors] {lindex $row 2}] [lmap row [dict get $result errors] {lindex $row 3}]
+} -result {5.5 -5.5 -20 {14720 14720 14720 14720} {-5.5 -5.5 4.5 4.5}}
+
+test offset-ideal {the residual offset is the averaged reading at 27 C less 27 C} -body {
+    set cubic {0.0 128.0 0.0 0.0}
+    set offset [model::offset $model_vvp $model_ideal $cubic 16]
+    list [dict get $offset offset] [dict get $offset result]
+} -result {-53.0 14720}
+
 # the typical part
 
 test tt-counts {the typical part reproduces the transistor counts within 0.5 code} -body {
@@ -349,3 +439,87 @@ test trimmed-error-ideal {the trimmed error is |cubic(count) - T| at each temper
     }
     set found
 } -result {6.0 -20 6 6.0 -20 6}
+
+# The sum of K counts telescopes: each conversion starts where the last ended, so the sum lies
+# within one code of K times the front-end ratio. With flat outputs that bound is exact.
+proc model_sum_deviations {path} {
+    set params [model::read_params $path]
+    set jobs {}
+    foreach temp {-20 110} {
+        foreach k {1 4 16 64} {
+            foreach residue {0 0.5} {
+                lappend jobs [list average $temp 16 $k $residue]
+            }
+        }
+    }
+    set rows {}
+    foreach job $jobs record [model::run $::model_vvp $path $jobs] {
+        lassign $job kind temp code k residue
+        set counts [dict get $record counts]
+        set sum [tcl::mathop::+ {*}$counts]
+        lappend rows [list $temp $k [llength $counts] [expr {$sum - $k * [model::front_ratio $params $temp 16]}] \
+            [expr {[dict get $record result] == $sum * 64 / $k}]]
+    }
+    return $rows
+}
+
+test average-sum-flat {with flat outputs the K counts lie within one code of K times the front-end ratio} -body {
+    set path [model_variant flat.params $model_tt {g_p 0 g_v 0}]
+    set failed {}
+    foreach row [model_sum_deviations $path] {
+        lassign $row temp k number deviation exact
+        if {$number != $k || abs($deviation) >= 1.0 || !$exact} {
+            lappend failed $row
+        }
+    }
+    set failed
+} -result {}
+
+# Continuous conversions start below vref by the comparator delay and the synchroniser,
+# (td_fall + 3 Tclk) Ivbe / C at most, where g_p and g_v move the ratio by about
+# (g_p + g_v) times that depth: 0.007 code a conversion at -20 C, which the sum gathers K times.
+test average-sum-tt {the K counts of the typical part lie within one code of K times the front-end ratio, less the start below vref} -body {
+    set params [model::read_params $model_tt]
+    set failed {}
+    foreach row [model_sum_deviations $model_tt] {
+        lassign $row temp k number deviation exact
+        set bias [model::bias $params $temp 16]
+        set depth [expr {([dict get $params td_fall] + 3 * 100e-9) * [dict get $bias ivbe] / [dict get $params cap]}]
+        set shift [expr {([dict get $params g_p] + [dict get $params g_v]) * $depth * [model::front_ratio $params $temp 16]}]
+        if {$number != $k || abs($deviation) >= 1.0 + $k * $shift || !$exact} {
+            lappend failed $row
+        }
+    }
+    set failed
+} -result {}
+
+test average-result {result is the sum of the K counts times 64 / K} -body {
+    set found {}
+    foreach k {1 4 16 64} {
+        set record [model::average $model_vvp $model_tt -20 16 $k 0.25]
+        set sum [tcl::mathop::+ {*}[dict get $record counts]]
+        lappend found [expr {[dict get $record result] == $sum * 64 / $k}]
+    }
+    set found
+} -result {1 1 1 1}
+
+# The datasheet's trim in averaged mode on the hot and cold parts: the code from the mean of 16
+# counts at code 16, then a reading of K = 16 at that code gives the residual offset. A reading
+# at another start residue, less the offset, then lies well within one trim step of 27 C.
+foreach {name factor sign} {hot 0.982 1 cold 1.0183 -1} {
+    test offset-$name "the offset leaves a part reading [expr {$sign > 0 ? {+3} : {-3}}] C within a quarter step of 27 C" -body {
+        set params [model::read_params $model_tt]
+        set path [model_variant $name.params $model_tt [list a_v [expr {[dict get $params a_v] * $factor}]]]
+        set trim [model::trim $model_vvp $path $model_cubic]
+        set code [dict get $trim code]
+        set offset [dict get [model::offset $model_vvp $path $model_cubic $code] offset]
+        set step [dict get $trim step]
+        set residuals {}
+        foreach residue {0.25 0.75} {
+            set mean [model::mean_count [model::average $model_vvp $path 27 $code 16 $residue] "the reading"]
+            lappend residuals [expr {[measure::cubic_eval $model_cubic $mean] - $offset - 27}]
+        }
+        list [expr {$sign * ($code - 16) > 0}] [expr {abs($offset) <= $step / 2 + 0.1}] \
+            [lmap residual $residuals {expr {abs($residual) < $step / 4}}]
+    } -result {1 1 {1 1}}
+}
