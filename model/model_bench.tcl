@@ -102,4 +102,23 @@ measure::main {
     figure trim_step_c [dict get $figures trim_step_c]
     figure trim_code [dict get $figures trim_code] %d
     figure trimmed_error_c [dict get $figures trimmed_error_c]
+
+    # averaged readings of K = 16 after the trim, less the residual offset at 27 C
+    set code [dict get $figures trim_code]
+    set averaged [model_fit::average_figures [file join $folder model] $root $path $cubic $code $temps]
+    set lines [list [format "# temperature residue result error, K 16, trimmed code %d, offset %.4f C" \
+        $code [dict get $averaged offset_c]]]
+    foreach row [dict get $averaged errors] {
+        lappend lines [format "%g %g %d %.4f" {*}$row]
+    }
+    spill [file join $folder trimmed_errors_avg.txt] [join $lines \n]\n
+    puts [format "worst averaged error at %g C, residue %g: %+.4f C" [dict get $averaged worst_temp] \
+        [dict get $averaged worst_residue] [dict get $averaged worst_error_c]]
+    puts "cycles from start to done of an averaged reading at code $code, residue 0"
+    dict for {temp row} [dict get $averaged cycles] {
+        puts [format "  %g C: %s" $temp [join [lmap {k cycles} $row {format "K %d %d" $k $cycles}] ", "]]
+    }
+    figure offset_result [dict get $averaged offset_result] %d
+    figure offset_c [dict get $averaged offset_c]
+    figure trimmed_error_avg_c [dict get $averaged trimmed_error_avg_c]
 }

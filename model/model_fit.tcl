@@ -648,11 +648,7 @@ proc model_fit::model_figures {folder root params temp count phase cubic temps} 
     set model [model::build $folder $root]
     set converted [phase_convert $model $params $temp $phase]
     set trim [model::trim $model $params $cubic]
-    set residues {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend residues [expr {$k / 8.0}]
-    }
-    set trimmed [model::trimmed_error $model $params $cubic [dict get $trim code] $temps $residues]
+    set trimmed [model::trimmed_error $model $params $cubic [dict get $trim code] $temps [residues]]
     return [dict create count_model [dict get $converted count] \
         residue [dict get $converted residue] phase_model [dict get $converted phase] \
         count_delta_codes [expr {abs([dict get $converted count] - $count)}] \
@@ -660,6 +656,27 @@ proc model_fit::model_figures {folder root params temp count phase cubic temps} 
         trim_reading_c [dict get $trim reading] trimmed_error_c [expr {abs([dict get $trimmed worst])}] \
         worst_temp [dict get $trimmed temp] worst_residue [dict get $trimmed residue] \
         errors [dict get $trimmed errors]]
+}
+
+proc model_fit::residues {} {
+    set residues {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend residues [expr {$k / 8.0}]
+    }
+    return $residues
+}
+
+# The averaged reading after the trim: the residual offset at the trim code, readings of K = 16
+# over temps at start residues of k/8 less that offset, and the cycles of each K at both ends.
+proc model_fit::average_figures {folder root params cubic code temps} {
+    set model [model::build $folder $root]
+    set offset [model::offset $model $params $cubic $code]
+    set trimmed [model::trimmed_error_avg $model $params $cubic $code [dict get $offset offset] $temps [residues]]
+    set cycles [model::average_cycles $model $params $code {-20 110} {1 4 16 64}]
+    return [dict create offset_c [dict get $offset offset] offset_result [dict get $offset result] \
+        trimmed_error_avg_c [dict get $trimmed worst] worst_error_c [dict get $trimmed error] \
+        worst_temp [dict get $trimmed temp] worst_residue [dict get $trimmed residue] \
+        errors [dict get $trimmed errors] cycles $cycles]
 }
 
 # the parameter file of the contract, every key once

@@ -336,6 +336,25 @@ test model-figures-phase-stuck {a model whose phase does not follow its residue 
     }
 } -returnCodes error -match glob -result {the model's start phase 0.7 at residue 0.2500 misses 0.4500}
 
+test average-figures {the averaged rows take the trim code, the offset and the residues k/8} -body {
+    $standin eval {
+        proc model::offset {vvp params cubic code} {
+            set ::offset [list $vvp $code]
+            return [dict create offset -0.21 reading 26.79 result 14650]
+        }
+        proc model::trimmed_error_avg {vvp params cubic code offset temps residues} {
+            set ::averaged [list $code $offset $temps $residues]
+            return [dict create worst 0.31 error -0.31 temp 110 residue 0.5 errors {{110 0.5 24500 -0.31}}]
+        }
+        proc model::average_cycles {vvp params code temps ks} {
+            return [dict create -20 {1 709} 110 {1 836}]
+        }
+        set figures [model_fit::average_figures /run/model /root /run/model.params {0 1 0 0} 17 {-20 110}]
+        list [dict get $figures offset_c] [dict get $figures trimmed_error_avg_c] [dict get $figures worst_error_c] \
+            [dict get $figures worst_temp] [dict get $figures cycles] $::offset $::averaged
+    }
+} -result {-0.21 0.31 -0.31 110 {-20 {1 709} 110 {1 836}} {/run/model/tsen_model.vvp 17} {17 -0.21 {-20 110} {0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875}}}
+
 interp delete $standin
 
 test ratio-rows {the transistors' ratio comes from the sweeps, the model's from the equations} -body {
