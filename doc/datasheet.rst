@@ -184,8 +184,9 @@ The trim sets the code once, at 27 C, with the part held at a known temperature:
 1. Set trim[4:0] to 16 and hold start high. Take the mean of the first 16 counts and read it through the cubic.
 2. Measure the trim step on the part: take the mean of 16 counts at code 12 and at code 20, read each through the cubic, and divide their difference by 8. It is about 0.78 C at 27 C.
 3. Set code = 16 + round((reading - 27) / step), clamped to 0 to 31.
+4. With the new code set, take one averaged reading of 16 conversions (avg[1:0] = 2, one start pulse) and read result / 64 through the cubic. The reading less 27 C is the residual offset, which the host stores and subtracts from every later reading.
 
-A part that reads high gets a larger code, which raises Ivbe and lowers the count. One code moves N by one R2 segment in 211, 0.47 %, and the 32 codes span about +12.6 C (code 0) to -11.9 C (code 31) against code 16.
+A part that reads high gets a larger code, which raises Ivbe and lowers the count. One code moves N by one R2 segment in 211, 0.47 %, and the 32 codes span about +12.6 C (code 0) to -11.9 C (code 31) against code 16. The code alone leaves up to half a step at 27 C (about 0.39 C). The offset reduces it to the resolution of the reading, 1/16 code (0.05 C at 27 C). A single conversion is quantised to one code, so the offset serves averaged readings.
 
 Characteristics
 ---------------

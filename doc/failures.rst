@@ -162,3 +162,8 @@ Controller path in lower case
 -----------------------------
 
 In a clone whose folder name held capitals, the model bench's own transistor conversion never reached done, at every corner, and the three model rows were not measured (``.ci/run`` on commit 758dc08 in a folder under ``/tmp/ci.JFBI``, 2026-12-25). ngspice reads the model line of d_cosim in lower case, so the absolute path of the controller in sim_args named no file, and the co-simulator came up with no ports. The convert bench was not hit, because signoff copies the controller into each run folder under a name of its own. The model bench now copies the controller into its conversion folder and names it by a relative path.
+
+Averaged reading at the hot end of fast_hot
+-------------------------------------------
+
+The error of an averaged reading (K = 16) after the one-point trim and the residual offset read 0.62 C at fast_hot, 110 C, against the limit of 0.5 C (row trimmed_error_avg, ``signoff sim`` of the model bench at fast_hot on commit be1bd12 with every block extracted, 2026-12-26, model, from a configuration under ``build/`` that includes ``signoff/tsen.toml`` and triples the time-outs). tt read 0.13 C and slow_cold 0.15 C, both at -20 C, in the same bench at those corners. At fast_hot the error stays within 0.2 C from -20 to 90 C and then rises to 0.31 C at 100 C and 0.62 C at 110 C. The trim code (17) and the offset (-0.23 C) are set at 27 C. The front-end ratio at ff, 1.98 V stands above an ideal-equation ratio by an excess that grows from 0.47 % at -20 C to 1.04 % at 110 C, and the trim removes only its value at 27 C. The model's ratio sits 0.32 code below the transistors' at 110 C in the same run, so the transistors would read higher still. No fix yet. A larger source-drain voltage on the mirrors would remove the excess at its cause but costs headroom at slow_cold (Gain of the output copies at the hot end).

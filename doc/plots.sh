@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
 # usage: bash doc/plots.sh [SPEC_FOLDER [WAVEFORM [CURRENT_LOG]]]
-# draws doc/count_vs_temperature.png, doc/conversion.png and doc/trimmed_error.png from the
-# spec folder of a signoff run (build/signoff/tsen/spec), and doc/supply_current.png from the
-# log of make current-discharge; needs gnuplot
+# draws doc/count_vs_temperature.png, doc/conversion.png, doc/trimmed_error.png and
+# doc/trimmed_error_avg.png from the spec folder of a signoff run (build/signoff/tsen/spec), and
+# doc/supply_current.png from the log of make current-discharge; needs gnuplot
 set -euo pipefail
 runs=${1:-build/signoff/tsen/spec}
 cd "$(dirname "$0")/.."
 
 for corner in tt slow_cold fast_hot; do
-    for file in tempsweep/$corner/counts.txt model/$corner/trimmed_errors.txt; do
+    for file in tempsweep/$corner/counts.txt model/$corner/trimmed_errors.txt model/$corner/trimmed_errors_avg.txt; do
         [ -f "$runs/$file" ] || { echo "plots: no $runs/$file" >&2; exit 1; }
     done
 done
@@ -70,6 +70,17 @@ plot "$runs/model/tt/trimmed_errors.txt" using (\$1 - 1):(reading(\$3) - \$1) wi
      "$runs/model/slow_cold/trimmed_errors.txt" using 1:(reading(\$3) - \$1) with points pointtype 5 pointsize 0.6 title "slow_cold", \
      "$runs/model/fast_hot/trimmed_errors.txt" using (\$1 + 1):(reading(\$3) - \$1) with points pointtype 9 pointsize 0.6 title "fast_hot"
 
+set output "doc/trimmed_error_avg.png"
+unset arrow
+set key top left
+set ylabel "reading of K = 16 - temperature after trim and offset (C)"
+set yrange [-1.0:1.0]
+set arrow from -25, 0.5 to 115, 0.5 nohead dashtype 2
+set arrow from -25, -0.5 to 115, -0.5 nohead dashtype 2
+plot "$runs/model/tt/trimmed_errors_avg.txt" using (\$1 - 1):4 with points pointtype 7 pointsize 0.6 title "tt", \
+     "$runs/model/slow_cold/trimmed_errors_avg.txt" using 1:4 with points pointtype 5 pointsize 0.6 title "slow_cold", \
+     "$runs/model/fast_hot/trimmed_errors_avg.txt" using (\$1 + 1):4 with points pointtype 9 pointsize 0.6 title "fast_hot"
+
 set output "doc/supply_current.png"
 unset arrow
 set xlabel "state"
@@ -80,4 +91,4 @@ set boxwidth 0.6
 unset key
 plot "$bars" using 0:2:xtic(1) with boxes, "" using 0:2:(sprintf("%.1f", \$2)) with labels offset 0,1
 PLOT
-echo "wrote doc/count_vs_temperature.png, doc/conversion.png, doc/trimmed_error.png and doc/supply_current.png"
+echo "wrote doc/count_vs_temperature.png, doc/conversion.png, doc/trimmed_error.png, doc/trimmed_error_avg.png and doc/supply_current.png"

@@ -57,6 +57,31 @@ The gains of the two output currents are cubic in temperature. The mirrors of th
 
 The model bench writes that file at each corner from block sweeps of the corner's netlists (`model/model_fit.tcl`), with the output currents swept at all 15 temperatures from -20 to 110 C, and `model/model.tcl` runs the driver `model/tsen_model_tb.sv` and carries out the datasheet's trim. From the same sweeps the bench computes the transistors' front-end ratio at every 10 C, as the tempsweep bench defines it, and compares the model's ratio with it (model_ratio_agreement). The bench also reads the start phase of its own transistor conversion, the delay from the PREDISCHARGE trip to the next rising clock edge in clock periods, and converts the model at the residue that gives the same phase, so the two single conversions are compared at the same start (model_agreement). `tests/cases/model_tt.params` is a typical part fitted by hand to the typical tempsweep counts, for the tests and the logic bench only.
 
+The bench then carries out the datasheet's trim in averaged mode. After the code is chosen, one reading of 16 conversions at that code and 27 C, result / 64 through the cubic, gives the residual offset, which is subtracted from every later reading. The readings come from the controller itself: the driver sets avg for K = 16, pulses start once and takes result at done, and it prints each single count, which the tests compare with K times the front-end ratio. The bench reads K = 16 at every 10 C from -20 to 110 C with the start residue at k/8 of a code, and prints the worst error after the offset (trimmed_error_avg, own row at 0.5 C with a stretch row at 0.25 C), the offset, and the cycles from start to done of each K at -20 and 110 C. The errors go to `trimmed_errors_avg.txt` in the run folder, beside `trimmed_errors.txt` of the single conversions.
+
+The averaged trim was run by `signoff sim` of the model bench at tt, then slow_cold and fast_hot, on commit be1bd12 with every block extracted (2026-12-26, model fitted at each corner). The configuration was one under `build/` that includes `signoff/tsen.toml` and sets patience = 3, because the bench's four ngspice runs shared two cores and took 14 to 16 minutes a corner, against the bench's limit of 15 minutes. Those runs are not a CI run:
+
+| corner | trim code | residual offset (C) | trimmed_error_avg (C) | where | status |
+| --- | --- | --- | --- | --- | --- |
+| tt | 16 | -0.002 | 0.13 | -20 C | met, and the stretch of 0.25 C |
+| slow_cold | 15 | +0.222 | 0.15 | -20 C | met, and the stretch of 0.25 C |
+| fast_hot | 17 | -0.227 | 0.62 | 110 C | missed (0.5 C) |
+
+At fast_hot the error stays within 0.2 C up to 90 C and then rises to 0.31 C at 100 C and 0.62 C at 110 C, which is the high-temperature excess of the front-end ratio at ff, 1.98 V that a trim at 27 C can't reach (the failures list, averaged reading at the hot end of fast_hot). The row stands in `signoff/pending`. The same runs printed the figures of the single conversions as the CI run above did (trimmed error 0.70, 0.71 and 0.70 C, model_agreement 0 codes).
+
+![averaged reading after trim and offset](doc/trimmed_error_avg.png)
+
+The plot shows the error of every averaged reading (14 temperatures, 8 start residues each) of those three runs, drawn with the lines of `doc/plots.sh` for it. The runs hold no tempsweep, so the rest of that script was not run on them.
+
+An averaged run takes the first conversion from IDLE and then 256 + N + 1 cycles for each further conversion. The model at tt (same run, code 16, start residue 0) took these cycles from start to done:
+
+| temperature | K = 1 | K = 4 | K = 16 | K = 64 |
+| --- | --- | --- | --- | --- |
+| -20 C | 729 | 2014 | 7154 | 27715 |
+| 110 C | 837 | 2756 | 10433 | 41140 |
+
+At 10 MHz a reading of K = 16 takes 0.72 to 1.04 ms, and one of K = 64 takes 2.8 to 4.1 ms.
+
 ## Results
 
 The figures below come from one CI run (`.ci/run` in a clean clone of commit fc70ae9 with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it, which have lost their own wire estimates since they were drawn.
@@ -168,7 +193,7 @@ Five planted faults are listed, each drawn into the layout where it touches a dr
 
 The plots are drawn by `doc/plots.sh` from the spec folder of the CI run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
 
-Rows that are not met, and parts not built yet, would be listed in `signoff/pending`, which CI prints. It holds none now, and all seven configurations end in SIGNOFF PASS.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. It held none at the CI run above, where all seven configurations ended in SIGNOFF PASS. It now holds trimmed_error_avg, which that run did not have yet and which misses at fast_hot (section Model).
 
 ## Layout
 
@@ -225,7 +250,7 @@ CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for c
 | core_startup | tsen_core | the same for the drawn core alone, with the other blocks as its load |
 | current | tsen | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of IDLE, RESET, PRECHARGE, PREDISCHARGE and CHARGE; the figure is the largest of the converting states. `make current-discharge` types out a longer copy with a DISCHARGE window into build/ and runs it outside CI |
 | loop | tsen, tsen_vamp | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, with the blocks wired as in tsen_top and the injection on fb between tsen_r2 and tsen_vamp |
-| model | tsen | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc at 15 temperatures, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, one conversion at the start phase of a transistor conversion that the bench runs itself, and its front-end ratio against the transistors' from the same sweeps |
+| model | tsen | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc at 15 temperatures, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, the residual offset and averaged readings of K = 16 at the same points, the cycles of each K at -20 and 110 C, one conversion at the start phase of a transistor conversion that the bench runs itself, and its front-end ratio against the transistors' from the same sweeps |
 | logic | tsen | tsen_ctrl around the model in Icarus: conversions at -20 and 110 C, continuous mode, the three err cases and rst_n in every state; and the reset test on the RTL and on the synthesised netlist |
 | flow | tsen | tsen_ctrl through the stock OpenROAD flow on sky130hd at 10 MHz with a 5 % derate, then OpenSTA at the slow corner at -40 C and at 100 C and at the fast corner, one at a time |
 | noise | tsen | `.noise` of the PTAT source and the VBE/R sink into vc and of the comparator at its trip point, weighted by the integration windows (no row; run by hand) |
