@@ -1,6 +1,7 @@
 tsen conversion from power-up, controller through d_cosim
 .include ../circuit/tsen_top.spice
 .include ctrl_cosim.inc
+.option klu
 
 * supply ramps up over 10 us
 vsup vdd 0 pwl(0 0 10u {vdd})

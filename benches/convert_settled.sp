@@ -1,6 +1,7 @@
 tsen conversion from the settled operating point, controller through d_cosim
 .include ../circuit/tsen_top.spice
 .include ctrl_cosim.inc
+.option klu
 
 vsup vdd 0 {vdd}
 

@@ -3,7 +3,7 @@ core and vbe/r restart after a supply dip
 
 * gear integration, because the trapezoidal rule leaves a step-to-step ringing of about
 * 1 % on the probe current, which a measure at one instant picks up as settling error
-.option method=gear
+.option method=gear klu
 
 * the supply runs at vdd for 1 us, falls in 1 us to the dip level, stays there for 10 us,
 * ramps back to vdd in 10 us as on power-up (to 22 us), and the currents are read 50 us

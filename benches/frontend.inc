@@ -1,7 +1,7 @@
 * front end with vc held by a source
 * Trapezoidal integration of the source across 45 pF rings from step to step without decay, and
 * the last sample of a hold sat up to 1 % off next to vref, so the front end integrates by Gear.
-.option method=gear
+.option method=gear klu
 vsup vdd 0 {vdd}
 xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
 

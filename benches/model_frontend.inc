@@ -1,4 +1,5 @@
 * front end for the model's block sweeps, vc held by a source
+.option klu
 vsup vdd 0 {vdd}
 xtop vdd 0 trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp tsen_top
 

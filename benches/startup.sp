@@ -3,7 +3,7 @@ core and vbe/r start-up from a supply ramp
 
 * gear integration, because the trapezoidal rule leaves a step-to-step ringing of about
 * 1 % on the probe current, which a measure at one instant picks up as settling error
-.option method=gear
+.option method=gear klu
 
 * supply ramp from 0 v
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})

@@ -170,6 +170,44 @@ A conversion from IDLE takes 16 cycles of RESET, PRECHARGE until vc has reached 
 .. image:: conversion.png
    :alt: vc and comp during one conversion at tt and 27 C
 
+Averaged reading
+----------------
+
+avg[1:0] sets the number of conversions in a reading, K = 1, 4, 16 or 64. The controller latches avg, alert_th and alert_clr when the reading starts, so a pin changed during a reading takes effect at the next start. After the first conversion, DONE leads straight to CHARGE and each conversion starts where the last one ended. The residue of each conversion then carries into the next, and the sum of the K counts lies within one code of K times the front-end ratio. busy stays high through the reading, count is updated after every conversion, and done pulses once, after the K-th.
+
+result[14:0] holds the sum of the K counts times 64 / K, the mean in 1/64 code, so result[14:6] is the mean in count units and result / 64 is read through the cubic like a single count. The mean is quantised to 1/K code. Its noise, estimated at 0.11 to 0.16 code rms for a single conversion, falls by the square root of K (about 0.04 code at K = 16). K = 1 is the single conversion of the sequence above.
+
+An err in any conversion ends the reading: done pulses with err, and result and alert keep their values from the last reading without err. While start stays high, the next reading follows at once, from RESET after an err.
+
+A reading takes the first conversion from IDLE and then 256 + N + 1 cycles for each further conversion. The cycles from start to done, from the model at tt with code 16 (run CI of the characteristics below):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - temperature
+     - K = 1
+     - K = 4
+     - K = 16
+     - K = 64
+   * - -20 C
+     - 729
+     - 2014
+     - 7154
+     - 27715
+   * - 110 C
+     - 837
+     - 2756
+     - 10433
+     - 41140
+
+At 10 MHz a reading of K = 16 takes 0.72 to 1.04 ms.
+
+Alert
+-----
+
+alert rises at the end of a reading whose result[14:6] is at or above alert_th, and falls at the end of a reading whose result[14:6] is below alert_clr. alert_clr must not exceed alert_th. alert changes only at the end of a reading without err, or under rst_n, which clears it. The host sets both levels in count units from the cubic, because one code is 0.9 C at -20 C but only 0.42 C at 110 C, so a release a fixed number of codes below the threshold would be a different hysteresis in degrees at each temperature. With K = 1 the alert follows single counts, which carry one code of quantisation, so averaged readings are the normal use.
+
 Reading
 -------
 

@@ -1,6 +1,7 @@
 tsen conversions from a preset vc and after rst_n in CHARGE
 .include ../../circuit/tsen_top.spice
 .include ../../benches/ctrl_cosim.inc
+.option klu
 
 .param vc_start=0
 
