@@ -5,29 +5,21 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] scripts deck.tcl]
 set root [file dirname $here]
 
-proc replace_once {text old new} {
-    set at [string first $old $text]
-    if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {
-        error "benches/convert.sp holds \"[lindex [split $old \n] 0]\" other than once"
-    }
-    return [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
-}
-
 set deck [slurp [file join $root benches convert.sp]]
-set deck [replace_once $deck "tsen conversion from power-up" "tsen averaged reading of four conversions from power-up"]
-set deck [replace_once $deck ".include ctrl_cosim.inc" ".include ../benches/ctrl_cosim.inc"]
+set deck [replace_once benches/convert.sp $deck "tsen conversion from power-up" "tsen averaged reading of four conversions from power-up"]
+set deck [replace_once benches/convert.sp $deck ".include ctrl_cosim.inc" ".include ../benches/ctrl_cosim.inc"]
 
 # avg = 1
-set deck [replace_once $deck "* one conversion a run, alert levels at 0\nravg0 avg0 0 1k" \
+set deck [replace_once benches/convert.sp $deck "* one conversion a run, alert levels at 0\nravg0 avg0 0 1k" \
     "* four conversions a run, alert levels at 0\nravg0 avg0 vdd 1k"]
-set deck [replace_once $deck "tran 10n 171u 0 20n" "tran 10n 320u 0 20n"]
+set deck [replace_once benches/convert.sp $deck "tran 10n 171u 0 20n" "tran 10n 320u 0 20n"]
 
 set bits {}
 for {set bit 0} {$bit < 15} {incr bit} {
     lappend bits v(result$bit)
 }
 set save "+ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)\n"
-set deck [replace_once $deck $save "$save+ [join $bits]\n"]
+set deck [replace_once benches/convert.sp $deck $save "$save+ [join $bits]\n"]
 
 set measures {}
 set echoes {}
@@ -36,9 +28,9 @@ for {set bit 0} {$bit < 15} {incr bit} {
     append echoes "echo \"result$bit \$&result_bit$bit\" >> conversion.txt\n"
 }
 set last "meas tran bit8 find v(count8) at=\$&tsample\n"
-set deck [replace_once $deck $last "$last$measures"]
+set deck [replace_once benches/convert.sp $deck $last "$last$measures"]
 set last "echo \"count8 \$&bit8\" >> conversion.txt\n"
-set deck [replace_once $deck $last "$last$echoes"]
+set deck [replace_once benches/convert.sp $deck $last "$last$echoes"]
 
 file mkdir [file join $root build]
 spill [file join $root build convert_avg.sp] $deck

@@ -6,23 +6,15 @@ set shared [file join [file dirname $here] scripts]
 source [file join $shared deck.tcl]
 set root [file dirname $here]
 
-proc replace_once {text old new} {
-    set at [string first $old $text]
-    if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {
-        error "benches/current.sp holds \"[lindex [split $old \n] 0]\" other than once"
-    }
-    return [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
-}
-
 set deck [slurp [file join $root benches current.sp]]
 
 # CHARGE starts at 4.55 us and lasts 25.6 us, and comp held high keeps DISCHARGE going
 set save "save v(chg) v(dis) v(rst) i(vsup)"
-set deck [replace_once $deck $save "$save v(vc)"]
-set deck [replace_once $deck "tran 10n 5.8u 0 10n" "tran 10n 31.8u 0 10n"]
+set deck [replace_once benches/current.sp $deck $save "$save v(vc)"]
+set deck [replace_once benches/current.sp $deck "tran 10n 5.8u 0 10n" "tran 10n 31.8u 0 10n"]
 
 set charge "if idd_charge gt idd\n  let idd = idd_charge\nend\n"
-set deck [replace_once $deck $charge "$charge
+set deck [replace_once benches/current.sp $deck $charge "$charge
 meas tran discharge_rise when v(dis)=0.9 rise=2
 meas tran discharge_chg_fall when v(chg)=0.9 fall=2
 meas tran discharge_dis_end find v(dis) at=31.7505u
@@ -36,12 +28,12 @@ end
 "]
 
 set inside "& (charge_rise lt 4.95u)\n"
-set deck [replace_once $deck $inside "$inside[string cat \
+set deck [replace_once benches/current.sp $deck $inside "$inside[string cat \
     "let inside = inside & (discharge_rise lt 30.35u) & (discharge_chg_fall lt 30.35u)" \
     " & (discharge_dis_end gt 0.9)\n"]"]
 
 set echo "echo \"idd_charge_ua = \$&idd_charge\"\n"
-set deck [replace_once $deck $echo [string cat $echo \
+set deck [replace_once benches/current.sp $deck $echo [string cat $echo \
     "echo \"idd_discharge_ua = \$&idd_discharge\"\n" \
     "echo \"vc_discharge_start_v = \$&vc_start\"\n" \
     "echo \"vc_discharge_end_v = \$&vc_end\"\n"]]

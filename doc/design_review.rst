@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, a reading of the first circuit added cases 12 to 16, and the review of the plan beyond the specification (every block drawn) added cases 17 to 19. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, a reading of the first circuit added cases 12 to 16, and the review of the plan beyond the specification (every block drawn) added cases 17 to 19, and its modes cases 20 and 21. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - major
      - ``make check`` runs the block configurations beside the sensor's, one core each, and the comparator's configuration converts from the settled operating point (105 us instead of 171 us).
      - CI wall time of each configuration in the README. The CI run of commit fc70ae9 took 2307 s and that of commit e3dbfdb 2131 s, past the aim of 30 minutes: the sensor's configuration alone took 1962 and 1874 s with seven cores, of which 523 and 563 s were its planted faults.
+   * - 20
+     - Mode changes: avg and alert_th read live would scale a K = 64 sum as K = 4 when a pin changes during a run, a fixed 4-code hysteresis is 3.6 C cold but 1.7 C hot, and a run cut by an error could clear the alert on a hot die.
+     - major
+     - avg, alert_th and alert_clr are latched at start, alert_clr sets the release level in count units, and an err in any conversion of a run ends it with result and alert unchanged.
+     - The ``logic`` bench (row logic_bench): every K against as many continuous conversions and the model's ratio, a K = 64 run near the top of the range, the pins changed during a run, an err in the first, a middle and the last conversion, the alert on both sides of each level, rst_n in every state of a run of four. The reset test covers result and alert on the RTL and the gates. The planted sum kept between runs is caught by the logic bench.
+   * - 21
+     - A supply dip leaves a self-biased circuit where no ramp from 0 V puts it: a dip to 1.0 V may keep the core half on, and a dip to 0 V couples pbias and pvbe below vss.
+     - major
+     - None needed in the circuit. The host asserts rst_n after a dip, because the controller's flops may hold any state.
+     - ``dip`` at every corner, -20 and 110 C, dips to 0 V and 1.0 V (own row dip_restart, at most 1 %).

@@ -26,6 +26,15 @@ proc passive_header {text end} {
 }
 
 # deck text with its title, comments and includes taken out
+# a deck's text with one passage replaced, which must stand in it exactly once
+proc replace_once {name text old new} {
+    set at [string first $old $text]
+    if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {
+        error "$name holds \"[lindex [split $old \n] 0]\" other than once"
+    }
+    return [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+}
+
 proc deck_body {path} {
     set lines {}
     foreach line [lrange [split [slurp $path] \n] 1 end] {

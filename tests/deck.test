@@ -134,3 +134,15 @@ test top-cells-all-given {a netlist that holds every block is left as it is} -bo
     }
     expr {[top_cells $root $given] eq $given}
 } -result 1
+
+test replace-once {a passage that stands once is replaced, the rest kept} -body {
+    replace_once deck "tran 10n 5.8u\nmeas tran a\n" "tran 10n 5.8u" "tran 10n 31.8u"
+} -result "tran 10n 31.8u\nmeas tran a\n"
+
+test replace-once-missing {a missing passage fails and names the deck} -body {
+    replace_once benches/current.sp "tran 10n 5.8u\n" "tran 10n 8.5u" "tran 10n 33.5u"
+} -returnCodes error -result {benches/current.sp holds "tran 10n 8.5u" other than once}
+
+test replace-once-twice {a passage that stands twice fails} -body {
+    replace_once deck "save v(a)\nsave v(a)\n" "save v(a)" "save v(b)"
+} -returnCodes error -result {deck holds "save v(a)" other than once}
