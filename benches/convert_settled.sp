@@ -39,7 +39,7 @@ rstart start_source start 1k
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(done) v(err) v(vc) v(comp) v(xtop.xcomp.vref)
+save v(vdd) v(clk) v(start) v(done) v(err) v(vc) v(comp) v(dis) v(xtop.xcomp.vref)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 tran 10n 105u 0 20n
 
@@ -62,5 +62,9 @@ foreach name vdd err count0 count1 count2 count3 count4 count5 count6 count7 cou
 end
 echo "vref_pre $&vref_pre" >> conversion.txt
 echo "vref_dis $&vref_dis" >> conversion.txt
+
+set wr_singlescale
+* every time point, so that the clock edges keep their place
+wrdata edges.txt v(clk) v(comp) v(dis)
 .endc
 .end

@@ -8,7 +8,7 @@ set root [file dirname $here]
 
 set deck [slurp [file join $root benches current.sp]]
 
-# CHARGE starts at 4.55 us and lasts 25.6 us, and comp held high keeps DISCHARGE going
+# CHARGE starts at 4.45 us and lasts 25.6 us, and comp held high keeps DISCHARGE going
 set save "save v(chg) v(dis) v(rst) i(vsup)"
 set deck [replace_once benches/current.sp $deck $save "$save v(vc)"]
 set deck [replace_once benches/current.sp $deck "tran 10n 5.8u 0 10n" "tran 10n 31.8u 0 10n"]

@@ -21,7 +21,8 @@ measure::main {
     set cells [slurp $env(SIGNOFF_NETLIST)]
     set top [deck_body [file join $root circuit tsen_top.spice]]
 
-    # Transistor conversion, beside the block sweeps. ngspice reads the model line of d_cosim in
+    # Transistor conversion from the settled operating point, beside the block sweeps, since a
+    # conversion from power-up takes 60 % longer. ngspice reads the model line of d_cosim in
     # lower case, so a path with capitals would name no file: the controller is copied into the
     # run folder and named from there.
     file mkdir [file join $folder conversion]
@@ -32,7 +33,7 @@ measure::main {
         error "benches/ctrl_cosim.inc names the controller otherwise than \$ROOT/build/tsen_ctrl.vvp"
     }
     set deck "* tsen conversion for the model\n$header\n$cells\n$top\n$cosim\n"
-    append deck [deck_body [file join $root benches convert.sp]] "\n.end\n"
+    append deck [deck_body [file join $root benches convert_settled.sp]] "\n.end\n"
     set conversion [model_fit::launch [file join $folder conversion] $deck]
 
     set piece [deck_body [file join $root benches model_frontend.inc]]

@@ -4,9 +4,9 @@ namespace eval model_fit {
     variable kelvin 273.15
     variable reference 27.0
     variable temps {-20 -10 0 10 20 27 30 40 50 60 70 80 90 100 110}
-    # the outputs at every temperature, in two decks side by side, so that the transistors'
+    # the outputs at every temperature, in three decks side by side, so that the transistors'
     # front-end ratio is known wherever the model's is compared with it
-    variable sweep_temps {{-20 0 20 27 40 60 80 100} {-10 10 30 50 70 90 110}}
+    variable sweep_temps {{-20 10 27 60 100} {-10 20 40 80 110} {0 30 50 70 90}}
     variable levels {0.3 1.4 0.1}
     variable tclk 100e-9
     variable cycles 256
@@ -713,9 +713,11 @@ proc model_fit::fit_blocks {folder header cells top piece temp vdd} {
     set operating [launch [file join $folder operating] \
         "* tsen operating points for the model\n$circuit\n[operating_control $temps]\n.end\n"]
     set runs {}
-    foreach group $sweep_temps index {0 1} {
+    set index 0
+    foreach group $sweep_temps {
         lappend runs [launch [file join $folder outputs$index] \
             "* tsen output currents for the model\n$circuit\n[outputs_control $group $vdd [expr {$index == 0}]]\n.end\n"]
+        incr index
     }
     finish $operating
     foreach run $runs {
@@ -723,7 +725,7 @@ proc model_fit::fit_blocks {folder header cells top piece temp vdd} {
     }
     set outputs [file join $folder outputs]
     file mkdir $outputs
-    foreach index {0 1} {
+    for {set index 0} {$index < [llength $sweep_temps]} {incr index} {
         foreach path [glob -directory [file join $folder outputs$index] *.txt] {
             file copy -force $path $outputs
         }

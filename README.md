@@ -59,7 +59,7 @@ The model bench writes that file at each corner from block sweeps of the corner'
 
 The bench then carries out the datasheet's trim in averaged mode. After the code is chosen, one reading of 16 conversions at that code and 27 C, result / 64 through the cubic, gives the residual offset, which is subtracted from every later reading. The readings come from the controller itself: the driver sets avg for K = 16, pulses start once and takes result at done, and it prints each single count, which the tests compare with K times the front-end ratio. The bench reads K = 16 at every 10 C from -20 to 110 C with the start residue at k/8 of a code, and prints the worst error after the offset (trimmed_error_avg, own row at 0.5 C with a stretch row at 0.25 C), the offset, and the cycles from start to done of each K at -20 and 110 C. The errors go to `trimmed_errors_avg.txt` in the run folder, beside `trimmed_errors.txt` of the single conversions.
 
-The averaged trim was run by `signoff sim` of the model bench at tt, then slow_cold and fast_hot, on commit be1bd12 with every block extracted (2026-12-26, model fitted at each corner). The configuration was one under `build/` that includes `signoff/tsen.toml` and sets patience = 3, because the bench's four ngspice runs shared two cores and took 14 to 16 minutes a corner, against the bench's limit of 15 minutes. Those runs are not a CI run:
+In the clean-clone run of `.ci/run` on commit c8a5ed5 (2026-12-26, the run of the results below) the averaged trim gave:
 
 | corner | trim code | residual offset (C) | trimmed_error_avg (C) | where | status |
 | --- | --- | --- | --- | --- | --- |
@@ -67,11 +67,11 @@ The averaged trim was run by `signoff sim` of the model bench at tt, then slow_c
 | slow_cold | 15 | +0.222 | 0.15 | -20 C | met, and the stretch of 0.25 C |
 | fast_hot | 17 | -0.227 | 0.62 | 110 C | missed (0.5 C) |
 
-At fast_hot the error stays within 0.2 C up to 90 C and then rises to 0.31 C at 100 C and 0.62 C at 110 C, which is the high-temperature excess of the front-end ratio at ff, 1.98 V that a trim at 27 C can't reach (the failures list, averaged reading at the hot end of fast_hot). The row stands in `signoff/pending`. The same runs printed the figures of the single conversions as the CI run above did (trimmed error 0.70, 0.71 and 0.70 C, model_agreement 0 codes).
+At fast_hot the error stays within 0.2 C up to 90 C and then rises to 0.33 C at 100 C and 0.62 C at 110 C, which is the high-temperature excess of the front-end ratio at ff, 1.98 V that a trim at 27 C can't reach (the failures list, averaged reading at the hot end of fast_hot). The row stands in `signoff/pending`.
 
 ![averaged reading after trim and offset](doc/trimmed_error_avg.png)
 
-The plot shows the error of every averaged reading (14 temperatures, 8 start residues each) of those three runs, drawn with the lines of `doc/plots.sh` for it. The runs hold no tempsweep, so the rest of that script was not run on them.
+The plot shows the error of every averaged reading (14 temperatures, 8 start residues each) of that run, drawn by `doc/plots.sh`.
 
 An averaged run takes the first conversion from IDLE and then 256 + N + 1 cycles for each further conversion. The model at tt (same run, code 16, start residue 0) took these cycles from start to done:
 
@@ -233,6 +233,21 @@ Pins, the conversion sequence and its timing, the fixed cubic, the trim procedur
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
+Each folder holds one concern:
+
+| folder | contents |
+| --- | --- |
+| `circuit/` | the analog subcircuits, and the scripts that type out the two generated ones |
+| `layout/` | the Magic scripts that draw each block |
+| `rtl/` | the controller |
+| `model/` | the real-number model, its driver, and the scripts that fit it, trim it and run its bench |
+| `benches/` | the decks, each with its post script, and the two scripts that type out longer copies of a deck |
+| `flow/` | the stock flow's configuration, constraints and report readers |
+| `tests/` | the own tests, the controller's testbenches, the logic bench (`tests/logic/`), test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `scripts/` | what several of the above share: the measurement library, the deck helpers, the controller's synthesis to gates, set-up and the runner of every configuration |
+| `doc/` | the datasheet and the other documents, with the scripts that write them and their plots |
+| `data/` | the fixed cubic and its fit |
+
     make convert    # one conversion at typical and 27 C: prints the count and the reading
     make layout     # every drawn block, build/layout/BLOCK.gds
     make check      # what CI runs: own tests, the layouts, then signoff run on every configuration
@@ -243,6 +258,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
     make logic              # the controller testbench around the model and the reset test
     make flow               # the controller through the stock OpenROAD flow, timed at three corners
     make current-discharge  # the current bench run on into DISCHARGE, about half an hour
+    make convert-avg        # an averaged reading of four conversions at tt, 27 C, against the tempsweep ratio
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores but one, each block's with one core, and it prints each log whole once its run has ended. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
