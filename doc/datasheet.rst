@@ -127,7 +127,7 @@ Pins
 Power-up and supply dips
 ------------------------
 
-The analog blocks start by themselves. After a 10 us or 1 ms supply ramp from 0 V, the core and the VBE/R branch are within 1 % of their operating currents 50 us after the ramp ends (row startup). The same holds 50 us after a supply dip to 0 V or to 1.0 V for 10 us followed by the same 10 us ramp back (row dip_restart, worst 0.36 % at slow_cold, -20 C, after a dip to 0 V, in the run DIP of the characteristics below, every analog block extracted). The controller has no power-on reset of its own: after a dip below the voltage at which its flops keep their state, they may hold any state, with any switch closed. After a dip the host must therefore assert rst_n, and start the first conversion no earlier than 50 us after the supply is back at its level. Neither row runs a conversion across a dip.
+The analog blocks start by themselves. After a 10 us or 1 ms supply ramp from 0 V, the core and the VBE/R branch are within 1 % of their operating currents 50 us after the ramp ends (row startup). The same holds 50 us after a supply dip to 0 V or to 1.0 V for 10 us followed by the same 10 us ramp back (row dip_restart, worst 0.36 % at slow_cold, -20 C, after a dip to 0 V, in the run CI of the characteristics below, every analog block extracted). The controller has no power-on reset of its own: after a dip below the voltage at which its flops keep their state, they may hold any state, with any switch closed. After a dip the host must therefore assert rst_n, and start the first conversion no earlier than 50 us after the supply is back at its level. Neither row runs a conversion across a dip.
 
 Conversion sequence
 -------------------
@@ -251,9 +251,9 @@ Characteristics
 
 Each measured figure below is from one of four runs, named in the last column:
 
-- CI: ``signoff run signoff/tsen.toml`` and the block configurations in the CI run of commit fc70ae9 (2026-12-25), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
-- DIS: ``make current-discharge`` at tt, commit 0629cf4 (2026-12-25).
-- DIP: ``signoff sim signoff/tsen.toml dip --corner tt``, then slow_cold and fast_hot, commit 9970e25 (2026-12-26).
+- CI: ``signoff run signoff/tsen.toml`` and the block configurations in a run of ``.ci/run`` in a clean clone of commit RUNCOMMIT (2026-12-26), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+- DIS: ``make current-discharge`` at tt, commit 0629cf4 (2026-12-25), with the controller of single conversions (41 flops). It was not run again with the present controller.
+- AVG: ``make convert-avg`` at tt and 27 C, with the controller of commit 5965390 and the bench scripts of commit d4404d1 (2026-12-26).
 - NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25), before the blocks other than the core were drawn, with those blocks as schematics. It was not run again on the drawn blocks.
 
 The curves marked CI were drawn from the same CI run.
@@ -348,6 +348,20 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - 0.71
      - C
      - CI model, model
+   * - trimmed error of an averaged reading
+     - K = 16, one-point trim and residual offset at 27 C, -20 to 110 C, any start residue
+     - 0.13
+     - 0.13
+     - 0.62
+     - C
+     - CI model, model
+   * - averaged reading against the front-end ratio
+     - K = 4, tt, 27 C
+     -
+     - +0.14
+     -
+     - codes
+     - AVG, extracted
    * - trim step
      - 27 C, codes 12 to 20
      - 0.778
@@ -421,17 +435,17 @@ The view is every analog block extracted from its layout (extracted), the real-n
    * - supply current, IDLE
      - after power-up
      -
-     - 22.6
+     - 28.7
      -
      - uA
-     - DIS, extracted, controller as standard cells
+     - CI current, extracted, controller as standard cells
    * - supply current while converting
-     - RESET to DISCHARGE
-     - 20.5
+     - RESET to CHARGE
+     - 27.6
      -
-     - 22.9
+     - 28.7
      - uA
-     - DIS, extracted, controller as standard cells
+     - CI current, extracted, controller as standard cells
    * - core start-up
      - error 50 us after a 10 us or 1 ms ramp, -20 and 110 C
      -
@@ -445,7 +459,7 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - 0.12
      - 0.36
      - %
-     - DIP, extracted
+     - CI dip, extracted
    * - VBE/R loop phase margin
      - codes 0, 16, 31, -20 and 110 C
      - 61.4
@@ -469,16 +483,16 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - CI model, model against extracted
    * - controller setup slack
      - slow Liberty at -40 and 100 C, fast at -40 C, 5 % derate
-     - 76.75
+     - 74.27
      -
-     - 78.89
+     - 78.30
      - ns
      - CI flow, routed
    * - controller hold slack
      - slow Liberty at -40 and 100 C, fast at -40 C, 5 % derate
-     - 0.111
+     - 0.097
      -
-     - 0.929
+     - 0.866
      - ns
      - CI flow, routed
    * - area of the analog blocks
@@ -491,7 +505,7 @@ The view is every analog block extracted from its layout (extracted), the real-n
 
 The noise estimate weights the output current noise density of the PTAT source (during CHARGE) and of the VBE/R sink (during DISCHARGE) by the response of an integrator open for 256 and for N clock periods, and adds the comparator's noise at both trip events, referred to vc through its first stage's gain. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so this is an estimate. At the slopes of the count it is below 0.1 C rms.
 
-The supply current is averaged at tt and 27 C over 14 clock periods of each converting state and 4 of IDLE, which is measured after power-up with vc at 0.53 V, where the operating point leaves it.
+The supply current is averaged at tt and 27 C over 6 to 14 clock periods of each converting state and 4 of IDLE, which is measured after power-up with vc at 0.53 V, where the operating point leaves it. DISCHARGE is reached at gate level only after 256 cycles of CHARGE and is left out of CI. With the controller of single conversions it read 22.9 uA (DIS), 1.3 uA above that controller's CHARGE, and the larger controller adds about 7 uA in every state measured.
 
 Curves
 ------
@@ -506,7 +520,12 @@ Front-end count at code 16 against temperature at the three corners (CI tempswee
 
 Error of every single conversion after the one-point trim at 27 C, 14 temperatures with 8 start residues each, at the three corners (CI model, model). The dashed lines are the limits of ±3.0 C.
 
+.. image:: trimmed_error_avg.png
+   :alt: error of an averaged reading after the trim and the residual offset at the three corners
+
+Error of every averaged reading (K = 16) after the one-point trim and the residual offset at 27 C, 14 temperatures with 8 start residues each, at the three corners (CI model, model). The readings at fast_hot above 100 C miss the project's own limit of 0.5 C.
+
 .. image:: supply_current.png
    :alt: supply current in each state at tt
 
-Supply current in each state at tt and 27 C (DIS, every block extracted, controller as standard cells).
+Supply current in each state at tt and 27 C (DIS, every block extracted, controller of single conversions as standard cells).

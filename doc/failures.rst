@@ -167,3 +167,8 @@ Averaged reading at the hot end of fast_hot
 -------------------------------------------
 
 The error of an averaged reading (K = 16) after the one-point trim and the residual offset read 0.62 C at fast_hot, 110 C, against the limit of 0.5 C (row trimmed_error_avg, ``signoff sim`` of the model bench at fast_hot on commit be1bd12 with every block extracted, 2026-12-26, model, from a configuration under ``build/`` that includes ``signoff/tsen.toml`` and triples the time-outs). tt read 0.13 C and slow_cold 0.15 C, both at -20 C, in the same bench at those corners. At fast_hot the error stays within 0.2 C from -20 to 90 C and then rises to 0.31 C at 100 C and 0.62 C at 110 C. The trim code (17) and the offset (-0.23 C) are set at 27 C. The front-end ratio at ff, 1.98 V stands above an ideal-equation ratio by an excess that grows from 0.47 % at -20 C to 1.04 % at 110 C, and the trim removes only its value at 27 C. The model's ratio sits 0.32 code below the transistors' at 110 C in the same run, so the transistors would read higher still. No fix yet. A larger source-drain voltage on the mirrors would remove the excess at its cause but costs headroom at slow_cold (Gain of the output copies at the hot end).
+
+Current bench with the controller of averaged readings
+------------------------------------------------------
+
+With runs of K conversions and the alert, the controller grew from 41 flops and 180 cells to 99 flops and 451 cells, about 5300 transistors against 2100. The current bench then did not finish within its limit of 25 minutes (``signoff sim signoff/tsen.toml current --corner tt``, commit 5965390, 2026-12-26). The same deck with the limit raised took 24 minutes and read 28.70 uA, against 9.5 minutes for the controller of single conversions in a like run. Each step of the gate-level transient evaluates every transistor, so the time grows with the cell count. The windows were shortened to 6 to 14 clock periods of each state, which ends the run at 5.8 us instead of 8.5 us, and the bench's limit was raised to 45 minutes. The shortened bench read 28.73 uA in 15 minutes (commit c8a5ed5).

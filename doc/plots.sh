@@ -2,7 +2,7 @@
 # usage: bash doc/plots.sh [SPEC_FOLDER [WAVEFORM [CURRENT_LOG]]]
 # draws doc/count_vs_temperature.png, doc/conversion.png, doc/trimmed_error.png and
 # doc/trimmed_error_avg.png from the spec folder of a signoff run (build/signoff/tsen/spec), and
-# doc/supply_current.png from the log of make current-discharge; needs gnuplot
+# doc/supply_current.png from the log of make current-discharge when one is given; needs gnuplot
 set -euo pipefail
 runs=${1:-build/signoff/tsen/spec}
 cd "$(dirname "$0")/.."
@@ -14,18 +14,8 @@ for corner in tt slow_cold fast_hot; do
 done
 wave=${2:-$runs/convert/tt_temp_27/waveform.txt}
 [ -f "$wave" ] || { echo "plots: no $wave" >&2; exit 1; }
-currents=${3:-build/current_discharge/spec/current_discharge/tt/run.log}
-[ -f "$currents" ] || { echo "plots: no $currents" >&2; exit 1; }
-
-# supply current by state, in the order of a conversion
-states="idle reset precharge predischarge charge discharge"
-bars=$(mktemp)
-trap 'rm -f "$bars"' EXIT
-for state in $states; do
-    value=$(awk -v key="idd_${state}_ua" '$1 == key && $2 == "=" {print $3}' "$currents")
-    [ -n "$value" ] || { echo "plots: no idd_${state}_ua in $currents" >&2; exit 1; }
-    echo "${state^^} $value" >> "$bars"
-done
+currents=${3:-}
+[ -z "$currents" ] || [ -f "$currents" ] || { echo "plots: no $currents" >&2; exit 1; }
 
 gnuplot <<PLOT
 set terminal pngcairo size 720,440 font "sans,10" noenhanced
@@ -80,9 +70,25 @@ set arrow from -25, -0.5 to 115, -0.5 nohead dashtype 2
 plot "$runs/model/tt/trimmed_errors_avg.txt" using (\$1 - 1):4 with points pointtype 7 pointsize 0.6 title "tt", \
      "$runs/model/slow_cold/trimmed_errors_avg.txt" using 1:4 with points pointtype 5 pointsize 0.6 title "slow_cold", \
      "$runs/model/fast_hot/trimmed_errors_avg.txt" using (\$1 + 1):4 with points pointtype 9 pointsize 0.6 title "fast_hot"
+PLOT
+echo "wrote doc/count_vs_temperature.png, doc/conversion.png, doc/trimmed_error.png and doc/trimmed_error_avg.png"
 
+[ -n "$currents" ] || exit 0
+
+# supply current by state, in the order of a conversion
+states="idle reset precharge predischarge charge discharge"
+bars=$(mktemp)
+trap 'rm -f "$bars"' EXIT
+for state in $states; do
+    value=$(awk -v key="idd_${state}_ua" '$1 == key && $2 == "=" {print $3}' "$currents")
+    [ -n "$value" ] || { echo "plots: no idd_${state}_ua in $currents" >&2; exit 1; }
+    echo "${state^^} $value" >> "$bars"
+done
+
+gnuplot <<PLOT
+set terminal pngcairo size 720,440 font "sans,10" noenhanced
+set grid
 set output "doc/supply_current.png"
-unset arrow
 set xlabel "state"
 set ylabel "supply current, tt (uA)"
 set yrange [0:*]
@@ -91,4 +97,4 @@ set boxwidth 0.6
 unset key
 plot "$bars" using 0:2:xtic(1) with boxes, "" using 0:2:(sprintf("%.1f", \$2)) with labels offset 0,1
 PLOT
-echo "wrote doc/count_vs_temperature.png, doc/conversion.png, doc/trimmed_error.png, doc/trimmed_error_avg.png and doc/supply_current.png"
+echo "wrote doc/supply_current.png"

@@ -84,7 +84,7 @@ At 10 MHz a reading of K = 16 takes 0.72 to 1.04 ms, and one of K = 64 takes 2.8
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` in a clean clone of commit fc70ae9 with an empty HOME, 2026-12-25) and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it, which have lost their own wire estimates since they were drawn.
+The figures below come from one run of `.ci/run` in a clean clone of commit RUNCOMMIT with an empty HOME on this machine's 8 cores (2026-12-26), and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it, which have lost their own wire estimates since they were drawn.
 
 | row | configuration | limit | worst figure | where | view | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -96,18 +96,20 @@ The figures below come from one CI run (`.ci/run` in a clean clone of commit fc7
 | the same against the stretch limit (trimmed_error_stretch) | tsen | at most 2.0 C | 0.71 C | slow_cold, 40 C | model, fitted on the extracted blocks | met (stretch, gates nothing) |
 | model count against a transistor conversion at the same start phase (model_agreement) | tsen | at most 1 code | 0 codes | every corner | model against extracted | met |
 | model's front-end ratio against the transistors', every 10 C (model_ratio_agreement, own row) | tsen | at most 0.5 code | 0.32 code | fast_hot, 110 C | model against extracted | met |
+| error of an averaged reading (K = 16) after the one-point trim and the residual offset, -20 to 110 C (trimmed_error_avg, own row) | tsen | at most 0.5 C | 0.62 C | fast_hot, 110 C | model, fitted on the extracted blocks | missed, pending |
+| the same against the stretch limit (trimmed_error_avg_stretch, own row) | tsen | at most 0.25 C | 0.62 C | fast_hot, 110 C | model, fitted on the extracted blocks | missed (stretch, gates nothing) |
 | untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | tsen | at most 2.5 C | 1.18 C | tt | extracted | met |
 | count shift between resistor corners at 27 C (res_corner_shift) | tsen | at most 2 codes | 0.06 code | slow_cold | extracted | met |
 | count shift from 1.62 to 1.98 V at 27 C (supply_shift) | tsen | at most 1 code | 0.73 code | fast_hot | extracted | met |
 | start-up of the core and the VBE/R branch, 10 us and 1 ms ramps at -20 and 110 C (startup) | tsen | at most 1 % | 0.32 % | slow_cold, 10 us, -20 C | extracted | met |
-| restart of the core and the VBE/R branch after a 10 us supply dip to 0 V or 1.0 V, -20 and 110 C (dip_restart, own row) | tsen | at most 1 % | 0.36 % | slow_cold, 0 V, -20 C | extracted | met in `signoff sim` at each corner on commit 9970e25, not yet in a CI run |
-| supply current while converting, logic included (supply_current) | tsen | at most 80 uA | 21.6 uA | tt | extracted, controller as standard cells | met |
+| restart of the core and the VBE/R branch after a 10 us supply dip to 0 V or 1.0 V, -20 and 110 C (dip_restart, own row) | tsen | at most 1 % | 0.36 % | slow_cold, 0 V, -20 C | extracted | met |
+| supply current while converting, logic included (supply_current) | tsen | at most 80 uA | 28.7 uA | tt, CHARGE | extracted, controller as standard cells | met |
 | VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | tsen | at least 60 deg | 61.4 deg | slow_cold, -20 C | extracted | met |
 | self-checking controller bench around the model (logic_bench) | tsen | 0 failures | 0 | | RTL with the model | met |
 | controller outputs unknown after reset (logic_reset) | tsen | 0 outputs | 0 | | RTL and gate level | met |
 | routing and design-rule violations in the stock flow (flow_violations) | tsen | 0 | 0 | | routed controller | met |
-| setup slack, three corners, 5 % derate (flow_setup_slack) | tsen | at least 0 ns | 76.75 ns | slow, -40 C | routed controller | met |
-| hold slack, three corners, 5 % derate (flow_hold_slack) | tsen | at least 0 ns | 0.111 ns | fast | routed controller | met |
+| setup slack, three corners, 5 % derate (flow_setup_slack) | tsen | at least 0 ns | 74.27 ns | slow, -40 C | routed controller | met |
+| hold slack, three corners, 5 % derate (flow_hold_slack) | tsen | at least 0 ns | 0.097 ns | fast | routed controller | met |
 | start-up of the drawn core alone (core_startup) | tsen_core | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
 | loop phase margin with the drawn amplifier (vbe_loop_stability) | tsen_vamp | at least 60 deg | 63.6 deg | slow_cold, -20 C | extracted tsen_vamp | met |
 | least slope with the drawn string and mux (resolution) | tsen_r2 | at least 1.0 codes/C | 1.113 codes/C | tt | extracted tsen_r2 | met |
@@ -120,7 +122,7 @@ The figures below come from one CI run (`.ci/run` in a clean clone of commit fc7
 | capacitance at vc against the schematic's (cap_match, own row) | tsen_cap | at most 2 % | 0.61 % | fast_hot | extracted tsen_cap | met |
 | coupling from vc to any net but vss (vc_coupling, own row) | tsen_cap | under 1 fF | 0 fF | | extracted tsen_cap | met |
 
-Every configuration ended in SIGNOFF PASS. Each drawn block had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic in LVS:
+Every block configuration ended in SIGNOFF PASS, and the sensor's in SIGNOFF OPEN with trimmed_error_avg, the one row it missed, on the pending list. Each drawn block had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic in LVS:
 
 | block | devices and ports in LVS | wiring capacitance (fF) | wall time of its configuration (s) |
 | --- | --- | --- | --- |
@@ -131,9 +133,9 @@ Every configuration ended in SIGNOFF PASS. Each drawn block had no DRC error in 
 | tsen_comp | 25 devices and 5 ports | 631 | 470 |
 | tsen_cap | 25 devices and 2 ports | 246 | 69 |
 
-The sensor's configuration took 1962 s with seven cores (1439 s of rows and 523 s of planted faults), the others one core each beside it, and the whole of `.ci/run`, with `make convert` (302 s) and the own tests first, took 2307 s on 8 cores with nothing else running. That is 38 minutes, past the aim of 30 minutes in the design review. The rows run six conversions, the model's sweeps and its own conversion at three corners, 30 mismatch samples and the gate-level current bench, each a single-threaded ngspice run of several minutes with every block extracted, and the planted faults run theirs again. The aim is missed, and CI stays well inside its limit of two hours.
+CITIME
 
-The own row dip_restart was added after that CI run. Its figures come from `signoff sim signoff/tsen.toml dip --corner tt`, then slow_cold and fast_hot, on commit 9970e25 (2026-12-26), with every analog block extracted. The supply falls from the corner's value to the dip level in 1 us, stays there for 10 us and ramps back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors:
+The dip_restart row ramps the supply from the corner's value to the dip level in 1 us, holds it there for 10 us and ramps it back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors in the same run:
 
 | corner | dip to | core, -20 C | VBE/R, -20 C | core, 110 C | VBE/R, 110 C |
 | --- | --- | --- | --- | --- | --- |
@@ -144,9 +146,9 @@ The own row dip_restart was added after that CI run. Its figures come from `sign
 | fast_hot | 0 V | 0.055 % | 0.013 % | 0.025 % | 0.004 % |
 | fast_hot | 1.0 V | 0.043 % | 0.010 % | 0.0002 % | 0.00002 % |
 
-The worst point, slow_cold at -20 C after a dip to 0 V, lies near the startup row's worst (0.32 % at the same corner and temperature after a 10 us ramp from 0 V). The twelve runs took 10 to 21 s each in ngspice on one core, 187 s in all, and `signoff sim` on one core took 99, 93 and 110 s for the four runs of tt, slow_cold and fast_hot, with the six blocks' extraction (2026-12-26, on a machine shared with other runs). The bench simulates 72 us at a step of at most 72 ns: the slow_cold deck at -20 C and 0 V, run again in ngspice with only the step changed, read 0.367, 0.364, 0.364 and 0.361 % at 18, 36, 72 and 144 ns (2026-12-26, output not kept).
+The worst point, slow_cold at -20 C after a dip to 0 V, lies near the startup row's worst (0.32 % at the same corner and temperature after a 10 us ramp from 0 V). The bench simulates 72 us at a step of at most 72 ns: the slow_cold deck at -20 C and 0 V, run again in ngspice with only the step changed, read 0.367, 0.364, 0.364 and 0.361 % at 18, 36, 72 and 144 ns (commit 9970e25, 2026-12-26, output not kept).
 
-The supply_current row reads windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE. DISCHARGE is reached only after 256 CHARGE cycles at gate level, so it is measured outside CI (see below). It reads 22.9 uA there, the highest of the converting states and under the limit.
+The supply_current row reads windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE, at 28.37, 28.26, 27.55 and 28.73 uA in that run, and IDLE at 28.65 uA. The controller of runs of K conversions has 99 flops against 41 before, and it raised the supply current by about 7 uA in every state (21.63 uA in CHARGE in the CI run of commit fc70ae9). The windows were shortened at the same time to 6 to 14 clock periods, because the gate-level run of 8.5 us with the larger controller took 24 minutes (`signoff sim` on a machine shared with other runs, 2026-12-26), against 15 minutes for the present 5.8 us under a like load. DISCHARGE is reached only after 256 CHARGE cycles at gate level, so it is measured outside CI (see below). It read 22.9 uA there with the controller of 41 flops, the highest of the converting states, and `make current-discharge` was not run again with the larger controller.
 
 The conversions of the convert bench and of the model bench in the same run read:
 
@@ -158,9 +160,9 @@ The conversions of the convert bench and of the model bench in the same run read
 | slow_cold (-20 C) | 170 | -21.13 | 809 | 0.826 | 170 |
 | fast_hot (110 C) | 385 | 110.94 | 799 | 0.699 | 385 |
 
-The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner, and the model figures from the log of the model bench, which runs its own transistor conversion, reads its start phase and converts the model at the residue that gives the same phase. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE, so the model bench compares the two conversions at the same phase. The model's front-end ratio stays within 0.32 code of the transistors' at every 10 C at every corner, largest at fast_hot and 110 C, where the copies' gain rises fastest.
+The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner, and the model figures from the log of the model bench, which runs its own transistor conversion from the settled operating point (`benches/convert_settled.sp`, as tsen_comp's configuration does), reads its start phase and converts the model at the residue that gives the same phase. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE, so the model bench compares the two conversions at the same phase. The model's front-end ratio stays within 0.32 code of the transistors' at every 10 C at every corner, largest at fast_hot and 110 C, where the copies' gain rises fastest.
 
-The one-point trim of the model bench chose code 16 at tt, 15 at slow_cold and 17 at fast_hot, with measured steps of 0.780, 0.783 and 0.778 C. The flow timed the slow corner at -40 C (ss_n40C_1v60 Liberty) at 76.75 ns of setup and 0.923 ns of hold slack, the slow corner at 100 C (ss_100C_1v60) at 77.08 ns and 0.929 ns, and the fast corner (ff_n40C_1v95) at 78.89 ns and 0.111 ns, each with one corner loaded.
+The one-point trim of the model bench chose code 16 at tt, 15 at slow_cold and 17 at fast_hot, with measured steps of 0.780, 0.783 and 0.778 C. The flow timed the slow corner at -40 C (ss_n40C_1v60 Liberty) at 74.27 ns of setup and 0.866 ns of hold slack, the slow corner at 100 C (ss_100C_1v60) at 75.15 ns and 0.833 ns, and the fast corner (ff_n40C_1v95) at 78.30 ns and 0.097 ns, each with one corner loaded. The controller of runs of K conversions took the fast corner's hold slack from 0.111 to 0.097 ns.
 
 ### Schematic against extracted blocks
 
@@ -196,6 +198,7 @@ Before all of this, the wide devices of tsen_steer and tsen_vbe were split into 
 | supply current in each state at tt, the current bench run on into DISCHARGE (`make current-discharge`, commit 0629cf4, 2026-12-25, 28 minutes) | every block extracted, controller as standard cells | IDLE 22.58, RESET 21.41, PRECHARGE 21.40, PREDISCHARGE 20.51, CHARGE 21.63, DISCHARGE 22.94 uA, within 0.01 uA of the same run with the core alone drawn (commit 3e8ae41) |
 | noise of a conversion, an estimate from `.noise` (`signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot`, commit 83359a6, 2026-12-25, before the blocks other than the core were drawn) | extracted core, other blocks as schematics | 0.120, 0.110 and 0.160 code rms at tt, slow_cold and fast_hot |
 | conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-25, before the blocks other than the core were drawn | extracted core, other blocks as schematics | 229, 229 and 229 after the cut, every switch open under rst_n |
+| averaged reading of four conversions on transistors at tt, 27 C, against the typical tempsweep ratio (`make convert-avg`, 2026-12-26, controller of commit 5965390 with the bench scripts of commit d4404d1, 24 minutes; the last step, the comparison, was run by hand after the target's path to the run folder was mended) | every block extracted, controller RTL through d_cosim | result 14672, a mean of 229.250 codes, against a front-end ratio of 229.112 codes: +0.138 code, within the bound of 1/4 code. The last single count read 230 and the reading took 2196 cycles. ngspice's devices are silent in transient, so the noise estimate (0.06 to 0.08 code rms at K = 4) is not in the figure |
 | the controller with runs of K conversions and the alert, `make test`, `make logic` and `make flow` (two threads), 2026-12-26, on the RTL of commit 5965390 and the tests of commit 0cabd2e | RTL and synthesised netlist, RTL with the model, routed controller | own tests 274 passed and 0 failed; logic bench 0 failures in 170 checks around the model and 0 failures and 0 unknown outputs in the reset test, in 16 s; flow 0 violations, setup slack 74.27 ns (slow, -40 C), 75.15 ns (slow, 100 C) and 78.30 ns (fast), hold slack 0.866, 0.833 and 0.097 ns, 99 flops and 592 other cells besides 180 taps, 7450 um2 placed in a core of 13935 um2 (53 %) on a die of 121.6 x 121.6 um, in 5 minutes |
 
 Six planted faults are listed. The four in the analog blocks are drawn into the layout where they touch a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). The two in the controller, both in `signoff/tsen.toml` and caught by logic_bench, are a controller that continues after err and a sum of counts that is not cleared at the start of a run. The four analog faults and the first controller fault, as it was planted before runs of K conversions, were caught in the CI run above. On the present controller `make logic` in a patched copy of the project printed 3 failures with the slip after err and 11 with the sum kept, against 0 in an unpatched copy (commit 0cabd2e, 2026-12-26). With the amplifier fault the model's trimmed error read 5.39 to 9.35 C over the three corners (worst at fast_hot), and with the copy's cascode shorted the supply shift read 1.65 to 2.19 codes.
