@@ -166,7 +166,7 @@ The one-point trim of the model bench chose code 16 at tt, 15 at slow_cold and 1
 
 ### Schematic against extracted blocks
 
-The same rows were run with every block as a schematic (`signoff run signoff/tsen.toml` on commit 856df3b, 2026-12-25), with the core drawn and the other blocks as schematics (the CI run of commit de2136d), and with every block drawn (the CI run above). Between the last two, besides the drawing, the model was given cubic gains and the start phase, the front-end benches came to integrate by Gear, and the cubic was fitted again from the extracted typical sweep, which moved the readings by about 0.01 C.
+The same rows were run with every block as a schematic (`signoff run signoff/tsen.toml` on commit 856df3b, 2026-12-25), with the core drawn and the other blocks as schematics (the CI run of commit de2136d), and with every block drawn (the CI run of commit fc70ae9). Between the last two, besides the drawing, the model was given cubic gains and the start phase, the front-end benches came to integrate by Gear, and the cubic was fitted again from the extracted typical sweep, which moved the readings by about 0.01 C.
 
 | row | every block a schematic (856df3b) | core drawn (de2136d) | every block drawn (fc70ae9) |
 | --- | --- | --- | --- |
@@ -209,9 +209,9 @@ Six planted faults are listed. The four in the analog blocks are drawn into the 
 
 ![trimmed error against temperature](doc/trimmed_error.png)
 
-The plots are drawn by `doc/plots.sh` from the spec folder of the CI run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
+The plots are drawn by `doc/plots.sh` from the spec folder of the run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. It held none at the CI run above, where all seven configurations ended in SIGNOFF PASS. It now holds trimmed_error_avg, which that run did not have yet and which misses at fast_hot (section Model).
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. It holds one row, trimmed_error_avg, which misses at fast_hot (section Model), so the sensor's configuration ends in SIGNOFF OPEN and the six block configurations in SIGNOFF PASS.
 
 ## Layout
 
