@@ -251,7 +251,7 @@ Characteristics
 
 Each measured figure below is from one of four runs, named in the last column:
 
-- CI: ``signoff run signoff/tsen.toml`` and the block configurations in a run of ``.ci/run`` in a clean clone of commit RUNCOMMIT (2026-12-26), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+- CI: ``signoff run signoff/tsen.toml`` and the block configurations in a run of ``.ci/run`` in a clean clone of commit 29fc062 (2026-12-26), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 - DIS: ``make current-discharge`` at tt, commit 0629cf4 (2026-12-25), with the controller of single conversions (41 flops). It was not run again with the present controller.
 - AVG: ``make convert-avg`` at tt and 27 C, with the controller of commit 5965390 and the bench scripts of commit d4404d1 (2026-12-26).
 - NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25), before the blocks other than the core were drawn, with those blocks as schematics. It was not run again on the drawn blocks.

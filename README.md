@@ -59,7 +59,7 @@ The model bench writes that file at each corner from block sweeps of the corner'
 
 The bench then carries out the datasheet's trim in averaged mode. After the code is chosen, one reading of 16 conversions at that code and 27 C, result / 64 through the cubic, gives the residual offset, which is subtracted from every later reading. The readings come from the controller itself: the driver sets avg for K = 16, pulses start once and takes result at done, and it prints each single count, which the tests compare with K times the front-end ratio. The bench reads K = 16 at every 10 C from -20 to 110 C with the start residue at k/8 of a code, and prints the worst error after the offset (trimmed_error_avg, own row at 0.5 C with a stretch row at 0.25 C), the offset, and the cycles from start to done of each K at -20 and 110 C. The errors go to `trimmed_errors_avg.txt` in the run folder, beside `trimmed_errors.txt` of the single conversions.
 
-In the clean-clone run of `.ci/run` on commit c8a5ed5 (2026-12-26, the run of the results below) the averaged trim gave:
+In the clean-clone run of `.ci/run` on commit 29fc062 (2026-12-26, the run of the results below) the averaged trim gave:
 
 | corner | trim code | residual offset (C) | trimmed_error_avg (C) | where | status |
 | --- | --- | --- | --- | --- | --- |
@@ -84,7 +84,7 @@ At 10 MHz a reading of K = 16 takes 0.72 to 1.04 ms, and one of K = 64 takes 2.8
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit RUNCOMMIT with an empty HOME on this machine's 8 cores (2026-12-26), and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it, which have lost their own wire estimates since they were drawn.
+The figures below come from one run of `.ci/run` in a clean clone of commit 29fc062 with an empty HOME on this machine's 8 cores (2026-12-26), and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it, which have lost their own wire estimates since they were drawn.
 
 | row | configuration | limit | worst figure | where | view | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -126,14 +126,14 @@ Every block configuration ended in SIGNOFF PASS, and the sensor's in SIGNOFF OPE
 
 | block | devices and ports in LVS | wiring capacitance (fF) | wall time of its configuration (s) |
 | --- | --- | --- | --- |
-| tsen_core | 113 devices and 6 ports | 3721 | 265 |
-| tsen_vamp | 25 devices and 9 ports | 2154 | 132 |
-| tsen_r2 | 371 devices and 9 ports | 913 | 1317 |
-| tsen_steer | 44 devices and 10 ports | 3271 | 194 |
-| tsen_comp | 25 devices and 5 ports | 631 | 470 |
-| tsen_cap | 25 devices and 2 ports | 246 | 69 |
+| tsen_core | 113 devices and 6 ports | 3721 | 413 |
+| tsen_vamp | 25 devices and 9 ports | 2154 | 275 |
+| tsen_r2 | 371 devices and 9 ports | 913 | 1774 |
+| tsen_steer | 44 devices and 10 ports | 3271 | 384 |
+| tsen_comp | 25 devices and 5 ports | 631 | 1020 |
+| tsen_cap | 25 devices and 2 ports | 246 | 112 |
 
-CITIME
+The sensor's configuration took 3270 s with seven cores (2236 s of rows and 1033 s of planted faults), the block configurations one core each beside it, and the whole of `.ci/run`, with `make convert` (351 s) and the own tests first, took 3689 s on 8 cores with nothing else running. That is 61 minutes, twice the aim of 30 minutes in the design review, and up from 38 minutes in the CI run of commit fc70ae9. Three things make up most of it. The gate-level current bench with the controller of 99 flops runs about 13 minutes, and signoff starts it only after the rows listed before it in the locked limits, 22 minutes into the sensor's run. The model bench runs three more decks and the averaged readings, and its planted fault reruns it at the three corners one after another, about 6 minutes each, after every row has ended. During the first 20 minutes 13 configurations' jobs share the 8 cores, which slows each conversion to 10 to 11 minutes. The aim is missed, and CI stays inside its limit of two hours. The commits after 29fc062 copy the locked limits of the macro and of the remote channel, list both as not built in `signoff/pending`, and change documents, none of which a bench reads.
 
 The dip_restart row ramps the supply from the corner's value to the dip level in 1 us, holds it there for 10 us and ramps it back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors in the same run:
 
@@ -155,10 +155,10 @@ The conversions of the convert bench and of the model bench in the same run read
 | corner, temperature | count | reading (C) | cycles | start phase (periods) | model count at that phase |
 | --- | --- | --- | --- | --- | --- |
 | tt, -20 C | 171 | -20.22 | 730 | | |
-| tt, 27 C | 229 | 26.91 | 737 | 0.385 | 229 |
+| tt, 27 C | 229 | 26.91 | 737 | 0.401 | 229 |
 | tt, 110 C | 383 | 110.11 | 836 | | |
-| slow_cold (-20 C) | 170 | -21.13 | 809 | 0.826 | 170 |
-| fast_hot (110 C) | 385 | 110.94 | 799 | 0.699 | 385 |
+| slow_cold (-20 C) | 170 | -21.13 | 809 | 0.893 | 170 |
+| fast_hot (110 C) | 385 | 110.94 | 799 | 0.672 | 385 |
 
 The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner, and the model figures from the log of the model bench, which runs its own transistor conversion from the settled operating point (`benches/convert_settled.sp`, as tsen_comp's configuration does), reads its start phase and converts the model at the residue that gives the same phase. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE, so the model bench compares the two conversions at the same phase. The model's front-end ratio stays within 0.32 code of the transistors' at every 10 C at every corner, largest at fast_hot and 110 C, where the copies' gain rises fastest.
 
@@ -201,7 +201,7 @@ Before all of this, the wide devices of tsen_steer and tsen_vbe were split into 
 | averaged reading of four conversions on transistors at tt, 27 C, against the typical tempsweep ratio (`make convert-avg`, 2026-12-26, controller of commit 5965390 with the bench scripts of commit d4404d1, 24 minutes; the last step, the comparison, was run by hand after the target's path to the run folder was mended) | every block extracted, controller RTL through d_cosim | result 14672, a mean of 229.250 codes, against a front-end ratio of 229.112 codes: +0.138 code, within the bound of 1/4 code. The last single count read 230 and the reading took 2196 cycles. ngspice's devices are silent in transient, so the noise estimate (0.06 to 0.08 code rms at K = 4) is not in the figure |
 | the controller with runs of K conversions and the alert, `make test`, `make logic` and `make flow` (two threads), 2026-12-26, on the RTL of commit 5965390 and the tests of commit 0cabd2e | RTL and synthesised netlist, RTL with the model, routed controller | own tests 274 passed and 0 failed; logic bench 0 failures in 170 checks around the model and 0 failures and 0 unknown outputs in the reset test, in 16 s; flow 0 violations, setup slack 74.27 ns (slow, -40 C), 75.15 ns (slow, 100 C) and 78.30 ns (fast), hold slack 0.866, 0.833 and 0.097 ns, 99 flops and 592 other cells besides 180 taps, 7450 um2 placed in a core of 13935 um2 (53 %) on a die of 121.6 x 121.6 um, in 5 minutes |
 
-Six planted faults are listed. The four in the analog blocks are drawn into the layout where they touch a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). The two in the controller, both in `signoff/tsen.toml` and caught by logic_bench, are a controller that continues after err and a sum of counts that is not cleared at the start of a run. The four analog faults and the first controller fault, as it was planted before runs of K conversions, were caught in the CI run above. On the present controller `make logic` in a patched copy of the project printed 3 failures with the slip after err and 11 with the sum kept, against 0 in an unpatched copy (commit 0cabd2e, 2026-12-26). With the amplifier fault the model's trimmed error read 5.39 to 9.35 C over the three corners (worst at fast_hot), and with the copy's cascode shorted the supply shift read 1.65 to 2.19 codes.
+Six planted faults are listed. The four in the analog blocks are drawn into the layout where they touch a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by trimmed_error through the model's block sweeps), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). The two in the controller, both in `signoff/tsen.toml` and caught by logic_bench, are a controller that continues after err and a sum of counts that is not cleared at the start of a run. All six were caught in the run above. Before that, `make logic` in a patched copy of the project printed 3 failures with the slip after err and 11 with the sum kept, against 0 in an unpatched copy (commit 0cabd2e, 2026-12-26). With the amplifier fault the model's trimmed error read 5.39 to 9.35 C over the three corners (worst at fast_hot), and with the copy's cascode shorted the supply shift read 1.65 to 2.19 codes.
 
 ![count against temperature](doc/count_vs_temperature.png)
 
@@ -211,7 +211,7 @@ Six planted faults are listed. The four in the analog blocks are drawn into the 
 
 The plots are drawn by `doc/plots.sh` from the spec folder of the run above: the front-end counts of the tempsweep bench at the three corners with the residue of the fixed cubic at tt, vc and comp during the conversion at tt, 27 C (power-up, RESET, PRECHARGE, PREDISCHARGE, CHARGE of 256 cycles, DISCHARGE), and the error of every single conversion of the model bench after its trim at each corner (14 temperatures, 8 start residues each).
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. It holds one row, trimmed_error_avg, which misses at fast_hot (section Model), so the sensor's configuration ends in SIGNOFF OPEN and the six block configurations in SIGNOFF PASS.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. It holds trimmed_error_avg, which misses at fast_hot (section Model), so the sensor's configuration ends in SIGNOFF OPEN and the six block configurations in SIGNOFF PASS. It also lists the macro and the remote channel, whose locked limits are copied into `signoff/` but which are not built yet.
 
 ## Layout
 
@@ -265,7 +265,7 @@ Each folder holds one concern:
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores but one, each block's with one core, and it prints each log whole once its run has ended. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for commit fc70ae9, with nothing else running (the results above). For commit e3dbfdb, which moved shared layout procedures into one file and left every GDS the same, it took 2131 s in a clone whose folder name held capitals, and printed the same figures. `make crossings` takes about 24 minutes, `make current-discharge` about half an hour and `make shares` about 4 minutes, which is why they stay outside CI.
+`.ci/run` took 3689 s on 8 cores in a clean clone with an empty HOME, for commit 29fc062, with nothing else running (the results above). It took 2307 s for commit fc70ae9, before the averaged reading, the alert and the dip bench. `make crossings` takes about 24 minutes, `make current-discharge` took 28 minutes with the controller of single conversions and will take longer with the present one, `make convert-avg` about 24 minutes and `make shares` about 4 minutes, which is why they stay outside CI.
 
 ## Testbenches
 
@@ -285,7 +285,7 @@ CI (`.ci/run`) took 2307 s on 8 cores in a clean clone with an empty HOME, for c
 | dip | tsen | core and VBE/R branch currents 50 us after a supply dip to 0 V or to 1.0 V (`dip_v`) for 10 us with a 1 us fall and the 10 us ramp back, each against the operating point, which both currents must hold within 1 % just before the dip; the larger error is the figure. It shares the analog top, the probes and the nodesets with startup (`benches/probes.inc`) |
 | current | tsen | whole sensor with tsen_ctrl as the kit's standard cells, supply current over windows of IDLE, RESET, PRECHARGE, PREDISCHARGE and CHARGE; the figure is the largest of the converting states. `make current-discharge` types out a longer copy with a DISCHARGE window into build/ and runs it outside CI |
 | loop | tsen, tsen_vamp | loop gain of the VBE/R amplifier by double injection at codes 0, 16 and 31, with the blocks wired as in tsen_top and the injection on fb between tsen_r2 and tsen_vamp |
-| model | tsen | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc at 15 temperatures, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, the residual offset and averaged readings of K = 16 at the same points, the cycles of each K at -20 and 110 C, one conversion at the start phase of a transistor conversion that the bench runs itself, and its front-end ratio against the transistors' from the same sweeps |
+| model | tsen | block sweeps at the corner fit the model's parameters (VBE1 and dVBE against temperature, one R segment, the source and sink against vc at 15 temperatures, vref, the capacitance, the comparator's delays); the model then runs the datasheet's trim and single conversions from -20 to 110 C in steps of 10 C with the start residue at k/8 of a code, the residual offset and averaged readings of K = 16 at the same points, the cycles of each K at -20 and 110 C, one conversion at the start phase of a transistor conversion that the bench runs itself from the settled operating point, and its front-end ratio against the transistors' from the same sweeps |
 | logic | tsen | tsen_ctrl around the model in Icarus: conversions at -20 and 110 C, continuous mode, the three err cases and rst_n in every state; runs of 1, 4, 16 and 64 conversions, each against as many conversions of continuous mode from the same start and against the model's ratio, and one of 64 with counts near 505 (`tests/cases/logic_count_top.params`); avg, alert_th and alert_clr changed during a run; an err in the first, a middle and the last conversion of a run, forced by leaving trim undriven; the alert with the mean at alert_th - 1, alert_th, alert_clr and alert_clr - 1; rst_n in every state of a run of four; and the reset test, result and alert included, on the RTL and on the synthesised netlist |
 | flow | tsen | tsen_ctrl through the stock OpenROAD flow on sky130hd at 10 MHz with a 5 % derate, then OpenSTA at the slow corner at -40 C and at 100 C and at the fast corner, one at a time |
 | noise | tsen | `.noise` of the PTAT source and the VBE/R sink into vc and of the comparator at its trip point, weighted by the integration windows (no row; run by hand) |
