@@ -133,7 +133,7 @@ Every block configuration ended in SIGNOFF PASS, and the sensor's in SIGNOFF OPE
 | tsen_comp | 25 devices and 5 ports | 631 | 1020 |
 | tsen_cap | 25 devices and 2 ports | 246 | 112 |
 
-The sensor's configuration took 3270 s with seven cores (2236 s of rows and 1033 s of planted faults), the block configurations one core each beside it, and the whole of `.ci/run`, with `make convert` (351 s) and the own tests first, took 3689 s on 8 cores with nothing else running. That is 61 minutes, twice the aim of 30 minutes in the design review, and up from 38 minutes in the CI run of commit fc70ae9. Three things make up most of it. The gate-level current bench with the controller of 99 flops runs about 13 minutes, and signoff starts it only after the rows listed before it in the locked limits, 22 minutes into the sensor's run. The model bench runs three more decks and the averaged readings, and its planted fault reruns it at the three corners one after another, about 6 minutes each, after every row has ended. During the first 20 minutes 13 configurations' jobs share the 8 cores, which slows each conversion to 10 to 11 minutes. The aim is missed, and CI stays inside its limit of two hours. The commits after 29fc062 copy the locked limits of the macro and of the remote channel, list both as not built in `signoff/pending`, and change documents, none of which a bench reads.
+The sensor's configuration took 3270 s with seven cores (2236 s of rows and 1033 s of planted faults), the block configurations one core each beside it, and the whole of `.ci/run`, with `make convert` (351 s) and the own tests first, took 3689 s on 8 cores with nothing else running. That is 61 minutes, twice the aim of 30 minutes in the design review, and up from 38 minutes in the CI run of commit fc70ae9. Three things make up most of it. The gate-level current bench with the controller of 99 flops ran 15 minutes in that run, and signoff starts it only after the rows listed before it in the locked limits, 22 minutes into the sensor's run. The model bench runs three more decks and the averaged readings, and its planted fault reruns it at the three corners one after another, about 6 minutes each, after every row has ended. During the first 20 minutes 13 configurations' jobs share the 8 cores, which slows each conversion to 10 to 11 minutes. The aim is missed, and CI stays inside its limit of two hours. The commits after 29fc062 copy the locked limits of the macro and of the remote channel, list both as not built in `signoff/pending`, and change documents, none of which a bench reads.
 
 The dip_restart row ramps the supply from the corner's value to the dip level in 1 us, holds it there for 10 us and ramps it back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors in the same run:
 
