@@ -517,5 +517,10 @@ pin pbias metal2 [expr {[lindex [dict get $taps "B pbias"] 0]}] [track B pbias] 
 pin pcas metal2 [expr {[lindex [dict get $taps "B pcas"] 0]}] [track B pcas] 5
 pin ncas metal2 [expr {[lindex [dict get $taps "B ncas"] 0]}] [track B ncas] 6
 
+# finger centres, for the centroid distances and the gradient bench
+set handle [open tsen_core.fingers w]
+dict for {name d} $placed { puts $handle [list $name [dict get $d x] [dict get $d yb] [dict get $d l]] }
+close $handle
+
 gds write tsen_core.gds
 quit -noprompt

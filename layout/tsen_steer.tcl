@@ -411,5 +411,10 @@ pin dis metal2 [first B dis] [track B dis] 8
 pin rst metal2 [first B rst] [track B rst] 9
 pin vc metal2 [first S vc] [track S vc] 10
 
+# finger centres, for the centroid distances and the gradient bench
+set handle [open tsen_steer.fingers w]
+dict for {name d} $placed { puts $handle [list $name [dict get $d x] [dict get $d yb] [dict get $d l]] }
+close $handle
+
 gds write tsen_steer.gds
 quit -noprompt

@@ -199,5 +199,10 @@ trackpin fb B 7
 trackpin rtop A 8
 trackpin pvbe A 9
 
+# finger centres, for the centroid distances and the gradient bench
+set handle [open tsen_vamp.fingers w]
+dict for {name d} $placed { puts $handle [list $name [dict get $d x] [dict get $d yb] [dict get $d l]] }
+close $handle
+
 gds write tsen_vamp.gds
 quit -noprompt
