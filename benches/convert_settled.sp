@@ -36,7 +36,7 @@ rrst_n rst_n_source rst_n 1k
 vstart start_source 0 pwl(0 0 1.525u 0 1.527u {vdd} 2.525u {vdd} 2.527u 0)
 rstart start_source start 1k
 
-.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.pvbe)={vdd-0.5}
+.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xvamp.pvbe)={vdd-0.5}
 
 .control
 set num_threads=1

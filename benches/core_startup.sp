@@ -34,7 +34,7 @@ xmprobed probe_d probe_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=
 vramp ramp 0 {ramp_us}
 rramp ramp 0 1meg
 
-.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.pvbe)={vdd-0.5}
+.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xvamp.pvbe)={vdd-0.5}
 
 .save i(vcore) v(ramp)
 

@@ -73,7 +73,7 @@ cresult13 result13 0 10f
 cresult14 result14 0 10f
 calert alert 0 10f
 
-.nodeset v(xtop.pbias)={vdd-0.55} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.pvbe)={vdd-0.55}
+.nodeset v(xtop.pbias)={vdd-0.55} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xvamp.pvbe)={vdd-0.55}
 
 * the flops need small steps at the clock edges
 .option klu method=trap trtol=1

@@ -5,10 +5,10 @@ vdd vdd 0 {vdd}
 
 * the blocks of tsen_top, wired as there but for fb, which the injection source breaks between
 * the tap mux of tsen_r2 and the amplifier input of tsen_vamp
-xcore vdd 0 ve1 pbias pcas ncas tsen_core
-xvamp vdd 0 ve1 pbias pcas ncas fb_amp rtop pvbe tsen_vamp
+xcore vdd 0 ve1 pbias pcas ncas ptat tsen_core
+xvamp vdd 0 ve1 pbias pcas ncas fb_amp rtop vcopy tsen_vamp
 xr2 vdd 0 rtop fb trim0 trim1 trim2 trim3 trim4 tsen_r2
-xsteer vdd 0 pbias pcas ncas pvbe chg dis rst vc tsen_steer
+xsteer vdd 0 pbias ptat vcopy chg dis rst vc tsen_steer
 xcap vc 0 tsen_cap
 xcomp vdd 0 pbias vc comp tsen_comp
 
@@ -16,7 +16,8 @@ cwire_ve1 ve1 0 20f
 cwire_pbias pbias 0 60f
 cwire_pcas pcas 0 40f
 cwire_ncas ncas 0 40f
-cwire_pvbe pvbe 0 30f
+cwire_ptat ptat 0 10f
+cwire_vcopy vcopy 0 30f
 cwire_rtop rtop 0 10f
 cwire_fb fb 0 20f
 cwire_vc vc 0 30f
@@ -46,7 +47,7 @@ ccomp comp 0 3f
 * shunt injection at the break
 iloop 0 fb dc 0 ac 0
 
-.nodeset v(pbias)={vdd-0.5} v(xcore.ng)=1.2 v(ncas)=1.3 v(pcas)={vdd-0.7} v(ve1)=0.7 v(xcore.det)={vdd} v(pvbe)={vdd-0.5}
+.nodeset v(pbias)={vdd-0.5} v(xcore.ng)=1.2 v(ncas)=1.3 v(pcas)={vdd-0.7} v(ve1)=0.7 v(xcore.det)={vdd} v(xvamp.pvbe)={vdd-0.5}
 
 .control
 set num_threads=1

@@ -23,10 +23,10 @@ vcore probe probe_d 0
 xmprobed probe_d probe_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vbe/r probe, a short copy of p_vbe sized like the core probe
-* its gate (0.12 pf at tt, -20 c) adds 0.4 % to the 31 pf of p_vbe and its copy in tsen_steer
-xmvprobe vprobe_s xtop.pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* its gate (0.12 pf at tt, -20 c) adds 0.4 % to the 31 pf of p_vbe and its copy
+xmvprobe vprobe_s xtop.xvamp.pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmvprobec vprobe xtop.pcas vprobe_s vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vvbe vprobe vprobe_d 0
 xmvprobed vprobe_d vprobe_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.pvbe)={vdd-0.5}
+.nodeset v(xtop.pbias)={vdd-0.5} v(xtop.xcore.ng)=1.2 v(xtop.ncas)=1.3 v(xtop.pcas)={vdd-0.7} v(xtop.ve1)=0.7 v(xtop.xcore.det)={vdd} v(xtop.xvamp.pvbe)={vdd-0.5}

@@ -1,4 +1,4 @@
-.subckt tsen_core vdd vss ve1 pbias pcas ncas
+.subckt tsen_core vdd vss ve1 pbias pcas ncas ptat
 
 * pmos mirror
 * both sides are cascoded from pcas and sit at the same vsd at every corner. The diode is
@@ -17,6 +17,15 @@ xmpb_2 pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd
 xmpb_3 pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmpbc_0 ng pcas pb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpbc_1 ng pcas pb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ptat output, a unit copy in the mirror's row (abccbaabccba), so that a gradient or a supply
+* drop moves it with the diode. Its cascode is the mirror's, so the copy sits at the diode's vsd.
+xmpc_0 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpc_1 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpc_2 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpc_3 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpcc_0 ptat pcas pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpcc_1 ptat pcas pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * nmos pair with cascodes, wide-swing on the diode side
 * two fingers a device, interleaved abba in the layout

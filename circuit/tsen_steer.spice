@@ -1,43 +1,28 @@
-.subckt tsen_steer vdd vss pbias pcas ncas pvbe chg dis rst vc
-* ncas is left unconnected. The core's ncas sits at a VBE plus the vds of a narrow device
-* plus a cascode's vgs, too high for a sink whose output must reach the bottom of the ramp,
-* so the sink cascode is biased here from the mirror current.
+.subckt tsen_steer vdd vss pbias ptat vcopy chg dis rst vc
+* the core's ncas sits at a vbe plus the vds of a narrow device plus a cascode's vgs, too high
+* for a sink whose output must reach the bottom of the ramp, so the sink cascode is biased here
+* from the mirror current
 
 * sink cascode bias
 xpa ncas_local pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * long diode sits about 0.2 V above the cascode's own vgs
 xna ncas_local ncas_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ptat source, unit copy of the core mirror
-* the cascode matches the core's, so the copy works at the mirror's vsd
-* fingers of w 80 as in the core mirror, under the kit's largest bin
-xp1_0 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xp1_1 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xp1_2 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xp1_3 psource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xp2 pout pcas psource vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-
 * ptat steering
-* lvt, so that the switch conducts at the bottom of the ramp with pout low enough to keep xp2
-* saturated
-xpsv pout chg_gate_vc vc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsd pout chg_gate_dump pdump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt, so that the switch conducts at the bottom of the ramp with ptat low enough to keep the
+* copy's cascode in tsen_core saturated
+xpsv ptat chg_gate_vc vc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsd ptat chg_gate_dump pdump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dump level near the bottom of the ramp
 xnpd pdump pdump vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* vbe/r copy into the sink mirror
-* cascode on pcas, identical to the one under p_vbe, so the copy works at p_vbe's vsd
-xpv_0 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpv_1 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpv_2 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpv_3 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpvc_0 sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpvc_1 sink_gate pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xnci sink_gate ncas_local sink_diode vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xnd sink_diode sink_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
-
-* cascoded sink
-xn1 nsource sink_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* sink mirror, diode and sink interleaved abba, so that a gradient along the row cancels
+* the copy from tsen_vamp arrives cascoded on vcopy
+xnci vcopy ncas_local sink_diode vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xnd_0 sink_diode vcopy vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnd_1 sink_diode vcopy vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn1_0 nsource vcopy vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn1_1 nsource vcopy vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2 nout ncas_local nsource vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * sink steering

@@ -7,10 +7,10 @@
 .include tsen_comp.spice
 
 .subckt tsen_top vdd vss trim0 trim1 trim2 trim3 trim4 chg dis rst vc comp
-xcore vdd vss ve1 pbias pcas ncas tsen_core
-xvamp vdd vss ve1 pbias pcas ncas fb rtop pvbe tsen_vamp
+xcore vdd vss ve1 pbias pcas ncas ptat tsen_core
+xvamp vdd vss ve1 pbias pcas ncas fb rtop vcopy tsen_vamp
 xr2 vdd vss rtop fb trim0 trim1 trim2 trim3 trim4 tsen_r2
-xsteer vdd vss pbias pcas ncas pvbe chg dis rst vc tsen_steer
+xsteer vdd vss pbias ptat vcopy chg dis rst vc tsen_steer
 xcap vc vss tsen_cap
 xcomp vdd vss pbias vc comp tsen_comp
 
@@ -19,7 +19,8 @@ cwire_ve1 ve1 vss 20f
 cwire_pbias pbias vss 60f
 cwire_pcas pcas vss 40f
 cwire_ncas ncas vss 40f
-cwire_pvbe pvbe vss 30f
+cwire_ptat ptat vss 10f
+cwire_vcopy vcopy vss 30f
 cwire_rtop rtop vss 10f
 cwire_fb fb vss 20f
 cwire_vc vc vss 30f

@@ -1,4 +1,4 @@
-.subckt tsen_vamp vdd vss ve1 pbias pcas ncas fb rtop pvbe
+.subckt tsen_vamp vdd vss ve1 pbias pcas ncas fb rtop vcopy
 
 * input pair, n-well on the common source
 xmtail cs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -19,15 +19,21 @@ xmfc2 pvbe ncas f2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.
 xml1 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xml2 pvbe x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* output device, whose gate load with the copy in tsen_steer is the dominant pole
-* its cascode on pcas is identical to the one on the copy in tsen_steer
-* fingers of w 80 as in the core mirror, under the kit's largest bin
+* output device and its copy into the sink mirror, interleaved abbaabba with their cascodes
+* beside them. Their gates on pvbe are the dominant pole. Fingers of w 80 as in the core
+* mirror, under the kit's largest bin.
 xmvbe_0 vbe_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmvbe_1 vbe_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmvbe_2 vbe_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmvbe_3 vbe_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmvbec_0 rtop pcas vbe_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmvbec_1 rtop pcas vbe_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmvcp_0 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmvcp_1 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmvcp_2 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmvcp_3 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmvcpc_0 vcopy pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmvcpc_1 vcopy pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * pvbe start-up
 * while the output current is below a third of the core current, pvbe is pulled down at
