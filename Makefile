@@ -28,12 +28,14 @@ cubic: setup layout
 	tclsh data/fit_cubic.tcl build/signoff/tsen.sim.tempsweep/spec/tempsweep/tt/counts.txt > data/cubic.txt.new
 	mv data/cubic.txt.new data/cubic.txt
 
-# mismatch shares at tt, typed into doc/mismatch.rst
+# mismatch shares at tt, 27 C, and at -20 and 110 C for their gain and offset, typed into
+# doc/mismatch.rst
 .PHONY: shares crossings current-discharge convert-avg model-check
+SHARES := build/shares/spec/shares/tt_temp
 shares: setup layout
 	@mkdir -p build
-	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --out build/shares | tee build/shares.log
-	tclsh doc/mismatch.tcl build/shares/spec/shares/tt/shares.txt build/shares.log > build/mismatch.rst
+	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --at temp=-20,27,110 --out build/shares | tee build/shares.log
+	tclsh doc/mismatch.tcl $(SHARES)_27/shares.txt build/shares.log $(SHARES)_-20/shares.txt $(SHARES)_110/shares.txt > build/mismatch.rst
 	mv build/mismatch.rst doc/mismatch.rst
 
 # each block's shortest bench at the crossed corners, typed into doc/crossings.rst

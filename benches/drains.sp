@@ -17,42 +17,62 @@ vdis dis 0 dc 0
 rrst rst 0 1k
 ccomp comp 0 3f
 
-vvc vc 0 dc 0.4 ac 1
+vvc vc 0 dc 0.5 ac 1
 
-* During CHARGE ptat follows vc, and during DISCHARGE nout does, so each state's capacitance at
-* vc above that of the idle state is the drain node that the conversion charges with C. The
-* levels span the ramp from vref up, and their mean is the difference that the count sees.
+* During CHARGE ptat follows vc once the PMOS switch leaves saturation, and during DISCHARGE
+* nout follows it through the NMOS switch, so the capacitance that each state adds at vc over
+* the idle state is what the conversion charges beside C. It is read at the middles of five
+* equal parts of the corner's own ramp, from vref up to where 256 cycles of Iptat bring vc, and
+* their mean is the difference that the count sees.
 .control
 set num_threads=1
-let vsup = v(vdd)
-let levels = vector(5) * 0.1 + 0.4
-let c_ptat = levels * 0
-let c_nout = levels * 0
-let w = 2 * pi * 100k
-let k = 0
-while k < length(levels)
-  let level = levels[k]
-  alter vvc dc = $&level
+op
+let supply = v(vdd)
+let trip = v(xtop.xcomp.vref)
+set supply = "$&supply"
+set trip = "$&trip"
+alter vchg dc = $supply
+op
+let iptat = abs(i(vvc))
+set iptat = "$&iptat"
+alter vchg dc = 0
+ac lin 1 100k 100k
+let cap = abs(imag(i(vvc))) / (2 * pi * 100k)
+let top = $trip + 256 * 100n * $iptat / cap
+set top = "$&top"
+echo vref $trip ramp_top $top
+
+* a value carried from one analysis to the next keeps six digits, 0.1 fF of 45 pF, so each
+* state is taken in fF above the first idle one
+let base = cap * 1e15
+set base = "$&base"
+set ptat_total = 0
+set nout_total = 0
+foreach part 0.1 0.3 0.5 0.7 0.9
+  let level = $trip + $part * ($top - $trip)
+  set level = "$&level"
+  alter vvc dc = $level
   alter vchg dc = 0
   alter vdis dc = 0
   ac lin 1 100k 100k
-  let c_idle = abs(imag(i(vvc))) / w
-  alter vchg dc = $&vsup
+  let c_idle = abs(imag(i(vvc))) / (2 * pi * 100k) * 1e15 - $base
+  set c_idle = "$&c_idle"
+  alter vchg dc = $supply
   ac lin 1 100k 100k
-  let c_charge = abs(imag(i(vvc))) / w
+  let c_ptat = abs(imag(i(vvc))) / (2 * pi * 100k) * 1e15 - $base - $c_idle
+  set c_ptat = "$&c_ptat"
   alter vchg dc = 0
-  alter vdis dc = $&vsup
+  alter vdis dc = $supply
   ac lin 1 100k 100k
-  let c_discharge = abs(imag(i(vvc))) / w
-  let ptat_level = (c_charge - c_idle) * 1e15
-  let nout_level = (c_discharge - c_idle) * 1e15
-  let c_ptat[k] = ptat_level
-  let c_nout[k] = nout_level
-  echo vc $&level c_ptat_ff $&ptat_level c_nout_ff $&nout_level
-  let k = k + 1
+  let c_nout = abs(imag(i(vvc))) / (2 * pi * 100k) * 1e15 - $base - $c_idle
+  echo vc $level c_ptat_ff $c_ptat c_nout_ff $&c_nout
+  let ptat_total = $ptat_total + $c_ptat
+  let nout_total = $nout_total + c_nout
+  set ptat_total = "$&ptat_total"
+  set nout_total = "$&nout_total"
 end
-let ptat_ff = mean(c_ptat)
-let nout_ff = mean(c_nout)
+let ptat_ff = $ptat_total / 5
+let nout_ff = $nout_total / 5
 let delta_ff = ptat_ff - nout_ff
 echo c_ptat_ff = $&ptat_ff
 echo c_nout_ff = $&nout_ff

@@ -17,9 +17,9 @@ set groups {
     {core "core mirror cascodes" xmpac} {core "core mirror cascodes" xmpbc}
     {core "nmos pair" xmna} {core "nmos pair" xmnb}
     {core "nmos pair cascodes" xmnac} {core "nmos pair cascodes" xmnbc}
-    {steer "ptat copy" xp1} {steer "ptat copy" xp2}
+    {core "ptat copy" xmpc} {core "ptat copy" xmpcc}
     {vamp "vbe/r pmos pair" xmvbe} {vamp "vbe/r pmos pair" xmvbec}
-    {steer "vbe/r pmos pair" xpv} {steer "vbe/r pmos pair" xpvc}
+    {vamp "vbe/r pmos pair" xmvcp} {vamp "vbe/r pmos pair" xmvcpc}
     {steer "nmos sink mirror" xnd} {steer "nmos sink mirror" xn1}
     {steer "nmos sink mirror" xnci} {steer "nmos sink mirror" xn2}
     {vamp "amplifier offset" xmin1} {vamp "amplifier offset" xmin2}

@@ -12,7 +12,62 @@ The untrimmed error at 27 C from mismatch is judged by the ratio bench over 30 s
 
 }
 
-proc page {record_path log_path} {
+# devices' signed codes and the base count of one record
+proc device_codes {record_path} {
+    set codes [dict create]
+    foreach line [split [slurp $record_path] \n] {
+        switch -- [lindex $line 0] {
+            base_count { dict set codes base_count [lindex $line 1]; dict set codes degrees [lindex $line 3] }
+            device { dict set codes [lindex $line 1] [lindex $line 4] }
+        }
+    }
+    foreach name {base_count degrees} {
+        if {![dict exists $codes $name]} {
+            error "$record_path holds no $name"
+        }
+    }
+    return $codes
+}
+
+# A device's shift at -20, 27 and 110 C splits into a gain g (a share of N) and an offset o (an
+# apparent temperature), dN = g N + o dN/dT, fitted over the three. The one-point trim scales N
+# by its value at 27 C, which leaves (dN - dN27 N / N27) at the ends.
+proc split_device {name records} {
+    set rows {}
+    set shifts {}
+    foreach temp {-20 27 110} {
+        set record [dict get $records $temp]
+        if {![dict exists $record $name]} {
+            error "the record at $temp C holds no $name"
+        }
+        set count [dict get $record base_count]
+        set degrees [dict get $record degrees]
+        set shift [dict get $record $name]
+        lappend rows [list $count [expr {1.0 / $degrees}] $shift]
+        dict set shifts $temp [list $count $degrees $shift]
+    }
+    set saa 0.0; set sab 0.0; set sbb 0.0; set sar 0.0; set sbr 0.0
+    foreach row $rows {
+        lassign $row a b r
+        set saa [expr {$saa + $a * $a}]
+        set sab [expr {$sab + $a * $b}]
+        set sbb [expr {$sbb + $b * $b}]
+        set sar [expr {$sar + $a * $r}]
+        set sbr [expr {$sbr + $b * $r}]
+    }
+    set det [expr {$saa * $sbb - $sab * $sab}]
+    set gain [expr {($sar * $sbb - $sbr * $sab) / $det}]
+    set offset [expr {($saa * $sbr - $sab * $sar) / $det}]
+    lassign [dict get $shifts 27] room_count - room_shift
+    set residues {}
+    foreach temp {-20 110} {
+        lassign [dict get $shifts $temp] count degrees shift
+        lappend residues [expr {($shift - $room_shift * $count / $room_count) * $degrees}]
+    }
+    return [list $gain $offset {*}$residues]
+}
+
+proc page {record_path log_path {cold_path ""} {hot_path ""}} {
     set shares {}
     set devices {}
     set fingers [dict create]
@@ -53,7 +108,7 @@ proc page {record_path log_path} {
     set date [clock format [file mtime $record_path] -format %Y-%m-%d -gmt 1]
 
     set text $::preface
-    append text [format "The figures come from \`\`make shares\`\` (\`\`signoff sim signoff/tsen.toml shares --corner tt\`\`), run %s at tt, 27 C. The netlists simulated were, in the words of signoff: %s. %s One code is %.3f C at the count of %.2f.\n\n" \
+    append text [format "The figures come from \`\`make shares\`\` (\`\`signoff sim signoff/tsen.toml shares --corner tt --at temp=-20,27,110\`\`), run %s at tt. The shares below are those at 27 C. The netlists simulated were, in the words of signoff: %s. %s One code is %.3f C at the count of %.2f.\n\n" \
         $date $netlists [core_view [list $netlists]] $degrees $base]
 
     append text ".. list-table:: Groups\n   :header-rows: 1\n\n"
@@ -75,6 +130,10 @@ proc page {record_path log_path} {
             $diode $other]
     }
 
+    if {$cold_path ne ""} {
+        append text [split_table $record_path $cold_path $hot_path $devices]
+    }
+
     append text ".. list-table:: Devices\n   :header-rows: 1\n\n"
     append text [row {device group type "fingers x W x L (um)" "sigma a finger (mV)" codes C}]
     foreach device $devices {
@@ -87,8 +146,39 @@ proc page {record_path log_path} {
     return $text
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "mismatch.tcl: give the record and the log"
+# gain and offset of each group, and what the trim leaves of them at the ends
+proc split_table {room_path cold_path hot_path devices} {
+    set records [dict create 27 [device_codes $room_path] -20 [device_codes $cold_path] 110 [device_codes $hot_path]]
+    set groups [dict create]
+    foreach device $devices {
+        lassign $device name group
+        set values [split_device $name $records]
+        if {![dict exists $groups $group]} {
+            dict set groups $group {0.0 0.0 0.0 0.0}
+        }
+        set sums {}
+        foreach sum [dict get $groups $group] value $values {
+            lappend sums [expr {$sum + $value * $value}]
+        }
+        dict set groups $group $sums
+    }
+    set text "The shares command was also run at -20 and 110 C. A device's shift at the three temperatures is split into a gain, a share of N that the one-point trim takes out, and an offset, a shift of the apparent temperature that it can't take out, by a least-squares fit of dN = g·N + o·dN/dT. The last two columns give what the trim at 27 C leaves of each group at the ends of the range, the one-sigma error after trim that the group adds (devices in squares). The resistors and the pnp saturation current scale N alone, so the trim takes them out whole.\n\n"
+    append text ".. list-table:: Gain and offset at one sigma\n   :header-rows: 1\n\n"
+    append text [row {group "gain (%)" "offset (K)" "after trim at -20 C (C)" "after trim at 110 C (C)"}]
+    set totals {0.0 0.0}
+    dict for {group sums} $groups {
+        lassign [lmap sum $sums {expr {sqrt($sum)}}] gain offset cold hot
+        append text [row [list $group [format %.3f [expr {100 * $gain}]] [format %.2f $offset] [format %.3f $cold] [format %.3f $hot]]]
+        set totals [list [expr {[lindex $totals 0] + $cold * $cold}] [expr {[lindex $totals 1] + $hot * $hot}]]
+    }
+    lassign [lmap total $totals {expr {sqrt($total)}}] cold hot
+    append text [format "\nThe root sum of squares after trim is %.3f C at -20 C and %.3f C at 110 C, so three sigma is %.2f C and %.2f C.\n\n" \
+        $cold $hot [expr {3 * $cold}] [expr {3 * $hot}]]
+    return $text
+}
+
+if {[llength $argv] != 2 && [llength $argv] != 4} {
+    puts stderr "mismatch.tcl: give the record and the log, and the records at -20 and 110 C"
     exit 1
 }
 if {[catch {page {*}$argv} text]} {

@@ -3,7 +3,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 namespace eval model {
     variable keys {
         vbe1_r vg0 eta rho vos_core rseg_r tc1 tc2 r1_segments r2_segments
-        a_p a_p_tc a_p_tc2 a_p_tc3 a_v a_v_tc a_v_tc2 a_v_tc3 vamp g_p g_v cap vref_r vref_tc
+        a_p a_p_tc a_p_tc2 a_p_tc3 a_v a_v_tc a_v_tc2 a_v_tc3 vamp g_p g_v cap c_ptat c_nout vref_r vref_tc
         td_rise td_fall
     }
     variable tclk 100e-9

@@ -37,7 +37,9 @@ measure::main {
     set conversion [model_fit::launch [file join $folder conversion] $deck]
 
     set piece [deck_body [file join $root benches model_frontend.inc]]
-    set fits [model_fit::fit_blocks $folder $header $cells $top $piece $temp $vdd]
+    # drain-node capacitances at the corner's temperature, which the model takes at every one
+    set drains [deck_body [file join $root benches drains.sp]]
+    set fits [model_fit::fit_blocks $folder $header $cells $top $piece $temp $vdd $drains]
     set params [dict get $fits params]
     set path [file join $folder model.params]
     model_fit::write_params $path $params "fitted at corner $env(SIGNOFF_CORNER), $temp C, $vdd V, extracted core"

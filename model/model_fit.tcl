@@ -15,7 +15,7 @@ namespace eval model_fit {
     variable cycles 256
     variable keys {
         vbe1_r vg0 eta rho vos_core rseg_r tc1 tc2 r1_segments r2_segments
-        a_p a_p_tc a_p_tc2 a_p_tc3 a_v a_v_tc a_v_tc2 a_v_tc3 vamp g_p g_v cap vref_r vref_tc
+        a_p a_p_tc a_p_tc2 a_p_tc3 a_v a_v_tc a_v_tc2 a_v_tc3 vamp g_p g_v cap c_ptat c_nout vref_r vref_tc
         td_rise td_fall
     }
     variable launched 0
@@ -721,7 +721,7 @@ proc model_fit::write_params {path params comment} {
 # Block sweeps at the corner in the run folder, beside whatever the caller has started: the
 # operating points and the output sweeps, then the comparator delay at the corner's temperature
 # once the slopes are known. Returns the parameters and the fits' worst residues.
-proc model_fit::fit_blocks {folder header cells top piece temp vdd} {
+proc model_fit::fit_blocks {folder header cells top piece temp vdd {drains ""}} {
     variable temps
     variable sweep_temps
     variable operating_temps
@@ -752,6 +752,10 @@ proc model_fit::fit_blocks {folder header cells top piece temp vdd} {
             "* tsen output currents for the model\n$circuit\n[outputs_control $group $vdd [expr {$index == 0}]]\n.end\n"]
         incr index
     }
+    if {$drains ne ""} {
+        lappend runs [launch [file join $folder drains] \
+            "* tsen drain-node capacitance for the model\n$header\n$cells\n$top\n$drains\n.end\n"]
+    }
     foreach run $runs {
         finish $run
     }
@@ -767,6 +771,17 @@ proc model_fit::fit_blocks {folder header cells top piece temp vdd} {
 
     set fits [fit_operating [file join $folder operating] $temps]
     set params [dict get $fits params]
+    dict set params c_ptat 0.0
+    dict set params c_nout 0.0
+    if {$drains ne ""} {
+        set text [slurp [file join $folder drains run.log]]
+        foreach key {c_ptat c_nout} {
+            if {![regexp -line "^${key}_ff = (\\S+)\$" $text -> value]} {
+                error "the drain deck printed no ${key}_ff"
+            }
+            dict set params $key [expr {1e-15 * [number $value ${key}_ff]}]
+        }
+    }
     set residues [dict get $fits residues]
     set records [dict get $fits records]
     set currents [fit_currents $outputs $params $records $swept]

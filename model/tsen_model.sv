@@ -24,7 +24,7 @@ module tsen_model (
   localparam real NS       = 1e9;
   localparam real LONGEST  = 1.0;
   localparam real TOLERANCE = 1e-6;
-  localparam int  KEYS     = 26;
+  localparam int  KEYS     = 28;
 
   tsen_ctrl ctrl (.*);
 
@@ -33,14 +33,15 @@ module tsen_model (
     "vbe1_r", "vg0", "eta", "rho", "vos_core", "rseg_r", "tc1", "tc2",
     "r1_segments", "r2_segments", "a_p", "a_p_tc", "a_p_tc2", "a_p_tc3", "a_v", "a_v_tc", "a_v_tc2",
     "a_v_tc3", "vamp",
-    "g_p", "g_v", "cap", "vref_r", "vref_tc", "td_rise", "td_fall"
+    "g_p", "g_v", "cap", "c_ptat", "c_nout", "vref_r", "vref_tc", "td_rise", "td_fall"
   };
   real values [KEYS];
   bit  seen [KEYS];
   bit  loaded = 1'b0;
 
   real vbe1_r, vg0, eta, rho, vos_core, rseg_r, tc1, tc2, r1_segments, r2_segments;
-  real a_p, a_p_tc, a_p_tc2, a_p_tc3, a_v, a_v_tc, a_v_tc2, a_v_tc3, vamp, g_p, g_v, cap, vref_r, vref_tc, td_rise, td_fall;
+  real a_p, a_p_tc, a_p_tc2, a_p_tc3, a_v, a_v_tc, a_v_tc2, a_v_tc3, vamp, g_p, g_v, cap, c_ptat, c_nout, vref_r, vref_tc,
+       td_rise, td_fall;
 
   function automatic bit is_digit(byte c);
     return c >= "0" && c <= "9";
@@ -134,6 +135,8 @@ module tsen_model (
     g_p         = param("g_p");
     g_v         = param("g_v");
     cap         = param("cap");
+    c_ptat      = param("c_ptat");
+    c_nout      = param("c_nout");
     vref_r      = param("vref_r");
     vref_tc     = param("vref_tc");
     td_rise     = param("td_rise");
@@ -212,13 +215,14 @@ module tsen_model (
 
     rate = 0.0;
     pull = 0.0;
+    // each output's drain node follows vc while it is steered there, and adds to C
     if (chg === 1'b1) begin
-      rate += iptat / cap;
-      pull += iptat * g_p / cap;
+      rate += iptat / (cap + c_ptat);
+      pull += iptat * g_p / (cap + c_ptat);
     end
     if (dis === 1'b1) begin
-      rate -= ivbe / cap;
-      pull += ivbe * g_v / cap;
+      rate -= ivbe / (cap + c_nout);
+      pull += ivbe * g_v / (cap + c_nout);
     end
 
     x = vc_from - vref;
@@ -268,7 +272,7 @@ module tsen_model (
       settle;
       if (rst === 1'b1) predischarge_next = 1'b1;
       if (dis === 1'b1 && predischarge_next) begin
-        vc_from += residue * ivbe * TCLK / cap;
+        vc_from += residue * ivbe * TCLK / (cap + c_nout);
         predischarge_next = 1'b0;
       end
       shorted = rst === 1'b1;

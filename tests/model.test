@@ -51,7 +51,7 @@ test model-build {the model, the controller and the driver compile} -body {
 test params-read {every key reads back as a number} -body {
     set params [model::read_params $model_ideal]
     list [dict size $params] [dict get $params a_p] [dict get $params cap]
-} -result {26 0.8984375 4.5e-11}
+} -result {28 0.8984375 4.5e-11}
 
 test params-missing-file {a missing file is refused} -body {
     model::read_params [file join $model_scratch absent.params]
@@ -196,6 +196,13 @@ test ideal-fraction {the mean of 16 continuous counts resolves a quarter code} -
     set counts [model::continuous $model_vvp $path 27 16 16]
     list [lsort -unique $counts] [expr {abs([model::mean $counts] - 230.25) <= 1.0 / 16}]
 } -result {{230 231} 1}
+
+test ideal-drain-nodes {the drain nodes scale the mean count by (C + C_nout) / (C + C_ptat)} -body {
+    # 230.25 with no drain node; 1 % of C on ptat alone gives 230.25 / 1.01 = 227.97
+    set path [model_variant drains.params $model_ideal {a_p 0.899414062500 c_ptat 0.45e-12}]
+    set counts [model::continuous $model_vvp $path 27 16 16]
+    expr {abs([model::mean $counts] - 230.25 / 1.01) <= 1.0 / 16}
+} -result 1
 
 test ideal-fraction-single {single conversions across one code of residue give both neighbours} -body {
     set path [model_variant quarter.params $model_ideal {a_p 0.899414062500}]
