@@ -4,7 +4,8 @@
 * both sides are cascoded from pcas and sit at the same vsd at every corner. The diode is
 * taken below its cascode, which keeps pbias at vdd - vsg and costs no headroom. A vsd equal
 * to the diode's vsg does not fit the b side at ss, 1.62 v, -20 c, where ng is at 1.35 v.
-* Each side is four fingers of w 80, under the kit's largest bin, interleaved abba in the layout.
+* Each side is four fingers of w 80, under the kit's largest bin, interleaved with the ptat copy
+* in the layout.
 xmpa_0 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmpa_1 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmpa_2 pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -19,13 +20,17 @@ xmpbc_0 ng pcas pb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=8
 xmpbc_1 ng pcas pb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ptat output, a unit copy in the mirror's row (abccbaabccba), so that a gradient or a supply
-* drop moves it with the diode. Its cascode is the mirror's, so the copy sits at the diode's vsd.
+* drop moves it with the diode. Its cascode is sized as the mirror's and biased from pcas, which
+* holds the copy's vsd within a few millivolts of the diode's except at ff and 110 c. There the
+* diode's own cascode runs near the edge of saturation and the copy sits nearer the b side's vsd.
+* The cascode's two fingers share one drain strip to keep the junction on ptat small, because
+* ptat's capacitance adds to the integrating capacitor during CHARGE.
 xmpc_0 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmpc_1 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmpc_2 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmpc_3 pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmpcc_0 ptat pcas pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpcc_1 ptat pcas pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpcc_0 ptat pcas pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=5.8 as=11.6 pd=40.29 ps=80.58
+xmpcc_1 ptat pcas pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=5.8 as=11.6 pd=40.29 ps=80.58
 
 * nmos pair with cascodes, wide-swing on the diode side
 * two fingers a device, interleaved abba in the layout
@@ -80,6 +85,8 @@ xqn vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 * pcas: vdd - i*rx - vsg of a cascode replica
 * rx is twice r1 (38 unit segments), which sets the mirror's vsd to 2 dvbe, about 4 vt, at
 * every corner. mpac keeps 0.11 v at ff and 110 c, where the diode's vsg is only 0.25 v.
+* mpg equals one side's cascode (two fingers of w 40 l 4) and is drawn as two such fingers
+* beside the cascodes.
 xrx_1 vdd x1 vss sky130_fd_pr__res_high_po_1p41 l=12.5
 xrx_2 x1 x2 vss sky130_fd_pr__res_high_po_1p41 l=12.5
 xrx_3 x2 x3 vss sky130_fd_pr__res_high_po_1p41 l=12.5

@@ -118,15 +118,19 @@ proc join3 {net x ch0 ch1} {
     rise $ch1 $net $x [track $ch0 $net] m2
 }
 
-# one mos finger with its diffusion bottom at yb and its centre at x
-proc mos {name gen w l x yb} {
+# one mos device of nf fingers with its diffusion bottom at yb and its centre at x
+proc mos {name gen w l x yb {nf 1}} {
     if {[string match *pfet* $gen]} { set s 0.18; set g0 0.205 } else { set s 0.155; set g0 0.16 }
-    set def [devdef $gen w $w l $l nf 1 guard 0 topc 1 botc 0]
+    set def [devdef $gen w $w l $l nf $nf guard 0 topc 1 botc 0]
     set oy [expr {$yb + $w / 2.0 + $s}]
     place $name $def $x $oy
     set top [expr {$yb + $w}]
-    return [dict create x $x l $l sx [expr {$x - $l / 2.0 - 0.145}] dx [expr {$x + $l / 2.0 + 0.145}] \
-        yb $yb top $top gy [expr {$top + $g0 + 0.115}] half [expr {$l / 2.0 + 0.29}]]
+    set pitch [expr {$l + 0.29}]
+    set x0 [expr {$x - $nf * $pitch / 2.0}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$x0 + $k * $pitch}] }
+    return [dict create x $x l $l sx [lindex $strips 0] dx [lindex $strips end] strips $strips \
+        yb $yb top $top gy [expr {$top + $g0 + 0.115}] half [expr {$nf * $pitch / 2.0 + 0.145}]]
 }
 
 # dummy with its gate on both diffusion strips
@@ -139,29 +143,39 @@ proc tie {d} {
     }
 }
 
-# row of fingers, each given by name, generator, w, l and the nets of its left strip,
-# right strip and gate. The strips drop to the channel below, or rise in met3 to the
-# channel above.
+# row of devices, each given by name, generator, w, l and the nets of its left strip,
+# right strip and gate, and optionally a number of fingers whose strips alternate between
+# the two nets. The strips drop to the channel below, or rise in met3 to the channel above.
 proc row {devs x yb gap sdch gch {sd stub}} {
     global placed gaps
     set gaps {}
     foreach dev $devs {
-        lassign $dev name gen w l sn dn gn
-        set half [expr {$l / 2.0 + 0.29}]
+        lassign $dev name gen w l sn dn gn nf
+        if {$nf eq ""} { set nf 1 }
+        set half [expr {$nf * ($l + 0.29) / 2.0 + 0.145}]
         set x [expr {$x + $half}]
-        set d [mos $name $gen $w $l $x $yb]
-        dict set placed $name $d
-        if {$sd eq "stub"} {
-            stub $sdch $sn [dict get $d sx] [expr {$yb + 0.1}]
-            stub $sdch $dn [dict get $d dx] [expr {$yb + 0.1}]
-        } else {
-            rise $sdch $sn [dict get $d sx] [expr {$yb + $w / 2.0}]
-            rise $sdch $dn [dict get $d dx] [expr {$yb + $w / 2.0}]
+        set d [mos $name $gen $w $l $x $yb $nf]
+        set k 0
+        foreach xs [dict get $d strips] {
+            set net [expr {$k % 2 ? $dn : $sn}]
+            if {$sd eq "stub"} {
+                stub $sdch $net $xs [expr {$yb + 0.1}]
+            } else {
+                rise $sdch $net $xs [expr {$yb + $w / 2.0}]
+            }
+            incr k
         }
         if {$gn eq "tie"} {
             tie $d
-        } else {
+            dict set placed $name $d
+        } elseif {$nf == 1} {
+            dict set placed $name $d
             dict set placed $name gate [list $gch $gn]
+        } else {
+            for {set k 0} {$k < $nf} {incr k} {
+                set xg [expr {([lindex [dict get $d strips] $k] + [lindex [dict get $d strips] $k+1]) / 2.0}]
+                dict set placed ${name}_$k [dict merge $d [dict create x $xg gate [list $gch $gn]]]
+            }
         }
         set x [expr {$x + $half + $gap}]
         lappend gaps [expr {$x - $gap / 2.0}]
@@ -248,35 +262,37 @@ set b3y0 2.6
 set b3yb [expr {$b3y0 + 0.8}]
 set b3y1 [expr {$b3yb + 40 + 0.5 + 0.8}]
 set chBtop [expr {$b3y1 + 0.6 + 1.2 + 16 * 0.8 + 0.6}]
-channel B $chBtop {vss {na nx} {nb ms} {rt pb} {ve1 pa} {pr sense} pe ne pbias pcas kick_n vdd ng ncas det kick}
+channel B $chBtop {{vss ptat} {na nx pc} {nb ms} {rt pb} {ve1 pa} {pr sense} pe ne pbias pcas kick_n vdd ng ncas det kick}
 set b2y0 [expr {$chBtop + 1.2}]
 set b2yb [expr {$b2y0 + 0.8}]
 set b2y1 [expr {$b2yb + 40 + 0.5 + 0.8}]
-set chMtop [expr {$b2y1 + 0.6 + 1.2 + 8 * 0.8 + 0.6}]
-channel M $chMtop {vdd pa {pb kick} pr pcas pbias {ncas kick_n} {ng det}}
+set chMtop [expr {$b2y1 + 0.6 + 1.2 + 9 * 0.8 + 0.6}]
+channel M $chMtop {vdd pa pb pc pcas pbias {ncas kick_n} {ng det} kick}
 set b1y0 [expr {$chMtop + 1.2}]
 set b1yb [expr {$b1y0 + 0.8}]
 set b1y1 [expr {$b1yb + 80 + 0.5 + 0.8}]
-set chTtop [expr {$b1y1 + 0.6 + 1.2 + 2 * 0.8 + 0.6}]
-channel T $chTtop {pbias pcas}
+set chTtop [expr {$b1y1 + 0.6 + 1.2 + 0.8 + 0.6}]
+channel T $chTtop {pbias}
 set yvdd [expr {$chTtop + 1.4}]
 
-# pmos row: mirror abbaabba and the pcas replica
+# pmos row: mirror sides a and b and the ptat copy c, abccbaabccba
 set x1 2.0
 set xe [row [list \
     [list pd0 $P 80 20 vdd vdd tie] \
     [list xmpa_0 $P 80 20 vdd pa pbias] [list xmpb_0 $P 80 20 vdd pb pbias] \
+    [list xmpc_0 $P 80 20 vdd pc pbias] [list xmpc_1 $P 80 20 pc vdd pbias] \
     [list xmpb_1 $P 80 20 pb vdd pbias] [list xmpa_1 $P 80 20 pa vdd pbias] \
     [list xmpa_2 $P 80 20 vdd pa pbias] [list xmpb_2 $P 80 20 vdd pb pbias] \
+    [list xmpc_2 $P 80 20 vdd pc pbias] [list xmpc_3 $P 80 20 pc vdd pbias] \
     [list xmpb_3 $P 80 20 pb vdd pbias] [list xmpa_3 $P 80 20 pa vdd pbias] \
     [list pd1 $P 80 20 vdd vdd tie] \
-    [list xmpg $P 80 4 pr pcas pcas] \
     ] [expr {$x1 + 1.0}] $b1yb 1.3 M T]
 set x1e [expr {$xe - 0.3}]
 set gaps1 $gaps
 
 # middle row: nmos pair abba and its cascodes abba, then a well with the pmos
-# cascodes abba, the ncas and sense copies and the kick
+# cascodes abba and the pcas replica, the ncas and sense copies, the kick, and at the
+# east edge the copy's cascode
 set x2 $x1
 set xe [row [list \
     [list nd0 $N 40 20 vss vss tie] \
@@ -295,6 +311,7 @@ set xe [row [list \
     [list pd2 $P 40 4 vdd vdd tie] \
     [list xmpac_0 $P 40 4 pa pbias pcas] [list xmpbc_0 $P 40 4 pb ng pcas] \
     [list xmpbc_1 $P 40 4 ng pb pcas] [list xmpac_1 $P 40 4 pbias pa pcas] \
+    [list xmpg_0 $P 40 4 pr pcas pcas] [list xmpg_1 $P 40 4 pcas pr pcas] \
     [list pd3 $P 40 4 vdd vdd tie] \
     [list xmnu $P 40 2.5 vdd ncas pbias] [list xmss $P 40 2.5 vdd sense pbias] \
     [list xmssc $P 10 1 sense det pcas] \
@@ -303,6 +320,24 @@ set xe [row [list \
     ] [expr {$x3 + 1.0}] $b2yb 1.3 B M]
 set x3e [expr {$xe - 0.3}]
 set gaps3 $gaps
+
+# the copy's cascode ends the row at the east edge, under the end of the pmos row. Its two
+# fingers share the drain, which halves the diffusion on ptat.
+set group [list \
+    [list pd4 $P 40 4 vdd vdd tie] \
+    [list xmpcc $P 40 4 pc ptat pcas 2] \
+    [list pd5 $P 40 4 vdd vdd tie] \
+    ]
+set span -1.3
+foreach dev $group {
+    lassign $dev name gen w l sn dn gn nf
+    if {$nf eq ""} { set nf 1 }
+    set span [expr {$span + $nf * ($l + 0.29) + 0.29 + 1.3}]
+}
+set x5 [expr {$x1e - 1.0 - $span}]
+set xe [row $group $x5 $b2yb 1.3 B M]
+set gaps3 [concat $gaps3 [expr {$x5 - 0.65}] $gaps]
+set xpc [dict get $placed pd4 x]
 
 # pnp array: q8 around q1, bias and dummy devices around them
 set pnp [devdef sky130_fd_pr__pnp_05v5_W3p40L3p40]
@@ -457,15 +492,15 @@ foreach x [list [expr {$x3 - 0.3}] [expr {$xr + 0.3}]] {
 
 # joins between channels, in met3 over the rows
 set xj [expr {$x4 + 3.3}]
-foreach net {ng pb ncas pa vdd pr pbias pcas det kick kick_n} {
+foreach net {ng pb ncas pa vdd pbias pcas det kick kick_n} {
     join3 $net $xj B M
     set xj [expr {$xj + 1.0}]
 }
-set xj [expr {$x1 + 60.0}]
-foreach net {pbias pcas} {
-    join3 $net $xj M T
-    set xj [expr {$xj + 1.0}]
-}
+join3 pbias [expr {$x1 + 60.0}] M T
+join3 pc $xpc B M
+
+# ptat runs on its track to the pin at the east edge
+tap B ptat [expr {$xmax - 0.2}]
 
 # met2 tracks, where nets that share a track must not meet
 set spans [dict create]
@@ -516,6 +551,7 @@ pin ve1 metal2 [expr {[lindex [dict get $taps "B ve1"] 0]}] [track B ve1] 3
 pin pbias metal2 [expr {[lindex [dict get $taps "B pbias"] 0]}] [track B pbias] 4
 pin pcas metal2 [expr {[lindex [dict get $taps "B pcas"] 0]}] [track B pcas] 5
 pin ncas metal2 [expr {[lindex [dict get $taps "B ncas"] 0]}] [track B ncas] 6
+pin ptat metal2 [expr {$xmax - 0.2}] [track B ptat] 7
 
 # finger centres, for the centroid distances and the gradient bench
 set handle [open tsen_core.fingers w]
