@@ -219,14 +219,14 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 
 Every analog block is drawn by a Magic script of its own in `layout/`, which places the kit's own device generators and paints the wiring, and `make layout` writes each block's GDS into `build/layout/`. `layout/paint.tcl` holds the painting and placing procedures that the new scripts share, and `layout/rows.tcl` the rows of fingers over met2 channels that tsen_vamp and tsen_comp share. The core's script, drawn first, and tsen_steer's keep their own copies of such procedures. The picture shows, from the left, tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_comp and tsen_cap at one scale, drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`). Every dummy has its gate, source and drain on its rail, tap strips sit between the fingers, and wiring runs in met2 channels between the rows with met1 drops and met3 links.
 
-- tsen_core. The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies.
+- tsen_core. The top row holds the PMOS mirror and the PTAT copy as dummy, ABCCBAABCCBA, dummy, with A the diode side, B the other side and C the copy, so the three share one centroid. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes with the two fingers of the pcas replica beside them (dummy, ABBA, replica, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The copy's cascode ends that well at the east edge, which faces tsen_steer, as one device of two fingers that share their drain on ptat, between two dummies, and ptat's pin lies on met2 at that edge. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies.
 - tsen_vamp. P_vbe and its cascodes share one W 80 row (0, 1, c0, c1, 2, 3), so each pair of P_vbe fingers sits beside its cascode. The input pair is drawn ABBA in W 5 fingers in a well of its own on cs, with a dummy of W 5 L 16 tied to cs at each end.
 - tsen_r2. The 196 segments below tap 0 lie in five rows of 39 in R1's direction and pitch (1.89 um), joined at alternate ends, with a vss dummy at each end of every row and no metal over the bodies. The 31 segments of the taps lie in one row, each joined to the next by the same met1 wire, and each tap rises to the mux by the same via stack and met3 riser, so every tap is wired alike. The mux has one row for each level, with its trim inverters at the left.
 - tsen_steer. The PTAT copy and the VBE/R copy are interleaved ABBAABBA in the core mirror's finger pitch and orientation, with a dummy at each end. The switches and their buffers sit on a fixed pitch, each vc switch one slot from its dump twin and each buffer one slot from its twin's, so the twins have the same orientation and gate lines of the same shape.
 - tsen_comp. The input pair is drawn ABBA in W 5 fingers with dummies, and the five fingers of the vref diode lie side by side with a dummy at each end. vref's tracks and joins keep away from stage2 and the local bias lines (the failures list). The two resistors of L 107 are drawn as two segments each.
 - tsen_cap. The 25 units lie in a 5 x 5 array inside a ring of 24 dummy units whose plates are both on vss. The top plates are joined in met4 to vc, the bottom plates lie in one met3 sheet on vss, and no other net is drawn over the array.
 
-The two halves of a matched pair in the core are wired alike but not to the same length: the mirror's drain nets carry 124.5 fF (pa) and 107.9 fF (pb) of wiring, and the pair's 42.1 fF (na) and 34.4 fF (nb), in the extraction of the CI run of commit de2136d, which the core's layout has not changed since. A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
+The matched devices of the core are wired alike but not to the same length: the mirror's drain nets carry 137.5 fF (pa), 130.9 fF (pb) and 115.1 fF (pc) of wiring, and the pair's 42.1 fF (na) and 34.4 fF (nb), in the extraction of `signoff run signoff/tsen_core.toml` on commit bb77b85 (2026-12-26). ptat carries 11.2 fF of wiring in the same extraction. A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
 
 ## Datasheet
 
