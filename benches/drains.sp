@@ -24,35 +24,45 @@ vvc vc 0 dc 0.4 ac 1
 * levels span the ramp from vref up, and their mean is the difference that the count sees.
 .control
 set num_threads=1
-let vsup = v(vdd)
-let levels = vector(5) * 0.1 + 0.4
-let c_ptat = levels * 0
-let c_nout = levels * 0
-let w = 2 * pi * 100k
-let k = 0
-while k < length(levels)
-  let level = levels[k]
-  alter vvc dc = $&level
+op
+let supply = v(vdd)
+set high = "$&supply"
+
+* Each state's capacitance is taken in fF above that of the first idle state, because a value
+* passed from one analysis to the next keeps only six digits, 0.1 fF of 45 pF.
+ac lin 1 100k 100k
+let c = abs(imag(i(vvc))) / (2 * pi * 100k) * 1e15
+set base = "$&c"
+set sum_ptat = 0
+set sum_nout = 0
+set levels = 0
+foreach level 0.4 0.5 0.6 0.7 0.8
+  alter vvc dc = $level
   alter vchg dc = 0
   alter vdis dc = 0
   ac lin 1 100k 100k
-  let c_idle = abs(imag(i(vvc))) / w
-  alter vchg dc = $&vsup
+  let c = abs(imag(i(vvc))) / (2 * pi * 100k) * 1e15 - $base
+  set c_idle = "$&c"
+  alter vchg dc = $high
   ac lin 1 100k 100k
-  let c_charge = abs(imag(i(vvc))) / w
+  let c = abs(imag(i(vvc))) / (2 * pi * 100k) * 1e15 - $base
+  set c_charge = "$&c"
   alter vchg dc = 0
-  alter vdis dc = $&vsup
+  alter vdis dc = $high
   ac lin 1 100k 100k
-  let c_discharge = abs(imag(i(vvc))) / w
-  let ptat_level = (c_charge - c_idle) * 1e15
-  let nout_level = (c_discharge - c_idle) * 1e15
-  let c_ptat[k] = ptat_level
-  let c_nout[k] = nout_level
-  echo vc $&level c_ptat_ff $&ptat_level c_nout_ff $&nout_level
-  let k = k + 1
+  let c = abs(imag(i(vvc))) / (2 * pi * 100k) * 1e15 - $base
+  let ptat_level = $c_charge - $c_idle
+  let nout_level = c - $c_idle
+  echo vc $level c_ptat_ff $&ptat_level c_nout_ff $&nout_level
+  let sum = $sum_ptat + ptat_level
+  set sum_ptat = "$&sum"
+  let sum = $sum_nout + nout_level
+  set sum_nout = "$&sum"
+  let count = $levels + 1
+  set levels = "$&count"
 end
-let ptat_ff = mean(c_ptat)
-let nout_ff = mean(c_nout)
+let ptat_ff = $sum_ptat / $levels
+let nout_ff = $sum_nout / $levels
 let delta_ff = ptat_ff - nout_ff
 echo c_ptat_ff = $&ptat_ff
 echo c_nout_ff = $&nout_ff
