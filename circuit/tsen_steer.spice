@@ -28,6 +28,12 @@ xn2 nout ncas_local nsource vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 p
 * sink steering
 xnsv nout dis_gate_vc vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnsd nout dis_gate_dump ndump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nout pad
+* The ptat switch saturates low on the ramp at slow_cold and hides ptat there, so the C_ptat
+* seen at vc grows from slow_cold to fast_hot. A gate on nout grows the same way as the
+* threshold falls, and tracks that better than a junction or a fixed capacitor of equal size.
+* Source and drain sit on vss, so only the gate touches nout, and it leaks well under 1 fA.
+xnpad vss nout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * dump level near the top of the ramp
 xpnd ndump ndump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -188,90 +188,64 @@ set Nk sky130_fd_pr__nfet_01v8
 set yrail 2.0
 set ny0 2.6
 set nyb [expr {$ny0 + 0.8}]
-set ntop [expr {$nyb + 80}]
+set ntop [expr {$nyb + 40}]
 set ny1 [expr {$ntop + 0.5 + 0.8}]
 set chBnets {
-    vdd psource vcopy_drain pcas pbias pout nout pdump ndump vss
-    {sink_gate chg} {ncas_local chg_n} {sink_diode chg_p} {nsource dis}
+    vdd pbias nout pdump ndump vss
+    ncas_local {vcopy chg} {sink_diode chg_p} {nsource dis} chg_n
     dis_n chg_gate_vc chg_gate_dump dis_p dis_gate_vc dis_gate_dump rst rst_n rst_gate
 }
 set chBtop [expr {$ny1 + 0.6 + 1.2 + [llength $chBnets] * 0.8 + 0.6}]
 channel B $chBtop $chBnets
-set py0 [expr {$chBtop + 1.2}]
-set pyb [expr {$py0 + 0.8}]
-set py1 [expr {$pyb + 80 + 0.5 + 0.8}]
-set chTtop [expr {$py1 + 0.6 + 1.2 + 3 * 0.8 + 0.6}]
-channel T $chTtop {pbias pvbe ncas}
-set yvdd [expr {$chTtop + 1.4}]
+set yvdd [expr {$chBtop + 1.4}]
 
 # switch row: its top lines up with the long rows, its channel sits below it
 set syb [expr {$ntop - 4}]
 set sy0 [expr {$syb - 0.8}]
 set sy1 $ny1
 channel S [expr {$sy0 - 0.6 - 1.2}] {
-    vc {pout nout} {pdump ndump} vdd vss
+    vc {ptat nout} {pdump ndump} vdd vss
     chg_gate_vc chg_gate_dump dis_gate_vc dis_gate_dump rst_gate
     chg_n chg_p dis_n dis_p rst_n
 }
 
-# pmos row: ptat copy and vbe/r copy in the core mirror's pitch, abbaabba
-set x1 2.0
+# sink mirror abba between dummies, the cascode bias diode, the pdump level, and the sink
+# cascode with its pad nearest the nout switches
+set x2 2.0
 set xe [row [list \
-    [list pd0 $P 80 20 vdd vdd tie] \
-    [list xp1_0 $P 80 20 vdd psource pbias] [list xpv_0 $P 80 20 vdd vcopy_drain pvbe] \
-    [list xpv_1 $P 80 20 vcopy_drain vdd pvbe] [list xp1_1 $P 80 20 psource vdd pbias] \
-    [list xp1_2 $P 80 20 vdd psource pbias] [list xpv_2 $P 80 20 vdd vcopy_drain pvbe] \
-    [list xpv_3 $P 80 20 vcopy_drain vdd pvbe] [list xp1_3 $P 80 20 psource vdd pbias] \
-    [list pd1 $P 80 20 vdd vdd tie] \
-    ] [expr {$x1 + 1.0}] [expr {$pyb + 80}] 1.3 B T stub]
-set x1e [expr {$xe - 0.3}]
-set gapsP $gaps
-
-# bottom row: sink mirror with dummies, sink cascodes and dump level
-set x2 $x1
-set xe [row [list \
-    [list nd0 $Nk 80 20 vss vss tie] \
-    [list xnd $Nk 80 20 sink_diode vss sink_gate] [list xn1 $Nk 80 20 vss nsource sink_gate] \
-    [list nd1 $Nk 80 20 vss vss tie] \
-    [list xnci $Nk 10 1 sink_diode sink_gate ncas_local] [list xn2 $Nk 10 1 nsource nout ncas_local] \
-    [list xnpd $N 10 2 vss pdump pdump] [list xna $Nk 1 3 vss ncas_local ncas_local] \
+    [list nd0 $Nk 40 20 vss vss tie] \
+    [list xnd_0 $Nk 40 20 sink_diode vss vcopy] [list xn1_0 $Nk 40 20 vss nsource vcopy] \
+    [list xn1_1 $Nk 40 20 nsource vss vcopy] [list xnd_1 $Nk 40 20 vss sink_diode vcopy] \
+    [list nd1 $Nk 40 20 vss vss tie] \
+    [list xnci $Nk 10 1 sink_diode vcopy ncas_local] [list xna $Nk 1 3 vss ncas_local ncas_local] \
+    [list xnpd $N 10 2 vss pdump pdump] [list xnpad $Nk 0.5 1 vss vss nout] \
+    [list xn2 $Nk 10 1 nsource nout ncas_local] \
     ] [expr {$x2 + 1.0}] $ntop 1.3 B B rise]
 set x2e [expr {$xe - 0.3}]
 set gapsN $gaps
 
-# bottom row, own well: the cascode bias, the pmos cascodes and the ndump level, with
-# pout nearest the switches
-set x3 [expr {$x2e + 2.2}]
-set xe [row [list \
-    [list xpa $P 80 5 vdd ncas_local pbias] \
-    [list xpvc_0 $P 80 4 vcopy_drain sink_gate pcas] [list xpvc_1 $P 80 4 sink_gate vcopy_drain pcas] \
-    [list xp2 $P 80 4 psource pout pcas] [list xpnd $P 2 2 vdd ndump ndump] \
-    ] [expr {$x3 + 1.0}] $ntop 1.3 B B rise]
-set x3e [expr {$xe - 0.3}]
-set gapsC $gaps
-
 # switch row on a fixed pitch, so that every vc switch and its dump twin, and their
 # buffers, sit one slot apart with wiring of the same shape
 set pitch 2.2
-set xs [expr {$x3e + 2.2}]
+set xs [expr {$x2e + 2.2}]
 set slot0 [expr {$xs + 1.6}]
 proc slot {k} { global slot0 pitch; return [expr {$slot0 + $k * $pitch}] }
 set switches {
-    0 {xnr1 Nk 0.42 0.15 vss rst_n rst}
-    1 {xnr2 Nk 0.84 0.15 vss rst_gate rst_n}
-    2 {xnd1 Nk 0.42 0.15 vss dis_n dis}
-    3 {xnd2 Nk 0.42 0.15 vss dis_p dis_n}
-    4 {xnd3 Nk 0.42 0.15 vss dis_gate_vc dis_n}
-    5 {xnd4 Nk 0.42 0.15 vss dis_gate_dump dis_p}
-    6 {xnc1 Nk 0.42 0.15 vss chg_n chg}
-    7 {xnc2 Nk 0.42 0.15 vss chg_p chg_n}
-    8 {xnc3 Nk 0.42 0.15 vss chg_gate_vc chg_p}
-    9 {xnc4 Nk 0.42 0.15 vss chg_gate_dump chg_n}
-    10 {xnrst Nk 4 1 vss vc rst_gate}
-    11 {xnsv Nk 0.42 0.5 vc nout dis_gate_vc}
-    12 {xnsd Nk 0.42 0.5 ndump nout dis_gate_dump}
-    15 {xpsv P 1 0.35 vc pout chg_gate_vc}
-    16 {xpsd P 1 0.35 pdump pout chg_gate_dump}
+    0 {xnsv Nk 0.42 0.5 vc nout dis_gate_vc}
+    1 {xnsd Nk 0.42 0.5 ndump nout dis_gate_dump}
+    2 {xnrst Nk 4 1 vss vc rst_gate}
+    3 {xnr1 Nk 0.42 0.15 vss rst_n rst}
+    4 {xnr2 Nk 0.84 0.15 vss rst_gate rst_n}
+    5 {xnd1 Nk 0.42 0.15 vss dis_n dis}
+    6 {xnd2 Nk 0.42 0.15 vss dis_p dis_n}
+    7 {xnd3 Nk 0.42 0.15 vss dis_gate_vc dis_n}
+    8 {xnd4 Nk 0.42 0.15 vss dis_gate_dump dis_p}
+    9 {xnc1 Nk 0.42 0.15 vss chg_n chg}
+    10 {xnc2 Nk 0.42 0.15 vss chg_p chg_n}
+    11 {xnc3 Nk 0.42 0.15 vss chg_gate_vc chg_p}
+    12 {xnc4 Nk 0.42 0.15 vss chg_gate_dump chg_n}
+    15 {xpsv P 1 0.35 vc ptat chg_gate_vc}
+    16 {xpsd P 1 0.35 pdump ptat chg_gate_dump}
     17 {xpc1 Pk 0.84 0.15 vdd chg_n chg}
     18 {xpc2 Pk 0.84 0.15 vdd chg_p chg_n}
     19 {xpc3 Pk 0.84 0.15 vdd chg_gate_vc chg_p}
@@ -291,10 +265,20 @@ set xsn [expr {[slot 12] + 1.0}]
 set xsp [expr {[slot 15] - 1.0}]
 set xse [expr {[slot 26] + 1.0}]
 
+# own well: the cascode bias as two fingers and the ndump level
+set x3 [expr {$xse + 3.2}]
+set xe [row [list \
+    [list xpa_0 $P 40 5 vdd ncas_local pbias] [list xpa_1 $P 40 5 ncas_local vdd pbias] \
+    [list xpnd $P 2 2 vdd ndump ndump] \
+    ] [expr {$x3 + 1.0}] $ntop 1.3 B B rise]
+set x3e [expr {$xe - 0.3}]
+set gapsC $gaps
+
 # outputs up to the gates they drive, each over its own driver
+# ptat stays in channel S, where its port is, so that its wire adds little to C during CHARGE.
 foreach {net k} {
-    rst_n 0 rst_gate 1 dis_n 2 dis_p 3 dis_gate_vc 4 dis_gate_dump 5
-    chg_n 6 chg_p 7 chg_gate_vc 8 chg_gate_dump 9 nout 11 ndump 12 pout 15 pdump 16
+    nout 0 ndump 1 rst_n 3 rst_gate 4 dis_n 5 dis_p 6 dis_gate_vc 7 dis_gate_dump 8
+    chg_n 9 chg_p 10 chg_gate_vc 11 chg_gate_dump 12 pdump 16
 } {
     link $net [slot $k] S B
 }
@@ -302,29 +286,26 @@ foreach {net k} {
 gates
 
 # wells and rings
-set xr $x1e
-rect nwell [expr {$x1 - 0.9}] [expr {$py0 - 0.9}] [expr {$xr + 0.9}] [expr {$py1 + 0.9}]
-ring n $x1 $py0 $xr $py1 {w e}
 ring p $x2 $ny0 $x2e $ny1 {w e}
 rect nwell [expr {$x3 - 0.9}] [expr {$ny0 - 0.9}] [expr {$x3e + 0.9}] [expr {$ny1 + 0.9}]
 ring n $x3 $ny0 $x3e $ny1 {w}
 ring p $xs $sy0 $xsn $sy1 {w}
 rect nwell [expr {$xsp - 0.9}] [expr {$sy0 - 0.9}] [expr {$xse + 0.9}] [expr {$sy1 + 0.9}]
 ring n $xsp $sy0 $xse $sy1 {w}
-foreach x $gapsP { strip n $x $py0 $py1 }
 foreach x $gapsN { strip p $x $ny0 $ny1 }
 foreach x $gapsC { strip n $x $ny0 $ny1 }
 
-# supplies: vss rail below, vdd rail on top, each down the left edge to its track
-set xw [expr {$x1 - 0.3}]
-set xmax [expr {$xr + 0.9}]
+# supplies: vss rail below, vdd rail on top, each down an edge to its track
+set xw [expr {$x2 - 0.3}]
+set xv [expr {$x3e + 1.2}]
+set xmax [expr {$xv + 0.9}]
 hline metal2 [expr {$yrail / 2.0 + 0.2}] 0 $xmax $yrail
 vline metal1 $xw 0.5 [track B vss] 0.37
 via1 $xw 1.2
 via1 $xw [track B vss]
 tap B vss $xw
 hline metal2 [expr {$yvdd + 1.0}] 0 $xmax 2.0
-foreach x [list $xw [expr {$xr + 0.3}]] {
+foreach x [list $xw $xv] {
     vline metal1 $x [track B vdd] [expr {$yvdd + 1.0}] 0.37
     via1 $x [track B vdd]
     via1 $x [expr {$yvdd + 1.0}]
@@ -338,13 +319,6 @@ via1 $x [track S vss]
 tap S vss $x
 stub S vdd [expr {$xsp - 0.3}] $sy0 0.37
 stub B vdd [expr {$xsp - 0.3}] $sy1 0.37
-
-# pbias across the pmos row to its gates
-link pbias [expr {[dict get $placed xpa x] + 1.0}] B T
-
-# ncas is not used inside the block
-tap T ncas [expr {$x1 + 2.0}]
-tap T ncas [expr {$x1 + 4.0}]
 
 # met2 tracks; nets that share a track must not meet
 set spans [dict create]
@@ -402,14 +376,13 @@ proc pin {name layer x y n} {
 proc first {ch net} { global taps; return [tcl::mathfunc::min {*}[dict get $taps "$ch $net"]] }
 pin vdd metal2 [expr {$xmax / 2.0}] [expr {$yvdd + 1.0}] 1
 pin vss metal2 [expr {$xmax / 2.0}] [expr {$yrail / 2.0 + 0.2}] 2
-pin pbias metal2 [first T pbias] [track T pbias] 3
-pin pcas metal2 [first B pcas] [track B pcas] 4
-pin ncas metal2 [first T ncas] [track T ncas] 5
-pin pvbe metal2 [first T pvbe] [track T pvbe] 6
-pin chg metal2 [first B chg] [track B chg] 7
-pin dis metal2 [first B dis] [track B dis] 8
-pin rst metal2 [first B rst] [track B rst] 9
-pin vc metal2 [first S vc] [track S vc] 10
+pin pbias metal2 [first B pbias] [track B pbias] 3
+pin ptat metal2 [first S ptat] [track S ptat] 4
+pin vcopy metal2 [first B vcopy] [track B vcopy] 5
+pin chg metal2 [first B chg] [track B chg] 6
+pin dis metal2 [first B dis] [track B dis] 7
+pin rst metal2 [first B rst] [track B rst] 8
+pin vc metal2 [first S vc] [track S vc] 9
 
 # finger centres, for the centroid distances and the gradient bench
 set handle [open tsen_steer.fingers w]
