@@ -57,14 +57,14 @@ Every analog block is drawn in Magic from the kit's device generators. From the 
      - 83.23 x 174.99
      - 14,565
    * - tsen_steer
-     - 222.40 x 196.80
-     - 43,768
+     - 237.02 x 66.30
+     - 15,714
    * - tsen_comp
      - 54.82 x 176.30
      - 9,665
    * - tsen_cap
-     - 231.86 x 236.40
-     - 54,812
+     - 165.86 x 170.70
+     - 28,312
    * - analog blocks
      -
      - 194,089

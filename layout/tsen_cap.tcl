@@ -14,30 +14,20 @@ set pitchx 33.0
 set pitchy 34.0
 set cx -0.73
 
-# 5 x 5 units inside a ring of dummies
+# 5 x 5 units
 set units 0
-set dummies 0
-for {set j 0} {$j < 7} {incr j} {
-    for {set i 0} {$i < 7} {incr i} {
-        set x [expr {$i * $pitchx}]
-        set y [expr {$j * $pitchy}]
-        if {$i > 0 && $i < 6 && $j > 0 && $j < 6} {
-            place xc$units $unit $x $y
-            incr units
-        } else {
-            place xd$dummies $unit $x $y
-            incr dummies
-            # dummy top plate onto its own bottom plate strip
-            hline metal4 $y [expr {$x + $cx}] [expr {$x + 15.7}] 1.0
-        }
+for {set j 0} {$j < 5} {incr j} {
+    for {set i 0} {$i < 5} {incr i} {
+        place xc$units $unit [expr {$i * $pitchx}] [expr {$j * $pitchy}]
+        incr units
     }
 }
 
 # bottom plates in one met3 sheet, and a substrate tap under its lower edge
 set xl -15.93
-set xr [expr {6 * $pitchx + 15.93}]
+set xr [expr {4 * $pitchx + 15.93}]
 set yb -17.2
-set yt [expr {6 * $pitchy + 15.2}]
+set yt [expr {4 * $pitchy + 15.2}]
 rect metal3 $xl $yb $xr $yt
 
 set ytap -16.6
@@ -51,14 +41,13 @@ for {set x [expr {$xl + 3.0}]} {$x < $xr - 2.0} {set x [expr {$x + 10.0}]} {
     via2 $x $ytap
 }
 
-# top plates: a strap down each column and one along the gap above the core
-set ygap [expr {5.5 * $pitchy}]
-for {set i 1} {$i < 6} {incr i} {
-    set x [expr {$i * $pitchx + $cx}]
-    vline metal4 $x [expr {$pitchy}] $ygap 0.9
+# top plates: a strap down each column, joined in the gap above the top row
+set ygap [expr {4.5 * $pitchy}]
+for {set i 0} {$i < 5} {incr i} {
+    vline metal4 [expr {$i * $pitchx + $cx}] 0 $ygap 0.9
 }
 set xout [expr {$xr + 2.0}]
-hline metal4 $ygap [expr {$pitchx + $cx - 0.45}] $xout 1.0
+hline metal4 $ygap [expr {$cx - 0.45}] $xout 1.0
 
 # ports
 proc pin {name layer x y n} {

@@ -30,9 +30,9 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 | tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 for the 1:8 pair and two more under the cascode biases, R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up | `layout/tsen_core.tcl` | 230.00 x 202.50 | 46,575 |
 | tsen_vamp | `circuit/tsen_vamp.spice` | folded-cascode amplifier with a pfet_01v8_lvt input pair, sink bias, P_vbe (four fingers W 80 L 20) and its cascode onto rtop, pvbe start-up | `layout/tsen_vamp.tcl` | 128.00 x 193.00 | 24,704 |
 | tsen_r2 | `circuit/tsen_r2.spice` (typed out by `circuit/tsen_r2.tcl`) | R2 string of 227 unit segments from rtop to vss with 32 taps, trim inverters, 5-level tap mux onto fb | `layout/tsen_r2.tcl` | 83.23 x 174.99 | 14,565 |
-| tsen_steer | `circuit/tsen_steer.spice` | cascoded PTAT source and VBE/R sink, steering switches with dump nodes, reset switch, control buffers | `layout/tsen_steer.tcl` | 222.40 x 196.80 | 43,768 |
+| tsen_steer | `circuit/tsen_steer.spice` | cascoded VBE/R sink mirror, steering switches with dump nodes, nout pad, reset switch, control buffers | `layout/tsen_steer.tcl` | 237.02 x 66.30 | 15,714 |
 | tsen_comp | `circuit/tsen_comp.spice` | two-stage open-loop comparator with PMOS input and its own vref of 0.35 to 0.45 V | `layout/tsen_comp.tcl` | 54.82 x 176.30 | 9,665 |
-| tsen_cap | `circuit/tsen_cap.spice` (typed out by `circuit/tsen_cap.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um inside a ring of 24 dummy units | `layout/tsen_cap.tcl` | 231.86 x 236.40 | 54,812 |
+| tsen_cap | `circuit/tsen_cap.spice` (typed out by `circuit/tsen_cap.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um | `layout/tsen_cap.tcl` | 165.86 x 170.70 | 28,312 |
 | analog blocks | | | | | 194,089 |
 | tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, count register, runs of 1, 4, 16 or 64 conversions with their 15-bit sum, the mean and the alert (99 flops, 451 sky130_fd_sc_hd cells) | stock OpenROAD flow | | |
 
@@ -222,9 +222,9 @@ Every analog block is drawn by a Magic script of its own in `layout/`, which pla
 - tsen_core. The top row holds the PMOS mirror as dummy, ABBAABBA, dummy with the pcas replica beside it. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes (dummy, ABBA, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies.
 - tsen_vamp. P_vbe and its cascodes share one W 80 row (0, 1, c0, c1, 2, 3), so each pair of P_vbe fingers sits beside its cascode. The input pair is drawn ABBA in W 5 fingers in a well of its own on cs, with a dummy of W 5 L 16 tied to cs at each end.
 - tsen_r2. The 196 segments below tap 0 lie in five rows of 39 in R1's direction and pitch (1.89 um), joined at alternate ends, with a vss dummy at each end of every row and no metal over the bodies. The 31 segments of the taps lie in one row, each joined to the next by the same met1 wire, and each tap rises to the mux by the same via stack and met3 riser, so every tap is wired alike. The mux has one row for each level, with its trim inverters at the left.
-- tsen_steer. The PTAT copy and the VBE/R copy are interleaved ABBAABBA in the core mirror's finger pitch and orientation, with a dummy at each end. The switches and their buffers sit on a fixed pitch, each vc switch one slot from its dump twin and each buffer one slot from its twin's, so the twins have the same orientation and gate lines of the same shape.
+- tsen_steer. The sink mirror's diode and sink, two fingers of W 40 L 20 each, are interleaved ABBA with a dummy at each end, so their centroids coincide. The sink cascode and the nout pad sit at the end of the row nearest the nout switches, which keeps nout short, and ptat stays in the channel under the switches. The switches and their buffers sit on a fixed pitch, each vc switch one slot from its dump twin and each buffer one slot from its twin's, so the twins have the same orientation and gate lines of the same shape.
 - tsen_comp. The input pair is drawn ABBA in W 5 fingers with dummies, and the five fingers of the vref diode lie side by side with a dummy at each end. vref's tracks and joins keep away from stage2 and the local bias lines (the failures list). The two resistors of L 107 are drawn as two segments each.
-- tsen_cap. The 25 units lie in a 5 x 5 array inside a ring of 24 dummy units whose plates are both on vss. The top plates are joined in met4 to vc, the bottom plates lie in one met3 sheet on vss, and no other net is drawn over the array.
+- tsen_cap. The 25 units lie in a 5 x 5 array with no ring of dummy units, since C cancels from N. The top plates are joined in met4 to vc, the bottom plates lie in one met3 sheet on vss, and no other net is drawn over the array.
 
 The two halves of a matched pair in the core are wired alike but not to the same length: the mirror's drain nets carry 124.5 fF (pa) and 107.9 fF (pb) of wiring, and the pair's 42.1 fF (na) and 34.4 fF (nb), in the extraction of the CI run of commit de2136d, which the core's layout has not changed since. A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
 
