@@ -218,7 +218,7 @@ set xe [row [list \
     [list xn1_1 $Nk 40 20 nsource vss vcopy] [list xnd_1 $Nk 40 20 vss sink_diode vcopy] \
     [list nd1 $Nk 40 20 vss vss tie] \
     [list xnci $Nk 10 1 sink_diode vcopy ncas_local] [list xna $Nk 1 3 vss ncas_local ncas_local] \
-    [list xnpd $N 10 2 vss pdump pdump] [list xnpad $Nk 0.5 1 vss vss nout] \
+    [list xnpd $N 10 2 vss pdump pdump] [list xnpad $Nk 1.5 1 vss vss nout] \
     [list xn2 $Nk 10 1 nsource nout ncas_local] \
     ] [expr {$x2 + 1.0}] $ntop 1.3 B B rise]
 set x2e [expr {$xe - 0.3}]
