@@ -35,6 +35,15 @@ xmvcp_3 vcopy_drain pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 a
 xmvcpc_0 vcopy pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmvcpc_1 vcopy pcas vcopy_drain vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
+* dominant pole
+* 7.3 pf on pvbe at tt, beside the 30 pf of gate, lowers the crossover away from the mirror
+* pole at x1 (two load gates of w 10 l 10 on a few tens of na). The bottom plates sit on
+* vdd, so that pvbe sees no plate-to-substrate capacitance and follows vdd.
+xcpvbe_0 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpvbe_1 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpvbe_2 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpvbe_3 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * pvbe start-up
 * while the output current is below a third of the core current, pvbe is pulled down at
 * about 1.7 ua (tt, 27 c, pvbe held at 1.7 v). The amplifier alone slews pvbe from vdd at

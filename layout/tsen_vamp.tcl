@@ -15,7 +15,7 @@ set Nk sky130_fd_pr__nfet_01v8
 set D {nbias vss f1 f2 vbe_detect vbe_kick_source vbe_kick x1 pvbe}
 set C {cs f1 f2 nbias ncas vbe_kick vbe_detect}
 set B {vdd {rp vbe_sense} cs nbias x1 pvbe vbe_detect vbe_kick fb ve1}
-set A {vdd vbe_drain rtop pbias pcas x1 pvbe vbe_detect}
+set A {vdd vbe_drain vcopy_drain rtop vcopy pbias pcas x1 pvbe vbe_detect}
 set T {pvbe pcas}
 proc height {nets} { return [expr {0.6 + 1.2 + [llength $nets] * 0.8 + 0.6}] }
 
@@ -44,12 +44,19 @@ set chTtop [expr {$r1y1 + [height $T]}]
 channel T $chTtop $T
 set yvdd [expr {$chTtop + 1.4}]
 
-# output device beside its cascodes
+# p_vbe (a) and its copy (b) abbaabba, each cascode between fingers of its own device,
+# dummies at both ends
 set x0 2.0
 set x1e [row [list \
-    [list xmvbe_0 $P 80 20 vdd vbe_drain pvbe] [list xmvbe_1 $P 80 20 vbe_drain vdd pvbe] \
+    [list dvbe_0 $P 80 20 vdd vdd tie] \
+    [list xmvbe_0 $P 80 20 vdd vbe_drain pvbe] [list xmvcp_0 $P 80 20 vcopy_drain vdd pvbe] \
+    [list xmvcpc_0 $P 80 4 vcopy_drain vcopy pcas] [list xmvcp_1 $P 80 20 vdd vcopy_drain pvbe] \
+    [list xmvbe_1 $P 80 20 vbe_drain vdd pvbe] \
     [list xmvbec_0 $P 80 4 vbe_drain rtop pcas] [list xmvbec_1 $P 80 4 rtop vbe_drain pcas] \
-    [list xmvbe_2 $P 80 20 vdd vbe_drain pvbe] [list xmvbe_3 $P 80 20 vbe_drain vdd pvbe] \
+    [list xmvbe_2 $P 80 20 vdd vbe_drain pvbe] \
+    [list xmvcp_2 $P 80 20 vcopy_drain vdd pvbe] [list xmvcpc_1 $P 80 4 vcopy vcopy_drain pcas] \
+    [list xmvcp_3 $P 80 20 vdd vcopy_drain pvbe] [list xmvbe_3 $P 80 20 vbe_drain vdd pvbe] \
+    [list dvbe_1 $P 80 20 vdd vdd tie] \
     ] [expr {$x0 + 1.0}] $r1yb 1.3 A T]
 set gaps1 $gaps
 
@@ -80,11 +87,13 @@ set x4e [row [list \
     [list xmfc1 $N 2 4 f1 x1 ncas] [list xmfc2 $N 2 4 pvbe f2 ncas] \
     [list xmvr $Nk 10 20 vss vbe_detect nbias] \
     [list xmvkg_0 $Nk 10 0.5 vss vbe_kick_source nbias] [list xmvkg_1 $Nk 10 0.5 vbe_kick_source vss nbias] \
-    [list xmvk $Nk 0.42 8 vbe_kick_source pvbe vbe_kick] [list xmvi1n $Nk 0.42 1 vss vbe_kick vbe_detect] \
+    [list xmvi1n $Nk 0.42 1 vss vbe_kick vbe_detect] [list xmvk $Nk 0.42 8 vbe_kick_source pvbe vbe_kick] \
     ] [expr {$x0 + 1.0}] $r4yb 1.3 D C]
 set gaps4 $gaps
 
 # joins between channels in met3, each just right of the rows it passes
+# A join also clears the row below its lower channel, whose gate stubs rise into that
+# channel, so that a shorter input pair can't put a join over a short gate.
 set order {T A B C D}
 set edges [list $x1e $x2e $x3e $x4e]
 set columns {}
@@ -94,7 +103,7 @@ foreach {net ch0 ch1} {
     vbe_detect C D  nbias C D  f1 C D  f2 C D  vbe_kick C D
 } {
     set xj 0
-    foreach edge [lrange $edges [lsearch $order $ch0] [expr {[lsearch $order $ch1] - 1}]] {
+    foreach edge [lrange $edges [lsearch $order $ch0] [lsearch $order $ch1]] {
         set xj [expr {max($xj, $edge + 2.0)}]
     }
     set y0 [track $ch1 $net]
@@ -153,6 +162,40 @@ foreach x [list $xw [expr {$x3e + 0.3}]] {
     stub C cs $x $r3y0 0.37
 }
 
+# pvbe capacitor right of the lower rows, 2 x 2 units, bottom plates in one met3 sheet on vdd
+# Unit about its own origin: mim from -15.73 to 14.27 in x and +-15 in y, bottom plate met3
+# to +-15.93 and +-15.2, top plate contact a 0.9 um met4 stripe at x -0.73.
+set unit [devdef sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1 ccov 3]
+set pitch 33.0
+set lower [lmap c $columns { if {[lindex $c 2] < [track A vdd] - 0.1} { lindex $c 0 } else continue }]
+set xcl [expr {max([tcl::mathfunc::max {*}$lower], $x2e, $x3e, $x4e) + 2.0}]
+set xcr [expr {$xcl + $pitch + 2 * 15.93}]
+set ycs [expr {[lindex [lsort -real [dict values [dict get $tracks A]]] 0] - 4.0}]
+set yc [expr {$ycs - 15.2}]
+set ycb [expr {$yc - 34.0 - 15.2}]
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {$xcl + 15.93 + ($i % 2) * $pitch}]
+    place xcpvbe_$i $unit $x [expr {$yc - ($i / 2) * 34.0}]
+}
+for {set i 0} {$i < 2} {incr i} {
+    vline metal4 [expr {$xcl + 15.93 + $i * $pitch - 0.73}] [expr {$yc - 34.0}] [expr {$ycs + 1.5}] 0.9
+}
+rect metal3 $xcl $ycb $xcr $ycs
+
+# sheet up to the vdd track, top plates across and up to the pvbe track
+set xv [expr {$xcr - 1.0}]
+vline metal3 $xv $ycs [track A vdd] 0.4
+via2 $xv [track A vdd]
+tap A vdd $xv
+set xp [expr {$xcl - 1.0}]
+hline metal4 [expr {$ycs + 1.5}] [expr {$xp - 0.2}] [expr {$xcl + 15.93 + $pitch - 0.28}] 0.9
+square metal4 $xp [expr {$ycs + 1.5}] 0.2
+square via3 $xp [expr {$ycs + 1.5}] 0.16
+square metal3 $xp [expr {$ycs + 1.5}] 0.2
+vline metal3 $xp [expr {$ycs + 1.5}] [track A pvbe] 0.4
+via2 $xp [track A pvbe]
+tap A pvbe $xp
+
 # met2 tracks, with no two nets meeting on a shared one
 set spans [dict create]
 dict for {key xs} $taps {
@@ -197,7 +240,12 @@ trackpin pcas A 5
 trackpin ncas C 6
 trackpin fb B 7
 trackpin rtop A 8
-trackpin pvbe A 9
+trackpin vcopy A 9
+
+# pvbe named but not a port, for the benches' probes and nodesets
+set x [lindex [lsort -real [dict get $taps "A pvbe"]] 0]
+box [um [expr {$x - 0.1}]] [um [expr {[track A pvbe] - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {[track A pvbe] + 0.1}]]
+label pvbe c metal2
 
 # finger centres, for the centroid distances and the gradient bench
 set handle [open tsen_vamp.fingers w]
