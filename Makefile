@@ -35,7 +35,7 @@ SHARES := build/shares/spec/shares/tt_temp
 shares: setup layout
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/tsen.toml shares --corner tt --at temp=-20,27,110 --out build/shares | tee build/shares.log
-	tclsh doc/mismatch.tcl $(SHARES)_27/shares.txt build/shares.log $(SHARES)_-20/shares.txt $(SHARES)_110/shares.txt > build/mismatch.rst
+	tclsh doc/mismatch.tcl $(SHARES)_27.0/shares.txt build/shares.log $(SHARES)_-20.0/shares.txt $(SHARES)_110.0/shares.txt > build/mismatch.rst
 	mv build/mismatch.rst doc/mismatch.rst
 
 # each block's shortest bench at the crossed corners, typed into doc/crossings.rst

@@ -45,18 +45,20 @@ xcpvbe_2 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpvbe_3 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * pvbe start-up
-* while the output current is below a third of the core current, pvbe is pulled down at
-* about 1.7 ua (tt, 27 c, pvbe held at 1.7 v). The amplifier alone slews pvbe from vdd at
-* about 4 mv/us. The kick's source hangs on nbias, so it waits for the core: fired on a slow
-* ramp before the core runs, it drove pvbe to vss, and the amplifier's tail current then
-* took hundreds of microseconds to lift the gates of p_vbe and its copy.
+* while the output current is below a third of the core current, the kick pulls pvbe down.
+* The amplifier alone slews pvbe from vdd at a few mv/us. The kick's source hangs on nbias,
+* so it waits for the core: fired on a slow ramp before the core runs, it drove pvbe to vss,
+* and the amplifier's tail current then took hundreds of microseconds to lift the gates of
+* p_vbe and its copy.
 xmvs vbe_sense pvbe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmvsc vbe_detect pcas vbe_sense vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmvr vbe_detect nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmvi1p vbe_kick vbe_detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmvi1n vbe_kick vbe_detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmvk pvbe vbe_kick vbe_kick_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* short, so that its current follows the core's and only this device limits the kick
-xmvkg vbe_kick_source nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmvk pvbe vbe_kick vbe_kick_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* short and wide, so that its current follows the core's. With the mim on pvbe, w 20 and an
+* xmvk of l 8 slewed pvbe at 33 mv/us at slow_cold, -20 c, and the branch was 1.5 % off 50 us
+* after a 10 us supply ramp; w 40 and l 4 slew it in under 10 us.
+xmvkg vbe_kick_source nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends tsen_vamp

@@ -187,3 +187,18 @@ The clean-clone run of ``.ci/run`` on commit 29fc062 took 3689 s, and a like run
 - The current bench runs the controller as about 5300 transistors. Run in ngspice by itself at tt on commit 59db32a it took 1176 s on a machine shared with other runs, and any looser step control moved its figures by 2 to 9 % (trapezoidal integration with trtol 2 or 7, Gear with trtol 7), so the step control stays. Its windows are now four clock periods of PRECHARGE, PREDISCHARGE and CHARGE, 14 of RESET and two of IDLE (four before), and the run ends at 4.8 us instead of 5.8 us. It read 29.01 uA in 13 minutes on a machine shared with other runs, against 28.73 uA before. The CHARGE window holds four counter steps instead of eight.
 
 The sensor's configuration now takes every core and the block configurations run at a lower priority, because the current bench, which the sensor's run starts after the rows listed before it in the locked limits, and the planted faults, which start after every row, make the longest path. The amplifier's input fault is now caught by function_typical through three conversions. Aimed at trimmed_error, it reran the model bench at the three corners one after another, about 6 minutes each, after every row had ended. A clean-clone run of ``.ci/run`` on commit 87ade38, on a machine shared with other runs on three cores, took 1720 s. With the front-end benches' operating points cut as the section Front-end sweeps under HSPICE compatibility gives, the run of commit 8647849 took 1363 s with nothing else running.
+
+Copies drawn in another block than their references
+----------------------------------------------------
+
+The PTAT copy and the VBE/R copy were drawn interleaved in tsen_steer, 100 to 200 um from the core diode and from P_vbe in the planned floorplan. A temperature step between the blocks therefore reached the count. The gradient bench (``benches/gradient.tcl``) emulates 0.1 K by the threshold shift that moves each finger's current at its own operating point as 0.1 K does, 0.214 mV for the PMOS fingers at 0.23 to 0.25 uA (3.3 %/K) and -0.074 mV for the sink fingers at 1.02 uA (1.6 %/K). With tsen_vamp's row 0.1 K warmer than tsen_core's and tsen_steer half way between, the front-end count at tt, 27 C moved by +0.727 code, and 0.1 K along the sink mirror, whose diode and sink were single fingers 21.9 um apart, moved it by -0.366 code (``signoff sim signoff/tsen.toml gradient --corner tt`` on the blocks of commit 89daf8d, every block extracted, 2026-12-26). The copies now sit in their references' rows, the PTAT copy in the core mirror's (ABCCBAABCCBA) and the VBE/R copy in P_vbe's (ABBAABBA), and the sink mirror is split into two fingers a side drawn ABBA, so every pair shares its centroid. The same steps then moved the count by -0.0003 and 0.0000 code.
+
+Drain nodes beside the capacitor
+--------------------------------
+
+During CHARGE the PTAT output's drain follows vc once its switch leaves saturation, and during DISCHARGE the sink's drain nout follows vc through its switch, so a conversion reads 256 (Iptat / Ivbe) (C + C_nout) / (C + C_ptat). The drains bench (``benches/drains.sp``) reads the capacitance that each state adds at vc over the idle state at five levels across the corner's own ramp. With the copies in tsen_steer, C_ptat - C_nout was 12.8 fF at tt, -6.5 fF at slow_cold and 28.6 fF at fast_hot (``signoff sim signoff/tsen.toml drains`` on the blocks of commit 89daf8d, every block extracted, 2026-12-26), against the project's limit of 20 fF. Along the ramp the two differ far more than their means. The PMOS switch saturates at the bottom of the ramp and hides ptat (8 fF at 0.48 V against 61 fF at 0.8 V at tt), while nout follows vc all the way, so junction sizes alone can't match the two nodes. The copy's cascode now sits at the core's east edge as one device whose two fingers share their drain, and a gate of W 1.5 L 1 pads nout. A gate grows from slow_cold to fast_hot as the threshold falls, as C_ptat does, where a junction or a fixed capacitor grows less.
+
+Start-up of the VBE/R branch with the capacitor on pvbe
+-------------------------------------------------------
+
+With 7.3 pF of MIM on pvbe for the loop's margin (next entry), the VBE/R branch was still 1.48 % off its operating point 50 us after a 10 us supply ramp at slow_cold, -20 C, against the locked limit of 1 % (``signoff sim signoff/tsen.toml startup``, every block extracted, 2026-12-26). The kick pulled pvbe from vdd at only 33 mV/us, limited by its source device on nbias (W 20 L 0.5), and took 20 us to reach the level where it lets go, so the amplifier was still settling at the end. Shortening the kick device from L 8 to L 4 alone changed nothing, and read 1.18 %. The source device is now W 40 as well, which pulls pvbe down in under 10 us, and the worst start-up reads 0.30 % (core, slow_cold, -20 C) and the worst dip 0.37 % in the same bench with every block extracted.

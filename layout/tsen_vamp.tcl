@@ -87,7 +87,8 @@ set x4e [row [list \
     [list xmfc1 $N 2 4 f1 x1 ncas] [list xmfc2 $N 2 4 pvbe f2 ncas] \
     [list xmvr $Nk 10 20 vss vbe_detect nbias] \
     [list xmvkg_0 $Nk 10 0.5 vss vbe_kick_source nbias] [list xmvkg_1 $Nk 10 0.5 vbe_kick_source vss nbias] \
-    [list xmvi1n $Nk 0.42 1 vss vbe_kick vbe_detect] [list xmvk $Nk 0.42 8 vbe_kick_source pvbe vbe_kick] \
+    [list xmvkg_2 $Nk 10 0.5 vss vbe_kick_source nbias] [list xmvkg_3 $Nk 10 0.5 vbe_kick_source vss nbias] \
+    [list xmvi1n $Nk 0.42 1 vss vbe_kick vbe_detect] [list xmvk $Nk 0.42 4 vbe_kick_source pvbe vbe_kick] \
     ] [expr {$x0 + 1.0}] $r4yb 1.3 D C]
 set gaps4 $gaps
 

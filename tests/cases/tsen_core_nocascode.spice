@@ -1,9 +1,10 @@
 * tsen_core with the pair and mirror cascodes removed, for the supply comparison
-.subckt tsen_core vdd vss ve1 pbias pcas ncas
+.subckt tsen_core vdd vss ve1 pbias pcas ncas ptat
 
 * pmos mirror, diode side uncascoded
 xmpa pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
 xmpb ng pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xmpc ptat pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=20 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * nmos pair with cascodes, wide-swing on the diode side
 xmna pbias ng rt vss sky130_fd_pr__nfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
