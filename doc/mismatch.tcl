@@ -29,42 +29,25 @@ proc device_codes {record_path} {
     return $codes
 }
 
-# A device's shift at -20, 27 and 110 C splits into a gain g (a share of N) and an offset o (an
-# apparent temperature), dN = g N + o dN/dT, fitted over the three. The one-point trim scales N
-# by its value at 27 C, which leaves (dN - dN27 N / N27) at the ends.
+# A device's shift of N at 27 C is what the one-point trim takes out, as a gain. The trim
+# scales N by its value there, which leaves (dN - dN27 N / N27) at the ends, the part that
+# acts as an offset of the reading.
 proc split_device {name records} {
-    set rows {}
     set shifts {}
     foreach temp {-20 27 110} {
         set record [dict get $records $temp]
         if {![dict exists $record $name]} {
             error "the record at $temp C holds no $name"
         }
-        set count [dict get $record base_count]
-        set degrees [dict get $record degrees]
-        set shift [dict get $record $name]
-        lappend rows [list $count [expr {1.0 / $degrees}] $shift]
-        dict set shifts $temp [list $count $degrees $shift]
+        dict set shifts $temp [list [dict get $record base_count] [dict get $record degrees] [dict get $record $name]]
     }
-    set saa 0.0; set sab 0.0; set sbb 0.0; set sar 0.0; set sbr 0.0
-    foreach row $rows {
-        lassign $row a b r
-        set saa [expr {$saa + $a * $a}]
-        set sab [expr {$sab + $a * $b}]
-        set sbb [expr {$sbb + $b * $b}]
-        set sar [expr {$sar + $a * $r}]
-        set sbr [expr {$sbr + $b * $r}]
-    }
-    set det [expr {$saa * $sbb - $sab * $sab}]
-    set gain [expr {($sar * $sbb - $sbr * $sab) / $det}]
-    set offset [expr {($saa * $sbr - $sab * $sar) / $det}]
     lassign [dict get $shifts 27] room_count - room_shift
-    set residues {}
+    set results [list [expr {$room_shift / $room_count}]]
     foreach temp {-20 110} {
         lassign [dict get $shifts $temp] count degrees shift
-        lappend residues [expr {($shift - $room_shift * $count / $room_count) * $degrees}]
+        lappend results [expr {($shift - $room_shift * $count / $room_count) * $degrees}]
     }
-    return [list $gain $offset {*}$residues]
+    return $results
 }
 
 proc page {record_path log_path {cold_path ""} {hot_path ""}} {
@@ -154,7 +137,7 @@ proc split_table {room_path cold_path hot_path devices} {
         lassign $device name group
         set values [split_device $name $records]
         if {![dict exists $groups $group]} {
-            dict set groups $group {0.0 0.0 0.0 0.0}
+            dict set groups $group {0.0 0.0 0.0}
         }
         set sums {}
         foreach sum [dict get $groups $group] value $values {
@@ -162,13 +145,13 @@ proc split_table {room_path cold_path hot_path devices} {
         }
         dict set groups $group $sums
     }
-    set text "The shares command was also run at -20 and 110 C. A device's shift at the three temperatures is split into a gain, a share of N that the one-point trim takes out, and an offset, a shift of the apparent temperature that it can't take out, by a least-squares fit of dN = g·N + o·dN/dT. The last two columns give what the trim at 27 C leaves of each group at the ends of the range, the one-sigma error after trim that the group adds (devices in squares). The resistors and the pnp saturation current scale N alone, so the trim takes them out whole.\n\n"
+    set text "The shares command was also run at -20 and 110 C. The one-point trim scales N so that the reading at 27 C is right, so it takes out each device's share at 27 C as a gain. What it leaves at the ends of the range acts as an offset of the reading, and it is given below as the one-sigma error after trim that each group adds (devices in squares). The resistors and the pnp saturation current scale N alone, so the trim takes them out whole.\n\n"
     append text ".. list-table:: Gain and offset at one sigma\n   :header-rows: 1\n\n"
-    append text [row {group "gain (%)" "offset (K)" "after trim at -20 C (C)" "after trim at 110 C (C)"}]
+    append text [row {group "gain at 27 C, taken out by the trim (% of N)" "left after trim at -20 C (C)" "left after trim at 110 C (C)"}]
     set totals {0.0 0.0}
     dict for {group sums} $groups {
-        lassign [lmap sum $sums {expr {sqrt($sum)}}] gain offset cold hot
-        append text [row [list $group [format %.3f [expr {100 * $gain}]] [format %.2f $offset] [format %.3f $cold] [format %.3f $hot]]]
+        lassign [lmap sum $sums {expr {sqrt($sum)}}] gain cold hot
+        append text [row [list $group [format %.3f [expr {100 * $gain}]] [format %.3f $cold] [format %.3f $hot]]]
         set totals [list [expr {[lindex $totals 0] + $cold * $cold}] [expr {[lindex $totals 1] + $hot * $hot}]]
     }
     lassign [lmap total $totals {expr {sqrt($total)}}] cold hot

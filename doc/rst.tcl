@@ -23,6 +23,9 @@ proc core_view {netlists} {
     if {[llength $netlists] == 0} {
         error "no run says which netlists it simulated"
     }
+    if {[lsort -unique $netlists] eq [list "Configured netlists"]} {
+        return "Every block was the netlist extracted from its layout."
+    }
     set schematic 0
     foreach words $netlists {
         if {[regexp {\mtsen_core\M} $words]} {
