@@ -21,13 +21,13 @@ The count depends on neither the absolute value of the resistors, nor the capaci
    * - block
      - function
    * - tsen_core
-     - Self-biased ΔVBE core. Q1 and eight Q8 (pnp_05v5_W3p40L3p40) in a common-centroid array, a cascoded nfet_01v8_lvt pair that holds the top of R1 at VBE1, a cascoded pfet_01v8_lvt mirror in weak inversion (W 320 L 20 a side), the cascode biases and a current-sensing start-up.
+     - Self-biased ΔVBE core. Q1 and eight Q8 (pnp_05v5_W3p40L3p40) in a common-centroid array, a cascoded nfet_01v8_lvt pair that holds the top of R1 at VBE1, a cascoded pfet_01v8_lvt mirror in weak inversion (W 320 L 20 a side) with the PTAT output copy interleaved in its row, the cascode biases and a current-sensing start-up.
    * - tsen_vamp
-     - Folded-cascode amplifier with a pfet_01v8_lvt input pair that forces VBE1 onto the selected tap of R2 through the cascoded output device P_vbe.
+     - Folded-cascode amplifier with a pfet_01v8_lvt input pair that forces VBE1 onto the selected tap of R2 through the cascoded output device P_vbe, and the VBE/R output copy interleaved with P_vbe.
    * - tsen_r2
      - The R2 string of 227 segments with 32 taps, and a 5-bit tap multiplexer with its trim inverters.
    * - tsen_steer
-     - Cascoded PTAT source and VBE/R sink, switches that steer each current either into vc or into a dump node, and the reset switch from vc to vss.
+     - Cascoded VBE/R sink mirror, switches that steer each output current either into vc or into a dump node, and the reset switch from vc to vss.
    * - tsen_cap
      - 25 cap_mim_m3_1 units of 30 x 30 um inside a ring of dummy units, 45 pF.
    * - tsen_comp
@@ -48,11 +48,11 @@ Every analog block is drawn in Magic from the kit's device generators. From the 
      - size (um)
      - area (um²)
    * - tsen_core
-     - 230.00 x 202.50
-     - 46,575
+     - 309.92 x 202.50
+     - 62,759
    * - tsen_vamp
-     - 128.00 x 193.00
-     - 24,704
+     - 248.52 x 194.60
+     - 48,362
    * - tsen_r2
      - 83.23 x 174.99
      - 14,565
@@ -67,7 +67,7 @@ Every analog block is drawn in Magic from the kit's device generators. From the 
      - 28,312
    * - analog blocks
      -
-     - 194,089
+     - 179,377
 
 The blocks are not yet placed in one top cell, so the total holds no wiring between them.
 

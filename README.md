@@ -13,12 +13,13 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 ```
   tsen_core  -- pbias, pcas, ncas ------------------------------+
   Q1 + 8 x Q8, R1, NMOS pair,  |                                |
-  PMOS mirror, start-up        | ve1                            |
-                               v                                v
-                    tsen_vamp: amplifier, P_vbe  <-- fb --  tsen_r2: R2 taps, tap mux <-- trim[4:0]
-                               | pvbe  \-- rtop -------------->^
-                               v
-                    tsen_steer: PTAT source, VBE/R sink, reset switch
+  PMOS mirror and PTAT copy,   | ve1                            |
+  start-up                     v                                v
+        |           tsen_vamp: amplifier, P_vbe  <-- fb --  tsen_r2: R2 taps, tap mux <-- trim[4:0]
+        |           and its copy   \-- rtop ------------------>^
+        | ptat                     | vcopy
+        v                          v
+                    tsen_steer: switches, VBE/R sink mirror, reset switch
                                | vc               ^ chg dis rst
                                v                  |
                     tsen_cap (45 pF)       tsen_ctrl --> count[8:0] result[14:0] done busy err alert
@@ -27,13 +28,13 @@ depends on neither R, C, nor the comparator's threshold and delay. R1 and R2 are
 
 | block | file | contents | drawn by | size (um) | area (um2) |
 | --- | --- | --- | --- | --- | --- |
-| tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 for the 1:8 pair and two more under the cascode biases, R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), cascode biases, current-sensing start-up | `layout/tsen_core.tcl` | 230.00 x 202.50 | 46,575 |
-| tsen_vamp | `circuit/tsen_vamp.spice` | folded-cascode amplifier with a pfet_01v8_lvt input pair, sink bias, P_vbe (four fingers W 80 L 20) and its cascode onto rtop, pvbe start-up | `layout/tsen_vamp.tcl` | 128.00 x 193.00 | 24,704 |
+| tsen_core | `circuit/tsen_core.spice` | nine pnp_05v5_W3p40L3p40 for the 1:8 pair and two more under the cascode biases, R1 of 19 unit segments, cascoded nfet_01v8_lvt pair, pfet_01v8_lvt mirror (W 320 L 20, both sides cascoded on pcas), the PTAT output copy (W 320 L 20) in the mirror's row with its cascode onto ptat, cascode biases, current-sensing start-up | `layout/tsen_core.tcl` | 309.92 x 202.50 | 62,759 |
+| tsen_vamp | `circuit/tsen_vamp.spice` | folded-cascode amplifier with a pfet_01v8_lvt input pair, sink bias, P_vbe (four fingers W 80 L 20) and its cascode onto rtop, the VBE/R output copy (four fingers W 80 L 20) in P_vbe's row with its cascode onto vcopy, 7.3 pF of MIM on pvbe, pvbe start-up | `layout/tsen_vamp.tcl` | 248.52 x 194.60 | 48,362 |
 | tsen_r2 | `circuit/tsen_r2.spice` (typed out by `circuit/tsen_r2.tcl`) | R2 string of 227 unit segments from rtop to vss with 32 taps, trim inverters, 5-level tap mux onto fb | `layout/tsen_r2.tcl` | 83.23 x 174.99 | 14,565 |
 | tsen_steer | `circuit/tsen_steer.spice` | cascoded VBE/R sink mirror, steering switches with dump nodes, nout pad, reset switch, control buffers | `layout/tsen_steer.tcl` | 237.02 x 66.30 | 15,714 |
 | tsen_comp | `circuit/tsen_comp.spice` | two-stage open-loop comparator with PMOS input and its own vref of 0.35 to 0.45 V | `layout/tsen_comp.tcl` | 54.82 x 176.30 | 9,665 |
 | tsen_cap | `circuit/tsen_cap.spice` (typed out by `circuit/tsen_cap.tcl`) | 25 cap_mim_m3_1 units of 30 x 30 um | `layout/tsen_cap.tcl` | 165.86 x 170.70 | 28,312 |
-| analog blocks | | | | | 194,089 |
+| analog blocks | | | | | 179,377 |
 | tsen_ctrl | `rtl/tsen_ctrl.sv` | synchroniser, sequencer, 9-bit counter, count register, runs of 1, 4, 16 or 64 conversions with their 15-bit sum, the mean and the alert (99 flops, 451 sky130_fd_sc_hd cells) | stock OpenROAD flow | | |
 
 The sizes are the cells' bounding boxes in the built GDS (`make layout-plot` prints them), and the areas are those recorded by the LVS of each block's configuration. The controller's flops and cells are those of its own synthesis (`make rtl`), before the flow adds buffers. The blocks are not yet placed in one top cell, so the total is the sum of the blocks and holds no wiring between them.
@@ -220,7 +221,7 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 Every analog block is drawn by a Magic script of its own in `layout/`, which places the kit's own device generators and paints the wiring, and `make layout` writes each block's GDS into `build/layout/`. `layout/paint.tcl` holds the painting and placing procedures that the new scripts share, and `layout/rows.tcl` the rows of fingers over met2 channels that tsen_vamp and tsen_comp share. The core's script, drawn first, and tsen_steer's keep their own copies of such procedures. The picture shows, from the left, tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_comp and tsen_cap at one scale, drawn from the built GDS by `layout/plot.py` through KLayout (`make layout-plot`). Every dummy has its gate, source and drain on its rail, tap strips sit between the fingers, and wiring runs in met2 channels between the rows with met1 drops and met3 links.
 
 - tsen_core. The top row holds the PMOS mirror and the PTAT copy as dummy, ABCCBAABCCBA, dummy, with A the diode side, B the other side and C the copy, so the three share one centroid. The middle row holds the NMOS pair and its cascodes, each as dummy, ABBA, dummy, and in a well of their own the PMOS cascodes with the two fingers of the pcas replica beside them (dummy, ABBA, replica, dummy), the ncas and sense copies, the sense cascode and the PMOS half of the kick. The copy's cascode ends that well at the east edge, which faces tsen_steer, as one device of two fingers that share their drain on ptat, between two dummies, and ptat's pin lies on met2 at that edge. The bottom row holds the 5 x 5 pnp array in its guard ring, with Q1 in the centre, the eight Q8 around it, the two bias pnp and 14 dummies, and beside it one array of 59 res_high_po_1p41 segments in one direction (a dummy, R1 of 19, RX of 38, a dummy) with no wiring over the bodies.
-- tsen_vamp. P_vbe and its cascodes share one W 80 row (0, 1, c0, c1, 2, 3), so each pair of P_vbe fingers sits beside its cascode. The input pair is drawn ABBA in W 5 fingers in a well of its own on cs, with a dummy of W 5 L 16 tied to cs at each end.
+- tsen_vamp. The output row holds P_vbe (A), its copy (B) and their cascodes as dummy, A B Bc B A Ac Ac A B Bc B A, dummy, so P_vbe and the copy interleave ABBAABBA about one centroid and each cascode finger sits between fingers of its own device. The four MIM units on pvbe lie beside the lower rows. The input pair is drawn ABBA in W 5 fingers in a well of its own on cs, with a dummy of W 5 L 16 tied to cs at each end.
 - tsen_r2. The 196 segments below tap 0 lie in five rows of 39 in R1's direction and pitch (1.89 um), joined at alternate ends, with a vss dummy at each end of every row and no metal over the bodies. The 31 segments of the taps lie in one row, each joined to the next by the same met1 wire, and each tap rises to the mux by the same via stack and met3 riser, so every tap is wired alike. The mux has one row for each level, with its trim inverters at the left.
 - tsen_steer. The sink mirror's diode and sink, two fingers of W 40 L 20 each, are interleaved ABBA with a dummy at each end, so their centroids coincide. The sink cascode and the nout pad sit at the end of the row nearest the nout switches, which keeps nout short, and ptat stays in the channel under the switches. The switches and their buffers sit on a fixed pitch, each vc switch one slot from its dump twin and each buffer one slot from its twin's, so the twins have the same orientation and gate lines of the same shape.
 - tsen_comp. The input pair is drawn ABBA in W 5 fingers with dummies, and the five fingers of the vref diode lie side by side with a dummy at each end. vref's tracks and joins keep away from stage2 and the local bias lines (the failures list). The two resistors of L 107 are drawn as two segments each.
