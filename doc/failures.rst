@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, the figure measured, the cause and the fix. Figures are from schematic simulations at the corner named, except in the entry on the drawn core's design rules.
+Each entry gives what failed, the figure measured, the cause and the fix. Each figure names its run and whether the blocks were schematics or extracted from their layouts, except in the first entries, which are schematic simulations at the corner named.
 
 Core without cascodes
 ---------------------
@@ -202,3 +202,8 @@ Start-up of the VBE/R branch with the capacitor on pvbe
 -------------------------------------------------------
 
 With 7.3 pF of MIM on pvbe for the loop's margin (next entry), the VBE/R branch was still 1.48 % off its operating point 50 us after a 10 us supply ramp at slow_cold, -20 C, against the locked limit of 1 % (``signoff sim signoff/tsen.toml startup``, every block extracted, 2026-12-26). The kick pulled pvbe from vdd at only 33 mV/us, limited by its source device on nbias (W 20 L 0.5), and took 20 us to reach the level where it lets go, so the amplifier was still settling at the end. Shortening the kick device from L 8 to L 4 alone changed nothing, and read 1.18 %. The source device is now W 40 as well, which pulls pvbe down in under 10 us, and the worst start-up reads 0.30 % (core, slow_cold, -20 C) and the worst dip 0.37 % in the same bench with every block extracted.
+
+Phase margin of the VBE/R loop on layout
+----------------------------------------
+
+Drawn, the VBE/R loop's margin fell from 65.9 deg on the schematic to 61.4 deg at slow_cold, -20 C with every block extracted, and to 63.6 deg in tsen_vamp's own configuration, where the other blocks are schematics. The margin is set by the mirror pole at x1, where the two load gates of W 10 L 10 run on about 43 nA (gm 0.85 uS into 0.44 pF, near 270 kHz at slow_cold, -20 C). The loop bench with each node's extracted capacitance taken out in turn gave back 0.73 deg at x1, 0.69 and 0.47 deg at the folded nodes f1 and f2, 0.57 deg at cs and 0.46 deg at rtop, against 0.16 deg at pvbe (copies of the bench's deck on the extracted tsen_vamp, code 0, 2026-12-26). Shortening the folding cascodes to L 1 gained only 0.5 deg, because they run in weak inversion, and it doubled the amplifier's input error at fast_hot, 110 C (314 to 595 uV). Four MIM units (7.3 pF) from pvbe to vdd now lower the dominant pole beside the 30 pF of gate, and the crossover at slow_cold, -20 C falls from about 60 to about 48 kHz. The loop reads 66.96 deg at slow_cold, -20 C with every block extracted (own row vbe_loop_margin, at least 65 deg) and at least 68.9 deg in tsen_vamp's own configuration. The larger capacitance slowed the branch's start-up, which the entry on the start-up of the VBE/R branch with the capacitor on pvbe mends.

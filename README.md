@@ -229,6 +229,37 @@ Every analog block is drawn by a Magic script of its own in `layout/`, which pla
 
 The matched devices of the core are wired alike but not to the same length: the mirror's drain nets carry 137.5 fF (pa), 130.9 fF (pb) and 115.1 fF (pc) of wiring, and the pair's 42.1 fF (na) and 34.4 fF (nb), in the extraction of `signoff run signoff/tsen_core.toml` on commit bb77b85 (2026-12-26). ptat carries 11.2 fF of wiring in the same extraction. A capacitance carries no current at the operating point, so the difference moves no count and acts only while the core starts, which core_startup covers on the extracted core.
 
+### Copies beside their references
+
+Every matched pair now lies in one block and one row. The PTAT output copy sits in the core mirror's row, interleaved ABCCBAABCCBA with the diode side (A) and the other side (B), and its cascode ends the core at the east edge, which will face tsen_steer. The VBE/R output copy sits in P_vbe's row, interleaved ABBAABBA. tsen_steer keeps the sink mirror, now two fingers a side drawn ABBA, with the switches, the dump nodes, the reset switch, the buffers and xpa, the sink cascodes' bias on pbias. `tclsh doc/centroids.tcl` prints the distance between the centroids of each pair's fingers from the finger centres that the layout scripts write beside the GDS.
+
+| pair | before (commit 89daf8d) | now |
+| --- | --- | --- |
+| core diode (xmpa) and PTAT copy | in tsen_core and tsen_steer | 0.00 um |
+| P_vbe (xmvbe) and VBE/R copy | in tsen_vamp and tsen_steer | 0.00 um |
+| sink diode (xnd) and sink (xn1) | 21.88 um, one finger each | 0.00 um |
+| core mirror sides, NMOS pair, amplifier input pair | 0.00 um | 0.00 um |
+
+The gradient bench (`benches/gradient.tcl`, outside the rows) shows what a temperature step does to the front-end count at tt, 27 C. ngspice's BSIM4 takes no temperature of its own for a device, so the bench emulates 0.1 K by the threshold shift that moves each finger's current at its own operating point as 0.1 K does, found on a lone finger at that point, and adds it to the kit's own delvto of the finger. It came to 0.214 mV for the PMOS fingers at 0.23 to 0.25 uA (3.3 %/K) and -0.074 mV for the sink fingers at 1.02 uA (1.6 %/K).
+
+| step of 0.1 K | before (blocks of commit 89daf8d) | now (commit 35a6f42) |
+| --- | --- | --- |
+| tsen_vamp's PMOS row against tsen_core's, tsen_steer half way | +0.727 code | -0.0003 code |
+| along the sink mirror, from one end of its fingers to the other | -0.366 code | 0.0000 code |
+
+Both are `signoff sim signoff/tsen.toml gradient --corner tt` with every block extracted (2026-12-26), the first in a worktree of commit 89daf8d with the bench added and its row list naming the copies in tsen_steer.
+
+During CHARGE the PTAT output's drain ptat follows vc once its switch leaves saturation, and during DISCHARGE the sink's drain nout follows vc, so a conversion reads 256 (Iptat / Ivbe) (C + C_nout) / (C + C_ptat). The drains bench (`benches/drains.sp`, own row drain_capacitance, within 20 fF) reads the capacitance that each state adds at vc over the idle state, by AC at five levels across the corner's own ramp, and prints their means. The model bench runs the same deck at its corner and gives the model both capacitances.
+
+| C_ptat - C_nout | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| before (blocks of commit 89daf8d) | +12.8 fF | -6.5 fF | +28.6 fF |
+| now (CI_RUN) | CI_DRAINS |
+
+The PMOS switch saturates at the bottom of the ramp and hides ptat there, while nout follows vc all the way, so the two nodes differ by up to 35 fF at single levels and only their means match. The copy's cascode is one device whose two fingers share their drain on ptat, and nout carries a gate pad of W 1.5 L 1, whose capacitance grows from slow_cold to fast_hot as C_ptat does.
+
+The ramp top, from vref to where 256 cycles of Iptat bring vc (the same bench), is RAMP_TOPS, against the architecture's budget of 0.33 V at slow_cold and about 0.8 V at fast_hot, 110 C.
+
 ## Datasheet
 
 Pins, the conversion sequence and its timing, the fixed cubic, the trim procedure and the characteristics over the corners are in the datasheet (tsen on-die thermal sensor).
