@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, a reading of the first circuit added cases 12 to 16, and the review of the plan beyond the specification (every block drawn) added cases 17 to 19, and its modes cases 20 and 21. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, a reading of the first circuit added cases 12 to 16, and the review of the plan beyond the specification (every block drawn) added cases 17 to 19, and its modes cases 20 and 21. The review of the copies beside their references added cases 22 to 25, which are its cases 17, 20, 21 and 22. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - major
      - None needed in the circuit. The host asserts rst_n after a dip, because the controller's flops may hold any state.
      - ``dip`` at every corner, -20 and 110 C, dips to 0 V and 1.0 V (own row dip_restart, at most 1 %).
+   * - 22
+     - The macro's supply ring would carry the integrator's grid current between the halves of split mirrors (the core diode and the PTAT copy, P_vbe and its copy). In weak inversion 1 mV between their sources moves N by 2.3 to 3 %, and 0.1 K between the blocks moved it by 0.73 code.
+     - major
+     - Each copy moved into its reference's row (the PTAT copy ABCCBAABCCBA in the core mirror, the VBE/R copy ABBAABBA with P_vbe), so no matched pair spans two blocks. The supply's star point and the hand bounds of what still joins blocks come with the macro.
+     - ``gradient`` at tt, 27 C, before and after the move: +0.727 and -0.0003 code for 0.1 K between tsen_vamp's and tsen_core's PMOS rows. ``doc/centroids.tcl`` prints 0.00 um between every pair's centroids. The star point, the bounds and the macro's LVS wait for the macro.
+   * - 23
+     - The sink cascodes' gate ncas_local comes from xpa on pbias. A tsen_steer without pbias would cut both cascodes off, and every conversion would end in err after 64 cycles of PREDISCHARGE.
+     - blocking
+     - pbias still reaches tsen_steer for xpa, a bias with no matching role.
+     - Every conversion row (function_typical, function_corners, conversion_cycles) and tsen_steer's configuration (supply_shift, edge_charge).
+   * - 24
+     - The drain nodes add to C: ptat follows vc during CHARGE and nout during DISCHARGE, so N = 256 (Iptat / Ivbe) (C + C_nout) / (C + C_ptat), which the front-end benches and the model missed. The drawn tsen_steer differed by up to 28.6 fF (fast_hot).
+     - major
+     - The copy's cascode at the core's east edge with one shared drain on ptat, a gate pad on nout, and the model carries both capacitances from the extraction at its corner.
+     - ``drains`` at every corner (own row drain_capacitance, within 20 fF), model_agreement at every corner, and a model test that the drain nodes scale the mean count by (C + C_nout) / (C + C_ptat).
+   * - 25
+     - The gradient bench as first planned shifted tsen_steer's copies, which cancel, and alter on delvto replaces the kit's mismatch expression, so it would have read zero or lost the mismatch.
+     - minor
+     - The bench shifts tsen_vamp's PMOS row against tsen_core's, and the sink pair along its fingers, each finger by its own calibrated step added to the delvto it already has.
+     - ``gradient`` before and after the move, in the README (-0.366 and 0.000 code for 0.1 K along the sink pair).
