@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, a reading of the first circuit added cases 12 to 16, and the review of the plan beyond the specification (every block drawn) added cases 17 to 19, and its modes cases 20 and 21. The review of the copies beside their references added cases 22 to 25, which are its cases 17, 20, 21 and 22. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by arithmetic and by reading the kit's model cards. A second reading of the plan added cases 10 and 11, a reading of the first circuit added cases 12 to 16, and the review of the plan beyond the specification (every block drawn) added cases 17 to 19, and its modes cases 20 and 21. Cases 22 to 25 come from the reviews of the macro and of the copies beside their references, where they are cases 17, 20, 21 and 22. Each row below gives the failing case, its severity, the fix and the test or run that covers it now. Figures are from the schematic unless a row names the extracted core. The run that made each is named in the README's results table, or in the row itself for rows 12 to 16.
 
 .. list-table::
    :header-rows: 1
