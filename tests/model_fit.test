@@ -24,7 +24,8 @@ set typical {
     vbe1_r 0.677 vg0 1.10 eta 6.1 rho 1.05 vos_core -0.57e-3 rseg_r 3157 tc1 4.7e-4 tc2 1.14e-6
     r1_segments 19 r2_segments 211 a_p 1.003 a_p_tc -2.7e-6 a_p_tc2 0 a_p_tc3 0 a_v 1.0002 a_v_tc -2.6e-6 a_v_tc2 0
     a_v_tc3 0 vamp 3e-6
-    g_p 2.07e-3 g_v 1.2e-3 cap 45.52e-12 vref_r 0.4252 vref_tc -5.8e-4 td_rise 128e-9 td_fall 167e-9
+    g_p 2.07e-3 g_v 1.2e-3 cap 45.52e-12 c_ptat 33e-15 c_nout 35e-15 vref_r 0.4252 vref_tc -5.8e-4
+    td_rise 128e-9 td_fall 167e-9
 }
 
 # fits
@@ -236,7 +237,7 @@ test params-written {every key of the contract is written once and reads back} -
     model_fit::write_params $path $typical "typical"
     set info [measure::read_info $path $model_fit::keys]
     list [dict size $info] [dict get $info r2_segments] [format %.3e [dict get $info td_fall]]
-} -result {26 211.0 1.670e-07}
+} -result {28 211.0 1.670e-07}
 
 test params-missing {a missing key is refused} -body {
     model_fit::write_params [file join [tcltest::temporaryDirectory] short.params] \

@@ -51,4 +51,4 @@ test netlists-loop-wiring {the loop bench wires the blocks as tsen_top does, but
         if {[lsearch -exact $wanted $line] < 0} { lappend extra $line }
     }
     list [llength $wanted] $missing $extra [regexp -all -line {^vinject fb_amp fb } $bench]
-} -result {15 {} {} 1}
+} -result {16 {} {} 1}
