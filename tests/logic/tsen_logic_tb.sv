@@ -30,12 +30,12 @@ module tsen_logic_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // parameter file
-  string names[26] = '{"vbe1_r", "vg0", "eta", "rho", "vos_core", "rseg_r", "tc1", "tc2",
+  string names[28] = '{"vbe1_r", "vg0", "eta", "rho", "vos_core", "rseg_r", "tc1", "tc2",
                        "r1_segments", "r2_segments", "a_p", "a_p_tc", "a_p_tc2", "a_p_tc3", "a_v",
-                       "a_v_tc", "a_v_tc2", "a_v_tc3", "vamp", "g_p", "g_v", "cap", "vref_r",
-                       "vref_tc", "td_rise", "td_fall"};
-  real   values[26];
-  bit    found[26];
+                       "a_v_tc", "a_v_tc2", "a_v_tc3", "vamp", "g_p", "g_v", "cap", "c_ptat",
+                       "c_nout", "vref_r", "vref_tc", "td_rise", "td_fall"};
+  real   values[28];
+  bit    found[28];
 
   function automatic real param(input string name);
     foreach (names[i])
@@ -72,11 +72,12 @@ module tsen_logic_tb;
 
   // count from the model's equations
   // The fall of the PTAT current and the rise of the VBE/R current along the ramp
-  // (g_p, g_v) are integrated over it; with both zero this is 256 Iptat / Ivbe.
+  // (g_p, g_v) are integrated over it; with both zero this is 256 Iptat / Ivbe, scaled by
+  // the drain nodes that follow vc in each phase.
   // With below > 0 the ramp starts and ends that many discharge cycles under vref, as a
   // conversion of a run does after the last one's trip.
   function automatic real expected(input real celsius, input int code, input real below = 0.0);
-    real t, dt, vt, vbe1, dvbe, rseg, ip, iv, cap, bottom, top, gp, gv;
+    real t, dt, vt, vbe1, dvbe, rseg, ip, iv, charge_cap, discharge_cap, bottom, top, gp, gv;
     t = celsius + 273.15;
     dt = t - TR;
     vt = BOLTZMANN * t / ELEMENTARY_CHARGE;
@@ -88,14 +89,15 @@ module tsen_logic_tb;
     iv = param("a_v") * (1.0 + dt * (param("a_v_tc") + dt * (param("a_v_tc2") + dt * param("a_v_tc3"))))
          * (vbe1 + param("vamp"))
          / ((param("r2_segments") - (code - 16)) * rseg);
-    cap = param("cap");
+    charge_cap = param("cap") + param("c_ptat");
+    discharge_cap = param("cap") + param("c_nout");
     gp = param("g_p");
     gv = param("g_v");
-    bottom = -below * iv * TCLK / cap;
-    top = gp == 0.0 ? bottom + 256.0 * TCLK * ip / cap
-        : (1.0 - (1.0 - gp * bottom) * $exp(-gp * 256.0 * TCLK * ip / cap)) / gp;
-    return gv == 0.0 ? (top - bottom) * cap / (iv * TCLK)
-         : $ln((1.0 + gv * top) / (1.0 + gv * bottom)) * cap / (gv * iv * TCLK);
+    bottom = -below * iv * TCLK / discharge_cap;
+    top = gp == 0.0 ? bottom + 256.0 * TCLK * ip / charge_cap
+        : (1.0 - (1.0 - gp * bottom) * $exp(-gp * 256.0 * TCLK * ip / charge_cap)) / gp;
+    return gv == 0.0 ? (top - bottom) * discharge_cap / (iv * TCLK)
+         : $ln((1.0 + gv * top) / (1.0 + gv * bottom)) * discharge_cap / (gv * iv * TCLK);
   endfunction
 
   // observers
