@@ -175,7 +175,7 @@ Averaged reading
 
 avg[1:0] sets the number of conversions in a reading, K = 1, 4, 16 or 64. The controller latches avg, alert_th and alert_clr when the reading starts, so a pin changed during a reading takes effect at the next start. After the first conversion, DONE leads straight to CHARGE and each conversion starts where the last one ended. The residue of each conversion then carries into the next, and the sum of the K counts lies within one code of K times the front-end ratio. busy stays high through the reading, count is updated after every conversion, and done pulses once, after the K-th.
 
-result[14:0] holds the sum of the K counts times 64 / K, the mean in 1/64 code, so result[14:6] is the mean in count units and result / 64 is read through the cubic like a single count. The mean is quantised to 1/K code. Its noise, estimated at 0.11 to 0.16 code rms for a single conversion, falls by the square root of K (about 0.04 code at K = 16). K = 1 is the single conversion of the sequence above.
+result[14:0] holds the sum of the K counts times 64 / K, the mean in 1/64 code, so result[14:6] is the mean in count units and result / 64 is read through the cubic like a single count. The mean is quantised to 1/K code. Its noise, estimated at 0.10 to 0.20 code rms for a single conversion, falls by the square root of K (about 0.05 code at K = 16). K = 1 is the single conversion of the sequence above.
 
 An err in any conversion ends the reading: done pulses with err, and result and alert keep their values from the last reading without err. While start stays high, the next reading follows at once, from RESET after an err.
 
@@ -254,7 +254,7 @@ Each measured figure below is from one of four runs, named in the last column:
 - CI: ``signoff run signoff/tsen.toml`` and the block configurations in a run of ``.ci/run`` in a clean clone of commit 8647849 (2026-12-26), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 - DIS: ``make current-discharge`` at tt, commit 0629cf4 (2026-12-25), with the controller of single conversions (41 flops). It was not run again with the present controller.
 - AVG: ``make convert-avg`` at tt and 27 C, with the controller of commit 5965390 and the bench scripts of commit d4404d1 (2026-12-26).
-- NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 83359a6 (2026-12-25), before the blocks other than the core were drawn, with those blocks as schematics. It was not run again on the drawn blocks.
+- NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 648187e (2026-12-26), every block extracted.
 
 The curves marked CI were drawn from the same CI run.
 
@@ -427,11 +427,11 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - CI capacitance, extracted tsen_cap
    * - noise of one conversion, estimate
      - from .noise, 1 Hz to 1 GHz
-     - 0.110
-     - 0.120
-     - 0.160
+     - 0.103
+     - 0.159
+     - 0.200
      - codes rms
-     - NOISE, core extracted
+     - NOISE, extracted
    * - supply current, IDLE
      - after power-up
      -
@@ -503,7 +503,7 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - um²
      - CI LVS of each block
 
-The noise estimate weights the output current noise density of the PTAT source (during CHARGE) and of the VBE/R sink (during DISCHARGE) by the response of an integrator open for 256 and for N clock periods, and adds the comparator's noise at both trip events, referred to vc through its first stage's gain. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so this is an estimate. At the slopes of the count it is below 0.1 C rms.
+The noise estimate weights the output current noise density of the PTAT source (during CHARGE) and of the VBE/R sink (during DISCHARGE) by the response of an integrator open for 256 and for N clock periods, and adds the comparator's noise at both trip events, referred to vc through its first stage's gain. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so this is an estimate. At the slopes of the count it is at most 0.11 C rms (tt, 27 C).
 
 The supply current is averaged at tt and 27 C over 4 clock periods of PRECHARGE, PREDISCHARGE and CHARGE, 14 of RESET and 2 of IDLE, which is measured after power-up with vc at 0.53 V, where the operating point leaves it. DISCHARGE is reached at gate level only after 256 cycles of CHARGE and is left out of CI. With the controller of single conversions it read 22.9 uA (DIS), 1.3 uA above that controller's CHARGE, and the larger controller adds about 7 uA in every state measured.
 

@@ -193,12 +193,12 @@ Before all of this, the wide devices of tsen_steer and tsen_vbe were split into 
 | run | view | figure |
 | --- | --- | --- |
 | crossed corners, `make crossings` (the crossings document), 2026-12-25, before the blocks other than the core were drawn; not run again since | extracted core, other blocks as schematics | every row met at the three crossings: conversions within 1.34 C in at most 869 cycles, start-up within 0.23 %, phase margin at least 67.3 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
-| mismatch shares, `make shares` (the mismatch shares document), 2026-12-25, before the blocks other than the core were drawn; not run again since | extracted core, other blocks as schematics | largest: core PMOS mirror 0.77 C, root sum 1.29 C |
+| mismatch shares at -20, 27 and 110 C, `make shares` (the mismatch shares document), 2026-12-26, on the blocks of commit b86c745 | every block extracted | at 27 C the largest is the core PMOS mirror at 0.77 C and the root sum 1.29 C, as in the run of 2026-12-25 with the core alone drawn; left after the one-point trim, one sigma, 0.19 C at -20 C and 0.25 C at 110 C, largest from the core PMOS mirror (0.12 and 0.14 C) and at 110 C the amplifier's offset (0.15 C) |
 | current bench at slow_cold and fast_hot (`signoff sim signoff/tsen.toml current --corner slow_cold,fast_hot`), 2026-12-25, first written at commit 8bb8fca, before the bench's wire loads were changed and before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 17.0 uA and 30.9 uA |
 | count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), 2026-12-25, first written at commit 17542a2, before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
 | supply current in each state at tt, the current bench run on into DISCHARGE (`make current-discharge`, commit 0629cf4, 2026-12-25, 28 minutes) | every block extracted, controller as standard cells | IDLE 22.58, RESET 21.41, PRECHARGE 21.40, PREDISCHARGE 20.51, CHARGE 21.63, DISCHARGE 22.94 uA, within 0.01 uA of the same run with the core alone drawn (commit 3e8ae41) |
-| noise of a conversion, an estimate from `.noise` (`signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot`, commit 83359a6, 2026-12-25, before the blocks other than the core were drawn) | extracted core, other blocks as schematics | 0.120, 0.110 and 0.160 code rms at tt, slow_cold and fast_hot |
-| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-26, on the bench files of commit ad1c971, with the controller's clock from the digital oscillator | every block extracted | 229, 229 and 229 after the cut from either start, every switch open under rst_n, no case failed. The run of 2026-12-25, with the core alone drawn, read the same counts |
+| noise of a conversion, an estimate from `.noise` (`signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot`, commit 648187e, 2026-12-26) | every block extracted | 0.159, 0.103 and 0.200 code rms at tt, slow_cold and fast_hot. The sources' terms are those of the schematic run of the same commit (0.120, 0.110 and 0.161 code, which also match the run of 2026-12-25). The comparator's term moved with its drawn layout: 206 against 126 uV at tt and 233 against 151 uV at fast_hot, 98 against 114 uV at slow_cold |
+| conversions from vc at 0 V and at VDD, and a conversion cut by rst_n in CHARGE (`signoff sim signoff/tsen.toml cases --corner tt --at vc_start=0,1.8`), 2026-12-26, commit a5394f1 | every block extracted | 229, 229 and 229 after the cut from either start, every switch open under rst_n, no case failed, the same counts as in the runs with the copies in tsen_steer (commit ad1c971) and with the core alone drawn (2026-12-25) |
 | averaged reading of four conversions on transistors at tt, 27 C, against the typical tempsweep ratio (`make convert-avg`, 2026-12-26, controller of commit 5965390 with the bench scripts of commit d4404d1, 24 minutes; the last step, the comparison, was run by hand after the target's path to the run folder was mended) | every block extracted, controller RTL through d_cosim | result 14672, a mean of 229.250 codes, against a front-end ratio of 229.112 codes: +0.138 code, within the bound of 1/4 code. The last single count read 230 and the reading took 2196 cycles. ngspice's devices are silent in transient, so the noise estimate (0.06 to 0.08 code rms at K = 4) is not in the figure |
 | the controller with runs of K conversions and the alert, `make test`, `make logic` and `make flow` (two threads), 2026-12-26, on the RTL of commit 5965390 and the tests of commit 0cabd2e | RTL and synthesised netlist, RTL with the model, routed controller | own tests 274 passed and 0 failed; logic bench 0 failures in 170 checks around the model and 0 failures and 0 unknown outputs in the reset test, in 16 s; flow 0 violations, setup slack 74.27 ns (slow, -40 C), 75.15 ns (slow, 100 C) and 78.30 ns (fast), hold slack 0.866, 0.833 and 0.097 ns, 99 flops and 592 other cells besides 180 taps, 7450 um2 placed in a core of 13935 um2 (53 %) on a die of 121.6 x 121.6 um, in 5 minutes |
 
