@@ -37,19 +37,19 @@ The locked corners move process, supply, temperature and passives together (slow
    * - startup
      - tsen_core and VBE/R start-up
    * - loop
-     - VBE/R amplifier loop (tsen_vbe)
+     - VBE/R amplifier loop (tsen_vamp, tsen_r2)
    * - supply
-     - front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)
+     - front end (tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_cap)
    * - rescorner
-     - front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)
+     - front end (tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_cap)
    * - tempsweep
-     - front end (tsen_core, tsen_vbe, tsen_steer, tsen_cap)
+     - front end (tsen_core, tsen_vamp, tsen_r2, tsen_steer, tsen_cap)
    * - convert
      - whole sensor, with tsen_comp and tsen_ctrl
 
-The figures come from ``make crossings``, which runs ``signoff sim tests/cases/crossings.toml BENCH --corner CORNER`` for each bench and crossed corner, on 2026-12-25. The netlists simulated differed between runs, in the words of signoff: Schematic of tsen_steer, tsen_cap, tsen_comp, then Schematic of tsen_vbe, tsen_steer, tsen_cap, tsen_comp. The core was the netlist extracted from its layout, and signoff words a row as met on the schematic while any other block is one. Each line gives the worst figure of a row over the conditions of one bench at one corner.
+The figures come from ``make crossings``, which runs ``signoff sim tests/cases/crossings.toml BENCH --corner CORNER`` for each bench and crossed corner, on 2026-12-26. The netlists simulated were, in the words of signoff: Configured netlists. Every block was the netlist extracted from its layout. Each line gives the worst figure of a row over the conditions of one bench at one corner.
 
-Every row is met at every crossed corner.
+Rows missed: function_typical at fast_hot_high_passives (1.6031 C, fast_hot_high_passives temp=-20). Their causes, where known, are kept in Design failures.
 
 .. list-table:: Results
    :header-rows: 1
@@ -65,167 +65,188 @@ Every row is met at every crossed corner.
      - fast_hot_low_supply
      - startup
      - at most 1 %
-     - 0.097368 %
+     - 0.10365 %
      - fast_hot_low_supply ramp_us=10 temp=110
-     - met on the schematic
+     - met
    * - startup
      - slow_cold_low_passives
      - startup
      - at most 1 %
-     - 0.076223 %
+     - 0.071592 %
      - slow_cold_low_passives ramp_us=10 temp=-20
-     - met on the schematic
+     - met
    * - startup
      - fast_hot_high_passives
      - startup
      - at most 1 %
-     - 0.23203 %
-     - fast_hot_high_passives ramp_us=10 temp=-20
-     - met on the schematic
+     - 0.2435 %
+     - fast_hot_high_passives ramp_us=10 temp=110
+     - met
    * - loop
      - fast_hot_low_supply
      - vbe_loop_stability
      - at least 60 deg
-     - 70.223 deg
+     - 70.082 deg
      - fast_hot_low_supply temp=-20
-     - met on the schematic
+     - met
+   * - loop
+     - fast_hot_low_supply
+     - vbe_loop_margin
+     - at least 65 deg
+     - 70.082 deg
+     - fast_hot_low_supply temp=-20
+     - met
    * - loop
      - slow_cold_low_passives
      - vbe_loop_stability
      - at least 60 deg
-     - 67.338 deg
+     - 67.301 deg
      - slow_cold_low_passives temp=-20
-     - met on the schematic
+     - met
+   * - loop
+     - slow_cold_low_passives
+     - vbe_loop_margin
+     - at least 65 deg
+     - 67.301 deg
+     - slow_cold_low_passives temp=-20
+     - met
    * - loop
      - fast_hot_high_passives
      - vbe_loop_stability
      - at least 60 deg
-     - 68.33 deg
+     - 69.077 deg
      - fast_hot_high_passives temp=-20
-     - met on the schematic
+     - met
+   * - loop
+     - fast_hot_high_passives
+     - vbe_loop_margin
+     - at least 65 deg
+     - 69.077 deg
+     - fast_hot_high_passives temp=-20
+     - met
    * - supply
      - fast_hot_low_supply
      - supply_shift
      - at most 1 codes
-     - 0.7295 codes
+     - 0.7341 codes
      - fast_hot_low_supply temp=27
-     - met on the schematic
+     - met
    * - supply
      - slow_cold_low_passives
      - supply_shift
      - at most 1 codes
-     - 0.725 codes
+     - 0.7216 codes
      - slow_cold_low_passives temp=27
-     - met on the schematic
+     - met
    * - supply
      - fast_hot_high_passives
      - supply_shift
      - at most 1 codes
-     - 0.6628 codes
+     - 0.6653 codes
      - fast_hot_high_passives temp=27
-     - met on the schematic
+     - met
    * - rescorner
      - fast_hot_low_supply
      - res_corner_shift
      - at most 2 codes
-     - 0.0369 codes
+     - 0.0458 codes
      - fast_hot_low_supply temp=27
-     - met on the schematic
+     - met
    * - rescorner
      - slow_cold_low_passives
      - res_corner_shift
      - at most 2 codes
-     - 0.0481 codes
+     - 0.0609 codes
      - slow_cold_low_passives temp=27
-     - met on the schematic
+     - met
    * - rescorner
      - fast_hot_high_passives
      - res_corner_shift
      - at most 2 codes
-     - 0.0298 codes
+     - 0.0229 codes
      - fast_hot_high_passives temp=27
-     - met on the schematic
+     - met
    * - tempsweep
      - fast_hot_low_supply
      - resolution
      - at least 1 codes/C
-     - 1.1197 codes/C
+     - 1.1199 codes/C
      - fast_hot_low_supply
-     - met on the schematic
+     - met
    * - tempsweep
      - slow_cold_low_passives
      - resolution
      - at least 1 codes/C
-     - 1.122 codes/C
+     - 1.1221 codes/C
      - slow_cold_low_passives
-     - met on the schematic
+     - met
    * - tempsweep
      - fast_hot_high_passives
      - resolution
      - at least 1 codes/C
-     - 1.1109 codes/C
+     - 1.1106 codes/C
      - fast_hot_high_passives
-     - met on the schematic
+     - met
    * - convert
      - fast_hot_low_supply
      - function_typical
      - at most 1.5 C
-     - 0.5241 C
+     - 0.936 C
      - fast_hot_low_supply temp=110
-     - met on the schematic
+     - met
    * - convert
      - fast_hot_low_supply
      - function_corners
      - at most 10 C
-     - 0.5241 C
+     - 0.936 C
      - fast_hot_low_supply
-     - met on the schematic
+     - met
    * - convert
      - fast_hot_low_supply
      - conversion_cycles
      - at most 1024 cycles
-     - 792 cycles
+     - 798 cycles
      - fast_hot_low_supply
-     - met on the schematic
+     - met
    * - convert
      - slow_cold_low_passives
      - function_typical
      - at most 1.5 C
-     - 1.1152 C
-     - slow_cold_low_passives temp=-20
-     - met on the schematic
+     - 0.8124 C
+     - slow_cold_low_passives temp=27
+     - met
    * - convert
      - slow_cold_low_passives
      - function_corners
      - at most 10 C
-     - 1.1152 C
+     - 0.2156 C
      - slow_cold_low_passives
-     - met on the schematic
+     - met
    * - convert
      - slow_cold_low_passives
      - conversion_cycles
      - at most 1024 cycles
-     - 665 cycles
+     - 671 cycles
      - slow_cold_low_passives
-     - met on the schematic
+     - met
    * - convert
      - fast_hot_high_passives
      - function_typical
      - at most 1.5 C
-     - 1.344 C
-     - fast_hot_high_passives temp=110
-     - met on the schematic
+     - 1.6031 C
+     - fast_hot_high_passives temp=-20
+     - missed
    * - convert
      - fast_hot_high_passives
      - function_corners
      - at most 10 C
-     - 1.344 C
+     - 1.3454 C
      - fast_hot_high_passives
-     - met on the schematic
+     - met
    * - convert
      - fast_hot_high_passives
      - conversion_cycles
      - at most 1024 cycles
-     - 869 cycles
+     - 874 cycles
      - fast_hot_high_passives
-     - met on the schematic
+     - met

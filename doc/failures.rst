@@ -135,7 +135,7 @@ The model first placed the start residue at the end of RESET, raising vc by a fr
 Gain of the output copies at the hot end
 ----------------------------------------
 
-At ff, 1.98 V the transistors' front-end ratio at 110 C stood 1.19 codes above the fitted model (385.83 against 384.64, CI run of commit c0f2bc2), and the excess grew faster with temperature than the model's linear gain terms allow. A DC deck at fast_hot with vc held at 0.7 V (the blocks other than the core as schematics, 2026-12-25, run by hand and not kept, so its figures can't be traced) split it up. The deck is now the excess bench (``benches/excess.sp``, outside the rows, run with ``--schematic`` for the device currents), with the copy in the core's row. The PTAT copy ran 0.48 % above the core's diode at -20 C, 0.40 % at 27 C and 0.58 % at 110 C, and the b side of the core mirror 0.10, 0.17 and 0.49 % above the a side. The copy's source node sat 3.4 mV below the diode's at -20 C and 8.7 mV at 110 C. At ff and 110 C the mirror runs at a source-drain voltage of only 0.136 V, about 4 VT, where a weak-inversion current still follows exp(-VSD/VT). The cascodes above the mirror devices have their drains at different voltages (pbias, ng, pout), and their drain-induced barrier lowering moves the mirror devices' source-drain voltages apart by a few millivolts, most at the hot end. Leakage was the smaller part. With every junction area set to zero the ratio at 110 C fell by 0.19 code (385.90 to 385.71), and the off switches and junctions on vc leaked 45 pA against a current of 1.3 uA. No leakage path carried enough of the excess to be worth a change in the circuit. The model carries the excess instead. Its output gains are cubic in temperature, fitted from output sweeps at all fifteen temperatures of the model bench, and the bench compares the model's front-end ratio with the transistors' at every 10 C (row model_ratio_agreement). A quadratic left the model 0.63 code low at 110 C, and the cubic leaves 0.32 code (``signoff sim signoff/tsen.toml model --corner fast_hot``, commit 6507068 with the blocks other than the core as schematics, 2026-12-25). A larger source-drain voltage on the mirror would take the excess out at its cause, but the headroom at slow_cold does not allow it with the present core. With the copy beside the diode, the excess bench reads the copy 0.40, 0.33 and 0.54 % above the diode side at -20, 27 and 110 C, and the other side 0.11, 0.17 and 0.49 %, with source-drain voltages of 91.6, 108.7 and 136.1 mV on the diode side against 94.4, 112.0 and 144.0 mV on the copy (``signoff sim signoff/tsen.toml excess --corner fast_hot --schematic``, commit 648187e, 2026-12-26). The copy's cascode, like the other side's, has its drain far from the diode's, so the move leaves the excess as it was.
+At ff, 1.98 V the transistors' front-end ratio at 110 C stood 1.19 codes above the fitted model (385.83 against 384.64, CI run of commit c0f2bc2), and the excess grew faster with temperature than the model's linear gain terms allow. A DC deck at fast_hot with vc held at 0.7 V (the blocks other than the core as schematics, 2026-12-25, run by hand and not kept, so its figures can't be traced) split it up. The deck is now the excess bench (``benches/excess.sp``, outside the rows, run with ``--schematic`` for the device currents), with the copy in the core's row. The PTAT copy ran 0.48 % above the core's diode at -20 C, 0.40 % at 27 C and 0.58 % at 110 C, and the b side of the core mirror 0.10, 0.17 and 0.49 % above the a side. The copy's source node sat 3.4 mV below the diode's at -20 C and 8.7 mV at 110 C. At ff and 110 C the mirror runs at a source-drain voltage of only 0.136 V, about 4 VT, where a weak-inversion current still follows exp(-VSD/VT). The cascodes above the mirror devices have their drains at different voltages (pbias, ng, pout), and their drain-induced barrier lowering moves the mirror devices' source-drain voltages apart by a few millivolts, most at the hot end. Leakage was the smaller part. With every junction area set to zero the ratio at 110 C fell by 0.19 code (385.90 to 385.71), and the off switches and junctions on vc leaked 45 pA against a current of 1.3 uA. No leakage path carried enough of the excess to be worth a change in the circuit. The model carries the excess instead. Its output gains are cubic in temperature, fitted from output sweeps at all fifteen temperatures of the model bench, and the bench compares the model's front-end ratio with the transistors' at every 10 C (row model_ratio_agreement). A quadratic left the model 0.63 code low at 110 C, and the cubic leaves 0.32 code (``signoff sim signoff/tsen.toml model --corner fast_hot``, commit 6507068 with the blocks other than the core as schematics, 2026-12-25). A larger source-drain voltage on the mirror would take the excess out at its cause, but the headroom at slow_cold does not allow it with the present core. With the copy beside the diode, the excess bench reads the copy 0.40, 0.33 and 0.54 % above the diode side at -20, 27 and 110 C, and the other side 0.11, 0.17 and 0.49 %, with source-drain voltages of 91.6, 108.7 and 136.1 mV on the diode side against 94.4, 112.0 and 144.0 mV on the copy (``signoff sim signoff/tsen.toml excess --corner fast_hot --schematic``, commit a3e0982, 2026-12-26). The copy's cascode, like the other side's, has its drain far from the diode's, so the move leaves the excess as it was.
 
 Ringing in the injected-charge bench
 ------------------------------------
@@ -207,3 +207,8 @@ Phase margin of the VBE/R loop on layout
 ----------------------------------------
 
 Drawn, the VBE/R loop's margin fell from 65.9 deg on the schematic to 61.4 deg at slow_cold, -20 C with every block extracted, and to 63.6 deg in tsen_vamp's own configuration, where the other blocks are schematics. The margin is set by the mirror pole at x1, where the two load gates of W 10 L 10 run on about 43 nA (gm 0.85 uS into 0.44 pF, near 270 kHz at slow_cold, -20 C). The loop bench with each node's extracted capacitance taken out in turn gave back 0.73 deg at x1, 0.69 and 0.47 deg at the folded nodes f1 and f2, 0.57 deg at cs and 0.46 deg at rtop, against 0.16 deg at pvbe (copies of the bench's deck on the extracted tsen_vamp, code 0, 2026-12-26). Shortening the folding cascodes to L 1 gained only 0.5 deg, because they run in weak inversion, and it doubled the amplifier's input error at fast_hot, 110 C (314 to 595 uV). Four MIM units (7.3 pF) from pvbe to vdd now lower the dominant pole beside the 30 pF of gate, and the crossover at slow_cold, -20 C falls from about 60 to about 48 kHz. The loop reads 66.96 deg at slow_cold, -20 C with every block extracted (own row vbe_loop_margin, at least 65 deg) and at least 68.9 deg in tsen_vamp's own configuration. The larger capacitance slowed the branch's start-up, which the entry on the start-up of the VBE/R branch with the capacitor on pvbe mends.
+
+Untrimmed reading at a crossed corner
+-------------------------------------
+
+At the crossed corner of ff, 1.98 V with high resistors and capacitors, one conversion at -20 C read 173 codes, -18.40 C through the fixed cubic, 1.60 C off against function_typical's 1.5 C (``make crossings``, commit a5394f1 with every block extracted, 2026-12-26). The row holds at tt alone in the specification, and the crossed corners judge it only because ``signoff sim`` replaces each row's corners. At 27 and 110 C the same corner read 0.63 and 1.35 C off, and the one-point trim takes the process spread up. A single conversion is quantised to one code, 0.92 C at -20 C, and the run of 2026-12-25 with the copies in tsen_steer read at most 1.34 C at the crossings. No change was made.

@@ -192,7 +192,7 @@ Before all of this, the wide devices of tsen_steer and tsen_vbe were split into 
 
 | run | view | figure |
 | --- | --- | --- |
-| crossed corners, `make crossings` (the crossings document), 2026-12-25, before the blocks other than the core were drawn; not run again since | extracted core, other blocks as schematics | every row met at the three crossings: conversions within 1.34 C in at most 869 cycles, start-up within 0.23 %, phase margin at least 67.3 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.05 code, least slope 1.111 codes/C |
+| crossed corners, `make crossings` (the crossings document), 2026-12-26, commit a5394f1 | every block extracted | start-up within 0.24 %, phase margin at least 67.3 deg, supply shift at most 0.73 code, resistor-corner shift at most 0.06 code, least slope 1.111 codes/C, conversions in at most 874 cycles. One conversion missed function_typical: 1.60 C at ff, 1.98 V, high passives, -20 C (173 codes), against at most 1.34 C at every crossing in the run of 2026-12-25 with the core alone drawn. The row holds at tt alone in the specification, and the failures list (untrimmed reading at a crossed corner) gives the case |
 | mismatch shares at -20, 27 and 110 C, `make shares` (the mismatch shares document), 2026-12-26, on the blocks of commit b86c745 | every block extracted | at 27 C the largest is the core PMOS mirror at 0.77 C and the root sum 1.29 C, as in the run of 2026-12-25 with the core alone drawn; left after the one-point trim, one sigma, 0.19 C at -20 C and 0.25 C at 110 C, largest from the core PMOS mirror (0.12 and 0.14 C) and at 110 C the amplifier's offset (0.15 C) |
 | current bench at slow_cold and fast_hot (`signoff sim signoff/tsen.toml current --corner slow_cold,fast_hot`), 2026-12-25, first written at commit 8bb8fca, before the bench's wire loads were changed and before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 17.0 uA and 30.9 uA |
 | count shift from 1.62 to 1.98 V with the core's pair and mirror cascodes removed (`tests/cases/tsen_core_nocascode.spice` in `tests/cases/supply_ratio.sp`, DC at tt and 27 C), 2026-12-25, first written at commit 17542a2, before the fingers and the drawn core. The run's output is not kept, so these figures can't be traced | schematic | 9.90 codes (223.685 to 233.586), against 0.70 code (228.871 to 229.570) with the cascoded core in the same deck |
@@ -259,6 +259,14 @@ During CHARGE the PTAT output's drain ptat follows vc once its switch leaves sat
 The PMOS switch saturates at the bottom of the ramp and hides ptat there, while nout follows vc all the way, so the two nodes differ by up to 35 fF at single levels and only their means match. The copy's cascode is one device whose two fingers share their drain on ptat, and nout carries a gate pad of W 1.5 L 1, whose capacitance grows from slow_cold to fast_hot as C_ptat does.
 
 The ramp top, from vref to where 256 cycles of Iptat bring vc (the same bench), is RAMP_TOPS, against the architecture's budget of 0.33 V at slow_cold and about 0.8 V at fast_hot, 110 C.
+
+With the copy on pbias and pcas the core still starts within 0.32 % (core_startup, slow_cold, 10 us, -20 C, `signoff run signoff/tsen_core.toml` on commit bb77b85). The pcas replica sets the copy's source-drain voltage near the diode's, but not equal to it, because the copy's cascode has its drain on ptat, far from the diode's cascode drain on pbias. With ptat held at 0.4 and 0.8 V the copy sits 3.5 and 2.1 mV above the diode side at tt, 27 C, 2.4 and 0.8 mV at slow_cold and 8.9 and 7.7 mV at fast_hot, where the diode's own cascode keeps only 110 mV (a scratch deck on the extracted core of commit bb77b85 with the other blocks as schematics, 2026-12-26, not kept). The copy follows the other side of the mirror there within 1.8 mV, as it did in tsen_steer. This is the high-temperature excess of the failures list, which the move leaves as it was.
+
+### Accuracy after trim over mismatch
+
+The accuracy bench (`benches/accuracy.sp`) runs one sample of the kit's mismatch at tt through the front end at -20, 27 and 110 C, with vc held in the middle of the ramp, and applies the datasheet's trim to it: the code from the reading at code 16 and 27 C with the step measured between codes 12 and 20, then the residual offset of the averaged reading at the new code. Own rows take three sigma about the mean of 30 fixed-seed samples at -20 and at 110 C, at most 1.5 C, with stretch rows at 0.25 C. At 27 C the residual offset leaves no error by construction. The held vc reads the typical counts within 0.06 code of the front-end ratio of the ramp (171.36, 229.16 and 382.92 against 171.30, 229.10 and 382.86 on the schematic), and what the ramp adds is common to every sample.
+
+THREE_SIGMA
 
 ## Datasheet
 
