@@ -254,19 +254,21 @@ During CHARGE the PTAT output's drain ptat follows vc once its switch leaves sat
 | C_ptat - C_nout | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
 | before (blocks of commit 89daf8d) | +12.8 fF | -6.5 fF | +28.6 fF |
-| now (CI_RUN) | CI_DRAINS |
+| now (CI run of commit a3e0982) | -1.5 fF | -13.6 fF | +10.8 fF |
 
 The PMOS switch saturates at the bottom of the ramp and hides ptat there, while nout follows vc all the way, so the two nodes differ by up to 35 fF at single levels and only their means match. The copy's cascode is one device whose two fingers share their drain on ptat, and nout carries a gate pad of W 1.5 L 1, whose capacitance grows from slow_cold to fast_hot as C_ptat does.
 
-The ramp top, from vref to where 256 cycles of Iptat bring vc (the same bench), is RAMP_TOPS, against the architecture's budget of 0.33 V at slow_cold and about 0.8 V at fast_hot, 110 C.
+The drains bench also prints the ramp, from vref to where 256 cycles of Iptat bring vc. In the same run it spans 0.425 to 0.935 V at tt (0.510 V), 0.462 to 0.807 V at slow_cold (0.345 V) and 0.373 to 1.197 V at fast_hot (0.824 V), against the architecture's budget of 0.33 V at slow_cold and about 0.8 V at fast_hot, 110 C. The capacitor without its ring keeps its 25 units, so the ramp is that of the array with the ring.
 
 With the copy on pbias and pcas the core still starts within 0.32 % (core_startup, slow_cold, 10 us, -20 C, `signoff run signoff/tsen_core.toml` on commit bb77b85). The pcas replica sets the copy's source-drain voltage near the diode's, but not equal to it, because the copy's cascode has its drain on ptat, far from the diode's cascode drain on pbias. With ptat held at 0.4 and 0.8 V the copy sits 3.5 and 2.1 mV above the diode side at tt, 27 C, 2.4 and 0.8 mV at slow_cold and 8.9 and 7.7 mV at fast_hot, where the diode's own cascode keeps only 110 mV (a scratch deck on the extracted core of commit bb77b85 with the other blocks as schematics, 2026-12-26, not kept). The copy follows the other side of the mirror there within 1.8 mV, as it did in tsen_steer. This is the high-temperature excess of the failures list, which the move leaves as it was.
 
 ### Accuracy after trim over mismatch
 
-The accuracy bench (`benches/accuracy.sp`) runs one sample of the kit's mismatch at tt through the front end at -20, 27 and 110 C, with vc held in the middle of the ramp, and applies the datasheet's trim to it: the code from the reading at code 16 and 27 C with the step measured between codes 12 and 20, then the residual offset of the averaged reading at the new code. Own rows take three sigma about the mean of 30 fixed-seed samples at -20 and at 110 C, at most 1.5 C, with stretch rows at 0.25 C. At 27 C the residual offset leaves no error by construction. The held vc reads the typical counts within 0.06 code of the front-end ratio of the ramp (171.36, 229.16 and 382.92 against 171.30, 229.10 and 382.86 on the schematic), and what the ramp adds is common to every sample.
+The accuracy bench (`benches/accuracy.sp`) runs one sample of the kit's mismatch at tt through the front end at -20, 27 and 110 C, with vc held in the middle of the ramp, and applies the datasheet's trim to it: the code from the reading at code 16 and 27 C with the step measured between codes 12 and 20, then the residual offset of the averaged reading at the new code. Own rows take three sigma about the mean of 30 fixed-seed samples at -20 and at 110 C, at most 1.5 C, with stretch rows at 0.25 C. At 27 C the residual offset leaves no error by construction. With no mismatch the held vc reads 171.36, 229.17 and 382.91 codes at tt, within 0.09 code of the tempsweep bench's front-end ratios over the ramp in the CI run (171.29, 229.09 and 382.83), and what the ramp adds is common to every sample (`signoff sim signoff/tsen.toml accuracy --corner tt --samples 0`, commit 584f002, every block extracted).
 
-THREE_SIGMA
+In the CI run of commit a3e0982, three sigma after the trim reads 0.69 C at -20 C and 0.94 C at 110 C, within the rows' 1.5 C, and misses the stretch rows' 0.25 C. The sensor's run of commit b86c745, whose extracted tsen_vamp numbered its devices otherwise and so drew other samples from the same seeds, read 0.81 and 1.01 C. Thirty samples leave a sampling spread of about 13 % in a sigma.
+
+The mismatch shares at three temperatures (`make shares`, the mismatch shares document) say what sets the figure. The one-point trim takes each device's share at 27 C out as a gain of N (root sum 1.29 C untrimmed). What it leaves at the ends acts as an offset of the reading: 0.19 C at -20 C and 0.25 C at 110 C at one sigma, 0.57 and 0.76 C at three. The largest parts left are the core PMOS mirror (0.12 and 0.14 C), the NMOS pair (0.10 and 0.11 C) and, at 110 C, the amplifier's offset (0.15 C), with 0.03 to 0.07 C from each output copy, the sink mirror and the core mirror's cascodes. These are offsets of the core's ΔVBE and of the amplifier's VBE, which chopping the core's pair and the amplifier's input and rotating the mirror fingers would remove. The resistors and the pnp saturation currents scale N alone, so the trim removes them whole. The shares shift each listed device alone and add in squares, while the samples draw every device of the netlist at once. Why the samples read higher than the shares (0.94 against 0.76 C at 110 C) was not analysed further.
 
 ## Datasheet
 
