@@ -85,69 +85,74 @@ At 10 MHz a reading of K = 16 takes 0.72 to 1.04 ms, and one of K = 64 takes 2.8
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 8647849 with an empty HOME and a copy of the shared lock beside it, on this machine's 8 cores (2026-12-26), and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it, which have lost their own wire estimates since they were drawn.
+The figures below come from one run of `.ci/run` in a clean clone of commit a3e0982 with an empty HOME and a copy of the shared lock beside it, on this machine's 8 cores (2026-12-26), and are the worst over the row's corners and conditions. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low). In every bench every analog block is the netlist extracted from its layout. The controller is RTL through d_cosim in the conversions, and the kit's standard cells in the current bench, whose cells signoff counts as schematics, so that row prints "met on the schematic". The model's parameters are fitted at each corner from block sweeps of the same extracted netlists. The block rows are judged in each block's own configuration, with that block extracted and the others as schematics around it, which have lost their own wire estimates since they were drawn.
 
 | row | configuration | limit | worst figure | where | view | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| untrimmed reading at tt, -20, 27 and 110 C (function_typical) | tsen | at most 1.5 C | 0.22 C | tt, -20 C | extracted | met |
-| untrimmed reading at every corner (function_corners) | tsen | at most 10 C | 1.13 C | slow_cold | extracted | met |
+| untrimmed reading at tt, -20, 27 and 110 C (function_typical) | tsen | at most 1.5 C | 0.30 C | tt, 110 C | extracted | met |
+| untrimmed reading at every corner (function_corners) | tsen | at most 10 C | 1.35 C | fast_hot | extracted | met |
 | cycles from start to a held count (conversion_cycles) | tsen | at most 1024 | 809 | slow_cold | extracted | met |
 | least slope of the count, -20 to 110 C (resolution) | tsen | at least 1.0 codes/C | 1.113 codes/C | tt | extracted | met |
-| error after one-point trim at 27 C, -20 to 110 C (trimmed_error) | tsen | at most 3.0 C | 0.71 C | slow_cold, 40 C | model, fitted on the extracted blocks | met |
-| the same against the stretch limit (trimmed_error_stretch) | tsen | at most 2.0 C | 0.71 C | slow_cold, 40 C | model, fitted on the extracted blocks | met (stretch, gates nothing) |
+| error after one-point trim at 27 C, -20 to 110 C (trimmed_error) | tsen | at most 3.0 C | 1.00 C | fast_hot, 0 C | model, fitted on the extracted blocks | met |
+| the same against the stretch limit (trimmed_error_stretch) | tsen | at most 2.0 C | 1.00 C | fast_hot, 0 C | model, fitted on the extracted blocks | met (stretch, gates nothing) |
 | model count against a transistor conversion at the same start phase (model_agreement) | tsen | at most 1 code | 0 codes | every corner | model against extracted | met |
 | model's front-end ratio against the transistors', every 10 C (model_ratio_agreement, own row) | tsen | at most 0.5 code | 0.32 code | fast_hot, 110 C | model against extracted | met |
 | error of an averaged reading (K = 16) after the one-point trim and the residual offset, -20 to 110 C (trimmed_error_avg, own row) | tsen | at most 0.5 C | 0.62 C | fast_hot, 110 C | model, fitted on the extracted blocks | missed, pending |
 | the same against the stretch limit (trimmed_error_avg_stretch, own row) | tsen | at most 0.25 C | 0.62 C | fast_hot, 110 C | model, fitted on the extracted blocks | missed (stretch, gates nothing) |
-| untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | tsen | at most 2.5 C | 1.18 C | tt | extracted | met |
+| untrimmed error at 27 C, 1 sigma of 30 mismatch samples (mismatch_untrimmed) | tsen | at most 2.5 C | 1.09 C | tt | extracted | met |
+| error after the trim at -20 C, three sigma about the mean of 30 mismatch samples (trimmed_error_3sigma_cold, own row) | tsen | at most 1.5 C | 0.69 C | tt | extracted, vc held | met |
+| error after the trim at 110 C, three sigma about the mean of 30 mismatch samples (trimmed_error_3sigma_hot, own row) | tsen | at most 1.5 C | 0.94 C | tt | extracted, vc held | met |
+| the same two against the stretch limit (trimmed_error_3sigma_cold_stretch, trimmed_error_3sigma_hot_stretch, own rows) | tsen | at most 0.25 C | 0.69 and 0.94 C | tt | extracted, vc held | missed (stretch, gates nothing) |
 | count shift between resistor corners at 27 C (res_corner_shift) | tsen | at most 2 codes | 0.06 code | slow_cold | extracted | met |
 | count shift from 1.62 to 1.98 V at 27 C (supply_shift) | tsen | at most 1 code | 0.73 code | fast_hot | extracted | met |
-| start-up of the core and the VBE/R branch, 10 us and 1 ms ramps at -20 and 110 C (startup) | tsen | at most 1 % | 0.32 % | slow_cold, 10 us, -20 C | extracted | met |
-| restart of the core and the VBE/R branch after a 10 us supply dip to 0 V or 1.0 V, -20 and 110 C (dip_restart, own row) | tsen | at most 1 % | 0.36 % | slow_cold, 0 V, -20 C | extracted | met |
+| start-up of the core and the VBE/R branch, 10 us and 1 ms ramps at -20 and 110 C (startup) | tsen | at most 1 % | 0.30 % | slow_cold, 10 us, -20 C | extracted | met |
+| restart of the core and the VBE/R branch after a 10 us supply dip to 0 V or 1.0 V, -20 and 110 C (dip_restart, own row) | tsen | at most 1 % | 0.37 % | slow_cold, 0 V, -20 C | extracted | met |
 | supply current while converting, logic included (supply_current) | tsen | at most 80 uA | 29.0 uA | tt, CHARGE | extracted, controller as standard cells | met |
-| VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | tsen | at least 60 deg | 61.4 deg | slow_cold, -20 C | extracted | met |
+| VBE/R loop phase margin at -20 and 110 C (vbe_loop_stability) | tsen | at least 60 deg | 66.9 deg | slow_cold, -20 C | extracted | met |
+| the same against the margin before drawing (vbe_loop_margin, own row) | tsen | at least 65 deg | 66.9 deg | slow_cold, -20 C | extracted | met |
+| C_ptat - C_nout, mean over the corner's ramp (drain_capacitance, own row) | tsen | within 20 fF | -13.6 fF | slow_cold | extracted | met |
 | self-checking controller bench around the model (logic_bench) | tsen | 0 failures | 0 | | RTL with the model | met |
 | controller outputs unknown after reset (logic_reset) | tsen | 0 outputs | 0 | | RTL and gate level | met |
 | routing and design-rule violations in the stock flow (flow_violations) | tsen | 0 | 0 | | routed controller | met |
 | setup slack, three corners, 5 % derate (flow_setup_slack) | tsen | at least 0 ns | 74.27 ns | slow, -40 C | routed controller | met |
 | hold slack, three corners, 5 % derate (flow_hold_slack) | tsen | at least 0 ns | 0.097 ns | fast | routed controller | met |
-| start-up of the drawn core alone (core_startup) | tsen_core | at most 1 % | 0.31 % | slow_cold, 10 us, -20 C | extracted core | met |
-| loop phase margin with the drawn amplifier (vbe_loop_stability) | tsen_vamp | at least 60 deg | 63.6 deg | slow_cold, -20 C | extracted tsen_vamp | met |
+| start-up of the drawn core alone (core_startup) | tsen_core | at most 1 % | 0.30 % | slow_cold, 10 us, -20 C | extracted core | met |
+| loop phase margin with the drawn amplifier (vbe_loop_stability) | tsen_vamp | at least 60 deg | 68.9 deg | slow_cold, -20 C | extracted tsen_vamp | met |
 | least slope with the drawn string and mux (resolution) | tsen_r2 | at least 1.0 codes/C | 1.113 codes/C | tt | extracted tsen_r2 | met |
-| least and largest of the 31 trim steps at 27 C (trim_step_min, trim_step_max, own rows) | tsen_r2 | 0.42 to 0.52 % of N | 0.441 to 0.509 % | slow_cold and fast_hot | extracted tsen_r2 | met |
-| supply shift with the drawn source, sink and switches (supply_shift) | tsen_steer | at most 1 code | 0.73 code | fast_hot | extracted tsen_steer | met |
-| charge of the steering edges of one conversion (edge_charge, own row) | tsen_steer | at most 14 fC | 3.8 fC | tt | extracted tsen_steer | met |
-| cycles with the drawn comparator, from the settled operating point (conversion_cycles) | tsen_comp | at most 1024 | 807 | slow_cold | extracted tsen_comp | met |
-| vref at the DISCHARGE trip against the PREDISCHARGE trip (vref_trip_shift, own row) | tsen_comp | at most 0.25 mV | 0.14 mV | slow_cold | extracted tsen_comp | met |
+| least and largest of the 31 trim steps at 27 C (trim_step_min, trim_step_max, own rows) | tsen_r2 | 0.42 to 0.52 % of N | 0.441 to 0.509 % | tt and fast_hot | extracted tsen_r2 | met |
+| supply shift with the drawn sink and switches (supply_shift) | tsen_steer | at most 1 code | 0.74 code | fast_hot | extracted tsen_steer | met |
+| charge of the steering edges of one conversion (edge_charge, own row) | tsen_steer | at most 14 fC | 4.0 fC | tt | extracted tsen_steer | met |
+| cycles with the drawn comparator, from the settled operating point (conversion_cycles) | tsen_comp | at most 1024 | 808 | slow_cold | extracted tsen_comp | met |
+| vref at the DISCHARGE trip against the PREDISCHARGE trip (vref_trip_shift, own row) | tsen_comp | at most 0.25 mV | 0.09 mV | slow_cold | extracted tsen_comp | met |
 | resistor and capacitor corner shift with the drawn array (res_corner_shift) | tsen_cap | at most 2 codes | 0.06 code | slow_cold | extracted tsen_cap | met |
-| capacitance at vc against the schematic's (cap_match, own row) | tsen_cap | at most 2 % | 0.61 % | fast_hot | extracted tsen_cap | met |
+| capacitance at vc against the 25-unit schematic's (cap_match, own row) | tsen_cap | at most 2 % | 0.53 % | fast_hot | extracted tsen_cap | met |
 | coupling from vc to any net but vss (vc_coupling, own row) | tsen_cap | under 1 fF | 0 fF | | extracted tsen_cap | met |
 
-Every block configuration ended in SIGNOFF PASS, and the sensor's in SIGNOFF OPEN with trimmed_error_avg, the one row it missed, on the pending list. Each drawn block had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic in LVS:
+Every block configuration ended in SIGNOFF PASS, and the sensor's in SIGNOFF OPEN with trimmed_error_avg, the one row it missed, on the pending list. All four of its planted faults were caught. Each drawn block had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic in LVS:
 
 | block | devices and ports in LVS | wiring capacitance (fF) | wall time of its configuration (s) |
 | --- | --- | --- | --- |
-| tsen_core | 113 devices and 6 ports | 3721 | 629 |
-| tsen_vamp | 25 devices and 9 ports | 2154 | 555 |
-| tsen_r2 | 371 devices and 9 ports | 913 | 938 |
-| tsen_steer | 44 devices and 10 ports | 3271 | 601 |
-| tsen_comp | 25 devices and 5 ports | 631 | 557 |
-| tsen_cap | 25 devices and 2 ports | 246 | 455 |
+| tsen_core | 119 devices and 7 ports | 5115 | 1119 |
+| tsen_vamp | 35 devices and 9 ports | 3948 | 1002 |
+| tsen_r2 | 371 devices and 9 ports | 913 | 1555 |
+| tsen_steer | 36 devices and 9 ports | 505 | 1055 |
+| tsen_comp | 25 devices and 5 ports | 631 | 1001 |
+| tsen_cap | 25 devices and 2 ports | 213 | 620 |
 
-The sensor's configuration took 1239 s with all 8 cores (1135 s of rows and 104 s of planted faults), and the block configurations ran beside it with one job each at a lower priority, so their wall times above include waiting for the sensor's jobs. The whole of `.ci/run`, with `make convert` (63 s) and the own tests first, took 1363 s, within the aim of 30 minutes in the design review, and used 6023 s of CPU. The clean-clone run of commit 29fc062 had taken 3689 s. The current bench is the longest path: signoff starts it after the rows listed before it in the locked limits, 412 s into the sensor's run, and it ran 700 s, after which the planted faults ran. The failures document (section CI past its aim of 30 minutes) gives the causes of the earlier time and the changes to the benches, each checked at tt to give the same figures before and after except where that document says otherwise. After 8647849 the readers of the front-end and trim-step staircases were made to require every held level (commit 07e4ee6), and a clean-clone run of `.ci/run` on commit 3c09eab, with a copy of the shared lock beside it, gave the same table of rows and caught every planted fault in 1338 s. The later commits change documents and comments only.
+CI_TIME_PARAGRAPH
 
 The dip_restart row ramps the supply from the corner's value to the dip level in 1 us, holds it there for 10 us and ramps it back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors in the same run:
 
 | corner | dip to | core, -20 C | VBE/R, -20 C | core, 110 C | VBE/R, 110 C |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0 V | 0.124 % | 0.033 % | 0.036 % | 0.006 % |
-| tt | 1.0 V | 0.110 % | 0.029 % | 0.002 % | 0.0004 % |
-| slow_cold | 0 V | 0.364 % | 0.111 % | 0.005 % | 0.001 % |
-| slow_cold | 1.0 V | 0.309 % | 0.094 % | 0.006 % | 0.001 % |
-| fast_hot | 0 V | 0.055 % | 0.013 % | 0.025 % | 0.004 % |
-| fast_hot | 1.0 V | 0.043 % | 0.010 % | 0.0002 % | 0.00002 % |
+| tt | 0 V | 0.125 % | 0.031 % | 0.031 % | 0.006 % |
+| tt | 1.0 V | 0.111 % | 0.028 % | 0.002 % | 0.0003 % |
+| slow_cold | 0 V | 0.369 % | 0.106 % | 0.003 % | 0.009 % |
+| slow_cold | 1.0 V | 0.305 % | 0.088 % | 0.006 % | 0.001 % |
+| fast_hot | 0 V | 0.055 % | 0.012 % | 0.022 % | 0.004 % |
+| fast_hot | 1.0 V | 0.044 % | 0.010 % | 0.0001 % | 0.0001 % |
 
-The worst point, slow_cold at -20 C after a dip to 0 V, lies near the startup row's worst (0.32 % at the same corner and temperature after a 10 us ramp from 0 V). The bench simulates 72 us at a step of at most 72 ns: the slow_cold deck at -20 C and 0 V, run again in ngspice with only the step changed, read 0.367, 0.364, 0.364 and 0.361 % at 18, 36, 72 and 144 ns (commit 9970e25, 2026-12-26, output not kept).
+The worst point, slow_cold at -20 C after a dip to 0 V, lies near the startup row's worst (0.30 % at the same corner and temperature after a 10 us ramp from 0 V). The bench simulates 72 us at a step of at most 72 ns: the slow_cold deck at -20 C and 0 V, run again in ngspice with only the step changed, read 0.367, 0.364, 0.364 and 0.361 % at 18, 36, 72 and 144 ns (commit 9970e25, 2026-12-26, output not kept).
 
 The supply_current row reads windows of RESET, PRECHARGE, PREDISCHARGE and CHARGE, at 28.40, 28.39, 27.46 and 29.01 uA in that run, and IDLE at 28.61 uA. The controller of runs of K conversions has 99 flops against 41 before, and it raised the supply current by about 7 uA in every state (21.63 uA in CHARGE in the CI run of commit fc70ae9). The windows were shortened at the same time to 6 to 14 clock periods, because the gate-level run of 8.5 us with the larger controller took 24 minutes (`signoff sim` on a machine shared with other runs, 2026-12-26). They are now four clock periods of PRECHARGE, PREDISCHARGE and CHARGE, 14 of RESET and two of IDLE, and the run ends at 4.8 us. The run of 5.8 us had read 28.65, 28.37, 28.26, 27.55 and 28.73 uA in the clean-clone CI run of commit 29fc062. CHARGE moved most, because its window now holds four counter steps instead of eight. DISCHARGE is reached only after 256 CHARGE cycles at gate level, so it is measured outside CI (see below). It read 22.9 uA there with the controller of 41 flops, the highest of the converting states. `make current-discharge` was not run again with the larger controller, nor after its script moved to the timeline of 4.8 us.
 
@@ -155,11 +160,11 @@ The conversions of the convert bench and of the model bench in the same run read
 
 | corner, temperature | count | reading (C) | cycles | start phase (periods) | model count at that phase |
 | --- | --- | --- | --- | --- | --- |
-| tt, -20 C | 171 | -20.22 | 730 | | |
-| tt, 27 C | 229 | 26.91 | 737 | 0.405 | 229 |
-| tt, 110 C | 383 | 110.11 | 836 | | |
-| slow_cold (-20 C) | 170 | -21.13 | 809 | 0.900 | 170 |
-| fast_hot (110 C) | 385 | 110.94 | 799 | 0.685 | 385 |
+| tt, -20 C | 171 | -20.22 | 728 | | |
+| tt, 27 C | 229 | 26.91 | 737 | 0.284 | 229 |
+| tt, 110 C | 382 | 109.70 | 836 | | |
+| slow_cold (-20 C) | 170 | -21.13 | 809 | 0.798 | 170 |
+| fast_hot (110 C) | 386 | 111.35 | 797 | 0.034 | 386 |
 
 The rows come from that run's `table.md`, the counts and cycles from the `post.log` of the convert bench at each corner, and the model figures from the log of the model bench, which runs its own transistor conversion from the settled operating point (`benches/convert_settled.sp`, as tsen_comp's configuration does), reads its start phase and converts the model at the residue that gives the same phase. A single conversion may land one code apart from run to run, since the start residue depends on where the clock edge falls in PREDISCHARGE, so the model bench compares the two conversions at the same phase. The model's front-end ratio stays within 0.32 code of the transistors' at every 10 C at every corner, largest at fast_hot and 110 C, where the copies' gain rises fastest.
 
@@ -184,7 +189,7 @@ The same rows were run with every block as a schematic (`signoff run signoff/tse
 | trimmed_error (model) | | 0.99 C | 0.71 C |
 | model_agreement (model) | | 1 code | 0 codes |
 
-Drawing the last five blocks moved the front-end counts by 0.01 to 0.02 code (typical tempsweep: 171.296 to 171.313 at -20 C, 229.097 to 229.112 at 27 C and 382.864 to 382.864 at 110 C, the first from `signoff sim signoff/tsen.toml tempsweep --corner tt` on commit 8de448c with the blocks other than the core as schematics, 2026-12-25). The conversions moved by one code at -20 C (172 to 171 at tt, 171 to 170 at slow_cold), which lies within the start residue of a single conversion, since the ratios stayed within 0.02 code. The loop's phase margin fell by 4.5 deg at slow_cold, -20 C (65.92 to 61.39 deg). The extracted tsen_vamp carries 147 fF of wiring on pvbe, against the 30 fF estimated at the top level, and its folded nodes more than their estimates of 5 fF; which of these moved the margin was not analysed. The mismatch figure moved from 1.50 to 1.18 C because the extracted blocks' devices are other instances and take other draws from the same seeds; the 30 samples have a sampling spread of about 13 % in sigma, and the drawing changes no device size. The model rows moved because the model changed, not because of the layouts: with cubic gains the model's trimmed error at fast_hot fell from 0.99 to 0.70 C, and the start phase took the luck out of model_agreement.
+Drawing the last five blocks moved the front-end counts by 0.01 to 0.02 code (typical tempsweep: 171.296 to 171.313 at -20 C, 229.097 to 229.112 at 27 C and 382.864 to 382.864 at 110 C, the first from `signoff sim signoff/tsen.toml tempsweep --corner tt` on commit 8de448c with the blocks other than the core as schematics, 2026-12-25). The conversions moved by one code at -20 C (172 to 171 at tt, 171 to 170 at slow_cold), which lies within the start residue of a single conversion, since the ratios stayed within 0.02 code. The loop's phase margin fell by 4.5 deg at slow_cold, -20 C (65.92 to 61.39 deg). The extracted tsen_vamp carries 147 fF of wiring on pvbe, against the 30 fF estimated at the top level, and its folded nodes more than their estimates of 5 fF. The loop bench with each node's drawn capacitance taken out in turn later named the mirror pole at x1 and the folded nodes, not pvbe, and 7.3 pF of MIM on pvbe brought the margin back to 66.9 deg (the failures list, phase margin of the VBE/R loop on layout). The mismatch figure moved from 1.50 to 1.18 C because the extracted blocks' devices are other instances and take other draws from the same seeds; the 30 samples have a sampling spread of about 13 % in sigma, and the drawing changes no device size. The model rows moved because the model changed, not because of the layouts: with cubic gains the model's trimmed error at fast_hot fell from 0.99 to 0.70 C, and the start phase took the luck out of model_agreement.
 
 Before all of this, the wide devices of tsen_steer and tsen_vbe were split into W 80 fingers, which lowered the front-end count at tt, 27 C by 0.39 code (229.489 at commit 6fdabe7 against 229.096 at commit 0562a9e, `signoff sim signoff/tsen.toml tempsweep --corner tt --schematic`, 2026-12-25).
 
@@ -202,7 +207,7 @@ Before all of this, the wide devices of tsen_steer and tsen_vbe were split into 
 | averaged reading of four conversions on transistors at tt, 27 C, against the typical tempsweep ratio (`make convert-avg`, 2026-12-26, controller of commit 5965390 with the bench scripts of commit d4404d1, 24 minutes; the last step, the comparison, was run by hand after the target's path to the run folder was mended) | every block extracted, controller RTL through d_cosim | result 14672, a mean of 229.250 codes, against a front-end ratio of 229.112 codes: +0.138 code, within the bound of 1/4 code. The last single count read 230 and the reading took 2196 cycles. ngspice's devices are silent in transient, so the noise estimate (0.06 to 0.08 code rms at K = 4) is not in the figure |
 | the controller with runs of K conversions and the alert, `make test`, `make logic` and `make flow` (two threads), 2026-12-26, on the RTL of commit 5965390 and the tests of commit 0cabd2e | RTL and synthesised netlist, RTL with the model, routed controller | own tests 274 passed and 0 failed; logic bench 0 failures in 170 checks around the model and 0 failures and 0 unknown outputs in the reset test, in 16 s; flow 0 violations, setup slack 74.27 ns (slow, -40 C), 75.15 ns (slow, 100 C) and 78.30 ns (fast), hold slack 0.866, 0.833 and 0.097 ns, 99 flops and 592 other cells besides 180 taps, 7450 um2 placed in a core of 13935 um2 (53 %) on a die of 121.6 x 121.6 um, in 5 minutes |
 
-Six planted faults are listed. The four in the analog blocks are drawn into the layout where they touch a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by function_typical), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). The two in the controller, both in `signoff/tsen.toml` and caught by logic_bench, are a controller that continues after err and a sum of counts that is not cleared at the start of a run. All six were caught in the run above. Before that, `make logic` in a patched copy of the project printed 3 failures with the slip after err and 11 with the sum kept, against 0 in an unpatched copy (commit 0cabd2e, 2026-12-26). With the amplifier fault the untrimmed reading at tt was off by 7.85 C at -20 C, 10.37 C at 27 C and 15.92 C at 110 C (`signoff sim signoff/tsen.toml convert --corner tt` in a patched copy of commit 01cd9d3, 2026-12-26). It was first aimed at trimmed_error, where the model's trimmed error read 5.39 to 9.35 C over the three corners, but that reran the model bench at three corners one after another once every row had ended. With the copy's cascode shorted the supply shift read 1.65 to 2.19 codes.
+Six planted faults are listed. The four in the analog blocks are drawn into the layout where they touch a drawn block, so that LVS still matches and the simulation shows the slip: the VBE/R copy's cascode in tsen_vamp shorted by a strap (`signoff/tsen.toml`, caught by supply_shift), an input device of the VBE/R amplifier drawn at half the length of its partner (`signoff/tsen.toml`, caught by function_typical), a mirror finger whose drain is drawn onto the other side of the mirror (`signoff/tsen_core.toml`, caught by LVS) and a tap of R2 whose mux input lands on the next segment up (`signoff/tsen_r2.toml`, caught by LVS). The two in the controller, both in `signoff/tsen.toml` and caught by logic_bench, are a controller that continues after err and a sum of counts that is not cleared at the start of a run. All six were caught in the run above, the controller's two with 3 and 11 failures. Before that, `make logic` in a patched copy of the project printed 3 failures with the slip after err and 11 with the sum kept, against 0 in an unpatched copy (commit 0cabd2e, 2026-12-26). With the amplifier fault the untrimmed reading at tt was off by 8.73 C at -20 C, 10.37 C at 27 C and 15.92 C at 110 C in the run above (7.85 C at -20 C with the copies in tsen_steer, `signoff sim signoff/tsen.toml convert --corner tt` in a patched copy of commit 01cd9d3). It was first aimed at trimmed_error, where the model's trimmed error read 5.39 to 9.35 C over the three corners, but that reran the model bench at three corners one after another once every row had ended. With the copy's cascode shorted, now in tsen_vamp, the supply shift read 1.65 to 2.19 codes, as it did with the copy in tsen_steer.
 
 ![count against temperature](doc/count_vs_temperature.png)
 
