@@ -303,14 +303,14 @@ Each folder holds one concern:
     make check      # what CI runs: own tests, the layouts, then signoff run on every configuration
     make layout-plot        # the picture of the drawn blocks, with their sizes
     make crossings  # each block's shortest bench at the crossed corners, writes the crossings document
-    make shares     # the mismatch share of each matched device, writes the mismatch shares document
+    make shares     # the mismatch share of each matched device at -20, 27 and 110 C, writes the mismatch shares document
     make model-check        # the real-number model with the controller in Icarus, then its tests
     make logic              # the controller testbench around the model and the reset test
     make flow               # the controller through the stock OpenROAD flow, timed at three corners
     make current-discharge  # the current bench run on into DISCHARGE, about half an hour
     make convert-avg        # an averaged reading of four conversions at tt, 27 C, against the tempsweep ratio
 
-Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores, each block's with one job at a lower priority, and it prints each log whole once its run has ended. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
+Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores, each block's with one job at a lower priority, and it prints each log whole once its run has ended. `tclsh doc/centroids.tcl` prints the distance between the centroids of each matched pair from the built layouts. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
 `.ci/run` took 1363 s on 8 cores in a clean clone with an empty HOME, for commit 8647849, with nothing else running (the results above). It took 3689 s for commit 29fc062, before the changes to the benches that the failures document gives in its section CI past its aim of 30 minutes. `make crossings` took about 24 minutes, `make current-discharge` took 28 minutes with the controller of single conversions, `make convert-avg` about 24 minutes and `make shares` about 4 minutes, each before those changes and not timed since. They stay outside CI.
 
@@ -337,7 +337,11 @@ Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what 
 | flow | tsen | tsen_ctrl through the stock OpenROAD flow on sky130hd at 10 MHz with a 5 % derate, then OpenSTA at the slow corner at -40 C and at 100 C and at the fast corner, one at a time |
 | noise | tsen | `.noise` of the PTAT source and the VBE/R sink into vc and of the comparator at its trip point, weighted by the integration windows (no row; run by hand) |
 | cases | tsen | conversions from vc preset at 0 V or at VDD, and a conversion cut by rst_n in CHARGE (no row; run by hand) |
-| shares | tsen | each finger of every matched device shifted by one sigma of threshold mismatch in turn (no row; `make shares`) |
+| shares | tsen | each finger of every matched device shifted by one sigma of threshold mismatch in turn (no row; `make shares` at -20, 27 and 110 C) |
+| drains | tsen | the capacitance that CHARGE and DISCHARGE each add at vc over the idle state, by AC at the middles of five parts of the corner's ramp from vref to the top of the charge; the figure is the difference of their means, C_ptat - C_nout. The model bench runs the same deck |
+| accuracy | tsen | one mismatch sample at tt: the front-end currents with vc held at 0.6 V at -20, 27 and 110 C, then the datasheet's trim and residual offset applied to the counts, 30 samples |
+| gradient | tsen | the front-end count with 0.1 K emulated between tsen_vamp's and tsen_core's PMOS rows and along the sink mirror, each finger's threshold shifted by its own calibrated step on top of the kit's delvto (no row; run by hand) |
+| excess | tsen | the PTAT copy and the other side of the core mirror against the diode side at -20, 27 and 110 C with vc held at 0.7 V, and their source-drain voltages; it reads device currents, so it runs with `--schematic` (no row; run by hand) |
 
 The logic bench compares the mean of a run with the ratio of the model's equations over a ramp that starts and ends td_fall and 2.5 clock cycles of discharge below vref, where a conversion of a run starts after the previous trip. With g_p and g_v at 0.02 per volt this raises the ratio by about 0.06 code at 27 C, and the mean must lie within 1/K + 0.02 code of it.
 
