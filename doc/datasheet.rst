@@ -29,7 +29,7 @@ The count depends on neither the absolute value of the resistors, nor the capaci
    * - tsen_steer
      - Cascoded VBE/R sink mirror, switches that steer each output current either into vc or into a dump node, and the reset switch from vc to vss.
    * - tsen_cap
-     - 25 cap_mim_m3_1 units of 30 x 30 um inside a ring of dummy units, 45 pF.
+     - 25 cap_mim_m3_1 units of 30 x 30 um, 45 pF.
    * - tsen_comp
      - Two-stage open-loop comparator with a PMOS input pair and its own trip level vref of 0.35 to 0.45 V.
    * - tsen_ctrl
@@ -249,12 +249,13 @@ A part that reads high gets a larger code, which raises Ivbe and lowers the coun
 Characteristics
 ---------------
 
-Each measured figure below is from one of four runs, named in the last column:
+Each measured figure below is from one of five runs, named in the last column:
 
-- CI: ``signoff run signoff/tsen.toml`` and the block configurations in a run of ``.ci/run`` in a clean clone of commit 8647849 (2026-12-26), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
+- CI: ``signoff run signoff/tsen.toml`` and the block configurations in a run of ``.ci/run`` in a clean clone of commit a3e0982 (2026-12-26), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 - DIS: ``make current-discharge`` at tt, commit 0629cf4 (2026-12-25), with the controller of single conversions (41 flops). It was not run again with the present controller.
 - AVG: ``make convert-avg`` at tt and 27 C, with the controller of commit 5965390 and the bench scripts of commit d4404d1 (2026-12-26).
 - NOISE: ``signoff sim signoff/tsen.toml noise --corner tt,slow_cold,fast_hot``, commit 648187e (2026-12-26), every block extracted.
+- GRAD: ``signoff sim signoff/tsen.toml gradient --corner tt``, commit 648187e (2026-12-26), every block extracted. The bench emulates a temperature step by each finger's threshold. Before the output copies moved beside their references it read +0.727 and -0.366 code.
 
 The curves marked CI were drawn from the same CI run.
 
@@ -271,6 +272,20 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - max
      - unit
      - source, view
+   * - error after trim, three sigma over mismatch
+     - one-point trim and residual offset at 27 C, 30 samples at tt, at -20 C
+     -
+     - 0.69
+     - 1.5
+     - C
+     - CI accuracy, extracted, vc held
+   * - error after trim, three sigma over mismatch
+     - the same at 110 C
+     -
+     - 0.94
+     - 1.5
+     - C
+     - CI accuracy, extracted, vc held
    * - supply voltage
      -
      - 1.62
@@ -294,23 +309,23 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - specification
    * - front-end count
      - -20 C, code 16
-     - 170.52
-     - 171.31
-     - 171.94
+     - 170.49
+     - 171.29
+     - 171.93
      - codes
      - CI tempsweep, extracted
    * - front-end count
      - 27 C, code 16
-     - 228.36
-     - 229.11
-     - 229.87
+     - 228.32
+     - 229.09
+     - 229.86
      - codes
      - CI tempsweep, extracted
    * - front-end count
      - 110 C, code 16
-     - 381.42
-     - 382.86
-     - 385.81
+     - 381.36
+     - 382.83
+     - 385.79
      - codes
      - CI tempsweep, extracted
    * - least slope of the count
@@ -331,13 +346,13 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - tt at -20, 27 and 110 C, and each corner at its own temperature
      -
      - 0.09
-     - 1.13
+     - 1.35
      - C
      - CI convert, extracted
    * - untrimmed error at 27 C, 1 sigma of mismatch
      - tt, 30 samples
      -
-     - 1.18
+     - 1.09
      -
      - C
      - CI ratio, extracted
@@ -345,7 +360,7 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - one-point trim at 27 C, -20 to 110 C, any start residue
      - 0.70
      - 0.70
-     - 0.71
+     - 1.00
      - C
      - CI model, model
    * - trimmed error of an averaged reading
@@ -364,9 +379,9 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - AVG, extracted
    * - trim step
      - 27 C, codes 12 to 20
-     - 0.778
-     - 0.780
      - 0.783
+     - 0.786
+     - 0.786
      - C
      - CI model, model
    * - trim span against code 16
@@ -385,44 +400,65 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - CI supply, extracted
    * - count shift between resistor corners
      - high and low passives, 27 C
-     - 0.018
-     - 0.018
-     - 0.056
+     - 0.021
+     - 0.021
+     - 0.061
      - codes
      - CI rescorner, extracted
    * - conversion time from IDLE
      - start to done
-     - 730
+     - 728
      - 737
      - 836
      - cycles
      - CI convert, extracted
    * - conversion time in continuous mode
      - 256 + N + 1
-     - 428
+     - 427
      - 486
      - 643
      - cycles
      - from the front-end counts above
    * - vref at the two trips of a conversion
      - DISCHARGE against PREDISCHARGE
-     - 0.024
-     - 0.080
-     - 0.140
+     - 0.023
+     - 0.079
+     - 0.090
      - mV
      - CI convert, extracted tsen_comp
+   * - drain-node capacitance C_ptat - C_nout
+     - mean over the corner's ramp
+     - -13.6
+     - -1.5
+     - 10.8
+     - fF
+     - CI drains, extracted
+   * - count shift for 0.1 K between blocks
+     - tsen_vamp's PMOS row against tsen_core's, tt, 27 C
+     -
+     - -0.0003
+     -
+     - codes
+     - GRAD, extracted
+   * - count shift for 0.1 K along the sink mirror
+     - tt, 27 C
+     -
+     - 0.0000
+     -
+     - codes
+     - GRAD, extracted
    * - charge of the steering edges
      - start and end of CHARGE, net
      - 2.5
-     - 3.8
-     - 3.8
+     - 4.0
+     - 4.0
      - fC
      - CI inject, extracted tsen_steer
    * - capacitance at vc
      - above the schematic's 45.5 pF at tt
-     - 0.48
-     - 0.54
-     - 0.61
+     - 0.42
+     - 0.47
+     - 0.53
      - %
      - CI capacitance, extracted tsen_cap
    * - noise of one conversion, estimate
@@ -449,22 +485,22 @@ The view is every analog block extracted from its layout (extracted), the real-n
    * - core start-up
      - error 50 us after a 10 us or 1 ms ramp, -20 and 110 C
      -
-     - 0.11
-     - 0.32
+     - 0.10
+     - 0.30
      - %
      - CI startup, extracted
    * - restart after a supply dip
      - error 50 us after a 10 us dip to 0 V or 1.0 V and a 10 us ramp back, -20 and 110 C
      -
      - 0.12
-     - 0.36
+     - 0.37
      - %
      - CI dip, extracted
    * - VBE/R loop phase margin
      - codes 0, 16, 31, -20 and 110 C
-     - 61.4
-     - 64.5
-     - 74.2
+     - 66.9
+     - 68.9
+     - 76.6
      - deg
      - CI loop, extracted
    * - model against transistors
@@ -476,7 +512,7 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - CI model, model against extracted
    * - model's front-end ratio against the transistors'
      - every 10 C from -20 to 110 C
-     - 0.06
+     - 0.05
      - 0.14
      - 0.32
      - codes
@@ -498,10 +534,12 @@ The view is every analog block extracted from its layout (extracted), the real-n
    * - area of the analog blocks
      - sum of the six drawn blocks
      -
-     - 194,089
+     - 179,377
      -
      - um²
      - CI LVS of each block
+
+The error after trim over mismatch is read with vc held in the middle of the ramp, which reads the typical counts within 0.09 code of the ramp's front-end ratio. The one-point trim takes out each device's mismatch at 27 C as a gain. What it leaves at the ends is set mostly by the core PMOS mirror, the NMOS pair and, at 110 C, the amplifier's offset (the mismatch shares document), offsets of ΔVBE and of VBE1 that chopping and the rotation of the mirror fingers would remove.
 
 The noise estimate weights the output current noise density of the PTAT source (during CHARGE) and of the VBE/R sink (during DISCHARGE) by the response of an integrator open for 256 and for N clock periods, and adds the comparator's noise at both trip events, referred to vc through its first stage's gain. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so this is an estimate. At the slopes of the count it is at most 0.11 C rms (tt, 27 C).
 
