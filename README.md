@@ -52,7 +52,7 @@ The sizes are the cells' bounding boxes in the built GDS (`make layout-plot` pri
     Ivbe  = a_v·(1 + a_v_tc·dT + a_v_tc2·dT² + a_v_tc3·dT³)·(VBE1 + vamp)/R2·(1 + g_v·(vc - vref))
     vref  = vref_r + vref_tc·dT
 
-and integrates vc on cap in closed form between switch events. comp follows vc through vref after td_rise or td_fall. The start residue after PREDISCHARGE and the carry of continuous mode come out of the integration. An input, residue, raises the level at which PREDISCHARGE starts by a fraction of one discharge cycle, which sweeps the start of CHARGE evenly across one code. The parameters are read from a file of `key value` lines, and a missing, unknown, repeated or non-numeric key stops the simulation.
+and integrates vc in closed form between switch events, on cap + c_ptat during CHARGE and on cap + c_nout during DISCHARGE, since each output's drain node follows vc while it is steered there. The model bench takes both drain capacitances from the drains deck at its corner's temperature and uses them at every temperature. comp follows vc through vref after td_rise or td_fall. The start residue after PREDISCHARGE and the carry of continuous mode come out of the integration. An input, residue, raises the level at which PREDISCHARGE starts by a fraction of one discharge cycle, which sweeps the start of CHARGE evenly across one code. The parameters are read from a file of `key value` lines, and a missing, unknown, repeated or non-numeric key stops the simulation.
 
 The gains of the two output currents are cubic in temperature. The mirrors of the core and of the output copies run at a source-drain voltage of a few VT, where a weak-inversion current still follows it, and the cascodes above them shift those voltages apart by a few millivolts, most at ff and 110 C. The gains therefore rise at the hot end faster than a straight line allows (the failures list, gain of the output copies at the hot end).
 
@@ -60,15 +60,15 @@ The model bench writes that file at each corner from block sweeps of the corner'
 
 The bench then carries out the datasheet's trim in averaged mode. After the code is chosen, one reading of 16 conversions at that code and 27 C, result / 64 through the cubic, gives the residual offset, which is subtracted from every later reading. The readings come from the controller itself: the driver sets avg for K = 16, pulses start once and takes result at done, and it prints each single count, which the tests compare with K times the front-end ratio. The bench reads K = 16 at every 10 C from -20 to 110 C with the start residue at k/8 of a code, and prints the worst error after the offset (trimmed_error_avg, own row at 0.5 C with a stretch row at 0.25 C), the offset, and the cycles from start to done of each K at -20 and 110 C. The errors go to `trimmed_errors_avg.txt` in the run folder, beside `trimmed_errors.txt` of the single conversions.
 
-In the clean-clone run of `.ci/run` on commit 8647849 (2026-12-26, the run of the results below) the averaged trim gave the same figures as in that of commit 29fc062:
+In the clean-clone run of `.ci/run` on commit a3e0982 (2026-12-26, the run of the results below) the averaged trim gave:
 
 | corner | trim code | residual offset (C) | trimmed_error_avg (C) | where | status |
 | --- | --- | --- | --- | --- | --- |
 | tt | 16 | -0.002 | 0.13 | -20 C | met, and the stretch of 0.25 C |
-| slow_cold | 15 | +0.222 | 0.15 | -20 C | met, and the stretch of 0.25 C |
-| fast_hot | 17 | -0.227 | 0.62 | 110 C | missed (0.5 C) |
+| slow_cold | 15 | +0.267 | 0.20 | -20 C | met, and the stretch of 0.25 C |
+| fast_hot | 17 | -0.272 | 0.62 | 110 C | missed (0.5 C) |
 
-At fast_hot the error stays at or below 0.20 C up to 90 C and then rises to 0.33 C at 100 C and 0.62 C at 110 C, which is the high-temperature excess of the front-end ratio at ff, 1.98 V that a trim at 27 C can't reach (the failures list, averaged reading at the hot end of fast_hot). The row stands in `signoff/pending`.
+At fast_hot the error stays at or below 0.23 C up to 90 C and then rises to 0.34 C at 100 C and 0.62 C at 110 C, which is the high-temperature excess of the front-end ratio at ff, 1.98 V that a trim at 27 C can't reach (the failures list, averaged reading at the hot end of fast_hot). The row stands in `signoff/pending`.
 
 ![averaged reading after trim and offset](doc/trimmed_error_avg.png)
 
@@ -78,8 +78,8 @@ An averaged run takes the first conversion from IDLE and then 256 + N + 1 cycles
 
 | temperature | K = 1 | K = 4 | K = 16 | K = 64 |
 | --- | --- | --- | --- | --- |
-| -20 C | 729 | 2014 | 7154 | 27715 |
-| 110 C | 837 | 2756 | 10433 | 41140 |
+| -20 C | 729 | 2014 | 7154 | 27714 |
+| 110 C | 836 | 2756 | 10432 | 41138 |
 
 At 10 MHz a reading of K = 16 takes 0.72 to 1.04 ms, and one of K = 64 takes 2.8 to 4.1 ms.
 
