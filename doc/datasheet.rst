@@ -71,6 +71,10 @@ Every analog block is drawn in Magic from the kit's device generators. From the 
 
 The blocks are not yet placed in one top cell, so the total holds no wiring between them.
 
+Every matched pair lies in one row of one block, interleaved about one centroid: the core mirror's diode side, other side and PTAT copy (ABCCBAABCCBA), P_vbe and the VBE/R copy (ABBAABBA), the NMOS pair, the amplifier's input pair and the sink mirror (ABBA). The centroids of each pair's fingers coincide in the drawn layouts (``tclsh doc/centroids.tcl``), where the sink mirror's diode and sink were 21.9 um apart and the two output copies sat in another block than their references. A temperature step between the blocks therefore no longer reaches the count (GRAD below).
+
+The VBE/R loop's dominant pole is the gate of P_vbe and its copy on pvbe, with 7.3 pF of MIM beside it. The MIM was added because the drawn capacitance of the amplifier's mirror node x1 and folded nodes lowered the next pole and had cost 4.5 deg of phase margin.
+
 Pins
 ----
 
