@@ -140,9 +140,7 @@ measure::main {
     append control "option temp = $temp\n"
     dict for {key device} $shifted {
         lassign $device - type - - k
-        set inner "m.xcal$k.msky130_fd_pr__$type"
-        append control "let nominal = @$inner\[delvto\]\nlet shifted = nominal + 1e-3\n"
-        append control "set shifted = \"\$&shifted\"\nalter $inner delvto = \$shifted\n"
+        append control [lindex [delvto_shift "m.xcal$k.msky130_fd_pr__$type" 1e-3 nominal_cal$k] 0]
     }
     append control "op\n"
     for {set k 0} {$k < $index} {incr k} {
@@ -182,10 +180,9 @@ measure::main {
                 set key "$block $finger"
                 set inner [lindex [dict get $shifted $key] 0]
                 set volts [expr {$step * [dict get $volts_per_kelvin $key]}]
-                append control "let nominal = @$inner\[delvto\]\nlet shifted = nominal + $volts\n"
-                append control "set nominal_$index = \"\$&nominal\"\nset shifted = \"\$&shifted\"\n"
-                append control "alter $inner delvto = \$shifted\n"
-                append undo "alter $inner delvto = \$nominal_$index\n"
+                lassign [delvto_shift $inner $volts nominal_$index] apply back
+                append control $apply
+                append undo $back
                 incr index
             }
         }

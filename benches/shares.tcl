@@ -50,11 +50,10 @@ measure::main {
             set sigma [expr {[dict get $avt $type] / sqrt($w * $l)}]
             set device "m.xtop.x$block.$finger.msky130_fd_pr__$type"
             dict set sizes $run [list $block $group $name $finger $type $w $l $sigma]
-            append control "let nominal = @$device\[delvto\]\nlet shifted = nominal + $sigma\n"
-            append control "set nominal = \"\$&nominal\"\nset shifted = \"\$&shifted\"\n"
-            append control "alter $device delvto = \$shifted\n"
+            lassign [delvto_shift $device $sigma nominal] apply undo
+            append control $apply
             append control [string map [list frontend.txt frontend_$run.txt staircase.txt staircase_$run.txt] $steps]
-            append control "alter $device delvto = \$nominal\n"
+            append control $undo
             lappend runs $run
         }
     }

@@ -69,6 +69,15 @@ proc ngspice_verdict {folder failed message} {
     }
 }
 
+# control lines that add volts to a device's own delvto, which alter would otherwise replace,
+# and the line that puts the saved value back
+proc delvto_shift {device volts saved} {
+    set apply "let nominal = @$device\[delvto\]\nlet shifted = nominal + $volts\n"
+    append apply "set $saved = \"\$&nominal\"\nset shifted = \"\$&shifted\"\n"
+    append apply "alter $device delvto = \$shifted\n"
+    return [list $apply "alter $device delvto = \$$saved\n"]
+}
+
 # MOS devices of an own subcircuit: name, drain, gate, source, bulk, type, w and l
 proc block_devices {cells block} {
     set start [string first ".subckt tsen_$block " $cells]
