@@ -247,7 +247,7 @@ Every matched pair now lies in one block and one row. The PTAT output copy sits 
 
 The gradient bench (`benches/gradient.tcl`, outside the rows) shows what a temperature step does to the front-end count at tt, 27 C. ngspice's BSIM4 takes no temperature of its own for a device, so the bench emulates 0.1 K by the threshold shift that moves each finger's current at its own operating point as 0.1 K does, found on a lone finger at that point, and adds it to the kit's own delvto of the finger. It came to 0.214 mV for the PMOS fingers at 0.23 to 0.25 uA (3.3 %/K) and -0.074 mV for the sink fingers at 1.02 uA (1.6 %/K).
 
-| step of 0.1 K | before (blocks of commit 89daf8d) | now (commit 35a6f42) |
+| step of 0.1 K | before (blocks of commit 89daf8d) | now (commit 648187e) |
 | --- | --- | --- |
 | tsen_vamp's PMOS row against tsen_core's, tsen_steer half way | +0.727 code | -0.0003 code |
 | along the sink mirror, from one end of its fingers to the other | -0.366 code | 0.0000 code |
