@@ -149,7 +149,7 @@ The run of `.ci/run` on commit 8f0c5ab, which differs from a3e0982 in documents,
 | the current bench | 1017 |
 | the sensor's planted faults, after every row | 172 |
 
-The block configurations ran beside the sensor's with one job each at a lower priority, so their wall times above include waiting for the sensor's jobs. The current bench is the longest path. Alone at tt it took 827 s (`signoff sim signoff/tsen.toml current --corner tt` on commit 8f0c5ab with nothing else running), and in CI it ran while the 30 samples of the accuracy bench (233 s on up to seven cores), the drains bench, the flow and the six block configurations ran beside it. In the clean-clone run of commit 3c09eab, before the copies moved, it started 412 s into the sensor's run and ran 700 s, and the whole run took 1338 s. The rows before it now end later because the model bench, which ended at 542 s, runs the drains deck beside its ten block sweeps at each corner. The run of commit a3e0982 took 1829 s with `make crossings` beside it on three cores for its first 20 minutes.
+The block configurations ran beside the sensor's with one job each at a lower priority, so their wall times above include waiting for the sensor's jobs. The current bench is the longest path. Alone at tt it took 827 s (`signoff sim signoff/tsen.toml current --corner tt` on commit 8f0c5ab with nothing else running), and in CI it ran while the 30 samples of the accuracy bench (233 s on up to seven cores), the drains bench, the flow and the six block configurations ran beside it. In the clean-clone run of commit 3c09eab, before the copies moved, it started 412 s into the sensor's run and ran 700 s, and the whole run took 1338 s. The rows before it ended later too: the model bench, which now also runs the drains deck beside its nine other decks at each corner, ended at 542 s, and the current bench started at 543 s. Which of these costs moved the total most was not measured. The run of commit a3e0982 took 1829 s with `make crossings` beside it on three cores for its first 20 minutes.
 
 The dip_restart row ramps the supply from the corner's value to the dip level in 1 us, holds it there for 10 us and ramps it back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors in the same run:
 
