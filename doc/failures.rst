@@ -196,7 +196,7 @@ The PTAT copy and the VBE/R copy were drawn interleaved in tsen_steer, 100 to 20
 Drain nodes beside the capacitor
 --------------------------------
 
-During CHARGE the PTAT output's drain follows vc once its switch leaves saturation, and during DISCHARGE the sink's drain nout follows vc through its switch, so a conversion reads 256 (Iptat / Ivbe) (C + C_nout) / (C + C_ptat). The drains bench (``benches/drains.sp``) reads the capacitance that each state adds at vc over the idle state at five levels across the corner's own ramp. With the copies in tsen_steer, C_ptat - C_nout was 12.8 fF at tt, -6.5 fF at slow_cold and 28.6 fF at fast_hot (``signoff sim signoff/tsen.toml drains`` on the blocks of commit 89daf8d, every block extracted, 2026-12-26), against the project's limit of 20 fF. Along the ramp the two differ far more than their means. The PMOS switch saturates at the bottom of the ramp and hides ptat (8 fF at 0.48 V against 61 fF at 0.8 V at tt), while nout follows vc all the way, so junction sizes alone can't match the two nodes. The copy's cascode now sits at the core's east edge as one device whose two fingers share their drain, and a gate of W 1.5 L 1 pads nout. A gate grows from slow_cold to fast_hot as the threshold falls, as C_ptat does, where a junction or a fixed capacitor grows less.
+During CHARGE the PTAT output's drain follows vc once its switch leaves saturation, and during DISCHARGE the sink's drain nout follows vc through its switch, so a conversion reads 256 (Iptat / Ivbe) (C + C_nout) / (C + C_ptat). The drains bench (``benches/drains.sp``) reads the capacitance that each state adds at vc over the idle state at five levels across the corner's own ramp. With the copies in tsen_steer, C_ptat - C_nout was 12.8 fF at tt, -6.5 fF at slow_cold and 28.6 fF at fast_hot (``signoff sim signoff/tsen.toml drains`` on the blocks of commit 89daf8d, every block extracted, 2026-12-26), against the project's limit of 20 fF. Along the ramp the two differ far more than their means. The PMOS switch saturates at the bottom of the ramp and hides ptat (8 fF with vc at 0.4 V against 61 fF at 0.8 V at tt, in a first run of the bench at fixed levels), while nout follows vc all the way, so junction sizes alone can't match the two nodes. The copy's cascode now sits at the core's east edge as one device whose two fingers share their drain, and a gate of W 1.5 L 1 pads nout. A gate grows from slow_cold to fast_hot as the threshold falls, as C_ptat does, where a junction or a fixed capacitor grows less. The difference is now -1.5, -13.6 and +10.8 fF at tt, slow_cold and fast_hot (own row drain_capacitance, CI run of commit a3e0982).
 
 Start-up of the VBE/R branch with the capacitor on pvbe
 -------------------------------------------------------
