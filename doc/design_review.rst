@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Five more configurations, each with single-threaded DRC, LVS and extraction and rows at three corners, put CI past 30 minutes.
      - major
      - ``make check`` runs the block configurations beside the sensor's, one job each at a lower priority, and the sensor's with every core. The comparator's configuration converts from the settled operating point (105 us instead of 171 us). The co-simulated controller is clocked by a digital oscillator, the front-end benches solve two operating points a temperature, every sweep is a held staircase, and the current bench's windows of PRECHARGE, PREDISCHARGE and CHARGE are four clock periods.
-     - CI wall time of each configuration in the README. The CI run of commit fc70ae9 took 2307 s and that of commit e3dbfdb 2131 s, past the aim of 30 minutes: the sensor's configuration alone took 1962 and 1874 s with seven cores, of which 523 and 563 s were its planted faults. With the averaged reading, the alert and the dip bench, a clean-clone run of commit 29fc062 took 3689 s. After the changes above, a clean-clone run of commit 8647849 took 1363 s, the sensor's configuration 1239 s, of which 104 s were its planted faults. With the copies beside their references and the accuracy and drains rows, a clean-clone run of commit 8f0c5ab took 1857 s and the sensor's configuration 1733 s, 57 s past the aim; the README gives where the time went.
+     - CI wall time of each configuration in the README. The CI run of commit fc70ae9 took 2307 s and that of commit e3dbfdb 2131 s, past the aim of 30 minutes: the sensor's configuration alone took 1962 and 1874 s with seven cores, of which 523 and 563 s were its planted faults. With the averaged reading, the alert and the dip bench, a clean-clone run of commit 29fc062 took 3689 s. After the changes above, a clean-clone run of commit 8647849 took 1363 s, the sensor's configuration 1239 s, of which 104 s were its planted faults. With the copies beside their references and the accuracy and drains rows, clean-clone runs of commits 8f0c5ab and cac9bf4 took 1857 and 1782 s, the sensor's configuration 1733 and 1611 s; the README gives where the time went.
    * - 20
      - Mode changes: avg and alert_th read live would scale a K = 64 sum as K = 4 when a pin changes during a run, a fixed 4-code hysteresis is 3.6 C cold but 1.7 C hot, and a run cut by an error could clear the alert on a hot die.
      - major

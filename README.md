@@ -130,26 +130,26 @@ The figures below come from one run of `.ci/run` in a clean clone of commit a3e0
 
 Every block configuration ended in SIGNOFF PASS, and the sensor's in SIGNOFF OPEN with trimmed_error_avg, the one row it missed, on the pending list. All four of its planted faults were caught. Each drawn block had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic in LVS:
 
-| block | devices and ports in LVS | wiring capacitance (fF) | wall time of its configuration (s) |
+| block | devices and ports in LVS | wiring capacitance (fF) | wall time of its configuration in the run of commit cac9bf4 (s) |
 | --- | --- | --- | --- |
-| tsen_core | 119 devices and 7 ports | 5115 | 1119 |
-| tsen_vamp | 35 devices and 9 ports | 3948 | 1002 |
-| tsen_r2 | 371 devices and 9 ports | 913 | 1555 |
-| tsen_steer | 36 devices and 9 ports | 505 | 1055 |
-| tsen_comp | 25 devices and 5 ports | 631 | 1001 |
-| tsen_cap | 25 devices and 2 ports | 213 | 620 |
+| tsen_core | 119 devices and 7 ports | 5115 | 1027 |
+| tsen_vamp | 35 devices and 9 ports | 3948 | 922 |
+| tsen_r2 | 371 devices and 9 ports | 913 | 1450 |
+| tsen_steer | 36 devices and 9 ports | 505 | 955 |
+| tsen_comp | 25 devices and 5 ports | 631 | 912 |
+| tsen_cap | 25 devices and 2 ports | 213 | 652 |
 
-The run of `.ci/run` on commit 8f0c5ab, which differs from a3e0982 in documents, tests and bench scripts only, gave the same tables in a clean clone with nothing else running. It took 1857 s, 57 s past the aim of 30 minutes in the design review, and used 9418 s of CPU. The time went as follows:
+The run of `.ci/run` on commit cac9bf4, which differs from a3e0982 in documents, tests and bench scripts only, gave the same tables in a clean clone with nothing else running. It took 1782 s, within the aim of 30 minutes in the design review, and used 9108 s of CPU. The time went as follows, beside the like run of commit 8f0c5ab, which took 1857 s:
 
-| part | s |
-| --- | --- |
-| `make convert`, with the set-up and the builds | 57 |
-| own tests and the rest of `make check` before signoff (the remainder of the total) | 67 |
-| the sensor's rows before the current bench, whose turn comes after the rows listed before it in the locked limits | 543 |
-| the current bench | 1017 |
-| the sensor's planted faults, after every row | 172 |
+| part | cac9bf4 (s) | 8f0c5ab (s) |
+| --- | --- | --- |
+| `make convert`, with the set-up and the builds | 89 | 57 |
+| own tests and the rest of `make check` before signoff (the remainder of the total) | 82 | 67 |
+| the sensor's rows before the current bench, whose turn comes after the rows listed before it in the locked limits | 573 | 543 |
+| the current bench | 898 | 1017 |
+| the sensor's planted faults, after every row | 140 | 172 |
 
-The block configurations ran beside the sensor's with one job each at a lower priority, so their wall times above include waiting for the sensor's jobs. The current bench is the longest path. Alone at tt it took 827 s (`signoff sim signoff/tsen.toml current --corner tt` on commit 8f0c5ab with nothing else running), and in CI it ran while the 30 samples of the accuracy bench (233 s on up to seven cores), the drains bench, the flow and the six block configurations ran beside it. In the clean-clone run of commit 3c09eab, before the copies moved, it started 412 s into the sensor's run and ran 700 s, and the whole run took 1338 s. The rows before it ended later too: the model bench, which now also runs the drains deck beside its nine other decks at each corner, ended at 542 s, and the current bench started at 543 s. Which of these costs moved the total most was not measured. The run of commit a3e0982 took 1829 s with `make crossings` beside it on three cores for its first 20 minutes.
+The block configurations ran beside the sensor's with one job each at a lower priority, so their wall times above include waiting for the sensor's jobs. The current bench is the longest path. Alone at tt it took 827 s (`signoff sim signoff/tsen.toml current --corner tt` on commit 8f0c5ab with nothing else running), and in CI it ran while the 30 samples of the accuracy bench (about 230 s on up to seven cores), the drains bench, the flow and the six block configurations ran beside it, so the two runs differ by two minutes with nothing else on the machine. In the clean-clone run of commit 3c09eab, before the copies moved, it started 412 s into the sensor's run and ran 700 s, and the whole run took 1338 s. The rows before it ended later too: the model bench, which now also runs the drains deck beside its nine other decks at each corner, ended at 542 s in the run of 8f0c5ab, and the current bench started at 543 s. Which of these costs moved the total most was not measured. The run of commit a3e0982 took 1829 s with `make crossings` beside it on three cores for its first 20 minutes.
 
 The dip_restart row ramps the supply from the corner's value to the dip level in 1 us, holds it there for 10 us and ramps it back in 10 us. The core and VBE/R probe currents are read 50 us after the ramp and compared with the operating point, and each run also checks them against it just before the dip. The errors in the same run:
 
@@ -322,7 +322,7 @@ Each folder holds one concern:
 
 Each installs the Debian packages it calls (`scripts/setup.sh`) and builds what it needs from source: the controller for d_cosim and as gates, and the layouts. `make check` runs the seven configurations at once (`scripts/signoff.sh`): the sensor's with all cores, each block's with one job at a lower priority, and it prints each log whole once its run has ended. `tclsh doc/centroids.tcl` prints the distance between the centroids of each matched pair from the built layouts. `make cubic` fits the cubic again, `make netlists` types out the generated netlists again after their scripts change, and `signoff sim signoff/tsen.toml BENCH --corner tt` runs one bench at one corner.
 
-`.ci/run` took 1857 s on 8 cores in a clean clone with an empty HOME, for commit 8f0c5ab, with nothing else running (section Results gives where the time went). It took 1363 s for commit 8647849, before the copies moved and the accuracy and drains rows were added, and 3689 s for commit 29fc062, before the changes to the benches that the failures document gives in its section CI past its aim of 30 minutes. `make crossings` took 33 minutes and `make shares` 17 minutes on 2026-12-26, each beside other runs. `make current-discharge` took 28 minutes with the controller of single conversions and `make convert-avg` about 24 minutes, each before those changes and not timed since. They stay outside CI.
+`.ci/run` took 1782 s on 8 cores in a clean clone with an empty HOME, for commit cac9bf4, with nothing else running, and 1857 s in a like run of commit 8f0c5ab (section Results gives where the time went). It took 1363 s for commit 8647849, before the copies moved and the accuracy and drains rows were added, and 3689 s for commit 29fc062, before the changes to the benches that the failures document gives in its section CI past its aim of 30 minutes. `make crossings` took 33 minutes and `make shares` 17 minutes on 2026-12-26, each beside other runs. `make current-discharge` took 28 minutes with the controller of single conversions and `make convert-avg` about 24 minutes, each before those changes and not timed since. They stay outside CI.
 
 ## Testbenches
 
