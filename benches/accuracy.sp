@@ -34,7 +34,12 @@ foreach temperature -20 27 110
   meas tran iptat find i(vvc) at = 19.5u
   meas tran ivbe find i(vvc) at = 39.5u
   let ratio = 256 * abs(iptat / ivbe)
-  echo front $temperature $&ratio
+  * a missing or reversed current must not give a count
+  if iptat gt 1e-7 and ivbe lt -1e-7
+    echo front $temperature $&ratio
+  else
+    echo "no front-end currents at $temperature C"
+  end
 end
 .endc
 .end

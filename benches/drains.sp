@@ -33,12 +33,17 @@ set supply = "$&supply"
 set trip = "$&trip"
 alter vchg dc = $supply
 op
-let iptat = abs(i(vvc))
+let iptat = i(vvc)
 set iptat = "$&iptat"
 alter vchg dc = 0
+alter vdis dc = $supply
+op
+let ivbe = i(vvc)
+set ivbe = "$&ivbe"
+alter vdis dc = 0
 ac lin 1 100k 100k
 let cap = abs(imag(i(vvc))) / (2 * pi * 100k)
-let top = $trip + 256 * 100n * $iptat / cap
+let top = $trip + 256 * 100n * abs($iptat) / cap
 set top = "$&top"
 echo vref $trip ramp_top $top
 
@@ -71,11 +76,19 @@ foreach part 0.1 0.3 0.5 0.7 0.9
   set ptat_total = "$&ptat_total"
   set nout_total = "$&nout_total"
 end
+* a state that steers no current into vc would add no drain node and pass, so the figures
+* are printed only when chg and dis each move at least 0.1 ua, in opposite directions
 let ptat_ff = $ptat_total / 5
 let nout_ff = $nout_total / 5
 let delta_ff = ptat_ff - nout_ff
-echo c_ptat_ff = $&ptat_ff
-echo c_nout_ff = $&nout_ff
-echo drain_delta_ff = $&delta_ff
+let iptat = $iptat
+let ivbe = $ivbe
+if iptat * ivbe lt 0 and abs(iptat) gt 1e-7 and abs(ivbe) gt 1e-7
+  echo c_ptat_ff = $&ptat_ff
+  echo c_nout_ff = $&nout_ff
+  echo drain_delta_ff = $&delta_ff
+else
+  echo "no current steered into vc: iptat $iptat A, ivbe $ivbe A"
+end
 .endc
 .end

@@ -32,7 +32,8 @@ xnsd nout dis_gate_dump ndump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 a
 * The ptat switch saturates low on the ramp at slow_cold and hides ptat there, so the C_ptat
 * seen at vc grows from slow_cold to fast_hot. A gate on nout grows the same way as the
 * threshold falls, and tracks that better than a junction or a fixed capacitor of equal size.
-* Source and drain sit on vss, so only the gate touches nout, and it leaks well under 1 fA.
+* Source and drain sit on vss, so only the gate touches nout; its tunnelling leak was
+* estimated by hand at well under 1 fA, not simulated.
 * w 1.5 leaves C_ptat - C_nout at -13.6, -1.5 and +10.8 fF at slow_cold, tt and fast_hot.
 xnpad vss nout vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * dump level near the top of the ramp

@@ -45,7 +45,8 @@ xcpvbe_2 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpvbe_3 pvbe vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * pvbe start-up
-* while the output current is below a third of the core current, the kick pulls pvbe down.
+* while the output current is below about a third of the core current, as xmvs against xmvr
+* sets it, the kick pulls pvbe down.
 * The amplifier alone slews pvbe from vdd at a few mv/us. The kick's source hangs on nbias,
 * so it waits for the core: fired on a slow ramp before the core runs, it drove pvbe to vss,
 * and the amplifier's tail current then took hundreds of microseconds to lift the gates of
@@ -58,7 +59,7 @@ xmvi1n vbe_kick vbe_detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 
 xmvk pvbe vbe_kick vbe_kick_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * short and wide, so that its current follows the core's. With the mim on pvbe, w 20 and an
 * xmvk of l 8 slewed pvbe at 33 mv/us at slow_cold, -20 c, and the branch was 1.5 % off 50 us
-* after a 10 us supply ramp; w 40 and l 4 slew it in under 10 us.
+* after a 10 us supply ramp; w 40 and l 4 slewed it in about 9 us on the schematic.
 xmvkg vbe_kick_source nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends tsen_vamp
