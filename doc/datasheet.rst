@@ -236,7 +236,7 @@ The count maps to degrees through a fixed cubic, fitted once to the front-end co
    * - c3
      - 4.455088878
 
-The coefficients were fitted by ``make cubic`` to the front-end counts of the ``tempsweep`` bench at tt, with every analog block extracted from its layout, at the 15 temperatures from -20 to 110 C (``make cubic``, 2026-12-25, committed as ac6b8ce). The worst residue of the fit is 0.07 C. The same coefficients serve every part and every corner, and the one-point trim takes up the spread between parts.
+The coefficients were fitted by ``make cubic`` to the front-end counts of the ``tempsweep`` bench at tt, with every analog block extracted from its layout, at the 15 temperatures from -20 to 110 C (``make cubic``, 2026-12-25, committed as ac6b8ce). The worst residue of the fit is 0.07 C. The same coefficients serve every part at the three corners, and there the one-point trim takes up the spread between parts. At the kit's fs corner it does not: the error after the trim grows at the hot end and fails the ±3.0 C limit at 110 C.
 
 Trim
 ----
@@ -248,7 +248,7 @@ The trim sets the code once, at 27 C, with the part held at a known temperature:
 3. Set code = 16 + round((reading - 27) / step), clamped to 0 to 31.
 4. With the new code set, take one averaged reading of 16 conversions (avg[1:0] = 2, one start pulse) and read result / 64 through the cubic. The reading less 27 C is the residual offset, which the host stores and subtracts from every later reading.
 
-A part that reads high gets a larger code, which raises Ivbe and lowers the count. One code moves N by one R2 segment in 211, 0.47 %, and the 32 codes span about +12.6 C (code 0) to -11.9 C (code 31) against code 16. The code alone leaves up to half a step at 27 C (about 0.39 C). The offset reduces it to the resolution of the reading, 1/16 code (0.05 C at 27 C). A single conversion is quantised to one code, so the offset serves averaged readings.
+A part that reads high gets a larger code, which raises Ivbe and lowers the count. One code moves N by one R2 segment in 211, 0.47 %, and the 32 codes span about +12.6 C (code 0) to -11.9 C (code 31) against code 16. The code alone leaves up to half a step at 27 C (about 0.39 C). The offset reduces it to the resolution of the reading, 1/16 code (0.05 C at 27 C). A single conversion is quantised to one code, so the offset serves averaged readings. The code and the offset hold at the supply at which they were found.
 
 Characteristics
 ---------------
@@ -361,19 +361,19 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - C
      - CI ratio, extracted
    * - trimmed error of one conversion
-     - one-point trim at 27 C, -20 to 110 C, any start residue
+     - one-point trim at 27 C, -20 to 110 C, any start residue, at the supply of the trim
      - 0.70
      - 0.70
      - 1.00
      - C
      - CI model, model
    * - trimmed error of an averaged reading
-     - K = 16, one-point trim and residual offset at 27 C, -20 to 110 C, any start residue
+     - K = 16, one-point trim and residual offset at 27 C, -20 to 110 C, any start residue, at the supply of the trim
      - 0.13
      - 0.13
      - 0.62
      - C
-     - CI model, model
+     - CI model, model. Its ratio sits 0.32 code below the transistors' at fast_hot, 110 C, so a part's error there is larger than this figure.
    * - averaged reading against the front-end ratio
      - K = 4, tt, 27 C
      -
@@ -543,6 +543,8 @@ The view is every analog block extracted from its layout (extracted), the real-n
      - um²
      - CI LVS of each block
 
+A supply that moves after the trim adds the count shift over the supply.
+
 The error after trim over mismatch is read with vc held in the middle of the ramp, which reads the typical counts within 0.09 code of the ramp's front-end ratio. The one-point trim takes out each device's mismatch at 27 C as a gain. What it leaves at the ends is set mostly by the core PMOS mirror, the NMOS pair and, at 110 C, the amplifier's offset (the mismatch shares document), offsets of ΔVBE and of VBE1 that chopping and the rotation of the mirror fingers would remove.
 
 The noise estimate weights the output current noise density of the PTAT source (during CHARGE) and of the VBE/R sink (during DISCHARGE) by the response of an integrator open for 256 and for N clock periods, and adds the comparator's noise at both trip events, referred to vc through its first stage's gain. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so this is an estimate. At the slopes of the count it is at most 0.11 C rms (tt, 27 C).
@@ -565,7 +567,7 @@ Error of every single conversion after the one-point trim at 27 C, 14 temperatur
 .. image:: trimmed_error_avg.png
    :alt: error of an averaged reading after the trim and the residual offset at the three corners
 
-Error of every averaged reading (K = 16) after the one-point trim and the residual offset at 27 C, 14 temperatures with 8 start residues each, at the three corners (CI model, model). The readings at fast_hot above 100 C miss the project's own limit of 0.5 C.
+Error of every averaged reading (K = 16) after the one-point trim and the residual offset at 27 C, 14 temperatures with 8 start residues each, at the three corners (CI model, model. Its ratio sits 0.32 code below the transistors' at fast_hot, 110 C, so a part's error there is larger than this figure). The readings at fast_hot above 100 C miss the project's own limit of 0.5 C.
 
 .. image:: supply_current.png
    :alt: supply current in each state at tt

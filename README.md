@@ -93,7 +93,7 @@ The figures below come from one run of `.ci/run` in a clean clone of commit a3e0
 | untrimmed reading at every corner (function_corners) | tsen | at most 10 C | 1.35 C | fast_hot | extracted | met |
 | cycles from start to a held count (conversion_cycles) | tsen | at most 1024 | 809 | slow_cold | extracted | met |
 | least slope of the count, -20 to 110 C (resolution) | tsen | at least 1.0 codes/C | 1.113 codes/C | tt | extracted | met |
-| error after one-point trim at 27 C, -20 to 110 C (trimmed_error) | tsen | at most 3.0 C | 1.00 C | fast_hot, 0 C | model, fitted on the extracted blocks | met |
+| error after one-point trim at 27 C, -20 to 110 C, at the supply of the trim (trimmed_error) | tsen | at most 3.0 C | 1.00 C | fast_hot, 0 C | model, fitted on the extracted blocks | met |
 | the same against the stretch limit (trimmed_error_stretch) | tsen | at most 2.0 C | 1.00 C | fast_hot, 0 C | model, fitted on the extracted blocks | met (stretch, gates nothing) |
 | model count against a transistor conversion at the same start phase (model_agreement) | tsen | at most 1 code | 0 codes | every corner | model against extracted | met |
 | model's front-end ratio against the transistors', every 10 C (model_ratio_agreement, own row) | tsen | at most 0.5 code | 0.32 code | fast_hot, 110 C | model against extracted | met |
